@@ -1,0 +1,47 @@
+# wing-tune: make targets
+#   make test          the measurement scripts' tests (tcltest)
+#   make sim           the main bench at tt through the sign-off: the IP's main job, its figures printed
+#   make signoff       signoff run, whole, on each configuration in signoff/
+#   make noise-match   the feedback-ratio sweep by .noise at tt (table for docs/design-notes.md)
+#   make gneg          the core's conductance against drive amplitude, differential and common mode, at tt
+#   make pending       the list of what is not met or not built yet
+# Standalone runs (noise-match, gneg) use the kit's combined models at tt, 1.8 V, 27 C, in build/NAME/.
+
+SHELL := /bin/bash
+ifndef PDK_ROOT
+$(error PDK_ROOT is not set: the kit's folder, holding sky130A)
+endif
+NGSPICE ?= ngspice
+LEAVES := ip/wt_core.spice ip/wt_bias.spice ip/wt_buf.spice ip/wt_ind.spice
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+.PHONY: test sim signoff noise-match gneg pending
+
+test:
+	tclsh tests/all.tcl
+
+sim:
+	signoff sim signoff/wing_tune.toml main --corner tt
+
+signoff:
+	@set -e; for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c; done
+
+pending:
+	@cat signoff/pending
+
+# build/NAME/run.sp: models, supply and temperature, the leaf cells, then the bench with $ROOT set
+build/%/run.sp: benches/%.spice $(LEAVES) ip/wing_tune.spice benches/fixture.spice benches/divider_load.spice
+	@mkdir -p $(@D)
+	@{ echo "* $* at tt, 1.8 V, 27 C (standalone, written by make)"; \
+	   echo ".lib $(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice tt"; \
+	   echo ".temp 27"; echo ".param vdd=1.8"; \
+	   for f in $(LEAVES); do echo ".include $(CURDIR)/$$f"; done; \
+	   tail -n +2 $< | sed 's#\$$ROOT#$(CURDIR)#g'; } > $@
+
+noise-match: build/noise_match/run.sp
+	cd build/noise_match && $(NGSPICE) -b run.sp > run.log 2>&1 || { tail -20 run.log; exit 1; }
+	tclsh meas/noise_match.tcl build/noise_match
+
+gneg: build/gneg/run.sp
+	cd build/gneg && $(NGSPICE) -b run.sp > run.log 2>&1 || { tail -20 run.log; exit 1; }
+	tclsh meas/gneg.tcl build/gneg

@@ -1,0 +1,31 @@
+* main: whole wing-tune from cold: en rises, band 0 settles, band switches to 1 and settles
+*
+* vtune 1.4 V: band 0's lowest frequency and least tank resistance, the weakest point for start-up
+* and swing; band 1 is then compared with band 0 at the same vtune. en rises at 10 ns with a 100 ps
+* edge; band rises at 1.5 us; the run stops at 2.1 us (within the 6 us the plan allows).
+* Seed: the tank's thermal noise, as a seeded random differential current across dp, dn
+* (trrandom repeats run to run): 0.37 uA rms held 100 ps gives 2 sigma^2 ts = 2.7e-23 A^2/Hz,
+* which on the tank (330 Ohm differential, 1.85 pF) is v^2 = S R / 4C = (35 uV)^2, its kT/C.
+* Post: meas/main.tcl prints bands_ok and t90_us from main.dat and main.par.
+* times also in .control (tran, main.par): keep them in step
+.param t_en=10n t_band=1.5u vt_v=1.4
+.include $ROOT/ip/wing_tune.spice
+.include $ROOT/benches/divider_load.spice
+venx enx 0 pwl(0 0 {t_en} 0 {t_en+100p} {vdd})
+vbandx bandx 0 pwl(0 0 {t_band} 0 {t_band+100p} {vdd})
+vvtx vtx 0 {vt_v}
+.include $ROOT/benches/fixture.spice
+iseed xdut.dp xdut.dn trrandom(1 100p 0 0.37u 0)
+.save v(gp) v(gn)
+.control
+set num_threads=1
+tran 2.5p 2.1u 0 2.5p
+set wr_singlescale
+set wr_vecnames
+option numdgt=9
+wrdata main.dat v(gp) v(gn)
+echo "t_en 10e-9" > main.par
+echo "t_band 1.5e-6" >> main.par
+echo "t_stop 2.1e-6" >> main.par
+.endc
+.end

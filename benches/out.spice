@@ -1,0 +1,60 @@
+* out: steady oscillation into the divider load, both bands at vtune 0.4, 0.9 and 1.4 V
+*
+* Six runs in one deck (a mismatch sample costs one deck): each starts near steady state (.ic puts
+* 0.3 V of differential swing on the tank, bias from its operating point), settles 40 ns, and is
+* measured by meas/out.tcl over its last 20 cycles (swing at the divider's gates gp, gn, antiphase
+* of gn against gp) and over 40 to 55 ns (power from the supply and the iref pin).
+* Also printed here, for the design notes (R6): the largest |Vgs|, |Vgd|, |Vds| of M1 and of the
+* band switch, per run, into stress.par (meas/out.tcl prints the largest).
+.param bsel=0 vt_v=0.9
+.include $ROOT/ip/wing_tune.spice
+.include $ROOT/benches/divider_load.spice
+venx enx 0 {vdd}
+vbandx bandx 0 {vdd*bsel}
+vvtx vtx 0 {vt_v}
+.include $ROOT/benches/fixture.spice
+.ic v(xdut.dp)={vdd-0.1+0.3} v(xdut.dn)={vdd-0.1-0.3}
+.save v(gp) v(gn) i(vsup) i(vsiref) v(iref) v(xdut.dp) v(xdut.dn) v(xdut.vg) v(xdut.sp) v(xdut.sn)
++ v(xdut.bandb) v(xdut.xcore.xbp) v(xdut.xcore.xbn) v(vsx)
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+option numdgt=9
+echo "t_meas0 40e-9" > out.par
+echo "t_meas1 55e-9" >> out.par
+op
+let vddv = v(vsx)
+echo "vdd $&vddv" >> out.par
+destroy all
+echo "runs 6" > stress.par
+foreach b 0 1
+ foreach t 04 09 14
+  let vv = $t / 10
+  alterparam bsel=$b
+  alterparam vt_v=$&vv
+  reset
+  tran 2.5p 55n 0 2.5p
+  let ivdd = -i(vsup)
+  let iiref = i(vsiref)
+  wrdata out_b{$b}_v{$t}.dat v(gp) v(gn) ivdd iiref v(iref)
+  let a1 = abs(v(xdut.vg) - v(xdut.sp))
+  let a2 = abs(v(xdut.vg) - v(xdut.dp))
+  let a3 = abs(v(xdut.dp) - v(xdut.sp))
+  let a4 = abs(v(xdut.bandb) - v(xdut.xcore.xbn))
+  let a5 = abs(v(xdut.bandb) - v(xdut.xcore.xbp))
+  meas tran x1 max a1 from=40n to=55n
+  meas tran x2 max a2 from=40n to=55n
+  meas tran x3 max a3 from=40n to=55n
+  meas tran x4 max a4 from=40n to=55n
+  meas tran x5 max a5 from=40n to=55n
+  echo "m1_vgs_b{$b}_v{$t} $&x1" >> stress.par
+  echo "m1_vgd_b{$b}_v{$t} $&x2" >> stress.par
+  echo "m1_vds_b{$b}_v{$t} $&x3" >> stress.par
+  echo "sw_vgs_b{$b}_v{$t} $&x4" >> stress.par
+  echo "sw_vgd_b{$b}_v{$t} $&x5" >> stress.par
+  destroy all
+ end
+end
+.endc
+.end

@@ -1,0 +1,181 @@
+* wt_bias: bias block of wing-tune (SKY130, 1.62 to 1.98 V, -40 to 105 C)
+*
+* iref (100 uA in) -> nfet reference unit (gate on iref) -> res_high_po + MIM filter (gt) -> one
+* 25x tail per half on sp, sn, and a quarter unit that feeds the pfet mirror (pg). The pfet
+* mirror (degenerated unit legs of 25 uA) feeds the vg replica stack (100 uA) and the vbuf diode
+* (100 uA); four 12.5 uA legs on a filtered copy of the gate line (pgt), one per tap, each into
+* its own res_high_po (one resistor sets one tap), each tap then filtered by res_high_po + MIM.
+* A one-shot after en shorts the 1 MOhm filters for about 3 us so the taps start in about 2 us.
+* vbank switches between 0 V and the filtered 0.9 V tap; bandb = NOT band, CMOS from vdd.
+* en = 0 pulls gt, vg and vbuf to vss and the pfet gate lines to vdd: only leakage remains
+* (iref still flows into the reference, about a quarter of it through the filter to the switch).
+*
+* Current from vdd at tt (en = 1): pfet master 25 uA, replica 100 uA, vbuf 100 uA, taps
+* 4 x 12.5 uA = 275 uA by design, 270 uA simulated; plus the two tails (2 x 2.5 mA, from the core).
+*
+* MOS junctions: wf = W/nf; ad = floor((nf+1)/2) wf 0.29, as = floor((nf+2)/2) wf 0.29,
+* pd = 2 floor((nf+1)/2) (wf + 0.29), ps = 2 floor((nf+2)/2) (wf + 0.29).
+* res_high_po: R = 325 (l + 0.247)/w + head (about 0.36 to 0.72 kOhm), w and l in um.
+* cap_mim_m3_1: 2 fF/um2 on (w + 0.15)(l + 0.15).
+*
+* Wire loads (estimates, carried by the top cell, not here): gt 15 fF; pg 10 fF; vg 15 fF;
+* each tap vb1..vb3 and vbank 10 fF; vbuf 20 fF (runs to wt_buf); bandb 20 fF; sp, sn are in the
+* top cell's 10 fF each.
+
+* One pfet mirror leg: 25 uA at tt. W=160 L=1 nf=32 (5 um fingers) runs at low density
+* (Vdsat about 0.1 V) so the leg drops only 1.21 V at ss_cold and the master's nfet keeps 0.4 V;
+* a leg still gives 98% of its current with 0.3 V across it (the vg leg at ss_cold). L=1 for
+* matching and low flicker; 2 kOhm degeneration (0.05 V) lets the resistors share the ratio.
+.subckt wt_bias_pleg d g vdd
+xr vdd s vdd sky130_fd_pr__res_high_po w=1.41 l=7.47
+xm d g s vdd sky130_fd_pr__pfet_01v8 w=160 l=1 nf=32 ad=23.2 as=24.65 pd=169.3 ps=179.9
+.ends wt_bias_pleg
+
+* Half leg: 12.5 uA at the same current density and the same 0.05 V degeneration drop.
+.subckt wt_bias_phalf d g vdd
+xr vdd s vdd sky130_fd_pr__res_high_po w=1.41 l=16.14
+xm d g s vdd sky130_fd_pr__pfet_01v8 w=80 l=1 nf=16 ad=11.6 as=13.05 pd=84.64 ps=95.22
+.ends wt_bias_phalf
+
+* Tap filter: 1 MOhm res_high_po (w=0.35, drawn as a meander) then 3 MIMs 29 x 29 um (5.1 pF):
+* corner 31 kHz (tau 5.1 us). At 1 MHz its own noise is sqrt(4kT/R)/(2 pi f C) = 4 nV/rtHz and
+* noise before it is cut by 32. No DC current flows in it, so its value sets no voltage.
+.subckt wt_bias_tapf a y vss
+xrf a y vss sky130_fd_pr__res_high_po w=0.35 l=1002.6
+xc1 y vss sky130_fd_pr__cap_mim_m3_1 w=29 l=29
+xc2 y vss sky130_fd_pr__cap_mim_m3_1 w=29 l=29
+xc3 y vss sky130_fd_pr__cap_mim_m3_1 w=29 l=29
+.ends wt_bias_tapf
+
+.subckt wt_bias vdd vss iref en band sp sn vg vb1 vb2 vb3 vbank vbuf bandb
+
+* ---- enable logic (CMOS from vdd, L=0.15; drives only switch gates, a few fF)
+xienp enb en vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xienn enb en vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xie2p en2 enb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xie2n en2 enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* ---- reference and tails
+* Reference unit on iref: W=20 L=0.8 nf=4 (5 um fingers). At 100 uA its Vdsat is 0.16 V
+* (0.20 V hot); L=0.8 for matching and output resistance of the 25x copies. Its gate is on iref
+* and its drain 3 kOhm below (0.3 V at 100 uA), so its Vds (about 0.46 V) matches the tails'
+* (0.45 V) and the 25x ratio holds without a channel-length error; Vds stays above 0.4 V > Vdsat.
+xrx iref dref vss sky130_fd_pr__res_high_po w=1.41 l=11.80
+xmref dref iref vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.8 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
+* Tail gate filter: 34 kOhm res_high_po into gt; gt carries 2 MIMs 22 x 22 um (2 pF) plus the
+* tails' own gate capacitance (2 x 2.2 pF): tau = 34k x 6.4 pF = 0.22 us at tt (R10: <= 0.25 us).
+xrt iref gt vss sky130_fd_pr__res_high_po w=0.69 l=70.97
+xct1 gt vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+xct2 gt vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+* Tails: 25 reference units each (W=500 L=0.8 nf=100), its own copy per half: 2.5 mA by ratio
+* (2.43 mA at tt with the drain at 0.45 V against the diode's 0.8 V). Vdsat 0.16 V (0.20 V at
+* 105 C): at the 0.3 V trough the current is within 3% of its value at 0.45 V at every corner.
+xmtp sp gt vss vss sky130_fd_pr__nfet_01v8 w=500 l=0.8 nf=100 ad=72.5 as=73.95 pd=529 ps=539.6
+xmtn sn gt vss vss sky130_fd_pr__nfet_01v8 w=500 l=0.8 nf=100 ad=72.5 as=73.95 pd=529 ps=539.6
+* Tail gate off switch: pulls gt to vss when en = 0 (takes about 23 uA of iref through xrt then);
+* released when en = 1, gt then charges through the filter.
+xmgt gt enb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* ---- pfet mirror master: a quarter reference unit on gt sinks 25 uA from the pfet diode leg
+* (same 5 um finger and L as the unit; on gt so it starts and stops with the tails).
+xmmc pg gt vss vss sky130_fd_pr__nfet_01v8 w=5.1 l=0.8 nf=1 ad=1.479 as=1.479 pd=10.78 ps=10.78
+xpm pg pg vdd wt_bias_pleg
+* Off switch: pulls the pfet gate line to vdd when en = 0.
+xmpg pg en2 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* Gate line of the tap legs, pgt: pg through 1 MOhm res_high_po (no DC current) with 2 MIMs
+* 29 x 29 um (3.4 pF) to vdd: a 47 kHz corner that keeps the flicker of the master's nfet and of
+* the reference (most of the tap noise) off the taps; to vdd so supply noise stays common to the
+* legs' gate and source. Its own off switch, so the taps stop at once.
+xrg pg pgt vdd sky130_fd_pr__res_high_po w=0.35 l=1002.6
+xcg1 pgt vdd sky130_fd_pr__cap_mim_m3_1 w=29 l=29
+xcg2 pgt vdd sky130_fd_pr__cap_mim_m3_1 w=29 l=29
+xmpt pgt en2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* ---- vg replica stack: 4 legs (100 uA) into a W/25 copy of M1 (W=40 L=0.25 nf=8, the same
+* 5 um fingers and current density as M1 at 2.5 mA), diode-connected, above 4.5 kOhm
+* res_high_po: the replica source sits at 0.45 V and vg = 0.45 V + Vgs(M1) tracks M1 over corners.
+xpv1 vg pg vdd wt_bias_pleg
+xpv2 vg pg vdd wt_bias_pleg
+xpv3 vg pg vdd wt_bias_pleg
+xpv4 vg pg vdd wt_bias_pleg
+xm1r vg vg rsp vss sky130_fd_pr__nfet_01v8 w=40 l=0.25 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
+xrs rsp vss vss sky130_fd_pr__res_high_po w=1.41 l=18.3
+* vg off switch (discharges the core's 5 pF vg MIM when en = 0).
+xmvg vg enb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* ---- vbuf: 4 legs (100 uA) into one buffer sink unit, diode-connected (W=5 L=0.5 nf=1):
+* wt_buf's W=35 nf=7 sinks then carry 0.7 mA each.
+xpb1 vbuf pg vdd wt_bias_pleg
+xpb2 vbuf pg vdd wt_bias_pleg
+xpb3 vbuf pg vdd wt_bias_pleg
+xpb4 vbuf pg vdd wt_bias_pleg
+xmbd vbuf vbuf vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+* 1 pF MIM holds vbuf against the sinks' drain-gate coupling at 1.8 GHz (1 ns with the diode).
+xcbf vbuf vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+xmbf vbuf enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* ---- varactor bias taps: one half leg (12.5 uA) into one res_high_po each, so each tap is set
+* by one resistor: V = 12.5 uA x R (moves +-14% with the res corner, as the plan allows).
+xp1 l1 pgt vdd wt_bias_phalf
+xr1 l1 vss vss sky130_fd_pr__res_high_po w=0.69 l=7.37
+* vb1 0.05 V: 4 kOhm
+xp2 l2 pgt vdd wt_bias_phalf
+xr2 l2 vss vss sky130_fd_pr__res_high_po w=0.69 l=66.73
+* vb2 0.40 V: 32 kOhm
+xp3 l3 pgt vdd wt_bias_phalf
+xr3 l3 vss vss sky130_fd_pr__res_high_po w=0.69 l=126.09
+* vb3 0.75 V: 60 kOhm
+xp9 l9 pgt vdd wt_bias_phalf
+xr9 l9 vss vss sky130_fd_pr__res_high_po w=0.69 l=151.53
+* v09 0.90 V: 72 kOhm, supply of the vbank driver
+xf1 l1 vb1 vss wt_bias_tapf
+xf2 l2 vb2 vss wt_bias_tapf
+xf3 l3 vb3 vss wt_bias_tapf
+xf9 l9 v09 vss wt_bias_tapf
+
+* ---- fast start: for about 3 us after en rises, fst = en AND NOT(en delayed) closes nfet
+* switches across the 1 MOhm filter resistors (xrg and the four tap filters), so pgt and the taps
+* settle in about 3 us (pg slews 1.1 V on about 15 pF of leg gates with the master's 25 uA, then
+* the legs charge the tap MIMs and settle with R_i C) instead of 5 to 20 us; then
+* the filters take over from the settled value. An nfet with its gate at vdd passes up to about
+* 0.9 V (0.6 V at ss_cold): the rest of v09 and vb3 then settles through the filter.
+* Delay: en2 through 2 MOhm res_high_po into 2 MIMs 29 x 29 (3.4 pF): 6.8 us, so ed crosses the
+* first inverter's threshold about 3 us after en; enb resets ed at once when en falls.
+xrd en2 ed vss sky130_fd_pr__res_high_po w=0.35 l=2005.8
+xcd1 ed vss sky130_fd_pr__cap_mim_m3_1 w=29 l=29
+xcd2 ed vss sky130_fd_pr__cap_mim_m3_1 w=29 l=29
+xmdr ed enb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* first inverter on the slow ramp: L=1 keeps its crowbar current to a few uA
+xd1p edb ed vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xd1n edb ed vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=1 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xd2p edd edb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xd2n edd edb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* fst = NOR(enb, edd)
+xf1p fx enb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xf2p fst edd fx vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xf1n fst enb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xf2n fst edd vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* bypass switches, W=2 L=0.15 (a few kOhm on, far below the 1 MOhm they short)
+xsbg pg fst pgt vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsb1 l1 fst vb1 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsb2 l2 fst vb2 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsb3 l3 fst vb3 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsb9 l9 fst v09 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* ---- band inverter: bandb = NOT band, CMOS from vdd; drives the core's band switch gate
+* (about 0.1 pF): W 4/2 um at L=0.15 gives edges of a few hundred ps.
+xibp bandb band vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xibn bandb band vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* band2 = NOT bandb, local copy of band at full swing for the vbank switch
+xi2p band2 bandb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xi2n band2 bandb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+* ---- vbank: inverter of bandb run from v09: 0 V when band = 0, v09 (0.9 V) when band = 1.
+* It drives only two res_high_po bias resistors (no DC current), so a transmission gate (both
+* devices have only 0.9 V of drive from a 0.9 V source) is enough as the pull-up; the pfet sits in
+* its own n-well on v09 so its threshold carries no body effect.
+xvbp vbank bandb v09 v09 sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xvbn v09 band2 vbank vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xvbd vbank bandb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+.ends wt_bias

@@ -1,0 +1,92 @@
+# pn.tcl -- post script of the phase-noise estimate: Leeson's model plus FM of the tuning nodes.
+#
+# Reads, for B in {0,1} and VV in {04,09,14}, from $SIGNOFF_DIR:
+#   pn_bB_vVV.par    f0_hz, ad_v (peak differential amplitude at the tank), kv_hz_v (|Kvco| there),
+#                    dbdw_f (dB/dw of the differential tank admittance), zmag2 (|Z|^2 at f0),
+#                    vn_tune_v, vn_vb1_v .. vn_vb3_v (V/rtHz at 1 MHz on the varactor gates and on
+#                    their three bias nodes);
+#   pn_bB_vVV_f0.txt the .noise dump of v(dp, dn) at f0: F = total / resonator and the resonator's
+#                    conductance gp = S_passive / (4 k T |Z|^2) (meas/noisefig.tcl);
+#   pn_bB_vVV_1m.txt the .noise dump at 1 MHz: the gain devices' flicker corner fc.
+# T is the run's temperature, SIGNOFF_TEMP (C), which must be set. Per case: Q = 2 pi f0 dbdw / (2 gp),
+# Ps = ad^2 gp / 2; at fm = 1 MHz the terms Leeson(F, fc), FM of vtune (Kv vn_tune), FM of the vb
+# ladder (Kv times the largest vn_vbK: an upper bound, the sections' slopes add up to Kv) and their
+# power sum, all in dBc/Hz, go to stderr. Prints l1m_dbc_hz = the highest total over the six
+# cases, only when all six were read. Exit 1 on any failure.
+
+source [file join [file dirname [file normalize [info script]]] wave.tcl]
+source [file join [file dirname [file normalize [info script]]] leeson.tcl]
+source [file join [file dirname [file normalize [info script]]] noisefig.tcl]
+
+namespace eval pn {
+    variable cases {b0_v04 b0_v09 b0_v14 b1_v04 b1_v09 b1_v14}
+    variable keys {f0_hz ad_v gp_s dbdw_f f_noise fc_hz kv_hz_v vn_tune_v vn_vb_v}
+    variable inkeys {f0_hz ad_v kv_hz_v dbdw_f zmag2 vn_tune_v vn_vb1_v vn_vb2_v vn_vb3_v}
+}
+
+# One case's parameters -> dict q ps leeson fm_tune fm_vb total (dBc/Hz at FM).
+proc pn::case {p what {fm 1e6}} {
+    dict with p {}
+    foreach k {f0_hz ad_v gp_s dbdw_f} {
+        if {!([set $k] > 0)} { wave::fail $what "$k = [set $k] must be positive" }
+    }
+    foreach k {fc_hz kv_hz_v vn_tune_v vn_vb_v} {
+        if {[set $k] < 0} { wave::fail $what "$k = [set $k] must not be negative" }
+    }
+    if {$f_noise < 1} { wave::fail $what "f_noise = $f_noise: a noise factor is at least 1" }
+    set q [leeson::q $f0_hz $dbdw_f $gp_s]
+    set ps [leeson::ps $ad_v $gp_s]
+    set l [leeson::leeson $fm $f0_hz $q $ps $f_noise $fc_hz]
+    set lt [leeson::fm $fm $kv_hz_v $vn_tune_v]
+    set lb [leeson::fm $fm $kv_hz_v $vn_vb_v]
+    dict create q $q ps $ps leeson $l fm_tune $lt fm_vb $lb total [leeson::total $l $lt $lb]
+}
+
+# One case's bench outputs -> the dict of keys that pn::case takes.
+proc pn::derive {dir c tk} {
+    variable inkeys
+    set file [file join $dir pn_$c.par]
+    set p [wave::read_par $file $inkeys]
+    set f0 [dict get $p f0_hz]
+    if {[catch {
+        set d0 [noisefig::read [file join $dir pn_${c}_f0.txt]]
+        lassign [noisefig::factor $d0] f
+        set gp [noisefig::gp $d0 [dict get $p zmag2] $tk]
+        set fc [noisefig::corner [noisefig::read [file join $dir pn_${c}_1m.txt]] 1e6]
+    } msg]} { wave::fail $file $msg }
+    set vb [tcl::mathfunc::max [dict get $p vn_vb1_v] [dict get $p vn_vb2_v] [dict get $p vn_vb3_v]]
+    dict create f0_hz $f0 ad_v [dict get $p ad_v] gp_s $gp dbdw_f [dict get $p dbdw_f] f_noise $f \
+        fc_hz $fc kv_hz_v [dict get $p kv_hz_v] vn_tune_v [dict get $p vn_tune_v] vn_vb_v $vb
+}
+
+proc pn::run {} {
+    variable cases
+    set dir [wave::dir]
+    set err {}
+    set tot {}
+    if {![info exists ::env(SIGNOFF_TEMP)] || ![string is double -strict $::env(SIGNOFF_TEMP)]} {
+        puts stderr "pn: SIGNOFF_TEMP (the run's temperature in C) is not set"
+        return 1
+    }
+    set tk [expr {$::env(SIGNOFF_TEMP) + 273.15}]
+    set leeson::T $tk
+    foreach c $cases {
+        if {[catch {
+            set p [derive $dir $c $tk]
+            set r [case $p [file join $dir pn_$c.par]]
+            puts stderr [format "pn: %s: Q = %.3f, Ps = %.4g mW, F = %.3g, fc = %.4g Hz; at 1 MHz: Leeson %.2f, FM vtune %.2f, FM vb %.2f, total %.2f dBc/Hz" \
+                $c [dict get $r q] [expr {[dict get $r ps] * 1e3}] [dict get $p f_noise] [dict get $p fc_hz] \
+                [dict get $r leeson] [dict get $r fm_tune] [dict get $r fm_vb] [dict get $r total]]
+            lappend tot [dict get $r total]
+        } msg]} {
+            lappend err $msg
+        }
+    }
+    if {[llength $tot] == [llength $cases]} { puts "l1m_dbc_hz = [wave::fmt [tcl::mathfunc::max {*}$tot]]" }
+    foreach e $err { puts stderr "pn: $e" }
+    expr {[llength $err] > 0}
+}
+
+if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
+    exit [pn::run]
+}
