@@ -4,6 +4,7 @@
 #   make signoff       signoff run, whole, on each configuration in signoff/
 #   make noise-match   the feedback-ratio sweep by .noise at tt (table for docs/design-notes.md)
 #   make gneg          the core's conductance against drive amplitude, differential and common mode, at tt
+#   make drain-cap     the tank drain capacitance listed by device at tt (R3)
 #   make pending       the list of what is not met or not built yet
 # Standalone runs (noise-match, gneg) use the kit's combined models at tt, 1.8 V, 27 C, in build/NAME/.
 
@@ -15,7 +16,7 @@ NGSPICE ?= ngspice
 LEAVES := ip/wt_core.spice ip/wt_bias.spice ip/wt_buf.spice ip/wt_ind.spice
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: test sim signoff noise-match gneg pending
+.PHONY: test sim signoff noise-match gneg drain-cap pending
 
 test:
 	tclsh tests/all.tcl
@@ -45,3 +46,7 @@ noise-match: build/noise_match/run.sp
 gneg: build/gneg/run.sp
 	cd build/gneg && $(NGSPICE) -b run.sp > run.log 2>&1 || { tail -20 run.log; exit 1; }
 	tclsh meas/gneg.tcl build/gneg
+
+drain-cap: build/drain_cap/run.sp
+	cd build/drain_cap && $(NGSPICE) -b run.sp > run.log 2>&1 || { tail -20 run.log; exit 1; }
+	@grep -E '_pf = ' build/drain_cap/run.log

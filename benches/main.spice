@@ -1,14 +1,16 @@
 * main: whole wing-tune from cold: en rises, band 0 settles, band switches to 1 and settles
 *
+* The edges sit off the seed's 100 ps grid: a PWL corner a rounding error away from a trrandom
+* breakpoint stopped the run with "timestep too small" at the band edge (design notes).
 * vtune 1.4 V: band 0's lowest frequency and least tank resistance, the weakest point for start-up
-* and swing; band 1 is then compared with band 0 at the same vtune. en rises at 10 ns with a 100 ps
-* edge; band rises at 1.5 us; the run stops at 2.1 us (within the 6 us the plan allows).
+* and swing; band 1 is then compared with band 0 at the same vtune. en rises at 10.05 ns with a 100 ps
+* edge; band rises at 1.50005 us; the run stops at 2.1 us (within the 6 us the plan allows).
 * Seed: the tank's thermal noise, as a seeded random differential current across dp, dn
 * (trrandom repeats run to run): 0.37 uA rms held 100 ps gives 2 sigma^2 ts = 2.7e-23 A^2/Hz,
 * which on the tank (330 Ohm differential, 1.85 pF) is v^2 = S R / 4C = (35 uV)^2, its kT/C.
 * Post: meas/main.tcl prints bands_ok and t90_us from main.dat and main.par.
 * times also in .control (tran, main.par): keep them in step
-.param t_en=10n t_band=1.5u vt_v=1.4
+.param t_en=10.05n t_band=1.50005u vt_v=1.4
 .include $ROOT/ip/wing_tune.spice
 .include $ROOT/benches/divider_load.spice
 venx enx 0 pwl(0 0 {t_en} 0 {t_en+100p} {vdd})
@@ -24,8 +26,8 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=9
 wrdata main.dat v(gp) v(gn)
-echo "t_en 10e-9" > main.par
-echo "t_band 1.5e-6" >> main.par
+echo "t_en 10.05e-9" > main.par
+echo "t_band 1.50005e-6" >> main.par
 echo "t_stop 2.1e-6" >> main.par
 .endc
 .end

@@ -25,7 +25,7 @@ vvtx vtx 0 {vt_v}
 * differential test current for .ac and .noise (0 in the transients): into dp, out of dn
 iac xdut.dn xdut.dp dc 0 ac 1
 .ic v(xdut.dp)={vdd-0.1+0.3} v(xdut.dn)={vdd-0.1-0.3}
-.save v(xdut.dp) v(xdut.dn) v(vtune) v(xdut.xcore.vxp1) v(xdut.xcore.vxp2) v(xdut.xcore.vxp3)
+.save v(xdut.dp) v(xdut.dn)
 .control
 set num_threads=1
 set wr_singlescale
@@ -35,6 +35,9 @@ foreach b 0 1
  foreach t 04 09 14
   let vv = $t / 10
   set par = pn_b{$b}_v{$t}
+* transients save the tank only; .noise needs every vector saved (save all, below)
+  delete all
+  save v(xdut.dp) v(xdut.dn)
   alterparam bsel=$b
   alterparam vt_v=$&vv
   reset
@@ -75,6 +78,7 @@ foreach b 0 1
   echo "dbdw_f $&dbdw" >> {$par}.par
   echo "zmag2 $&zm2" >> {$par}.par
   destroy all
+  save all
   noise v(xdut.dp, xdut.dn) iac lin 1 $f0s $f0s 1
   wrdata {$par}_f0.txt all
   destroy all
@@ -82,12 +86,12 @@ foreach b 0 1
   wrdata {$par}_1m.txt all
   destroy all
   noise v(vtune) iac lin 1 1e6 1e6
-  let vn = onoise_spectrum[0]
+  let vn = onoise_spectrum
   echo "vn_tune_v $&vn" >> {$par}.par
   destroy all
   foreach k 1 2 3
    noise v(xdut.xcore.vxp{$k}) iac lin 1 1e6 1e6
-   let vn = onoise_spectrum[0]
+   let vn = onoise_spectrum
    echo "vn_vb{$k}_v $&vn" >> {$par}.par
    destroy all
   end

@@ -91,14 +91,14 @@ xcg1 pgt vdd sky130_fd_pr__cap_mim_m3_1 w=29 l=29
 xcg2 pgt vdd sky130_fd_pr__cap_mim_m3_1 w=29 l=29
 xmpt pgt en2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* ---- vg replica stack: 4 legs (100 uA) into a W/25 copy of M1 (W=40 L=0.25 nf=8, the same
+* ---- vg replica stack: 4 legs (100 uA) into a W/25 copy of M1 (W=40 L=0.5 nf=8, the same
 * 5 um fingers and current density as M1 at 2.5 mA), diode-connected, above 4.5 kOhm
 * res_high_po: the replica source sits at 0.45 V and vg = 0.45 V + Vgs(M1) tracks M1 over corners.
 xpv1 vg pg vdd wt_bias_pleg
 xpv2 vg pg vdd wt_bias_pleg
 xpv3 vg pg vdd wt_bias_pleg
 xpv4 vg pg vdd wt_bias_pleg
-xm1r vg vg rsp vss sky130_fd_pr__nfet_01v8 w=40 l=0.25 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
+xm1r vg vg rsp vss sky130_fd_pr__nfet_01v8 w=40 l=0.5 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
 xrs rsp vss vss sky130_fd_pr__res_high_po w=1.41 l=18.3
 * vg off switch (discharges the core's 5 pF vg MIM when en = 0).
 xmvg vg enb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58

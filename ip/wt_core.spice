@@ -25,11 +25,13 @@
 xrcm vdd vt sky130_fd_pr__res_generic_po w=10 l=4.15
 
 * ---- gain devices ------------------------------------------------------------------------
-* W = 1000 um, L = 0.25 um, 200 fingers of 5 um: gm about 47 mS at 2.5 mA (gm/Id about 19,
-* moderate inversion); L = 0.25 rather than 0.15 halves the device flicker corner (about 13 MHz
-* against 30 MHz by .noise of the device alone) for 0.58 pF more Cgs, which sits inside C2'.
-xm1 dp vg sp vss sky130_fd_pr__nfet_01v8 w=1000 l=0.25 nf=200 ad=145 as=146.45 pd=1058 ps=1068.58
-xm2 dn vg sn vss sky130_fd_pr__nfet_01v8 w=1000 l=0.25 nf=200 ad=145 as=146.45 pd=1058 ps=1068.58
+* W = 1000 um, L = 0.5 um, 200 fingers of 5 um: gm about 40 mS at 2.5 mA (gm/Id about 16,
+* moderate inversion). L sets the flicker corner that enters the Leeson estimate (R5): the device
+* alone (.noise, build/scratch char2.sh, tt) gives 30 MHz at L = 0.15, 13 MHz at 0.25, 6 MHz at 0.5;
+* pn at tt with L = 0.25 gave -107.3 dBc/Hz with an 11.6 MHz corner, so L = 0.5. Its 2.2 pF of Cgs
+* sits in C2' (C2 is cut to match); its 0.2 pF of drain junction is in the tank.
+xm1 dp vg sp vss sky130_fd_pr__nfet_01v8 w=1000 l=0.5 nf=200 ad=145 as=146.45 pd=1058 ps=1068.58
+xm2 dn vg sn vss sky130_fd_pr__nfet_01v8 w=1000 l=0.5 nf=200 ad=145 as=146.45 pd=1058 ps=1068.58
 
 * vg decoupling: 10 units, 5 pF; keeps the gate an AC ground well below 1 GHz.
 xcg1 vg vss sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6
@@ -44,7 +46,7 @@ xcg9 vg vss sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6
 xcg10 vg vss sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6
 
 * ---- feedback divider --------------------------------------------------------------------
-* C1 = 7 units = 3.47 pF drain to source per half.
+* C1 = 8 units = 3.97 pF drain to source per half.
 xc1p1 dp sp sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6
 xc1p2 dp sp sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6
 xc1p3 dp sp sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6
@@ -52,6 +54,7 @@ xc1p4 dp sp sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6
 xc1p5 dp sp sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6
 xc1p6 dp sp sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6
 xc1p7 dp sp sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6
+xc1p8 dp sp sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6
 xc1n1 dn sn sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6
 xc1n2 dn sn sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6
 xc1n3 dn sn sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6
@@ -59,12 +62,14 @@ xc1n4 dn sn sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6
 xc1n5 dn sn sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6
 xc1n6 dn sn sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6
 xc1n7 dn sn sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6
-* C2 = 4 units = 1.98 pF source to source: C2' = 2 x 1.98 + about 1.3 pF of Cgs, Csb and tail
-* Cdb = 5.3 pF; n = C1 / (C1 + C2') = 0.40 (set by the noise-match sweep, make noise-match).
-xc21 sp sn sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6
-xc22 sp sn sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6
-xc23 sp sn sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6
-xc24 sp sn sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6
+xc1n8 dn sn sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6
+* C2 = 1 MIM of 17.3 x 17.3 um = 0.61 pF source to source. The source node's own capacitance
+* (Cgs and Csb of M1, the tail's drain) is about 3.4 pF with M1 at L = 0.5 (2.8 pF at L = 0.25),
+* so C2' = 2 x 0.61 + 3.4 = 4.6 pF and n = C1 / (C1 + C2') = 0.465 as make noise-match measures it
+* from the .ac (tt): the start-up factor 1 / (n (1 - n)) is at its least (4.0), the small-signal
+* net conductance near its most negative, and the noise factor F (8.4) on the flat part of the
+* sweep; F falls further only as C1 grows and pulls f0 below the band (table in the design notes).
+xc21 sp sn sky130_fd_pr__cap_mim_m3_1 w=17.3 l=17.3
 
 * ---- varactors: 3 sections per half --------------------------------------------------------
 * Section: coupling MIM 2 units (0.99 pF) from the drain to vx; nfet_01v8 W = 100 um, L = 0.5 um,
@@ -103,13 +108,17 @@ xct1 vtune vss sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6
 xct2 vtune vss sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6
 
 * ---- band bank -------------------------------------------------------------------------------
-* Two MIMs of 0.66 pF (w = l = 18.0 um) in series across dp, dn: 0.33 pF per half when in.
+* Two MIMs of 0.44 pF (w = l = 14.6 um) in series across dp, dn: 0.22 pF per half when in, a
+* band step of about 110 MHz (tune at tt: 0.66 pF MIMs stepped 164 MHz and left a 23 MHz gap).
+* The 0.2 pF per half that the smaller bank leaves out of band 0 is put back as a fixed MIM across
+* dp, dn (0.1 pF differential, 0.2 pF per half): band 0 stays, band 1 comes down by about 55 MHz.
+xcfx dp dn sky130_fd_pr__cap_mim_m3_1 w=6.9 l=6.9
 * Switch nfet_01v8 W = 60 um, L = 0.15, 12 fingers: Ron about 10 Ohm at Vgs 1.8 V keeps the
 * bank's Q above 40; off, its 0.04 pF of junction per side sits in series with the MIMs.
 * Terminals biased from vbank through 20 kOhm res_high_po (0.35 x 21 um): RC far below f0.
-xcbp dp xbp sky130_fd_pr__cap_mim_m3_1 w=18.0 l=18.0
+xcbp dp xbp sky130_fd_pr__cap_mim_m3_1 w=14.6 l=14.6
 xsw xbp bandb xbn vss sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=12 ad=8.7 as=10.15 pd=63.48 ps=74.06
-xcbn xbn dn sky130_fd_pr__cap_mim_m3_1 w=18.0 l=18.0
+xcbn xbn dn sky130_fd_pr__cap_mim_m3_1 w=14.6 l=14.6
 xrbp vbank xbp vss sky130_fd_pr__res_high_po_0p35 l=21
 xrbn vbank xbn vss sky130_fd_pr__res_high_po_0p35 l=21
 
