@@ -45,7 +45,7 @@ noise-match: build/noise_match/run.sp
 
 gneg: build/gneg/run.sp
 	cd build/gneg && $(NGSPICE) -b run.sp > run.log 2>&1 || { tail -20 run.log; exit 1; }
-	tclsh meas/gneg.tcl build/gneg
+	SIGNOFF_DIR=build/gneg tclsh meas/gneg.tcl
 
 drain-cap: build/drain_cap/run.sp
 	cd build/drain_cap && $(NGSPICE) -b run.sp > run.log 2>&1 || { tail -20 run.log; exit 1; }

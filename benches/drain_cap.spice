@@ -13,23 +13,23 @@ vs1 s1 0 0.45
 xm1 d1 g1 s1 0 sky130_fd_pr__nfet_01v8 w=1000 l=0.5 nf=200 ad=145 as=146.45 pd=1058 ps=1068.58
 * bank off (band 1): dp - 0.44 pF - switch (gate 0, terminals 0.88 V) - 0.44 pF - dn (dn AC ground)
 vd2 d2 0 dc 1.7 ac 1
-xcbp d2 xbp sky130_fd_pr__cap_mim_m3_1 w=14.6 l=14.6
+xcbp d2 xbp sky130_fd_pr__cap_mim_m3_1 w=14.0 l=14.0
 xsw xbp 0 xbn 0 sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=12 ad=8.7 as=10.15 pd=63.48 ps=74.06
-xcbn xbn 0 sky130_fd_pr__cap_mim_m3_1 w=14.6 l=14.6
+xcbn xbn 0 sky130_fd_pr__cap_mim_m3_1 w=14.0 l=14.0
 rbp xbp vbk 20k
 rbn xbn vbk 20k
 vbk vbk 0 0.88
 * bank on (band 0): same, gate 1.8 V, terminals 0 V
 vd3 d3 0 dc 1.7 ac 1
-xcbp3 d3 xbp3 sky130_fd_pr__cap_mim_m3_1 w=14.6 l=14.6
+xcbp3 d3 xbp3 sky130_fd_pr__cap_mim_m3_1 w=14.0 l=14.0
 xsw3 xbp3 vgon xbn3 0 sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=12 ad=8.7 as=10.15 pd=63.48 ps=74.06
-xcbn3 xbn3 0 sky130_fd_pr__cap_mim_m3_1 w=14.6 l=14.6
+xcbn3 xbn3 0 sky130_fd_pr__cap_mim_m3_1 w=14.0 l=14.0
 rbp3 xbp3 0 20k
 rbn3 xbn3 0 20k
 vgon vgon 0 1.8
 * fixed MIM across dp, dn (dn AC ground)
 vd4 d4 0 dc 1.7 ac 1
-xcfx d4 0 sky130_fd_pr__cap_mim_m3_1 w=6.9 l=6.9
+xcfx d4 0 sky130_fd_pr__cap_mim_m3_1 w=7.6 l=7.6
 .control
 ac lin 1 1.8e9 1.8e9
 let w = 2*pi*1.8e9

@@ -5,8 +5,8 @@
 * dp, dn at the small-signal resonance (.ac, Im Y = 0), peak amplitudes 10 mV to 1 V; the current
 * it drives into dp against its voltage gives G = Re(I1 / V1) of tank and core together: negative
 * at small amplitude (the loop starts), crossing zero near the steady amplitude. Common mode: dp
-* and dn tied to one source at their DC level plus a sine at the common-mode resonance (.ac with
-* equal currents into both drains): G must stay positive (R1: the common-mode loop cannot start).
+* and dn tied to one source at their DC level plus a sine at the peak of the common-mode impedance
+* (.ac with equal currents into both drains): G must stay positive (R1: the common-mode loop cannot start).
 * meas/gneg.tcl takes the fundamentals over the last 10 cycles of each 20 ns run.
 * Run by `make gneg` (typical corner), not by the sign-off.
 .param adm=0 fdm=1.8e9 rdm=1e12 acm=0 fcm=3e9 vdc=1.7 rcm=1e12 dmac=0 cmac=0
@@ -49,8 +49,10 @@ alterparam dmac = 0
 alterparam cmac = 1
 reset
 ac lin 601 1e9 7e9
-let yi = imag(2 / (v(xdut.dp) + v(xdut.dn)))
-meas ac fcmv when yi=0 cross=1
+* the common-mode impedance has no clean Im Y = 0 crossing (Rcm damps it): drive at its peak
+let zc = mag(v(xdut.dp) + v(xdut.dn)) / 2
+let dz = deriv(zc)
+meas ac fcmv when dz=0 fall=1
 set fcms = "$&fcmv"
 destroy all
 alterparam cmac = 0
@@ -68,9 +70,9 @@ foreach k 1 2 3 4 5 6 7 8
  alterparam adm = $&a
  reset
  tran 2.5p 20n 0 2.5p
- let v = v(xdut.dp) - v(xdut.dn)
- let i = -i(vdm)
- wrdata gneg_dm_a{$k}.dat v i
+ let vdrv = v(xdut.dp) - v(xdut.dn)
+ let idrv = -i(vdm)
+ wrdata gneg_dm_a{$k}.dat vdrv idrv
  destroy all
 end
 * common mode
@@ -84,9 +86,9 @@ foreach k 1 2 3 4 5
  alterparam acm = $&a
  reset
  tran 2.5p 20n 0 2.5p
- let v = v(cmx) - $vdcs
- let i = -i(vcm)
- wrdata gneg_cm_a{$k}.dat v i
+ let vdrv = v(cmx) - $vdcs
+ let idrv = -i(vcm)
+ wrdata gneg_cm_a{$k}.dat vdrv idrv
  destroy all
 end
 .endc

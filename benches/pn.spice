@@ -12,8 +12,9 @@
 *     passive conductance gp = S_passive / (4 k T |Z|^2), so Q = omega0 dB/domega / (2 gp);
 *   - .noise of v(dp, dn) at 1 MHz (file _1m.txt): the flicker corner of the gain devices M1, M2 as
 *     1 MHz x (1/f part) / (channel thermal part) of their own contributions;
-*   - .noise at 1 MHz of vtune (the loop filter's 2 kOhm and all else) and of the varactor bias nodes
-*     vx1..vx3 (ladder mirror, tap filters, bias resistors): the FM terms, each times |Kvco|.
+*   - .noise at 1 MHz of vtune (the loop filter's 2 kOhm and all else), of the varactor bias nodes
+*     vx1..vx3 of one half (ladder mirror, tap filters, bias resistors) and of the ladder's taps
+*     vb1..vb3, which feed both halves: the FM terms, each times |Kvco| (meas/pn.tcl).
 * The Leeson terms are summed and printed by meas/pn.tcl: l1m_dbc_hz, the worst of the six.
 .param bsel=0 vt_v=0.9
 .include $ROOT/ip/wing_tune.spice
@@ -93,6 +94,10 @@ foreach b 0 1
    noise v(xdut.xcore.vxp{$k}) iac lin 1 1e6 1e6
    let vn = onoise_spectrum
    echo "vn_vb{$k}_v $&vn" >> {$par}.par
+   destroy all
+   noise v(xdut.vb{$k}) iac lin 1 1e6 1e6
+   let vn = onoise_spectrum
+   echo "vn_tap{$k}_v $&vn" >> {$par}.par
    destroy all
   end
  end

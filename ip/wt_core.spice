@@ -108,17 +108,18 @@ xct1 vtune vss sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6
 xct2 vtune vss sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6
 
 * ---- band bank -------------------------------------------------------------------------------
-* Two MIMs of 0.44 pF (w = l = 14.6 um) in series across dp, dn: 0.22 pF per half when in, a
-* band step of about 110 MHz (tune at tt: 0.66 pF MIMs stepped 164 MHz and left a 23 MHz gap).
-* The 0.2 pF per half that the smaller bank leaves out of band 0 is put back as a fixed MIM across
-* dp, dn (0.1 pF differential, 0.2 pF per half): band 0 stays, band 1 comes down by about 55 MHz.
-xcfx dp dn sky130_fd_pr__cap_mim_m3_1 w=6.9 l=6.9
+* Two MIMs of 0.40 pF (w = l = 14.0 um) in series across dp, dn: about 0.2 pF per half when in, a
+* band step of about 100 MHz (tune at tt: 0.66 pF MIMs stepped 164 MHz and left a 23 MHz gap;
+* 0.44 pF MIMs stepped 111 MHz and left 10 MHz of overlap at ss_hot, where the ranges shrink).
+* The capacitance that the smaller bank leaves out of band 0 is put back as a fixed MIM across
+* dp, dn (0.12 pF differential, 0.24 pF per half): band 0 stays, band 1 comes down.
+xcfx dp dn sky130_fd_pr__cap_mim_m3_1 w=7.6 l=7.6
 * Switch nfet_01v8 W = 60 um, L = 0.15, 12 fingers: Ron about 10 Ohm at Vgs 1.8 V keeps the
 * bank's Q above 40; off, its 0.04 pF of junction per side sits in series with the MIMs.
 * Terminals biased from vbank through 20 kOhm res_high_po (0.35 x 21 um): RC far below f0.
-xcbp dp xbp sky130_fd_pr__cap_mim_m3_1 w=14.6 l=14.6
+xcbp dp xbp sky130_fd_pr__cap_mim_m3_1 w=14.0 l=14.0
 xsw xbp bandb xbn vss sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=12 ad=8.7 as=10.15 pd=63.48 ps=74.06
-xcbn xbn dn sky130_fd_pr__cap_mim_m3_1 w=14.6 l=14.6
+xcbn xbn dn sky130_fd_pr__cap_mim_m3_1 w=14.0 l=14.0
 xrbp vbank xbp vss sky130_fd_pr__res_high_po_0p35 l=21
 xrbn vbank xbn vss sky130_fd_pr__res_high_po_0p35 l=21
 

@@ -45,6 +45,8 @@ proc out::measure {cols par what} {
     list $r $err
 }
 
+# Also reads stress.par (per run: m1_vgs_C, m1_vgd_C, m1_vds_C, sw_vgs_C, sw_vgd_C, volts) and prints
+# m1_vgs_max_v, m1_vgd_max_v, m1_vds_max_v, sw_vgs_max_v, sw_vgd_max_v, the largest over the runs.
 proc out::run {} {
     variable cases
     set dir [wave::dir]
@@ -81,6 +83,20 @@ proc out::run {} {
         if {[llength $v] == [llength $cases]} {
             puts "$name = [wave::fmt [expr {[tcl::mathfunc::$pick {*}$v] * $scale}]]"
         }
+    }
+    # device stress (R6): stress.par holds, per run, the largest |V| of M1 (gate-source, gate-drain,
+    # drain-source) and of the band switch (gate to each terminal); print the largest of each
+    if {[catch {
+        set sfile [file join $dir stress.par]
+        set keys {}
+        foreach q {m1_vgs m1_vgd m1_vds sw_vgs sw_vgd} { foreach c $cases { lappend keys ${q}_$c } }
+        set sp [wave::read_par $sfile $keys]
+        foreach q {m1_vgs m1_vgd m1_vds sw_vgs sw_vgd} {
+            set v [lmap c $cases {dict get $sp ${q}_$c}]
+            puts "${q}_max_v = [wave::fmt [tcl::mathfunc::max {*}$v]]"
+        }
+    } msg]} {
+        lappend err $msg
     }
     foreach e $err { puts stderr "out: $e" }
     expr {[llength $err] > 0}

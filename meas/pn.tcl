@@ -3,15 +3,20 @@
 # Reads, for B in {0,1} and VV in {04,09,14}, from $SIGNOFF_DIR:
 #   pn_bB_vVV.par    f0_hz, ad_v (peak differential amplitude at the tank), kv_hz_v (|Kvco| there),
 #                    dbdw_f (dB/dw of the differential tank admittance), zmag2 (|Z|^2 at f0),
-#                    vn_tune_v, vn_vb1_v .. vn_vb3_v (V/rtHz at 1 MHz on the varactor gates and on
-#                    their three bias nodes);
+#                    vn_tune_v, vn_vb1_v .. vn_vb3_v, vn_tap1_v .. vn_tap3_v (V/rtHz at 1 MHz on the
+#                    varactor gates, on one half's three varactor bias nodes vx_k, and on the
+#                    ladder's taps vb_k that feed both halves);
 #   pn_bB_vVV_f0.txt the .noise dump of v(dp, dn) at f0: F = total / resonator and the resonator's
 #                    conductance gp = S_passive / (4 k T |Z|^2) (meas/noisefig.tcl);
 #   pn_bB_vVV_1m.txt the .noise dump at 1 MHz: the gain devices' flicker corner fc.
 # T is the run's temperature, SIGNOFF_TEMP (C), which must be set. Per case: Q = 2 pi f0 dbdw / (2 gp),
 # Ps = ad^2 gp / 2; at fm = 1 MHz the terms Leeson(F, fc), FM of vtune (Kv vn_tune), FM of the vb
 # ladder (Kv times the largest vn_vbK: an upper bound, the sections' slopes add up to Kv) and their
-# power sum, all in dBc/Hz, go to stderr. Prints l1m_dbc_hz = the highest total over the six
+# power sum, all in dBc/Hz, go to stderr. The vb term: the noise on vx_k is a part c_k common to both
+# halves (the tap, at most min(tap_k, vx_k)) and a part r_k of each half's own (its bias resistor),
+# vx_k^2 = c_k^2 + r_k^2; section k's slope K_k moves f by K_k c_k and each half's own part by
+# K_k r_k / 2, so the FM power is sum_k K_k^2 (c_k^2 + r_k^2 / 2) <= Kv^2 max_k (vx_k^2 + c_k^2) / 2,
+# the sections' slopes having one sign and summing to Kv: an upper bound (pn::vbnoise). Prints l1m_dbc_hz = the highest total over the six
 # cases, only when all six were read. Exit 1 on any failure.
 
 source [file join [file dirname [file normalize [info script]]] wave.tcl]
@@ -21,7 +26,8 @@ source [file join [file dirname [file normalize [info script]]] noisefig.tcl]
 namespace eval pn {
     variable cases {b0_v04 b0_v09 b0_v14 b1_v04 b1_v09 b1_v14}
     variable keys {f0_hz ad_v gp_s dbdw_f f_noise fc_hz kv_hz_v vn_tune_v vn_vb_v}
-    variable inkeys {f0_hz ad_v kv_hz_v dbdw_f zmag2 vn_tune_v vn_vb1_v vn_vb2_v vn_vb3_v}
+    variable inkeys {f0_hz ad_v kv_hz_v dbdw_f zmag2 vn_tune_v vn_vb1_v vn_vb2_v vn_vb3_v
+        vn_tap1_v vn_tap2_v vn_tap3_v}
 }
 
 # One case's parameters -> dict q ps leeson fm_tune fm_vb total (dBc/Hz at FM).
@@ -42,6 +48,17 @@ proc pn::case {p what {fm 1e6}} {
     dict create q $q ps $ps leeson $l fm_tune $lt fm_vb $lb total [leeson::total $l $lt $lb]
 }
 
+# Equivalent FM noise of the varactor bias nodes: sqrt(max_k (vx_k^2 + c_k^2) / 2), c_k = min(tap_k, vx_k).
+proc pn::vbnoise {vx tap} {
+    set x 0.0
+    foreach v $vx t $tap {
+        if {$v < 0 || $t < 0} { error "negative noise density" }
+        set c [expr {min($t, $v)}]
+        set x [expr {max($x, ($v * $v + $c * $c) / 2.0)}]
+    }
+    expr {sqrt($x)}
+}
+
 # One case's bench outputs -> the dict of keys that pn::case takes.
 proc pn::derive {dir c tk} {
     variable inkeys
@@ -54,7 +71,7 @@ proc pn::derive {dir c tk} {
         set gp [noisefig::gp $d0 [dict get $p zmag2] $tk]
         set fc [noisefig::corner [noisefig::read [file join $dir pn_${c}_1m.txt]] 1e6]
     } msg]} { wave::fail $file $msg }
-    set vb [tcl::mathfunc::max [dict get $p vn_vb1_v] [dict get $p vn_vb2_v] [dict get $p vn_vb3_v]]
+    set vb [vbnoise [lmap k {1 2 3} {dict get $p vn_vb${k}_v}] [lmap k {1 2 3} {dict get $p vn_tap${k}_v}]]
     dict create f0_hz $f0 ad_v [dict get $p ad_v] gp_s $gp dbdw_f [dict get $p dbdw_f] f_noise $f \
         fc_hz $fc kv_hz_v [dict get $p kv_hz_v] vn_tune_v [dict get $p vn_tune_v] vn_vb_v $vb
 }

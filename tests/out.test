@@ -53,4 +53,9 @@ test out-window {a power window past the data fails} -body {
     list [dict exists $r power] [dict exists $r amp] [string match "*x.dat: data end at*" $err]
 } -result {0 1 1}
 
+test out-stress {the largest stress of each kind, wherever it sits (last run, or first for sw_vgd)} -body {
+    set r [cases::post out.tcl out_ok]
+    list [fig $r m1_vgs_max_v] [fig $r m1_vgd_max_v] [fig $r m1_vds_max_v] [fig $r sw_vgs_max_v] [fig $r sw_vgd_max_v]
+} -result {1.05 1.55 1.85 1.95 1.5}
+
 cleanupTests

@@ -25,10 +25,18 @@ test pn-e2e-log {each case's Q, Ps, F, fc and terms go to stderr} -body {
         [string match "*b0_v04: Q = 6.900, Ps = 0.8 mW, F = 4, fc = 0 Hz; at 1 MHz: Leeson -121.52, FM vtune -109.76*" $e]
 } -result {6 1}
 
-test pn-e2e-nokey {a par file without vn_vb3_v: failure naming file and key, no figure} -body {
+test pn-e2e-nokey {a par file without vn_tap3_v: failure naming file and key, no figure} -body {
     set r [cases::post pn.tcl pn_nokey]
-    list [dict get $r rc] [dict get $r out] [string match "*pn_nokey/pn_b1_v09.par: required key 'vn_vb3_v' missing*" [dict get $r err]]
+    list [dict get $r rc] [dict get $r out] [string match "*pn_nokey/pn_b1_v09.par: required key 'vn_tap3_v' missing*" [dict get $r err]]
 } -result {1 {} 1}
+
+test pn-vbnoise {bias-node FM noise: a half's own part counts at 1/sqrt(2), the common part fully} -body {
+    list [near [pn::vbnoise {10e-9 0 0} {0 0 0}] [expr {10e-9 / sqrt(2)}] 1e-15] \
+        [near [pn::vbnoise {10e-9 0 0} {10e-9 0 0}] 10e-9 1e-15] \
+        [near [pn::vbnoise {10e-9 0 0} {20e-9 0 0}] 10e-9 1e-15] \
+        [near [pn::vbnoise {4e-9 10e-9 0} {4e-9 0 0}] [expr {10e-9 / sqrt(2)}] 1e-15] \
+        [near [pn::vbnoise {10e-9 4e-9 0} {0 4e-9 0}] [expr {10e-9 / sqrt(2)}] 1e-15]
+} -result {ok ok ok ok ok}
 
 test pn-e2e-nodump {a missing .noise dump: failure naming the file, no figure} -body {
     set r [cases::post pn.tcl pn_nodump]

@@ -239,6 +239,18 @@ proc cases::make_out {} {
     }
     write_par $here/out_ok/out.par $out_par
     write_par $here/out_missing/out.par $out_par
+    # stress: the largest of each quantity sits in a different run, first and last among them
+    set st {runs 6}
+    set i 0
+    foreach name {b0_v04 b0_v09 b0_v14 b1_v04 b1_v09 b1_v14} {
+        foreach q {m1_vgs m1_vgd m1_vds sw_vgs sw_vgd} base {1.0 1.5 1.8 1.9 1.2} {
+            lappend st ${q}_$name [expr {$base + 0.01 * $i}]
+        }
+        incr i
+    }
+    lappend st sw_vgd_b0_v04 1.5
+    set st [dict create {*}$st]
+    write_par $here/out_ok/stress.par $st
 }
 
 # cm: |delta| peaks every quarter period of fr = 2 GHz, at t_after + 0.1 ns + m 0.25 ns; the peaks
@@ -329,9 +341,12 @@ proc cases::make_pn {} {
         foreach dir {pn_ok pn_nokey pn_nodump} {
             set zmag2 [pn_dumps $here/$dir $name $f0 $pn_gp $f $fc]
         }
-        # vb2 carries the case's vb noise, vb1 and vb3 less: pn.tcl takes the largest
+        # vb2 carries the case's vb noise, vb1 and vb3 less: pn.tcl takes the largest; its tap is
+        # louder than the node (all of vb2's noise counts as common), vb3's tap is silent (vb3's own
+        # counts at 1/sqrt(2), below vb2's)
         set pairs [list f0_hz $f0 ad_v [format %.12g $ad] dbdw_f [format %.12g $dbdw] zmag2 $zmag2 \
-            kv_hz_v $kv vn_tune_v $vt vn_vb1_v [expr {$vb / 3}] vn_vb2_v $vb vn_vb3_v [expr {$vb / 2}]]
+            kv_hz_v $kv vn_tune_v $vt vn_vb1_v [expr {$vb / 3}] vn_vb2_v $vb vn_vb3_v [expr {$vb / 2}] \
+            vn_tap1_v [expr {$vb / 3}] vn_tap2_v [expr {1.5 * $vb}] vn_tap3_v 0]
         write_par $here/pn_ok/pn_$name.par $pairs
         write_par $here/pn_nodump/pn_$name.par $pairs
         if {$name eq "b1_v09"} { set pairs [lrange $pairs 0 end-2] }

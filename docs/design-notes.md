@@ -1,0 +1,181 @@
+# wing-tune: design notes
+
+What was designed, why, what failed and how it was fixed. Every figure names its run and its
+source. Unless said otherwise the source is the schematic (ip/*.spice, kind models, no layout) and
+the corner is tt (1.80 V, 27 C). "signoff sim BENCH" stands for
+`signoff sim signoff/wing_tune.toml BENCH --corner tt`; "the full run" for
+`signoff run signoff/wing_tune.toml` (build/signoff/wing_tune/, spec/table.md).
+
+## Core (ip/wt_core.spice)
+
+- **Gain devices M1, M2**: nfet_01v8 W = 1000 um, L = 0.5 um, 200 fingers of 5 um, 2.47 mA each.
+  Device alone at 2.5 mA (.noise of the drain current, build/scratch/char2.sh, not committed): gm
+  47 / 44 / 40 / 38 mS and flicker corner 13 / 10 / 6.3 / 5.0 MHz at L = 0.25 / 0.35 / 0.5 / 0.6 um
+  (W = 1000 um; ngspice bins nfet_01v8 on total W, so one instance stays at or under 1000 um).
+- **Feedback divider**: C1 = 8 MIM units of 0.496 pF (3.97 pF) drain to source; C2 = one MIM of
+  0.61 pF source to source; the source node's own capacitance (Cgs, Csb, the tail's drain) brings
+  C2' to about 4.6 pF and n to 0.465 (make noise-match, from the .ac).
+- **Varactors**: 3 sections per half, nfet_01v8 W = 100 L = 0.5 (gate on vtune, source and drain
+  tied), coupled by 0.99 pF MIM, biased through 9.6 kOhm res_high_po from vb1..vb3 (0.050, 0.396,
+  0.739 V at tt from wt_bias). Small-signal series C of a section 0.10 to 0.37 pF, Q 14 in
+  depletion and 60 in inversion (build/core/cv.sp, tt, not committed).
+- **Band bank**: two 0.44 pF MIMs and an nfet switch W = 60 L = 0.15 across dp, dn, gate on bandb,
+  terminals from vbank through 20 kOhm; a fixed 0.1 pF MIM across dp, dn.
+- **Rcm**: res_generic_po 10 x 4.15 um, 20 Ohm, vdd to vt, nothing on vt (R1).
+
+### Noise match (make noise-match, tt, band 0, vtune 0.9 V)
+
+The whole circuit at its bias; C1 or C2 widened by extra MIMs across dp-sp, dn-sn (dC1) or sp-sn
+(dC2); n measured from the .ac as |v(sp, sn)| / |v(dp, dn)| at the small-signal resonance; F =
+total / resonator noise at f0 from .noise (meas/noisefig.tcl); Gnet = Re Y across the tank.
+
+@NOISEMATCH@
+
+F is flat (8.1 to 8.4) from n = 0.28 to 0.47 while C2 alone moves, and falls only as C1 grows,
+which also pulls f0 down by 65 to 185 MHz, out of the band plan. The core sits at n = 0.465
+(point 4): the start-up factor 1 / (n (1 - n)) is at its least (4.0) and the small-signal
+conductance at its most negative (-2.6 mS), with F on the flat part. What sets F is not M1 alone:
+at f0, M1 and M2 give 44 % of the output noise, the two tails 44 % (each tail is its own device,
+so its noise is differential; at f0 it splits between M1's source and C2'), the resonator 12 %
+(point 4's dump summed by device with noisefig::totals). Lowering the tails' gm (longer L,
+more Vdsat) needs the sources higher than 0.45 V: left for the corner work.
+
+### Negative conductance in transient (make gneg, tt, band 0, vtune 0.9 V)
+
+A sine source across dp, dn at the small-signal resonance 1.804 GHz; G = Re(I1 / V1) of tank and
+core together (meas/gneg.tcl, fundamentals over the last 10 of 36 cycles):
+
+@GNEG@
+
+Negative at small drive (the loop starts), zero near 0.7 V peak differential, where the out and pn
+runs find the steady amplitude at the tank (0.65 to 0.85 V). In common mode (dp, dn tied, driven
+at the peak of the common-mode impedance, 1.15 GHz) G is +34 mS at every drive: Rcm keeps the
+common-mode loop far from starting (R1).
+
+### Drain capacitance by device (make drain-cap, tt, .ac at 1.8 GHz; R3)
+
+| part | per half |
+|---|---|
+| M1 drain (junction and overlap, gate and source at AC ground) | 0.48 pF |
+| buffer follower gate (Cgd + Cgs (1 - A), wt_buf's own .ac) | 0.011 pF |
+| band bank off (band 1), switch junctions in series with the MIMs | 0.06 pF |
+| wire estimate (top cell) and inductor end (wt_ind) | 0.04 pF |
+| drain parasitic, band 1 | 0.59 pF (budget 0.8 pF) |
+| band bank on (band 0) | 0.50 pF |
+| fixed MIM across dp, dn | 0.20 pF |
+| feedback series C1 C2' / (C1 + C2') | about 2.1 pF |
+| varactors, three sections | 0.3 to 1.1 pF small-signal |
+
+### Flicker corner (R5)
+
+pn takes it from the .noise of the whole circuit at its bias: the 1/f part over the channel thermal
+part of M1 and M2's own contributions at 1 MHz, times 1 MHz. At tt: 11.6 MHz with M1 at
+L = 0.25 um (phase noise -107.3 dBc/Hz, a miss), 6.3 MHz at L = 0.5 um (-109.1 dBc/Hz). The corner
+is the device's own; the oscillator's 1/f^3 corner is lower, so the estimate errs on the safe side.
+
+## Bias (ip/wt_bias.spice)
+
+The bias block's own bench is benches/bias.spice (en and band stepped, the core's load stood in by
+an M1 replica on vg and sp; prints vsrc_v, itail_ma, vg_v, vb1..3_v, vbank, bandb, vbuf, the supply
+current with en high and low, the tail gate's time constant and the taps' noise). It is not in the
+sign-off configuration (no row judges it); it ran standalone, wrapped with the kit's models, at tt
+and the four process, supply and temperature corners with nominal res and cap, and with tt devices
+at res and cap high (hh) and low (ll) (build/bias/run_CORNER.sp, not committed). Figures below are
+from those runs, with M1's replica at L = 0.25 um (before M1 moved to 0.5 um; vg is now about
+0.05 V lower, the source level unchanged by construction).
+
+| part | devices | reason |
+|---|---|---|
+| reference | nfet W=20 L=0.8 nf=4 on iref, 3 kOhm between gate and drain | drain near 0.46 V, the tails' Vds, so the 25x ratio has no channel-length error (without it 2.40 mA, -4 %) |
+| tails | nfet W=500 L=0.8 nf=100 per half (25 units) | Vdsat 0.13 to 0.20 V; at 0.30 V (the trough) each keeps 97.5 to 98 % of its current at every corner |
+| tail gate filter | 34 kOhm res_high_po, 2 pF MIM plus the tails' 4.4 pF of gate | tau 0.17 us at tt, 0.21 us at res and cap high (R10: at most 0.25 us) |
+| pfet mirror | unit leg pfet W=160 L=1 nf=32 with 2 kOhm degeneration, master a quarter unit on the tail gate | low Vdsat for ss_cold headroom; the degeneration cuts the legs' noise |
+| vg replica | 4 legs (100 uA) into M1/25 (W=40 L=0.5 nf=8) over 4.5 kOhm | the replica's source at 0.45 V, so the core's sources sit there and follow M1's Vgs |
+| taps | one 12.5 uA half leg per tap into one res_high_po (4, 32, 60 kOhm; 72 kOhm for the 0.9 V tap) | each tap set by one resistor |
+| tap filters | 1 MOhm res_high_po + 5.1 pF MIM per tap, tap legs on their own 1 MOhm + 3.4 pF gate line | 31 kHz corner: 4 to 5 nV/rtHz per tap at 1 MHz (C1) |
+| fast start | a one-shot after en shorts the five 1 MOhm filters for about 3.3 us | taps within 2 % 1.3 to 2.3 us after en instead of 20 us |
+| vbank | transmission gate from the 0.9 V tap, nfet to vss | 0 V in band 0, 0.88 V in band 1 (R6) |
+| band inverter, enable | CMOS from vdd; nfet pull-downs on the tail gate, vg, vbuf; pfet pull-ups on the mirror gates | bandb = NOT band; en = 0 leaves 1.4 nA at tt |
+
+| figure (bias bench, standalone) | tt | ss_hot | ss_cold | ff_cold | ff_hot | tt, hh | tt, ll |
+|---|---|---|---|---|---|---|---|
+| source level on sp (V) | 0.445 | 0.459 | 0.396 | 0.441 | 0.501 | 0.506 | 0.381 |
+| tail current, each (mA) | 2.474 | 2.489 | 2.451 | 2.462 | 2.504 | 2.504 | 2.441 |
+| vb1 / vb2 / vb3 (V) | .050/.396/.739 | .051/.407/.758 | .045/.354/.661 | .049/.392/.731 | .049/.395/.737 | .057/.452/.843 | .042/.337/.629 |
+| vbank band 1 (V) | 0.884 | 0.906 | 0.791 | 0.874 | 0.878 | 1.007 | 0.753 |
+| block supply current, en = 1 / en = 0 (uA) | 270 / 0.001 | 271 / 0.007 | 252 / 0.0001 | 271 / 0.003 | 282 / 3.0 | 271 / 0.002 | 269 / 0.001 |
+| tail gate time constant (us) | 0.172 | 0.190 | 0.143 | 0.151 | 0.202 | 0.206 | 0.140 |
+| vb3 noise at 1 MHz (nV/rtHz) | 4.8 | 5.4 | 4.3 | 4.3 | 5.3 | 4.5 | 5.4 |
+
+Failures met in the bias block, causes and fixes: tails 4 % low (the reference's Vds 0.76 V against
+the tails' 0.45 V; 3 kOhm gate-drain offset added); the pfet mirror 7 % low at ss_cold (the master's
+Vds under a pfet leg dropping 1.38 V; wider legs and half the degeneration, still 23.1 against
+25 uA: open); a single 5 um finger 3.6 % weak against a quarter of the 4-finger unit (W = 5.1,
+trimmed at tt); vb3 8.5 nV/rtHz at 1 MHz from the master's and reference's flicker through the
+shared gate line (the tap legs on their own filtered line: 4.8); taps taking over 20 us to settle
+(the one-shot).
+
+Open in the bias block: every mirrored current runs about 7 % low at ss_cold (a cascode on the
+master would flatten it); at 1.98 V every logic device, every off switch and, with en = 0, every
+pfet leg holds the whole supply, above the 1.95 V that the plan gives as the devices' limit: CMOS
+from a 1.98 V supply cannot keep under it (a question for the specification's owner, listed in
+signoff/pending as a project item); en and band are 1.8 V inputs and at 1.98 V, ff_hot their
+inverters leak about 2.5 uA.
+
+## Buffer, inductor model, divider load (ip/wt_buf.spice, ip/wt_ind.spice, benches/divider_load.spice)
+
+Sizes and reasons are beside the devices in the files. The buffer's own check ran standalone
+(build/buf/bench_CORNER.sp, not committed): dp and dn driven by antiphase 1.8 GHz sines of 0.37 V
+peak through 50 Ohm each, vbuf from a W=5 L=0.5 diode fed 100 uA, outputs into divider_load and the
+top cell's 30 fF; .op, .ac at 1.8 GHz, 12 ns transient.
+
+| corner | output DC (V) | sink (mA) | gain dp to gp | antiphase error (deg) | load on dp (fF) | buffer current (mA) |
+|---|---|---|---|---|---|---|
+| tt | 0.862 | 0.730 | 0.942 | 0.07 | 11.0 | 1.46 |
+| ss_hot | 0.656 | 0.707 | 0.935 | 0.07 | 10.9 | 1.40 |
+| ss_cold | 0.636 | 0.727 | 0.948 | 0.07 | 10.4 | 1.44 |
+| ff_cold | 1.048 | 0.748 | 0.937 | 0.07 | 11.5 | 1.49 |
+| ff_hot | 1.103 | 0.734 | 0.932 | 0.07 | 11.6 | 1.47 |
+
+Failures, causes and fixes: followers W = 24 um left the output trough 10 mV under the sink's
+saturation voltage at ss_hot (Vgs 0.91 V): W = 36 um; at L = 0.15 um the gain stopped near 0.91 for
+any width (DIBL): L = 0.18 um; the divider's gate bias at 1.0 V left its tail 0.2 V: its replica
+gives 1.1 V. The output common mode is 0.64 to 1.10 V, lower than the plan's 0.7 to 1.45 V (the
+followers' Vgs is 0.78 to 0.88 V); the divider AC-couples, so nothing fails, and the pin table
+carries the measured range. Not modelled: the isolated p-well's junction to the deep n-well
+(output to vdd), MIM bottom plates, gate resistance: they come with a drawn buffer.
+
+wt_ind: 2.1 nH with 2.97 Ohm in series (Q 7.95 at 1.8 GHz with its end capacitance, .ac), 20 fF to
+vss at each end; its resistor's .noise is sqrt(4kTR).
+
+## Corners (the full run)
+
+@CORNERS@
+
+## Device stress (R6)
+
+@STRESS@
+
+## Design failures, causes and fixes
+
+1. **Bands 23 MHz apart instead of overlapping** (signoff sim tune, first cut): the bank's two
+   0.66 pF MIMs stepped the frequency by 164 MHz against about 110 MHz planned; band 0 spanned 1.698
+   to 1.807 GHz and band 1 1.830 to 1.971 GHz. Fix: MIMs of 0.44 pF and a fixed 0.1 pF MIM across
+   dp, dn for the capacitance taken out of band 0; overlap now 33.6 MHz at tt.
+2. **Phase noise -107.3 dBc/Hz at tt** (signoff sim pn, M1 at L = 0.25 um): the Leeson term alone was
+   -107.8 dBc/Hz with an 11.6 MHz flicker corner of the gain devices and F of 8 to 10. Fix: M1 at
+   L = 0.5 um (corner 6.3 MHz), C2 cut from 1.25 to 0.61 pF for M1's larger Cgs; -109.1 dBc/Hz.
+3. **main stopped with "timestep too small" at the band edge** (signoff sim main): the band PWL's
+   corner at 1.5001 us fell a rounding error away from a breakpoint of the seed's trrandom source,
+   whose values change every 100 ps. Fix: the en and band edges moved off the 100 ps grid (10.05 ns,
+   1.50005 us).
+4. **pn's .noise found no data** (signoff sim pn): a .save line restricts what ngspice keeps, and
+   .noise then saves nothing. Fix: the transients keep their .save list, `save all` before the
+   noise runs, `delete all` and the list again before the next transient.
+5. **The noise-match sweep at first held the feedback ratio to the budget's 1.3 pF of source
+   capacitance**: measured from the .ac, the source node carries 2.8 pF with M1 at L = 0.25 um
+   (3.4 pF at L = 0.5 um), so the first cut ran at n = 0.34, not 0.40. Fix: C1 and C2 set from the
+   measured n.
+6. **Stress figures read the start of each run** (signoff sim out): the largest |Vgd| of M1 (2.3 V)
+   came from the first 0.4 ns after .ic released the tank. Fix: the stress measures cover the
+   steady window, 40 to 55 ns.
