@@ -14,13 +14,13 @@ the corner is tt (1.80 V, 27 C). "signoff sim BENCH" stands for
   (W = 1000 um; ngspice bins nfet_01v8 on total W, so one instance stays at or under 1000 um).
 - **Feedback divider**: C1 = 8 MIM units of 0.496 pF (3.97 pF) drain to source; C2 = one MIM of
   0.61 pF source to source; the source node's own capacitance (Cgs, Csb, the tail's drain) brings
-  C2' to about 4.6 pF and n to 0.465 (make noise-match, from the .ac).
+  C2' to about 4.6 pF and n to 0.464 (make noise-match, from the .ac).
 - **Varactors**: 3 sections per half, nfet_01v8 W = 100 L = 0.5 (gate on vtune, source and drain
   tied), coupled by 0.99 pF MIM, biased through 9.6 kOhm res_high_po from vb1..vb3 (0.050, 0.396,
   0.739 V at tt from wt_bias). Small-signal series C of a section 0.10 to 0.37 pF, Q 14 in
   depletion and 60 in inversion (build/core/cv.sp, tt, not committed).
-- **Band bank**: two 0.44 pF MIMs and an nfet switch W = 60 L = 0.15 across dp, dn, gate on bandb,
-  terminals from vbank through 20 kOhm; a fixed 0.1 pF MIM across dp, dn.
+- **Band bank**: two 0.40 pF MIMs and an nfet switch W = 60 L = 0.15 across dp, dn, gate on bandb,
+  terminals from vbank through 20 kOhm; a fixed 0.12 pF MIM across dp, dn.
 - **Rcm**: res_generic_po 10 x 4.15 um, 20 Ohm, vdd to vt, nothing on vt (R1).
 
 ### Noise match (make noise-match, tt, band 0, vtune 0.9 V)
@@ -29,10 +29,18 @@ The whole circuit at its bias; C1 or C2 widened by extra MIMs across dp-sp, dn-s
 (dC2); n measured from the .ac as |v(sp, sn)| / |v(dp, dn)| at the small-signal resonance; F =
 total / resonator noise at f0 from .noise (meas/noisefig.tcl); Gnet = Re Y across the tank.
 
-@NOISEMATCH@
+| point | extra C1 (pF) | extra C2 (pF) | f0 (GHz) | n | Gnet (mS) | F | 1 / (n (1 - n)) |
+|---|---|---|---|---|---|---|---|
+| 1 | 0 | 3.0 | 1.604 | 0.280 | -1.19 | 8.19 | 4.97 |
+| 2 | 0 | 1.5 | 1.672 | 0.350 | -1.97 | 8.13 | 4.40 |
+| 3 | 0 | 0.5 | 1.748 | 0.419 | -2.45 | 8.25 | 4.11 |
+| 4 (the core as built) | 0 | 0 | 1.802 | 0.464 | -2.60 | 8.46 | 4.02 |
+| 5 | 1.0 | 0 | 1.738 | 0.523 | -2.48 | 7.58 | 4.01 |
+| 6 | 2.0 | 0 | 1.688 | 0.571 | -2.26 | 7.04 | 4.08 |
+| 7 | 4.0 | 0 | 1.618 | 0.644 | -1.73 | 6.47 | 4.36 |
 
-F is flat (8.1 to 8.4) from n = 0.28 to 0.47 while C2 alone moves, and falls only as C1 grows,
-which also pulls f0 down by 65 to 185 MHz, out of the band plan. The core sits at n = 0.465
+F is flat (8.1 to 8.5) from n = 0.28 to 0.46 while C2 alone moves, and falls only as C1 grows,
+which also pulls f0 down by 65 to 185 MHz, out of the band plan. The core sits at n = 0.464
 (point 4): the start-up factor 1 / (n (1 - n)) is at its least (4.0) and the small-signal
 conductance at its most negative (-2.6 mS), with F on the flat part. What sets F is not M1 alone:
 at f0, M1 and M2 give 44 % of the output noise, the two tails 44 % (each tail is its own device,
@@ -42,15 +50,32 @@ more Vdsat) needs the sources higher than 0.45 V: left for the corner work.
 
 ### Negative conductance in transient (make gneg, tt, band 0, vtune 0.9 V)
 
-A sine source across dp, dn at the small-signal resonance 1.804 GHz; G = Re(I1 / V1) of tank and
+A sine source across dp, dn at the small-signal resonance 1.802 GHz; G = Re(I1 / V1) of tank and
 core together (meas/gneg.tcl, fundamentals over the last 10 of 36 cycles):
 
-@GNEG@
+| mode | peak drive (V) | G (mS) |
+|---|---|---|
+| differential | 0.010 | -2.60 |
+| differential | 0.050 | -2.58 |
+| differential | 0.100 | -2.52 |
+| differential | 0.200 | -2.29 |
+| differential | 0.400 | -1.42 |
+| differential | 0.600 | -0.42 |
+| differential | 0.800 | +0.38 |
+| differential | 1.000 | +0.95 |
+| common | 0.010 | +34.2 |
+| common | 0.100 | +34.5 |
+| common | 0.300 | +36.4 |
 
 Negative at small drive (the loop starts), zero near 0.7 V peak differential, where the out and pn
 runs find the steady amplitude at the tank (0.65 to 0.85 V). In common mode (dp, dn tied, driven
-at the peak of the common-mode impedance, 1.15 GHz) G is +34 mS at every drive: Rcm keeps the
-common-mode loop far from starting (R1).
+at the peak of the common-mode impedance, 1.15 GHz) G is +34 mS at every drive: the common-mode
+loop is far from starting (R1). It stays damped without Rcm too: the planted slip of Rcm at 2 Ohm
+left cm_stable at 40 to 49 dB at every corner, and a scratch variant with Rcm at 0.2 Ohm and vt
+decoupled by 5 pF gave 45.5 dB at tt (signoff sim cm on a patched copy, build/fxA, not committed).
+So R1's failing case does not arise in this core; the common mode's own resonance sits low
+(1.15 GHz), where the inductors' Q is lower, but the cause was not isolated further. Rcm stays,
+as the plan's margin.
 
 ### Drain capacitance by device (make drain-cap, tt, .ac at 1.8 GHz; R3)
 
@@ -61,8 +86,8 @@ common-mode loop far from starting (R1).
 | band bank off (band 1), switch junctions in series with the MIMs | 0.06 pF |
 | wire estimate (top cell) and inductor end (wt_ind) | 0.04 pF |
 | drain parasitic, band 1 | 0.59 pF (budget 0.8 pF) |
-| band bank on (band 0) | 0.50 pF |
-| fixed MIM across dp, dn | 0.20 pF |
+| band bank on (band 0) | 0.47 pF |
+| fixed MIM across dp, dn | 0.24 pF |
 | feedback series C1 C2' / (C1 + C2') | about 2.1 pF |
 | varactors, three sections | 0.3 to 1.1 pF small-signal |
 
@@ -161,21 +186,24 @@ vss at each end; its resistor's .noise is sqrt(4kTR).
 1. **Bands 23 MHz apart instead of overlapping** (signoff sim tune, first cut): the bank's two
    0.66 pF MIMs stepped the frequency by 164 MHz against about 110 MHz planned; band 0 spanned 1.698
    to 1.807 GHz and band 1 1.830 to 1.971 GHz. Fix: MIMs of 0.44 pF and a fixed 0.1 pF MIM across
-   dp, dn for the capacitance taken out of band 0; overlap now 33.6 MHz at tt.
-2. **Phase noise -107.3 dBc/Hz at tt** (signoff sim pn, M1 at L = 0.25 um): the Leeson term alone was
+   dp, dn for the capacitance taken out of band 0; overlap 33.6 MHz at tt.
+2. **Overlap 10.2 MHz at ss_hot** (first full run): the ranges shrink at ss_hot (band 0 98.7 MHz)
+   while the band step stays near 110 MHz. Fix: bank MIMs of 0.40 pF, fixed MIM 0.12 pF; overlap
+   18.3 MHz at ss_hot and 42.1 MHz at tt (signoff sim tune at each), f_min 1.705 GHz at tt.
+3. **Phase noise -107.3 dBc/Hz at tt** (signoff sim pn, M1 at L = 0.25 um): the Leeson term alone was
    -107.8 dBc/Hz with an 11.6 MHz flicker corner of the gain devices and F of 8 to 10. Fix: M1 at
    L = 0.5 um (corner 6.3 MHz), C2 cut from 1.25 to 0.61 pF for M1's larger Cgs; -109.1 dBc/Hz.
-3. **main stopped with "timestep too small" at the band edge** (signoff sim main): the band PWL's
+4. **main stopped with "timestep too small" at the band edge** (signoff sim main): the band PWL's
    corner at 1.5001 us fell a rounding error away from a breakpoint of the seed's trrandom source,
    whose values change every 100 ps. Fix: the en and band edges moved off the 100 ps grid (10.05 ns,
    1.50005 us).
-4. **pn's .noise found no data** (signoff sim pn): a .save line restricts what ngspice keeps, and
+5. **pn's .noise found no data** (signoff sim pn): a .save line restricts what ngspice keeps, and
    .noise then saves nothing. Fix: the transients keep their .save list, `save all` before the
    noise runs, `delete all` and the list again before the next transient.
-5. **The noise-match sweep at first held the feedback ratio to the budget's 1.3 pF of source
+6. **The noise-match sweep at first held the feedback ratio to the budget's 1.3 pF of source
    capacitance**: measured from the .ac, the source node carries 2.8 pF with M1 at L = 0.25 um
    (3.4 pF at L = 0.5 um), so the first cut ran at n = 0.34, not 0.40. Fix: C1 and C2 set from the
    measured n.
-6. **Stress figures read the start of each run** (signoff sim out): the largest |Vgd| of M1 (2.3 V)
+7. **Stress figures read the start of each run** (signoff sim out): the largest |Vgd| of M1 (2.3 V)
    came from the first 0.4 ns after .ic released the tank. Fix: the stress measures cover the
    steady window, 40 to 55 ns.
