@@ -46,7 +46,32 @@ review table).
 
 ## Results
 
-@RESULTS@
+All figures: configuration signoff/wing_tune.toml (kind models), source: schematic (no layout
+yet), from the full run `signoff run signoff/wing_tune.toml` (the CI run of this circuit), build/signoff/wing_tune/spec/table.md; source: schematic. Worst is over the five corners (tt; ss_hot 1.62 V 105 C; ss_cold 1.62 V
+-40 C; ff_cold 1.98 V -40 C; ff_hot 1.98 V 105 C) unless the row is at tt only; mismatch rows are
+30 fixed-seed samples at tt.
+
+| row | bench | limit | result | at | state |
+|---|---|---|---|---|---|
+| main_typical, main_corners: bands that settle (at least 400 mV at the divider, 1.6 to 2.0 GHz, band 1 at least 40 MHz above band 0) | main | at least 2 | 2 | every corner | met |
+| startup (enable to 90 % amplitude) | main | at most 4 us | 1.23 us | ss_cold | met |
+| cm_stable (common-mode kick, fall in 20 ns) | cm | at least 20 dB | 31.1 dB | ff_cold | met |
+| cover_low | tune | at most 1.72 GHz | 1.705 GHz | tt | met |
+| cover_high | tune | at least 1.88 GHz | 1.937 GHz | tt | met |
+| range_band0 / range_band1 | tune | at least 80 MHz | 98.5 / 118.3 MHz | ss_hot | met |
+| overlap | tune | at least 15 MHz | 18.3 MHz | ss_hot | met |
+| kvco_flat_band0 / band1 (max abs K over min abs K) | tune | at most 4 (stretch 2.5) | 1.84 / 1.80 | ff_cold / ff_hot | met, stretch met |
+| phase_noise at 1 MHz (estimate from .noise and Leeson) | pn | at most -108 dBc/Hz | -108.6 dBc/Hz | ff_cold | met |
+| phase_noise_stretch | pn | at most -115 dBc/Hz | -109.6 dBc/Hz | tt | stretch missed |
+| swing (peak differential at the divider's gates) | out | at least 400 mV | 493 mV | ss_hot | met |
+| antiphase | out | at most 5 deg | 0.15 deg | ss_cold | met |
+| power | out | at most 14 mW | 12.66 mW | tt | met |
+| swing / antiphase / power under mismatch | out | as above | 603 mV / 0.28 deg / 12.99 mW | tt samples | met |
+| model_agreement | model | at most 1 % | not built | | pending |
+
+At tt: band 0 1.705 to 1.830 GHz, band 1 1.788 to 1.937 GHz (tune), Kvco -89 to -171 MHz/V.
+The last line of that run is SIGNOFF OPEN: what failed (the model's row, the planted Rcm slip that
+no row catches) is on signoff/pending.
 
 ## Set-up
 

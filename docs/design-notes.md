@@ -175,11 +175,55 @@ vss at each end; its resistor's .noise is sqrt(4kTR).
 
 ## Corners (the full run)
 
-@CORNERS@
+From the full run (`signoff run signoff/wing_tune.toml`, the CI run of this circuit; schematic;
+build/signoff/wing_tune/spec/*/CORNER/post.log). SIGNOFF OPEN: every transistor row met.
+
+| figure | tt | ss_hot | ss_cold | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| main: bands_ok | 2 | 2 | 2 | 2 | 2 |
+| main: t90 (us) | 1.03 | 1.09 | 1.23 | 0.94 | 0.84 |
+| main: band 0 / band 1 at vtune 1.4 V (GHz) | 1.688 / 1.776 | 1.608 / 1.699 | 1.625 / 1.717 | 1.773 / 1.858 | 1.755 / 1.837 |
+| main: band 0 / band 1 swing at the divider (mV) | 624 / 644 | 515 / 535 | 674 / 587 | 700 / 740 | 655 / 719 |
+| cm: damping (dB) | 40.5 | 40.9 | 40.9 | 31.1 | 34.6 |
+| tune: f_min / f_max (GHz) | 1.705 / 1.937 | 1.638 / 1.836 | 1.645 / 1.866 | 1.783 / 2.057 | 1.764 / 2.010 |
+| tune: range band 0 / band 1 (MHz) | 125.1 / 149.7 | 98.5 / 118.3 | 112.0 / 136.0 | 158.9 / 188.1 | 140.8 / 165.8 |
+| tune: overlap (MHz) | 42.1 | 18.3 | 27.5 | 73.1 | 60.6 |
+| tune: Kvco ratio band 0 / band 1 | 1.59 / 1.59 | 1.29 / 1.35 | 1.72 / 1.72 | 1.84 / 1.78 | 1.80 / 1.80 |
+| pn: worst L(1 MHz) (dBc/Hz) | -109.6 | -109.7 | -108.9 | -108.6 | -109.7 |
+| out: swing (mV) / antiphase (deg) | 618 / 0.13 | 493 / 0.14 | 562 / 0.15 | 728 / 0.09 | 679 / 0.08 |
+| out: power (mW) | 12.66 | 11.27 | 11.28 | 14.14 | 14.03 |
+
+Power is a row at tt only (1.8 V, 27 C); at 1.98 V it is 14.0 to 14.1 mW, as the supply scales it.
+The cover rows are at tt only; at ss the bands sit about 65 MHz lower (MIM capacitance high), at
+ff about 80 MHz higher. Mismatch (30 samples at tt): swing 603 to 634 mV, antiphase 0.06 to
+0.28 deg, power 12.43 to 12.99 mW. The worst phase-noise case at every corner is band 1 at vtune
+0.9 V, where Kvco peaks: at ff_cold Leeson -109.9 (Q 9.1, Ps 0.89 mW, F 10.6, flicker corner
+10.3 MHz at -40 C), FM of vtune -121.2, FM of the vb nodes -115.6, total -108.6 dBc/Hz; the margin
+there is 0.6 dB. The main bench's band-0 figure is taken 1.5 us after enable, when the ladder taps
+are within a few per cent (bias bench: within 2 % after 1.3 to 2.3 us), so its band-0 frequency
+sits about 15 MHz under tune's at the same vtune; both bands pass the steady test (5 % in
+amplitude and 0.2 % in frequency over 10 + 10 periods).
+
+Not run yet: the crossings (slow and cold at high supply; fast and hot at low supply; passives
+against transistors), listed in signoff/pending.
 
 ## Device stress (R6)
 
-@STRESS@
+Largest over the six out runs (steady window 40 to 55 ns), full run, schematic:
+
+| corner | M1 Vgs | M1 Vgd | M1 Vds | switch Vgs | switch Vgd |
+|---|---|---|---|---|---|
+| tt | 0.88 | 0.83 | 1.29 | 1.82 | 1.82 |
+| ss_hot | 0.88 | 0.49 | 1.01 | 1.64 | 1.64 |
+| ss_cold | 0.93 | 0.52 | 1.06 | 1.64 | 1.64 |
+| ff_cold | 0.88 | 1.16 | 1.55 | 2.00 | 2.00 |
+| ff_hot | 0.83 | 1.16 | 1.52 | 2.00 | 2.00 |
+
+M1 stays well inside 1.95 V. The band switch's largest figure is in band 0, when it is on: its gate
+at vdd (1.98 V at ff) and its terminals at vbank = 0 V swinging a few tens of mV below ground. Off
+(band 1), with its terminals at 0.88 V, it is far from that. 2.00 V is above the 1.95 V that the
+plan gives for the 1.8 V devices; any gate driven from a 1.98 V supply reaches it, so this stands
+open beside the bias block's logic (signoff/pending, ratings_1v98).
 
 ## Design failures, causes and fixes
 
@@ -207,3 +251,12 @@ vss at each end; its resistor's .noise is sqrt(4kTR).
 7. **Stress figures read the start of each run** (signoff sim out): the largest |Vgd| of M1 (2.3 V)
    came from the first 0.4 ns after .ic released the tank. Fix: the stress measures cover the
    steady window, 40 to 55 ns.
+8. **The planted Rcm slip is not caught** (full run, faults): with Rcm at 2 Ohm cm_stable stays at
+   39.6 to 50.5 dB over the corners. Cause: this core's common-mode loop does not start even without
+   Rcm (see the gneg section). Not a circuit failure: the fault stays in signoff/wing_tune.toml as a
+   listed miss (signoff/pending), and a second planted slip, the tails drawn with twice the fingers
+   (tests/faults/tail_ratio.patch, 23 mW), is caught by the power row.
+9. **The vb FM term at first counted every varactor bias node's noise as if common to both halves**
+   (pn at ff_cold -108.2 dBc/Hz): the bias resistor of each half is its own. Fix in meas/pn.tcl: the
+   tap's noise (common) counts fully, each half's own at 1/sqrt(2), still bounded by abs Kvco; the
+   bench adds .noise of the taps vb1..vb3 (pn at ff_cold -108.6 dBc/Hz).
