@@ -9,7 +9,8 @@
 * Band bank: dp - MIM - nfet switch - MIM - dn; switch gate on bandb (band = 1: bandb = 0, bank
 * out, upper band); switch terminals biased from vbank (0 V on, about 0.9 V off, R6).
 * Rcm from vdd to vt, the inductors' joined supply end, with no decoupling on vt: it damps the
-* common-mode Colpitts loop (R1) while the differential mode sees vt as ground.
+* common-mode Colpitts loop (R1) while the differential mode sees vt as ground. (The loop of this
+* core stays damped without it too: cm_stable 39.6 dB or more with Rcm at 2 Ohm; it is kept as margin.)
 *
 * MIM unit: sky130_fd_pr__cap_mim_m3_1 w=l=15.6 um, (15.6+0.15)^2 x 2 fF/um^2 = 0.496 pF; larger
 * values are repeated units (ready for a common-centroid array).
@@ -29,7 +30,8 @@ xrcm vdd vt sky130_fd_pr__res_generic_po w=10 l=4.15
 * moderate inversion). L sets the flicker corner that enters the Leeson estimate (R5): the device
 * alone (.noise, build/scratch char2.sh, tt) gives 30 MHz at L = 0.15, 13 MHz at 0.25, 6 MHz at 0.5;
 * pn at tt with L = 0.25 gave -107.3 dBc/Hz with an 11.6 MHz corner, so L = 0.5. Its 2.2 pF of Cgs
-* sits in C2' (C2 is cut to match); its 0.2 pF of drain junction is in the tank.
+* sits in C2' (C2 is cut to match); its 0.48 pF of drain junction and overlap is in the tank
+* (make drain-cap).
 xm1 dp vg sp vss sky130_fd_pr__nfet_01v8 w=1000 l=0.5 nf=200 ad=145 as=146.45 pd=1058 ps=1068.58
 xm2 dn vg sn vss sky130_fd_pr__nfet_01v8 w=1000 l=0.5 nf=200 ad=145 as=146.45 pd=1058 ps=1068.58
 
