@@ -25,6 +25,7 @@ sim:
 	signoff sim signoff/wing_tune.toml main --corner tt
 
 signoff:
+	@test -n "$(CONFIGS)" || { echo "make signoff: no configuration in signoff/"; exit 1; }
 	@set -e; for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c; done
 
 pending:

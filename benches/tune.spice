@@ -14,6 +14,11 @@ vvtx vtx 0 pwl(0 0.4 60n 0.4 61n 0.5 120n 0.5 121n 0.6 180n 0.6 181n 0.7 240n 0.
 + 600n 1.3 601n 1.4)
 .include $ROOT/benches/fixture.spice
 .ic v(xdut.dp)={vdd-0.1+0.3} v(xdut.dn)={vdd-0.1-0.3}
+* The divider's gates start with the same swing (0.3 V x the followers' 0.94), about its replica bias
+* (1.10 to 1.13 V over corners): otherwise its 1 pF coupling caps charge to the tank's .ic offset
+* and the gates carry a differential step of -0.56 V that decays with their 21 ns RC into the
+* measuring window (seen in out at ss_hot: still -0.1 V at 40 ns).
+.ic v(gp)={1.115+0.28} v(gn)={1.115-0.28}
 .save v(gp) v(gn)
 .control
 set num_threads=1
