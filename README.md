@@ -58,15 +58,15 @@ yet), from the full run `signoff run signoff/wing_tune.toml` (the CI run of this
 | cm_stable (common-mode kick, fall in 20 ns) | cm | at least 20 dB | 31.1 dB | ff_cold | met |
 | cover_low | tune | at most 1.72 GHz | 1.705 GHz | tt | met |
 | cover_high | tune | at least 1.88 GHz | 1.937 GHz | tt | met |
-| range_band0 / range_band1 | tune | at least 80 MHz | 98.5 / 118.3 MHz | ss_hot | met |
-| overlap | tune | at least 15 MHz | 18.3 MHz | ss_hot | met |
-| kvco_flat_band0 / band1 (max abs K over min abs K) | tune | at most 4 (stretch 2.5) | 1.84 / 1.80 | ff_cold / ff_hot | met, stretch met |
+| range_band0 / range_band1 | tune | at least 80 MHz | 97.6 / 117.5 MHz | ss_hot | met |
+| overlap | tune | at least 15 MHz | 17.4 MHz | ss_hot | met |
+| kvco_flat_band0 / band1 (max abs K over min abs K) | tune | at most 4 (stretch 2.5) | 1.88 / 1.84 | ff_cold / ss_cold | met, stretch met |
 | phase_noise at 1 MHz (estimate from .noise and Leeson) | pn | at most -108 dBc/Hz | -108.6 dBc/Hz | ff_cold | met |
 | phase_noise_stretch | pn | at most -115 dBc/Hz | -109.6 dBc/Hz | tt | stretch missed |
-| swing (peak differential at the divider's gates) | out | at least 400 mV | 493 mV | ss_hot | met |
-| antiphase | out | at most 5 deg | 0.15 deg | ss_cold | met |
+| swing (peak differential at the divider's gates) | out | at least 400 mV | 474 mV | ss_hot | met |
+| antiphase | out | at most 5 deg | 0.20 deg | ss_cold | met |
 | power | out | at most 14 mW | 12.66 mW | tt | met |
-| swing / antiphase / power under mismatch | out | as above | 603 mV / 0.28 deg / 12.99 mW | tt samples | met |
+| swing / antiphase / power under mismatch | out | as above | 590 mV / 0.14 deg / 12.99 mW | tt samples | met |
 | model_agreement | model | at most 1 % | not built | | pending |
 
 At tt: band 0 1.705 to 1.830 GHz, band 1 1.788 to 1.937 GHz (tune), Kvco -89 to -171 MHz/V.

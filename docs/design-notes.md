@@ -175,7 +175,7 @@ vss at each end; its resistor's .noise is sqrt(4kTR).
 
 ## Corners (the full run)
 
-From the full run (`signoff run signoff/wing_tune.toml`, the CI run of this circuit; schematic;
+From the full run (`signoff run signoff/wing_tune.toml`, the last CI run on a clean clone, 1498 s; schematic;
 build/signoff/wing_tune/spec/*/CORNER/post.log). SIGNOFF OPEN: every transistor row met.
 
 | figure | tt | ss_hot | ss_cold | ff_cold | ff_hot |
@@ -185,18 +185,18 @@ build/signoff/wing_tune/spec/*/CORNER/post.log). SIGNOFF OPEN: every transistor 
 | main: band 0 / band 1 at vtune 1.4 V (GHz) | 1.688 / 1.776 | 1.608 / 1.699 | 1.625 / 1.717 | 1.773 / 1.858 | 1.755 / 1.837 |
 | main: band 0 / band 1 swing at the divider (mV) | 624 / 644 | 515 / 535 | 674 / 587 | 700 / 740 | 655 / 719 |
 | cm: damping (dB) | 40.5 | 40.9 | 40.9 | 31.1 | 34.6 |
-| tune: f_min / f_max (GHz) | 1.705 / 1.937 | 1.638 / 1.836 | 1.645 / 1.866 | 1.783 / 2.057 | 1.764 / 2.010 |
-| tune: range band 0 / band 1 (MHz) | 125.1 / 149.7 | 98.5 / 118.3 | 112.0 / 136.0 | 158.9 / 188.1 | 140.8 / 165.8 |
-| tune: overlap (MHz) | 42.1 | 18.3 | 27.5 | 73.1 | 60.6 |
-| tune: Kvco ratio band 0 / band 1 | 1.59 / 1.59 | 1.29 / 1.35 | 1.72 / 1.72 | 1.84 / 1.78 | 1.80 / 1.80 |
+| tune: f_min / f_max (GHz) | 1.705 / 1.937 | 1.638 / 1.836 | 1.645 / 1.865 | 1.783 / 2.057 | 1.764 / 2.010 |
+| tune: range band 0 / band 1 (MHz) | 124.6 / 149.3 | 97.6 / 117.5 | 111.3 / 135.3 | 158.6 / 187.9 | 140.5 / 165.6 |
+| tune: overlap (MHz) | 41.6 | 17.4 | 26.8 | 72.9 | 60.3 |
+| tune: Kvco ratio band 0 / band 1 | 1.68 / 1.65 | 1.42 / 1.45 | 1.88 / 1.84 | 1.88 / 1.81 | 1.80 / 1.80 |
 | pn: worst L(1 MHz) (dBc/Hz) | -109.6 | -109.7 | -108.9 | -108.6 | -109.7 |
-| out: swing (mV) / antiphase (deg) | 618 / 0.13 | 493 / 0.14 | 562 / 0.15 | 728 / 0.09 | 679 / 0.08 |
+| out: swing (mV) / antiphase (deg) | 604 / 0.07 | 474 / 0.14 | 544 / 0.20 | 721 / 0.04 | 670 / 0.04 |
 | out: power (mW) | 12.66 | 11.27 | 11.28 | 14.14 | 14.03 |
 
 Power is a row at tt only (1.8 V, 27 C); at 1.98 V it is 14.0 to 14.1 mW, as the supply scales it.
 The cover rows are at tt only; at ss the bands sit about 65 MHz lower (MIM capacitance high), at
-ff about 80 MHz higher. Mismatch (30 samples at tt): swing 603 to 634 mV, antiphase 0.06 to
-0.28 deg, power 12.43 to 12.99 mW. The worst phase-noise case at every corner is band 1 at vtune
+ff about 80 MHz higher. Mismatch (30 samples at tt): swing 590 to 620 mV, antiphase 0.05 to
+0.14 deg, power 12.43 to 12.99 mW. The worst phase-noise case at every corner is band 1 at vtune
 0.9 V, where Kvco peaks: at ff_cold Leeson -109.9 (Q 9.1, Ps 0.89 mW, F 10.6, flicker corner
 10.3 MHz at -40 C), FM of vtune -121.2, FM of the vb nodes -115.6, total -108.6 dBc/Hz; the margin
 there is 0.6 dB. The main bench's band-0 figure is taken 1.5 us after enable, when the ladder taps
@@ -233,7 +233,7 @@ open beside the bias block's logic (signoff/pending, ratings_1v98).
    dp, dn for the capacitance taken out of band 0; overlap 33.6 MHz at tt.
 2. **Overlap 10.2 MHz at ss_hot** (first full run): the ranges shrink at ss_hot (band 0 98.7 MHz)
    while the band step stays near 110 MHz. Fix: bank MIMs of 0.40 pF, fixed MIM 0.12 pF; overlap
-   18.3 MHz at ss_hot and 42.1 MHz at tt (signoff sim tune at each), f_min 1.705 GHz at tt.
+   18.3 MHz at ss_hot and 42.1 MHz at tt (signoff sim tune at each), f_min 1.705 GHz at tt (17.4 and 41.6 MHz in the last full run, after item 10).
 3. **Phase noise -107.3 dBc/Hz at tt** (signoff sim pn, M1 at L = 0.25 um): the Leeson term alone was
    -107.8 dBc/Hz with an 11.6 MHz flicker corner of the gain devices and F of 8 to 10. Fix: M1 at
    L = 0.5 um (corner 6.3 MHz), C2 cut from 1.25 to 0.61 pF for M1's larger Cgs; -109.1 dBc/Hz.
@@ -260,3 +260,11 @@ open beside the bias block's logic (signoff/pending, ratings_1v98).
    (pn at ff_cold -108.2 dBc/Hz): the bias resistor of each half is its own. Fix in meas/pn.tcl: the
    tap's noise (common) counts fully, each half's own at 1/sqrt(2), still bounded by abs Kvco; the
    bench adds .noise of the taps vb1..vb3 (pn at ff_cold -108.6 dBc/Hz).
+10. **The divider's gates drifted through the measuring window** (review of out_b0_v14.dat at
+    ss_hot, first full runs): the tank's .ic (0.3 V each way) was held while the operating point
+    charged the divider's 1 pF coupling caps, so after release the gates carried a differential
+    step of -0.56 V decaying with their 21 ns RC, still -0.1 V at 40 ns. It inflated out's swing
+    (493 against 474 mV at ss_hot) and biased tune's first Kvco step (ratio 1.29 against 1.42 at
+    ss_hot). Fix: .ic on the gates with the same swing about the divider's bias; the offset in the
+    window is now under 1 mV (signoff sim out and tune at ss_hot). pn and cm read the tank and
+    main starts from rest: unaffected.
