@@ -4,14 +4,15 @@
 #   leeson::ps AD GP            -> signal power in the tank conductance, AD^2 GP / 2 (W; AD peak V)
 #   leeson::leeson FM F0 Q PS F FC
 #                               -> 10 log10[(2 F k T / PS)(1 + (F0 / (2 Q FM))^2)(1 + FC / FM)], dBc/Hz,
-#                                  T = 300 K
+#                                  T = leeson::T, the temperature in K: 300 K is only the
+#                                  default; each run sets it to its own (meas/pn.tcl: SIGNOFF_TEMP)
 #   leeson::fm FM KV VN         -> 10 log10[(KV VN)^2 / (2 FM^2)], dBc/Hz: narrow-band FM by a noise
 #                                  density VN (V/rtHz) on a node of gain KV (Hz/V); -Inf for KV VN = 0
 #   leeson::total L...          -> 10 log10 of the sum of the terms' powers, dBc/Hz
 
 namespace eval leeson {
     variable k 1.380649e-23
-    variable T 300.0
+    variable T 300.0  ;# default only: meas/pn.tcl sets the run's temperature before any estimate
 }
 
 proc leeson::db {p} { expr {$p > 0 ? 10.0 * log10($p) : "-Inf"} }

@@ -19,12 +19,25 @@ if {[file exists [file join $here known-misses.txt]]} {
     close $fh
 }
 
+# Each test file runs with its own empty scratch folder as tcltest's temporary directory (outside the
+# project), and must leave it empty: a file left behind counts as one failure. The folder is removed.
+set tmproot [file join [expr {[info exists ::env(TMPDIR)] && $::env(TMPDIR) ne "" ? $::env(TMPDIR) : "/tmp"}] \
+    wing-tune-tests-[pid]]
+file delete -force $tmproot
+
 set pass 0
 set fail 0
 set misses 0
 foreach file [lsort [glob -nocomplain -directory $here *.test]] {
     set tail [file tail $file]
-    catch {exec [info nameofexecutable] $file -verbose pe 2>@1} out
+    set tmp [file join $tmproot [file rootname $tail]]
+    file mkdir $tmp
+    catch {exec [info nameofexecutable] $file -verbose pe -tmpdir $tmp 2>@1} out
+    set left [glob -nocomplain -directory $tmp *]
+    if {[llength $left] > 0} {
+        puts "$tail: left files in its temporary directory: [lmap f $left {file tail $f}]"
+        incr fail
+    }
     set block {}
     set inblock ""
     foreach line [split $out \n] {
@@ -57,5 +70,6 @@ foreach file [lsort [glob -nocomplain -directory $here *.test]] {
         incr fail
     }
 }
+file delete -force $tmproot
 puts "tests: $pass passed, $fail failed"
 exit [expr {$fail > 0 || $pass + $misses == 0}]

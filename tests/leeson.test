@@ -27,4 +27,21 @@ test leeson-q-scaling {doubling Q lowers the Leeson term by 6.02 dB far inside t
     near [expr {[leeson::leeson 1e6 1.8e9 6.9 0.8e-3 4 0] - [leeson::leeson 1e6 1.8e9 13.8 0.8e-3 4 0]}] 6.02 0.01
 } -result ok
 
+test leeson-temp {the run's temperature counts: 378.15 K (105 C) is 1.00 dB above 300.15 K (27 C)} -body {
+    set leeson::T 300.15
+    set a [leeson::leeson 1e6 1.8e9 6.9 0.8e-3 4 3e6]
+    set leeson::T 378.15
+    set b [leeson::leeson 1e6 1.8e9 6.9 0.8e-3 4 3e6]
+    set leeson::T 300.0
+    near [expr {$b - $a}] [expr {10.0 * log10(378.15 / 300.15)}] 1e-9
+} -result ok
+test leeson-temp-value {+1.0 dB from 27 C to 105 C, not 0 and not twice (a T left at 300 K would give 0)} -body {
+    set leeson::T 300.15
+    set a [leeson::leeson 1e6 1.8e9 6.9 0.8e-3 4 0]
+    set leeson::T 378.15
+    set b [leeson::leeson 1e6 1.8e9 6.9 0.8e-3 4 0]
+    set leeson::T 300.0
+    near [expr {$b - $a}] 1.00 0.01
+} -result ok
+
 cleanupTests

@@ -6,11 +6,8 @@ set here [file dirname [file normalize [info script]]]
 source [file join $here .. meas noisefig.tcl]
 
 proc near {x want tol} { expr {$x ne "" && abs($x - $want) <= $tol ? "ok" : "got '$x', want $want +- $tol"} }
-proc dump {name text} {
-    set f [file join [::tcltest::temporaryDirectory] $name]
-    set fh [open $f w]; puts -nonewline $fh $text; close $fh
-    return $f
-}
+# A scratch dump: makeFile writes it under tcltest's temporary directory, and cleanupTests removes it.
+proc dump {name text} { makeFile [string trimright $text \n] $name }
 set ok [file join $here cases pn_ok]
 
 test noisefig-factor {F = 4 in b0_v04 (passive: inductors and a core resistor; components not counted)} -body {
