@@ -20,3 +20,10 @@ the make targets named; every figure below is from the schematic (kind models, n
 | C1 | The phase-noise bench left out the mirror noise on the varactor bias taps | wt_bias: each tap filtered by 1 MOhm res_high_po and 5.1 pF MIM (31 kHz), tap legs degenerated and on their own filtered gate line; pn takes .noise of every varactor bias node (ladder, filters, bias resistors, flicker included) at 1 MHz and multiplies it by abs Kvco (an upper bound) | fixed: taps 4 to 5 nV/rtHz at 1 MHz; FM of the vb nodes -115.6 dBc/Hz at the worst point (ff_cold, band 1, 0.9 V) |
 | C2 | Band polarity contradictory between blocks; no row detects a reversed or dead band pin | bandb is a port of wt_bias and wt_core and drives the switch gate (band = 1: bank out, upper band); meas/main.tcl counts band 1 only when its settled frequency exceeds band 0's by 40 MHz at the same vtune; tests/main.test case main_b1low | fixed: bands_ok 2 at every corner with band 1 85 to 91 MHz above band 0; tests/main.test main_b1low (band 1 60 MHz below band 0) counts only band 0 |
 | C3 | Swing and start-up checked only at mid tuning; the weakest point is band 0 at vtune 1.4 V | out runs both bands at vtune 0.4, 0.9 and 1.4 V and prints the worst; main runs at vtune 1.4 V | fixed: the weakest point is band 0 at vtune 1.4 V, as the case says: 474 mV at ss_hot, above 400 mV; main at vtune 1.4 V starts at every corner (t90 1.23 us worst) |
+
+## Review of the first circuit (L1 to L9) and of the plan for the drawn core (S1 to S5)
+
+| id | finding | failing case | answered by | state |
+|---|---|---|---|---|
+| L5 | Tests wrote scratch files into the project's root | tests/noisefig.test wrote garb.txt, nop.txt, sum.txt, unk.txt into the root, and they were committed | the four files deleted; tests/noisefig.test writes with tcltest's makeFile; tests/all.tcl runs each test file with its own -tmpdir and fails a file that leaves anything there; build/ is in .gitignore; .ci/run compares `git status --porcelain` before and after make test and make signoff | fixed: make test, 122 tests passed, the work tree unchanged |
+| L7 | meas/leeson.tcl's header said T = 300 K while each run sets its temperature | a reader takes every pn figure to be at 300 K | the header says 300 K is only the default and that meas/pn.tcl sets SIGNOFF_TEMP; tests/leeson.test leeson-temp-value: 378.15 K against 300.15 K gives +1.00 dB | fixed: make test |
