@@ -4,6 +4,7 @@
 #   make signoff       signoff run, whole, on each configuration in signoff/
 #   make noise-match   the feedback-ratio sweep by .noise at tt (table for docs/design-notes.md)
 #   make gneg          the core's conductance against drive amplitude, differential and common mode, at tt
+#                      (full sweep; the sign-off's gneg bench runs the 10 mV drives only)
 #   make drain-cap     the tank drain capacitance listed by device at tt (R3)
 #   make pending       the list of what is not met or not built yet
 # Standalone runs (noise-match, gneg) use the kit's combined models at tt, 1.8 V, 27 C, in build/NAME/.
@@ -44,8 +45,12 @@ noise-match: build/noise_match/run.sp
 	cd build/noise_match && $(NGSPICE) -b run.sp > run.log 2>&1 || { tail -20 run.log; exit 1; }
 	tclsh meas/noise_match.tcl build/noise_match
 
+# the full drive sweep (gfull = 1); the sign-off runs the bench with 10 mV drives only
 gneg: build/gneg/run.sp
-	cd build/gneg && $(NGSPICE) -b run.sp > run.log 2>&1 || { tail -20 run.log; exit 1; }
+	rm -f build/gneg/gneg_*.dat build/gneg/gneg.par
+	sed 's/^\.param gfull=0$$/.param gfull=1/' build/gneg/run.sp > build/gneg/full.sp
+	grep -q '^\.param gfull=1$$' build/gneg/full.sp
+	cd build/gneg && $(NGSPICE) -b full.sp > run.log 2>&1 || { tail -20 run.log; exit 1; }
 	SIGNOFF_DIR=build/gneg tclsh meas/gneg.tcl
 
 drain-cap: build/drain_cap/run.sp

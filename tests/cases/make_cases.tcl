@@ -355,29 +355,60 @@ proc cases::make_pn {} {
     file delete $here/pn_nodump/pn_b0_v14_1m.txt
 }
 
-# gneg: {file vamp g b} in mS; the smallest drive of dm is in a1, of cm in a0. The dm drive is at
-# f0 = 1.8 GHz, the cm drive at f0_cm = 3.1 GHz.
+# gneg: {file vamp g b} in mS; the smallest drive of dm (10 mV) is in a1, of cm in a0. The dm drive
+# is at f0 = 1.8 GHz, the cm drive at f0_cm = 3.1 GHz. gneg_ok: the loop starts (G = -3 mS at
+# 10 mV, g_start_ms = +3); gneg_dead: it does not (G = +1.5 mS at 10 mV, g_start_ms = -1.5);
+# gneg_nocm: no common-mode file; gneg_nodm: no differential file; gneg_no10: the smallest
+# differential drive is 50 mV; gneg_trunc: a differential file cut mid-line; gneg_nof0cm: gneg.par
+# without f0_cm.
 namespace eval cases {
     variable gneg_set {
         dm_a0 0.20 -2.0 5.0
-        dm_a1 0.05 -3.0 5.0
+        dm_a1 0.010 -3.0 5.0
         dm_a2 0.80 -0.5 5.0
         cm_a0 0.05  0.8 -4.0
         cm_a1 0.40  1.2 -4.0
     }
+    variable gneg_par {f0 1.8e9 f0_cm 3.1e9 ncyc 10 vdc 1.7}
+}
+
+proc cases::gneg_file {dir name vamp g b} {
+    set f [expr {[string match cm* $name] ? 3.1e9 : 1.8e9}]
+    write_dat $dir/gneg_$name.dat {time v i} [gneg_wave $f $vamp [expr {$g * 1e-3}] [expr {$b * 1e-3}]]
 }
 
 proc cases::make_gneg {} {
     variable here
     variable gneg_set
-    foreach {name vamp g b} $gneg_set {
-        set f [expr {[string match cm* $name] ? 3.1e9 : 1.8e9}]
-        write_dat $here/gneg_ok/gneg_$name.dat {time v i} \
-            [gneg_wave $f $vamp [expr {$g * 1e-3}] [expr {$b * 1e-3}]]
+    variable gneg_par
+    foreach dir {gneg_ok gneg_dead gneg_nocm gneg_nodm gneg_no10 gneg_trunc gneg_nof0cm} {
+        file delete -force $here/$dir
     }
-    write_par $here/gneg_ok/gneg.par {f0 1.8e9 f0_cm 3.1e9 ncyc 10 vdc 1.7}
-    write_dat $here/gneg_nocm/gneg_dm_a0.dat {time v(drv) i(vdrv)} [gneg_wave 1.8e9 0.05 -3e-3 5e-3]
-    write_par $here/gneg_nocm/gneg.par {f0 1.8e9 ncyc 10}
+    foreach {name vamp g b} $gneg_set {
+        gneg_file $here/gneg_ok $name $vamp $g $b
+        if {[string match cm* $name]} { gneg_file $here/gneg_nodm $name $vamp $g $b }
+    }
+    write_par $here/gneg_ok/gneg.par $gneg_par
+    write_par $here/gneg_nodm/gneg.par $gneg_par
+    gneg_file $here/gneg_dead dm_a0 0.010 1.5 5.0
+    gneg_file $here/gneg_dead dm_a1 0.20 2.5 5.0
+    gneg_file $here/gneg_dead cm_a0 0.010 30.0 -4.0
+    write_par $here/gneg_dead/gneg.par $gneg_par
+    gneg_file $here/gneg_nocm dm_a0 0.010 -3.0 5.0
+    write_par $here/gneg_nocm/gneg.par $gneg_par
+    gneg_file $here/gneg_no10 dm_a0 0.05 -3.0 5.0
+    gneg_file $here/gneg_no10 cm_a0 0.010 30.0 -4.0
+    write_par $here/gneg_no10/gneg.par $gneg_par
+    gneg_file $here/gneg_trunc dm_a0 0.010 -3.0 5.0
+    gneg_file $here/gneg_trunc cm_a0 0.010 30.0 -4.0
+    set fh [open $here/gneg_trunc/gneg_dm_a0.dat r]
+    set text [read $fh]
+    close $fh
+    write_text $here/gneg_trunc/gneg_dm_a0.dat [string range $text 0 end-9]
+    write_par $here/gneg_trunc/gneg.par $gneg_par
+    gneg_file $here/gneg_nof0cm dm_a0 0.010 -3.0 5.0
+    gneg_file $here/gneg_nof0cm cm_a0 0.010 30.0 -4.0
+    write_par $here/gneg_nof0cm/gneg.par {f0 1.8e9 ncyc 10}
 }
 
 # A 1.83 GHz sine of 0.37 V peak about 0.6 V, 24 periods, about 18 samples a period, uneven.

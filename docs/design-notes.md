@@ -268,3 +268,43 @@ open beside the bias block's logic (signoff/pending, ratings_1v98).
     ss_hot). Fix: .ic on the gates with the same swing about the divider's bias; the offset in the
     window is now under 1 mV (signoff sim out and tune at ss_hot). pn and cm read the tank and
     main starts from rest: unaffected.
+
+## Benches: gneg, tuning tail, crossings (L3, L6, L8)
+
+### gneg: the core's start-up bench at every corner (benches/gneg.spice, meas/gneg.tcl)
+
+**Failure: the bench stopped at the slow corners.** The common-mode drive frequency was found by
+`meas ac fcmv when dz=0 fall=1` (dZ/df = 0 over 1 to 7 GHz). The common-mode impedance is nearly
+flat (Rcm damps it: 47 to 53 Ohm from 0.5 to 1.3 GHz at tt) and at ss its peak lies under 1 GHz
+(0.71 GHz at ss_hot), so the search found no zero, `alterparam fcm=` received nothing and ngspice
+voided the run. Fix: the common-mode drive sits at the largest common-mode impedance over 0.2 to
+7 GHz, ends included (`zc ge vecmax(zc)` as a mask over the .ac frequencies: a maximum always
+exists). The differential search stays a measure, the rising zero of Im Y across dp, dn, over a
+sweep widened to 0.8 to 3.2 GHz (the tank spans 1.70 to 1.92 GHz over the corners at band 0,
+0.9 V): below the tank's resonance Y is inductive and above it capacitive, so the crossing exists
+whenever the tank does; with no tank it fails and voids the run, which is the right verdict. Each
+run now lasts 36 drive periods with a maximum step of 1/222 period, so a low common-mode frequency
+gets whole cycles.
+
+The figure of the core's row is `g_start_ms` = -Re(I1 / V1) at 10 mV peak differential, in mS,
+positive when the loop starts (meas/gneg.tcl checks that the smallest differential drive is 9 to
+11 mV peak, else prints no figure). The sign-off's run (`.param gfull=0`) drives 10 mV
+differential and 10 mV common mode only: 4.5 s of simulation a corner. `make gneg` sets gfull = 1
+for the full sweep (8 differential and 5 common-mode levels, 34 s at tt).
+
+Run: `signoff sim CFG gneg --corner C --samples 0` with CFG a scratch copy of
+signoff/wing_tune.toml with the gneg bench added (build/, not committed); schematic, kind models.
+
+| corner | f0 (GHz) | g_start_ms (mS) | common-mode drive (GHz) | common-mode G at 10 mV (mS) |
+|---|---|---|---|---|
+| tt | 1.804 | 2.56 | 1.150 | +34.2 |
+| ss_hot | 1.707 | 1.68 | 0.710 | +31.5 |
+| ss_cold | 1.755 | 2.93 | 0.975 | +32.6 |
+| ff_cold | 1.915 | 3.38 | 1.695 | +31.9 |
+| ff_hot | 1.848 | 2.22 | 1.350 | +34.9 |
+
+The core's row (core_start, at least 1.0 mS) holds on the schematic at every corner; the least
+margin is at ss_hot (1.68 mS). The drawn core's figure comes from signoff/core.toml on the
+extracted core. `make gneg` at tt (standalone, kit's combined models) repeats the earlier table:
+-2.60, -2.58, -2.52, -2.29, -1.42, -0.42, +0.38, +0.95 mS at 0.01 to 1 V differential, +34.3 to
++36.4 mS in common mode (1.145 GHz), f0 1.802 GHz.
