@@ -7,6 +7,12 @@
 #                      (full sweep; the sign-off's gneg bench runs the 10 mV drives only)
 #   make drain-cap     the tank drain capacitance listed by device at tt (R3)
 #   make pending       the list of what is not met or not built yet
+#   make vtstep        the vtune step bench (0.1 V through the loop filter's 2 kOhm, frequency to 10 us):
+#                      the slow tail's size and time constant, at tt and ff_cold (two runs in parallel,
+#                      about 30 minutes; not in CI)
+#   make crossings     each block's shortest bench once at the specification's range crossings (not in CI)
+# vtstep and crossings run through `signoff sim` on benches/standalone.toml (outside signoff/, so that
+# make signoff does not run them): folders build/signoff/standalone.sim.BENCH/spec/BENCH/CORNER/.
 # Standalone runs (noise-match, gneg) use the kit's combined models at tt, 1.8 V, 27 C, in build/NAME/.
 
 SHELL := /bin/bash
@@ -17,7 +23,7 @@ NGSPICE ?= ngspice
 LEAVES := ip/wt_core.spice ip/wt_bias.spice ip/wt_buf.spice ip/wt_ind.spice
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: test sim signoff noise-match gneg drain-cap pending
+.PHONY: test sim signoff noise-match gneg drain-cap pending vtstep crossings
 
 test:
 	tclsh tests/all.tcl
@@ -56,3 +62,15 @@ gneg: build/gneg/run.sp
 drain-cap: build/drain_cap/run.sp
 	cd build/drain_cap && $(NGSPICE) -b run.sp > run.log 2>&1 || { tail -20 run.log; exit 1; }
 	@grep -E '_pf = ' build/drain_cap/run.log
+
+STANDALONE := benches/standalone.toml
+VTSTEP_CORNERS := tt ff_cold
+
+# each corner in its own signoff sim, at once; fails when any of them fails
+vtstep:
+	@set -e; pids=; for c in $(VTSTEP_CORNERS); do \
+	   mkdir -p build/vtstep; \
+	   signoff sim $(STANDALONE) vtstep --corner $$c --samples 0 > build/vtstep/$$c.log 2>&1 & pids="$$pids $$!"; done; \
+	 rc=0; for p in $$pids; do wait $$p || rc=1; done; \
+	 for c in $(VTSTEP_CORNERS); do echo "== vtstep $$c"; grep -E '^(vtstep\.)?(step_df_mhz|tail_frac|tail_tau_us) = |vtstep:|rror' build/vtstep/$$c.log || true; done; \
+	 exit $$rc

@@ -324,6 +324,27 @@ proc cases::pn_dumps {dir name f0 gp f fc} {
     return $zmag2
 }
 
+# The tails' noise at sp (1 MHz): xmtp's own noise is S_own = (i_own zsp)^2, with its .id and
+# .1overf parts beside the total; xmtn (the other tail, its own noise) and the mirror device xmmc
+# stand beside it and must not count. pn_tail: it0, it1, f0 - f1, gm, zsp, vn_gt (see make_pn).
+namespace eval cases {
+    variable pn_tail {it0_a 2.5e-3 it1_a 2.375e-3 df_hz 6e6 gm_tail_s 25e-3 zsp_ohm 25 vn_gt_v 1.2e-9}
+    variable pn_iown [expr {40e-12 * sqrt(2)}]
+}
+
+proc cases::pn_spdump {file iown zsp} {
+    set own [expr {pow($iown * $zsp, 2)}]
+    set other 3e-18
+    write_noise $file [list frequency 1e6 inoise_spectrum 1e-9 \
+        onoise.m.xdut.xbias.xmtp.msky130_fd_pr__nfet_01v8 [expr {sqrt($own)}] \
+        onoise.m.xdut.xbias.xmtp.msky130_fd_pr__nfet_01v8.1overf [expr {sqrt(0.7 * $own)}] \
+        onoise.m.xdut.xbias.xmtp.msky130_fd_pr__nfet_01v8.id [expr {sqrt(0.3 * $own)}] \
+        onoise.m.xdut.xbias.xmtn.msky130_fd_pr__nfet_01v8 [expr {sqrt(0.01 * $own)}] \
+        onoise.m.xdut.xbias.xmmc.msky130_fd_pr__nfet_01v8 [expr {sqrt($other)}] \
+        onoise_r.xdut.xbias.xrt.rbody [expr {sqrt($other)}] \
+        onoise_spectrum [expr {sqrt(1.01 * $own + 2 * $other)}]]
+}
+
 proc cases::write_noise {file cols} {
     set names {}
     set vals {}
@@ -335,24 +356,45 @@ proc cases::make_pn {} {
     variable here
     variable pn_set
     variable pn_gp
+    variable pn_tail
+    variable pn_iown
+    foreach dir {pn_ok pn_nokey pn_nodump pn_nosp pn_notail pn_still} { file delete -force $here/$dir }
     foreach {name f0 q ps f fc kv vt vb} $pn_set {
         set ad [expr {sqrt(2.0 * $ps / $pn_gp)}]
         set dbdw [expr {2.0 * $q * $pn_gp / (2.0 * acos(-1) * $f0)}]
-        foreach dir {pn_ok pn_nokey pn_nodump} {
+        foreach dir {pn_ok pn_nokey pn_nodump pn_nosp pn_notail pn_still} {
             set zmag2 [pn_dumps $here/$dir $name $f0 $pn_gp $f $fc]
+            pn_spdump $here/$dir/pn_${name}_sp.txt $pn_iown [dict get $pn_tail zsp_ohm]
         }
+        # the tails: df/dI = 6 MHz / 0.125 mA = 48 MHz/mA (f falls with iref), i_com = 25 mS x
+        # 1.2 nV = 30 pA, i_own = 56.6 pA: i_tail = sqrt(30^2 + 56.6^2 / 2) = 50 pA/rtHz
+        set tail [list it0_a [dict get $pn_tail it0_a] f1_hz [expr {$f0 - [dict get $pn_tail df_hz]}] \
+            it1_a [dict get $pn_tail it1_a] gm_tail_s [dict get $pn_tail gm_tail_s] \
+            zsp_ohm [dict get $pn_tail zsp_ohm] vn_gt_v [dict get $pn_tail vn_gt_v]]
         # vb2 carries the case's vb noise, vb1 and vb3 less: pn.tcl takes the largest; its tap is
         # louder than the node (all of vb2's noise counts as common), vb3's tap is silent (vb3's own
         # counts at 1/sqrt(2), below vb2's)
         set pairs [list f0_hz $f0 ad_v [format %.12g $ad] dbdw_f [format %.12g $dbdw] zmag2 $zmag2 \
             kv_hz_v $kv vn_tune_v $vt vn_vb1_v [expr {$vb / 3}] vn_vb2_v $vb vn_vb3_v [expr {$vb / 2}] \
-            vn_tap1_v [expr {$vb / 3}] vn_tap2_v [expr {1.5 * $vb}] vn_tap3_v 0]
+            vn_tap1_v [expr {$vb / 3}] vn_tap2_v [expr {1.5 * $vb}] vn_tap3_v 0 {*}$tail]
         write_par $here/pn_ok/pn_$name.par $pairs
         write_par $here/pn_nodump/pn_$name.par $pairs
+        write_par $here/pn_nosp/pn_$name.par $pairs
+        # pn_still: in b0_v09 the tail current did not move with iref (a failed alter)
+        if {$name eq "b0_v09"} {
+            write_par $here/pn_still/pn_$name.par [dict replace $pairs it1_a [dict get $pn_tail it0_a]]
+        } else {
+            write_par $here/pn_still/pn_$name.par $pairs
+        }
+        write_par $here/pn_notail/pn_$name.par $pairs
         if {$name eq "b1_v09"} { set pairs [lrange $pairs 0 end-2] }
         write_par $here/pn_nokey/pn_$name.par $pairs
     }
     file delete $here/pn_nodump/pn_b0_v14_1m.txt
+    file delete $here/pn_nosp/pn_b1_v04_sp.txt
+    # pn_notail: b1_v14's v(sp) dump without the tail xmtp
+    write_noise $here/pn_notail/pn_b1_v14_sp.txt [list frequency 1e6 \
+        onoise.m.xdut.xbias.xmmc.msky130_fd_pr__nfet_01v8 3e-9 onoise_spectrum 3e-9]
 }
 
 # gneg: {file vamp g b} in mS; the smallest drive of dm (10 mV) is in a1, of cm in a0. The dm drive
@@ -409,6 +451,96 @@ proc cases::make_gneg {} {
     gneg_file $here/gneg_nof0cm dm_a0 0.010 -3.0 5.0
     gneg_file $here/gneg_nof0cm cm_a0 0.010 30.0 -4.0
     write_par $here/gneg_nof0cm/gneg.par {f0 1.8e9 ncyc 10}
+}
+
+# vtstep: window files as the bench writes them (six figures, as ngspice's echo prints). The
+# reference run drifts from f0 + 2 MHz down to f0 with 3 us (the oscillation's own start); the step
+# at t_step = 1 us adds Df(x) = Df_end + A exp(-x / tau) + B exp(-x / 20 ns), x = t - t_step, with
+# Df_end = -15 MHz, tau = 5 us, B = +3 MHz (the fast part, gone before the fit starts). vtstep_ok:
+# A = +1.2 MHz (tail_frac +0.08, the frequency keeps falling); vtstep_neg: A = -1.2 MHz (-0.08);
+# vtstep_a2: A = +2.4 MHz; vtstep_tau2: tau = 10 us; vtstep_none: A = 0; each window's frequency
+# carries a pseudo-random error of up to +-1 kHz. vtstep_noref: no reference file; vtstep_garbled:
+# a field of the step file unreadable; vtstep_failmeas: a window whose end crossing was not found
+# (tb = -1); vtstep_rows: the reference file one window short.
+namespace eval cases {
+    variable vt_par {ncyc 50 t_step 1e-6 t_fit 0.3e-6}
+    variable vt_f0 1.85e9
+}
+
+proc cases::vt_fref {t} {
+    variable vt_f0
+    expr {$vt_f0 + 2e6 * exp(-$t / 3e-6)}
+}
+
+proc cases::vt_fstep {a tau t} {
+    set f [vt_fref $t]
+    set x [expr {$t - 1e-6}]
+    if {$x > 0} { set f [expr {$f - 15e6 + $a * exp(-$x / $tau) + 3e6 * exp(-$x / 20e-9)}] }
+    return $f
+}
+
+# Rows {tw dta dspan vtune vb1 vb2 vb3 vx} for the frequency law FCMD (a command prefix taking t);
+# span0 is the first window's span as printed. Returns {span0 rows}.
+proc cases::vt_rows {fcmd {span0 ""} {vstep 0}} {
+    set rows {}
+    for {set k 0} {$k <= 215} {incr k} {
+        set tw [expr {0.2e-6 + 50e-9 * $k}]
+        set f [{*}$fcmd $tw]
+        set dta [expr {(0.1 + 0.8 * [rand]) / $f}]
+        # span: 50 cycles of the frequency at the window's middle (two passes)
+        set sp [expr {50.0 / $f}]
+        for {set i 0} {$i < 2} {incr i} {
+            set fm [expr {[{*}$fcmd [expr {$tw + $dta + $sp / 2}]] + 2e3 * ([rand] - 0.5)}]
+            set sp [expr {50.0 / $fm}]
+        }
+        if {$span0 eq ""} { set span0 [format %.6g $sp] }
+        set on [expr {$tw > 1e-6 ? $vstep : 0.0}]
+        set x [expr {max(0.0, $tw - 1e-6)}]
+        lappend rows [list [format %.6g $tw] [format %.6g $dta] [format %.6g [expr {$sp - $span0}]] \
+            [format %.6g [expr {0.85 + $on}]] [format %.6g [expr {0.05 + 0.1 * $on * exp(-$x / 5e-6)}]] \
+            [format %.6g [expr {0.40 + 0.1 * $on * exp(-$x / 5e-6)}]] [format %.6g [expr {0.75 + 0.1 * $on * exp(-$x / 5e-6)}]] \
+            [format %.6g [expr {0.40 + 0.2 * $on * exp(-$x / 5e-6)}]]]
+    }
+    list $span0 $rows
+}
+
+proc cases::vt_write {file rows} {
+    set text "time dta dspan vtune vb1 vb2 vb3 vx\n"
+    foreach r $rows { append text "[join $r { }]\n" }
+    write_text $file $text
+}
+
+proc cases::make_vtstep {} {
+    variable here
+    variable vt_par
+    # the windows' errors are pseudo-random: seeded, so the cases come out the same each time
+    expr {srand(20261225)}
+    foreach dir {vtstep_ok vtstep_neg vtstep_a2 vtstep_tau2 vtstep_none vtstep_noref vtstep_garbled vtstep_failmeas vtstep_rows} {
+        file delete -force $here/$dir
+    }
+    foreach {dir a tau} {vtstep_ok 1.2e6 5e-6 vtstep_neg -1.2e6 5e-6 vtstep_a2 2.4e6 5e-6 vtstep_tau2 1.2e6 10e-6 vtstep_none 0 5e-6} {
+        lassign [vt_rows cases::vt_fref] span0 ref
+        lassign [vt_rows [list cases::vt_fstep $a $tau] $span0 0.1] - rows
+        vt_write $here/$dir/vtstep_step.dat $rows
+        vt_write $here/$dir/vtstep_ref.dat $ref
+        write_par $here/$dir/vtstep.par [list {*}$vt_par span0 $span0]
+        if {$dir eq "vtstep_ok"} {
+            foreach d {vtstep_noref vtstep_garbled vtstep_failmeas vtstep_rows} {
+                write_par $here/$d/vtstep.par [list {*}$vt_par span0 $span0]
+                vt_write $here/$d/vtstep_step.dat $rows
+                if {$d ne "vtstep_noref"} { vt_write $here/$d/vtstep_ref.dat $ref }
+            }
+            set bad $rows
+            lset bad 100 2 "1.2e-1x"
+            vt_write $here/vtstep_garbled/vtstep_step.dat $bad
+            set bad $rows
+            set tw [lindex $bad 120 0]
+            set ta [expr {$tw + [lindex $bad 120 1]}]
+            lset bad 120 2 [format %.6g [expr {-1 - $ta - $span0}]]
+            vt_write $here/vtstep_failmeas/vtstep_step.dat $bad
+            vt_write $here/vtstep_rows/vtstep_ref.dat [lrange $ref 0 end-1]
+        }
+    }
 }
 
 # A 1.83 GHz sine of 0.37 V peak about 0.6 V, 24 periods, about 18 samples a period, uneven.
@@ -484,5 +616,5 @@ proc cases::post {script {case ""} {cwd ""}} {
 }
 
 if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
-    foreach p {make_bad make_sine make_main make_tune make_out make_cm make_pn make_gneg} { cases::$p }
+    foreach p {make_bad make_sine make_main make_tune make_out make_cm make_pn make_gneg make_vtstep} { cases::$p }
 }
