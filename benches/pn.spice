@@ -15,6 +15,15 @@
 *   - .noise at 1 MHz of vtune (the loop filter's 2 kOhm and all else), of the varactor bias nodes
 *     vx1..vx3 of one half (ladder mirror, tap filters, bias resistors) and of the ladder's taps
 *     vb1..vb3, which feed both halves: the FM terms, each times |Kvco| (meas/pn.tcl).
+*   - the tails' FM term: a third transient with 5 % more current drawn from each of sp and sn
+*     (test sinks beside the tails, 0 A in every other run) gives f1; the tail current is read from
+*     the runs (average drain current of xmtp over the measuring window, plus the sink), so
+*     df/dI = (f1 - f0) / (I1 - I0) (I: one tail's current, both tails moving together). Only the
+*     tails move: iref itself would also move vg, vbuf and the vb taps. The tail's noise current at
+*     1 MHz is its own channel noise (xmtp's contribution to v(sp) in a .noise dump, file _sp.txt,
+*     over |Z| at sp from .ac with 1 A into sp) and the noise of its gate line gt times its gm
+*     (.noise of v(gt); gm at the operating point): the gate part is common to both tails, the
+*     own part is each tail's (meas/pn.tcl).
 * The Leeson terms are summed and printed by meas/pn.tcl: l1m_dbc_hz, the worst of the six.
 .param bsel=0 vt_v=0.9
 .include $ROOT/ip/wing_tune.spice
@@ -25,8 +34,12 @@ vvtx vtx 0 {vt_v}
 .include $ROOT/benches/fixture.spice
 * differential test current for .ac and .noise (0 in the transients): into dp, out of dn
 iac xdut.dn xdut.dp dc 0 ac 1
+* test sinks beside the tails: dc for df/dI (0 but in that run), ac 1 A into sp for |Z| at sp (0 but
+* in that .ac)
+itsp xdut.sp 0 dc 0 ac 0
+itsn xdut.sn 0 dc 0
 .ic v(xdut.dp)={vdd-0.1+0.3} v(xdut.dn)={vdd-0.1-0.3}
-.save v(xdut.dp) v(xdut.dn)
+.save v(xdut.dp) v(xdut.dn) v(xdut.sp) @m.xdut.xbias.xmtp.msky130_fd_pr__nfet_01v8[id]
 .control
 set num_threads=1
 set wr_singlescale
@@ -38,7 +51,7 @@ foreach b 0 1
   set par = pn_b{$b}_v{$t}
 * transients save the tank only; .noise needs every vector saved (save all, below)
   delete all
-  save v(xdut.dp) v(xdut.dn)
+  save v(xdut.dp) v(xdut.dn) v(xdut.sp) @m.xdut.xbias.xmtp.msky130_fd_pr__nfet_01v8[id]
   alterparam bsel=$b
   alterparam vt_v=$&vv
   reset
@@ -47,11 +60,15 @@ foreach b 0 1
   meas tran tper trig vd val=0 rise=1 td=30n targ vd val=0 rise=21 td=30n
   meas tran vmax max vd from=30n to=45n
   meas tran vmin min vd from=30n to=45n
+  let it0 = -1
+  meas tran it0 avg @m.xdut.xbias.xmtp.msky130_fd_pr__nfet_01v8[id] from=30n to=45n
   let f0 = 20 / tper
   let ad = (vmax - vmin) / 2
   set f0s = "$&f0"
   echo "f0_hz $&f0" > {$par}.par
   echo "ad_v $&ad" >> {$par}.par
+  echo "it0_a $&it0" >> {$par}.par
+  set it0s = "$&it0"
   destroy all
 * |Kvco| from a second run 50 mV inside the range
   if vv > 1.3
@@ -69,6 +86,34 @@ foreach b 0 1
   destroy all
   alterparam vt_v=$&vv
   reset
+* the tails' df/dI: 5 % more current from each tail node (reset takes the sinks back to 0)
+  let isk = $it0s * 0.05
+  alter @itsp[dc] = $&isk
+  alter @itsn[dc] = $&isk
+  tran 2.5p 45n 0 2.5p
+  let vd = v(xdut.dp) - v(xdut.dn)
+  let tper = -1
+  let it1 = -1
+  meas tran tper trig vd val=0 rise=1 td=30n targ vd val=0 rise=21 td=30n
+  meas tran it1 avg @m.xdut.xbias.xmtp.msky130_fd_pr__nfet_01v8[id] from=30n to=45n
+  let f1 = 20 / tper
+  echo "f1_hz $&f1" >> {$par}.par
+  echo "it1_a $&it1" >> {$par}.par
+  echo "isink_a $&isk" >> {$par}.par
+  destroy all
+  reset
+  op
+  let gmt = @m.xdut.xbias.xmtp.msky130_fd_pr__nfet_01v8[gm]
+  echo "gm_tail_s $&gmt" >> {$par}.par
+  destroy all
+  alter @iac[acmag] = 0
+  alter @itsp[acmag] = 1
+  ac lin 1 1e6 1e6
+  let zsp = mag(v(xdut.sp))
+  echo "zsp_ohm $&zsp" >> {$par}.par
+  destroy all
+  alter @itsp[acmag] = 0
+  alter @iac[acmag] = 1
   let fa = $f0s * 0.995
   let fb = $f0s * 1.005
   ac lin 3 $&fa $&fb
@@ -85,6 +130,13 @@ foreach b 0 1
   destroy all
   noise v(xdut.dp, xdut.dn) iac lin 1 1e6 1e6 1
   wrdata {$par}_1m.txt all
+  destroy all
+  noise v(xdut.sp) iac lin 1 1e6 1e6 1
+  wrdata {$par}_sp.txt all
+  destroy all
+  noise v(xdut.xbias.gt) iac lin 1 1e6 1e6
+  let vn = onoise_spectrum
+  echo "vn_gt_v $&vn" >> {$par}.par
   destroy all
   noise v(vtune) iac lin 1 1e6 1e6
   let vn = onoise_spectrum

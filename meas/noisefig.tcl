@@ -15,6 +15,8 @@
 #                                     devices xm1, xm2 (varactors, their bias resistors, the bank)
 #   noisefig::factor D             -> {F S_total S_passive}: F = S_total / S_passive at the output
 #   noisefig::gp D ZMAG2 T         -> passive conductance across the output, S_passive / (4 k T |Z|^2)
+#   noisefig::part D PATTERN       -> S in V^2/Hz of the devices whose path matches PATTERN (string
+#                                     match); fails when none matches or the totals do not add up
 #   noisefig::corner D F           -> flicker corner of the gain devices: F x sum(1/f part) /
 #                                     sum(channel thermal part) of xm1, xm2 (both reach the output
 #                                     by the same path, so the ratio needs no transfer function)
@@ -100,6 +102,22 @@ proc noisefig::gp {d zmag2 t} {
     lassign [factor $d] f tot pas
     if {$zmag2 <= 0 || $t <= 0} { error "noisefig: |Z|^2 = $zmag2 and T = $t must be positive" }
     expr {$pas / (4.0 * $k * $t * $zmag2)}
+}
+
+proc noisefig::part {d pattern} {
+    set tot [expr {pow([dict get $d onoise_spectrum], 2)}]
+    set sum 0.0
+    set s 0.0
+    set seen 0
+    dict for {p v} [totals $d] {
+        set sum [expr {$sum + $v}]
+        if {[string match $pattern $p]} { set s [expr {$s + $v}]; incr seen }
+    }
+    if {abs($sum - $tot) > 0.01 * $tot} {
+        error "noisefig: device totals add to $sum, onoise_spectrum^2 is $tot"
+    }
+    if {$seen == 0} { error "noisefig: no generator matches $pattern" }
+    return $s
 }
 
 proc noisefig::corner {d freq} {

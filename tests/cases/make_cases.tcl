@@ -326,9 +326,9 @@ proc cases::pn_dumps {dir name f0 gp f fc} {
 
 # The tails' noise at sp (1 MHz): xmtp's own noise is S_own = (i_own zsp)^2, with its .id and
 # .1overf parts beside the total; xmtn (the other tail, its own noise) and the mirror device xmmc
-# stand beside it and must not count. pn_tail: it0, it1, f0 - f1, gm, zsp, vn_gt (see make_pn).
+# stand beside it and must not count. pn_tail: it0, it1, isink, f1 - f0, gm, zsp, vn_gt (make_pn).
 namespace eval cases {
-    variable pn_tail {it0_a 2.5e-3 it1_a 2.375e-3 df_hz 6e6 gm_tail_s 25e-3 zsp_ohm 25 vn_gt_v 1.2e-9}
+    variable pn_tail {it0_a 2.5e-3 it1_a 2.495e-3 isink_a 0.13e-3 df_hz -6e6 gm_tail_s 25e-3 zsp_ohm 25 vn_gt_v 1.2e-9}
     variable pn_iown [expr {40e-12 * sqrt(2)}]
 }
 
@@ -366,10 +366,11 @@ proc cases::make_pn {} {
             set zmag2 [pn_dumps $here/$dir $name $f0 $pn_gp $f $fc]
             pn_spdump $here/$dir/pn_${name}_sp.txt $pn_iown [dict get $pn_tail zsp_ohm]
         }
-        # the tails: df/dI = 6 MHz / 0.125 mA = 48 MHz/mA (f falls with iref), i_com = 25 mS x
-        # 1.2 nV = 30 pA, i_own = 56.6 pA: i_tail = sqrt(30^2 + 56.6^2 / 2) = 50 pA/rtHz
-        set tail [list it0_a [dict get $pn_tail it0_a] f1_hz [expr {$f0 - [dict get $pn_tail df_hz]}] \
-            it1_a [dict get $pn_tail it1_a] gm_tail_s [dict get $pn_tail gm_tail_s] \
+        # the tails: the sink of 0.13 mA moves the tail device by -5 uA, the tail current by
+        # 0.125 mA, and f by -6 MHz: df/dI = -48 MHz/mA; i_com = 25 mS x 1.2 nV = 30 pA,
+        # i_own = 56.6 pA: i_tail = sqrt(30^2 + 56.6^2 / 2) = 50 pA/rtHz
+        set tail [list it0_a [dict get $pn_tail it0_a] f1_hz [expr {$f0 + [dict get $pn_tail df_hz]}] \
+            it1_a [dict get $pn_tail it1_a] isink_a [dict get $pn_tail isink_a] gm_tail_s [dict get $pn_tail gm_tail_s] \
             zsp_ohm [dict get $pn_tail zsp_ohm] vn_gt_v [dict get $pn_tail vn_gt_v]]
         # vb2 carries the case's vb noise, vb1 and vb3 less: pn.tcl takes the largest; its tap is
         # louder than the node (all of vb2's noise counts as common), vb3's tap is silent (vb3's own
@@ -380,9 +381,9 @@ proc cases::make_pn {} {
         write_par $here/pn_ok/pn_$name.par $pairs
         write_par $here/pn_nodump/pn_$name.par $pairs
         write_par $here/pn_nosp/pn_$name.par $pairs
-        # pn_still: in b0_v09 the tail current did not move with iref (a failed alter)
+        # pn_still: in b0_v09 the tail current did not move (the sink's alter failed: 0 A)
         if {$name eq "b0_v09"} {
-            write_par $here/pn_still/pn_$name.par [dict replace $pairs it1_a [dict get $pn_tail it0_a]]
+            write_par $here/pn_still/pn_$name.par [dict replace $pairs it1_a [dict get $pn_tail it0_a] isink_a 0]
         } else {
             write_par $here/pn_still/pn_$name.par $pairs
         }
