@@ -269,7 +269,12 @@ open beside the bias block's logic (signoff/pending, ratings_1v98).
     window is now under 1 mV (signoff sim out and tune at ss_hot). pn and cm read the tank and
     main starts from rest: unaffected.
 
-## Benches: gneg, tuning tail, crossings (L3, L6, L8)
+## Benches: tuning memory, crossings, tail FM
+
+The benches of the review's L3, L6, L8 and L9. Runs are `signoff sim` (schematic, kind models,
+`--samples 0`) unless said otherwise; standalone runs (`make vtstep`, `make crossings`) go through
+`signoff sim` on benches/standalone.toml, a configuration outside signoff/ with the same model
+header, so nothing there is judged.
 
 ### gneg: the core's start-up bench at every corner (benches/gneg.spice, meas/gneg.tcl)
 
@@ -308,3 +313,67 @@ margin is at ss_hot (1.68 mS). The drawn core's figure comes from signoff/core.t
 extracted core. `make gneg` at tt (standalone, kit's combined models) repeats the earlier table:
 -2.60, -2.58, -2.52, -2.29, -1.42, -0.42, +0.38, +0.95 mS at 0.01 to 1 V differential, +34.3 to
 +36.4 mS in common mode (1.145 GHz), f0 1.802 GHz.
+
+### The tails' FM term in the pn estimate (L9; benches/pn.spice, meas/pn.tcl)
+
+The tail current sets the swing, and the swing moves the frequency (the varactors' and the
+junctions' large-signal C), so the tails' noise current at 1 MHz is FM. Per case (band, vtune) the
+pn bench now adds:
+
+- a third 45 ns transient with a test sink of 5 % of the tail current beside each tail (sp and sn
+  to ground, 0 A in every other run): f1, and xmtp's average drain current. Only the tails move;
+  stepping iref instead (the first try) also moves vg, vbuf and the vb taps, whose own effect on f
+  would have been charged to the tails. The tail current I (one tail, both moving together) is read
+  from the runs (xmtp's current plus the sink), df/dI = (f1 - f0) / (I1 - I0).
+- the tail's noise current at 1 MHz: the gate line's noise, .noise of v(gt) times xmtp's gm at the
+  operating point (common to both tails), and xmtp's own channel noise (its contribution to v(sp)
+  from a .noise dump, over |Z| at sp from .ac with 1 A into sp). One tail's own noise moves f half
+  as much as both tails together: i_tail = sqrt(i_com^2 + i_own^2 / 2).
+- the term leeson::fm(1 MHz, |df/dI|, i_tail), printed as `FM tail` in the pn log beside the others
+  and added to the total as the vb term is. Known-answer tests in tests/pn.test (-48 MHz/mA x
+  50 pA/rtHz = -115.41 dBc/Hz; the own part at 1/sqrt(2); the sink counted; failures).
+
+Run: signoff sim pn at tt and ff_cold, schematic of the first circuit (main at e22a100):
+
+| corner | df/dI (MHz/mA) | i_com (pA/rtHz) | i_own (pA/rtHz) | FM tail (dBc/Hz) | Leeson (dBc/Hz) | l1m_dbc_hz |
+|---|---|---|---|---|---|---|
+| tt | +16.6 to +24.9 | 475 | 71 | -105.1 to -101.5 | -110.4 to -110.7 | -100.96 (b1, 0.9 V) |
+| ff_cold | +28.6 to +34.1 | 527 | 76 | -99.4 to -98.1 | -109.8 to -110.1 | -97.60 (b1, 0.9 V) |
+
+**Failure found: the tails' gate line is loud at 1 MHz.** With the term added, phase_noise misses
+by 7 dB (tt) to 10 dB (ff_cold); the tail term is 9 to 12 dB above the Leeson term. The gate line gt
+carries 18.4 nV/rtHz at 1 MHz (tt; .noise of v(gt) by generator, a scratch deck in /tmp): the 34 kOhm
+gate filter resistor xrt 68 % (its 23.7 nV/rtHz is cut only to 0.59 of itself at 1 MHz, the filter's
+corner being 0.73 MHz), the reference device xmref 23 % (mostly flicker), the mirror master xmmc 8 %.
+The tails' gm (25.8 mS) turns that into 475 pA/rtHz, common to both halves, against 71 pA/rtHz of
+the tail's own noise. Cause: the gate filter's time constant is bounded by R10 (0.25 us at most)
+and its R was chosen large with a small C, so its thermal noise passes at 1 MHz. What would cure it
+(circuit, not bench): the same time constant with R ten times smaller and C ten times larger
+(noise density past the corner falls as sqrt(4kT/R) / (2 pi f C)), or a lower gm/Id in the tails
+(source degeneration in res_high_po), or both. The gate noise also reaches vg through xmmc and the
+pfet mirror (v(sp) at 1 MHz is mostly that path, not the tails): that path is in no term of the
+estimate. Listed in signoff/pending (phase_noise) with these figures until the circuit is mended.
+
+### Swing with iref 10 % low: the out90 bench and the swing_iref90 row (L9)
+
+benches/out90.spice is the out deck with a second source beside the fixture's, taking 10 uA from its
+node: 90 uA into the pin (89.25 uA read in the run: the fixture's 1 MOhm takes 0.75 uA, as at
+100 uA) through the same 1 MOhm and 1 pF. meas/out.tcl measures it unchanged. The row swing_iref90
+(out90.amp_diff_mv at least 400 mV, every corner) is a row of the project's own configuration,
+signoff/wing_tune.toml (`signoff validate` accepts it; the lock is not touched).
+
+Run: signoff sim out90 at each corner, schematic of the first circuit:
+
+| corner | amp_diff_mv | phase_err_deg | power_mw |
+|---|---|---|---|
+| tt | 522.9 | 0.07 | 11.28 |
+| ss_hot | 391.4 | 0.13 | 10.06 |
+| ss_cold | 472.6 | 0.20 | 10.06 |
+| ff_cold | 637.0 | 0.04 | 12.60 |
+| ff_hot | 578.6 | 0.04 | 12.50 |
+
+The row misses at ss_hot only (391.4 mV, 8.6 mV short; in pending with its figure). The review's
+382 mV came from a power-up at band 0, 1.4 V; out90 starts near steady state and reads the last 20
+cycles of each of its six runs, so the figures differ a little. The circuit is mended by its own
+work; the row stays as it is.
+
