@@ -30,7 +30,7 @@ vvtx vtx 0 pwl(0 {vt0} 1u {vt0} 1.001u {vt0+dvt})
 .include $ROOT/benches/fixture.spice
 .ic v(xdut.dp)={vdd-0.1+0.3} v(xdut.dn)={vdd-0.1-0.3}
 .ic v(gp)={1.115+0.28} v(gn)={1.115-0.28}
-.save v(gp) v(gn) v(xdut.vtune) v(xdut.vb1) v(xdut.vb2) v(xdut.vb3) v(xdut.xcore.vxp2)
+.save v(gp) v(gn) v(vtune) v(xdut.vb1) v(xdut.vb2) v(xdut.vb3) v(xdut.xcore.vxp2)
 .control
 set num_threads=1
 set wr_singlescale
@@ -44,7 +44,7 @@ foreach run step ref
  compose tws start=0.2e-6 stop=10.95e-6 step=50e-9
  let nw = length(tws)
  let k = 0
- echo "time dta dspan vtune vb1 vb2 vb3 vx" > vtstep_$run.dat
+ echo "time dta dspan vtune vb1 vb2 vb3 vx" > vtstep_{$run}.dat
  while k < nw
   let tw = tws[k]
   let ta = -1
@@ -63,12 +63,12 @@ foreach run step ref
   let vb2w = -1
   let vb3w = -1
   let vxw = -1
-  meas tran vtw avg v(xdut.vtune) from=$&ta to=$&tb
+  meas tran vtw avg v(vtune) from=$&ta to=$&tb
   meas tran vb1w avg v(xdut.vb1) from=$&ta to=$&tb
   meas tran vb2w avg v(xdut.vb2) from=$&ta to=$&tb
   meas tran vb3w avg v(xdut.vb3) from=$&ta to=$&tb
   meas tran vxw avg v(xdut.xcore.vxp2) from=$&ta to=$&tb
-  echo "$&tw $&dta $&dsp $&vtw $&vb1w $&vb2w $&vb3w $&vxw" >> vtstep_$run.dat
+  echo "$&tw $&dta $&dsp $&vtw $&vb1w $&vb2w $&vb3w $&vxw" >> vtstep_{$run}.dat
   let k = k + 1
  end
  destroy all
