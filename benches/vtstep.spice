@@ -14,8 +14,12 @@
 * the frequency keeps moving the way the step took it) and tail_tau_us.
 * Written data stay small: per window the start time (tw, the nominal), dta = first crossing - tw,
 * and dspan = (50th crossing after it - first) - span0, span0 the first window's span as printed
-* in vtstep.par: differences keep the digits that `echo` would cut (six figures). A failed
-* measure leaves -1 (each is preset), which the script refuses.
+* in vtstep.par: differences keep the digits that `echo` would cut (six figures). A measure's
+* result keeps only 7 significant figures (ngspice formats it with %e): an absolute crossing time
+* near 10 us then has a 10 ps grain, 690 kHz on a 50-cycle window, as the first runs showed. So
+* dta and the span are measured as differences (trig/targ: trig at tw; first crossing to the 51st),
+* whose 7 figures leave a 10 fs grain on the span (0.7 kHz). A failed measure leaves -1 (each is
+* preset), which the script refuses.
 * Cost: two runs of t_step + 10.05 us at a 5 ps maximum step (about 110 points a period) with the
 * KLU solver, about 15 minutes each at tt. Against 2.5 ps (the other benches' step) the 5 ps step
 * reads the frequency 212 ppm low over 50 cycles (tt, 40 ns run): a scale error common to both runs,
@@ -47,17 +51,17 @@ foreach run step ref
  echo "time dta dspan vtune vb1 vb2 vb3 vx" > vtstep_{$run}.dat
  while k < nw
   let tw = tws[k]
-  let ta = -1
-  let tb = -1
-  meas tran ta when vd=0 rise=1 td=$&tw
-  meas tran tb when vd=0 rise=51 td=$&tw
+  let dta = -1
+  let spw = -1
+  meas tran dta trig at=$&tw targ vd val=0 rise=1 td=$&tw
+  meas tran spw trig vd val=0 rise=1 td=$&tw targ vd val=0 rise=51 td=$&tw
   if $first > 0
-   let sp0 = tb - ta
-   set spn = "$&sp0"
+   set spn = "$&spw"
    set first = 0
   end
-  let dta = ta - tw
-  let dsp = tb - ta - $spn
+  let dsp = spw - $spn
+  let ta = tw + dta
+  let tb = ta + spw
   let vtw = -1
   let vb1w = -1
   let vb2w = -1
