@@ -65,12 +65,28 @@ drain-cap: build/drain_cap/run.sp
 
 STANDALONE := benches/standalone.toml
 VTSTEP_CORNERS := tt ff_cold
+CROSS_CORNERS := x_ss_cold_hv x_ff_hot_lv x_ss_rclow x_ff_rchigh
+CROSS_BENCHES := bias gneg out tune main
+CROSS_JOBS ?= 3
 
-# each corner in its own signoff sim, at once; fails when any of them fails
+# each corner in its own signoff sim (own --out folder), at once; fails when any of them fails
 vtstep:
-	@set -e; pids=; for c in $(VTSTEP_CORNERS); do \
-	   mkdir -p build/vtstep; \
-	   signoff sim $(STANDALONE) vtstep --corner $$c --samples 0 > build/vtstep/$$c.log 2>&1 & pids="$$pids $$!"; done; \
+	@mkdir -p build/vtstep; pids=; for c in $(VTSTEP_CORNERS); do \
+	   signoff sim $(STANDALONE) vtstep --corner $$c --samples 0 --out build/vtstep/$$c > build/vtstep/$$c.log 2>&1 & \
+	   pids="$$pids $$!"; done; \
 	 rc=0; for p in $$pids; do wait $$p || rc=1; done; \
-	 for c in $(VTSTEP_CORNERS); do echo "== vtstep $$c"; grep -E '^(vtstep\.)?(step_df_mhz|tail_frac|tail_tau_us) = |vtstep:|rror' build/vtstep/$$c.log || true; done; \
+	 for c in $(VTSTEP_CORNERS); do echo "== vtstep $$c (build/vtstep/$$c.log)"; cat build/vtstep/$$c.log; done; \
 	 exit $$rc
+
+# every bench at every crossing, three runs at a time; each run's log in build/crossings/BENCH.CORNER.log;
+# all run, then the target fails if any of them failed (listed in build/crossings/failed)
+crossings:
+	@mkdir -p build/crossings; rm -f build/crossings/failed; touch build/crossings/failed; \
+	 for c in $(CROSS_CORNERS); do for b in $(CROSS_BENCHES); do echo "$$b $$c"; done; done | \
+	 xargs -P $(CROSS_JOBS) -L 1 sh -c 'signoff sim $(STANDALONE) $$0 --corner $$1 --samples 0 --out build/crossings/$$0.$$1 \
+	   > build/crossings/$$0.$$1.log 2>&1 || echo "$$0 $$1" >> build/crossings/failed'; \
+	 for c in $(CROSS_CORNERS); do for b in $(CROSS_BENCHES); do \
+	   echo "== $$b at $$c"; grep -h -E 'rror|FAIL|not measured' build/crossings/$$b.$$c.log; \
+	   cat build/crossings/$$b.$$c/spec/$$b/$$c/run.log build/crossings/$$b.$$c/spec/$$b/$$c/post.log 2>/dev/null | \
+	   grep -E '^[A-Za-z0-9_]+ = [^ ]+$$' | tr '\n' ' '; echo; done; done; \
+	 if [ -s build/crossings/failed ]; then echo "failed runs:"; cat build/crossings/failed; exit 1; fi

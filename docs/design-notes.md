@@ -377,3 +377,113 @@ The row misses at ss_hot only (391.4 mV, 8.6 mV short; in pending with its figur
 cycles of each of its six runs, so the figures differ a little. The circuit is mended by its own
 work; the row stays as it is.
 
+### Tuning memory: the vtstep bench (L8; benches/vtstep.spice, meas/vtstep.tcl, make vtstep)
+
+The whole circuit at its bias in band 1 (where |Kvco| peaks), vtune 0.85 V, started near steady
+state; at 1 us vtune steps by +0.1 V with a 1 ns edge through the fixture's 2 kOhm (the loop
+filter's source impedance); run to 11.05 us. A second run without the step is the reference: the
+oscillation's own start from .ic moves the slow bias nodes too (vb1 drifts from 0.139 to 0.078 V
+over the 11 us at tt in both runs), and the difference leaves the step's response alone. The
+frequency is read over windows of 50 cycles every 50 ns; meas/vtstep.tcl fits
+Df(t) = Df_end + A exp(-(t - t_step) / tau) from 0.3 us after the step (after the vtune pin's own
+RC) and prints step_df_mhz (Df_end), tail_frac = -A / Df_end (positive: the frequency keeps moving
+the way the step took it; negative: it overshoots and creeps back) and tail_tau_us. Two runs of
+11 us at a 5 ps step with KLU: about 20 minutes each, both corners at once (`make vtstep`, not in
+CI). Known-answer tests in tests/vtstep.test (a tail of either sign, twice the size, twice the time
+constant, none; missing, garbled, failed-measure and short inputs).
+
+Run: make vtstep (signoff sim on benches/standalone.toml, schematic of the first circuit, main at
+e22a100):
+
+| corner | step_df_mhz | tail_frac | tail_tau_us | tail A (MHz) | fit residual (kHz rms) |
+|---|---|---|---|---|---|
+| tt | -14.63 | -0.076 | 7.09 | -1.12 | 1.6 |
+| ff_cold | -18.83 | -0.113 | 4.09 | -2.13 | 6.7 |
+
+The frequency falls 15.8 MHz (tt; 21.0 MHz at ff_cold) within 60 ns of the step, then creeps back by
+1.1 MHz (2.1 MHz) with a time constant of 7 us (4 us): the step's final change is 7.6 % (11.3 %)
+smaller than its first. Cause, from the window averages (step run minus reference, tt): the
+varactor gates' step pushes charge through the sections' bias resistors into the vb taps, which
+jump by +7.9 (vb1), +4.3 (vb2) and +1.8 mV (vb3) within 60 ns, and the middle section's node vx by
++4.4 mV; the taps then settle through their filters (1 MOhm, 5.1 pF, 5 us) not to their old levels
+but to new ones (at 9.9 us vb1 +4.4, vb2 +2.7, vb3 -2.6 mV), since the oscillation's own
+rectified charge into the taps changes with vtune. In a PLL this is a pole-zero doublet near
+1 / (2 pi 7 us) = 22 kHz of about 8 % of the loop's step: a slow settling tail.
+
+### Crossings (L6): make crossings
+
+The specification's ranges (1.62 to 1.98 V, -40 to 105 C) allow corners that the lock's five do not
+hold: slow transistors cold at the high supply, fast transistors hot at the low supply, and the
+resistors and capacitors at the opposite end from the transistors. `make crossings` runs each
+block's shortest bench once at each: bias (wt_bias alone), gneg (the core's conductance), out (the
+buffer into the divider: swing, antiphase, power, stress), tune (varactor ranges and band
+overlap) and main (the whole circuit from cold), through `signoff sim` on benches/standalone.toml
+(its corners x_*: the kit's lib sections as the sign-off writes them), three runs at a time, not in
+CI. Each run's folder and log are under build/crossings/; the target prints every figure and fails
+if any run failed.
+
+| crossing | process | vdd (V) | temp (C) | res, cap |
+|---|---|---|---|---|
+| x_ss_cold_hv | ss | 1.98 | -40 | typical |
+| x_ff_hot_lv | ff | 1.62 | 105 | typical |
+| x_ss_rclow | ss | 1.62 | 105 | low |
+| x_ff_rchigh | ff | 1.98 | -40 | high |
+
+Run: make crossings (schematic of the first circuit, main at e22a100; tune run alone afterwards with
+the same command per corner):
+
+| figure (row, limit) | x_ss_cold_hv | x_ff_hot_lv | x_ss_rclow | x_ff_rchigh |
+|---|---|---|---|---|
+| main.bands_ok (main_corners, >= 2) | 2 | 2 | 2 | 2 |
+| main.t90_us (startup, <= 4) | 1.08 | 0.97 | 0.86 | 1.20 |
+| main f_b0 / f_b1 (GHz) | 1.689 / 1.774 | 1.691 / 1.780 | 1.721 / 1.796 | 1.661 / 1.763 |
+| gneg.g_start_ms (core_start, >= 1.0) | 3.07 | 2.08 | 1.86 | 3.31 |
+| gneg common-mode G at 10 mV (mS, > 0) | +34.0 | +34.0 | +36.8 | +31.5 |
+| out.amp_diff_mv (swing, >= 400) | 612.9 | 582.1 | 591.8 | 601.6 |
+| out.phase_err_deg (antiphase, <= 5) | 0.07 | 0.09 | 0.04 | 0.21 |
+| out.power_mw (power row at tt only) | 14.00 | 11.36 | 11.10 | 14.31 |
+| out band switch max abs Vgs, Vgd (V; 1.95 planned) | 2.00 | 1.64 | 1.64 | 2.00 |
+| out M1 max Vds (V) | 1.48 | 1.08 | 1.20 | 1.36 |
+| tune.b0_range_mhz / b1_range_mhz (range rows, >= 80) | 128.2 / 153.2 | 125.3 / 149.9 | 122.5 / 142.1 | 120.2 / 148.5 |
+| tune.overlap_mhz (overlap, >= 15) | 45.3 | 43.1 | 49.9 | 25.2 |
+| tune.b0 / b1 kvco_ratio (kvco_flat rows, <= 4) | 2.13 / 2.06 | 1.51 / 1.54 | 1.68 / 1.69 | 1.83 / 1.79 |
+| tune f_min / f_max (GHz; cover rows at tt only) | 1.702 / 1.938 | 1.701 / 1.933 | 1.733 / 1.948 | 1.683 / 1.926 |
+| bias itail_ma | 2.466 | 2.498 | 2.460 | 2.494 |
+| bias vg_v | 1.285 | 1.230 | 1.163 | 1.348 |
+| bias vb1 / vb2 / vb3 (V) | 0.050 / 0.396 / 0.739 | 0.050 / 0.398 / 0.743 | 0.045 / 0.358 / 0.668 | 0.061 / 0.478 / 0.891 |
+| bias t90_us (tail current after en) | 1.05 | 0.93 | 0.78 | 1.18 |
+| bias ioff_ua (en = 0) | 0.0003 | 0.216 | 0.007 | 0.004 |
+
+Every block works at every crossing, and every row that these benches judge holds there. The
+least overlap is at x_ff_rchigh (25.2 MHz; capacitors high, as at ss_hot, the least overlap of
+the lock's corners: 17.4 MHz in the last full run), which L2's target (25 MHz or more on the
+extracted core) must cover too. One finding: at both 1.98 V crossings the band switch, on in band 0 with its gate at vdd, sees |Vgs| =
+|Vgd| = 2.00 V, as at ff_cold and ff_hot (ratings_1v98, L4). x_ss_cold_hv shows that this is the
+supply's doing, not the fast process's: the cure by bias (a positive on-level of vbank) must hold at
+ss, 1.98 V, -40 C as well. Power is 14.0 to 14.3 mW at the 1.98 V crossings; the power row is set
+at tt only (12.66 mW there).
+
+### Failures met on these benches, causes and fixes
+
+1. **vtstep wrote both runs into one file** (first make vtstep, tt and ff_cold): `vtstep_$run.dat`
+   reads as the variable `run.dat` in ngspice's control language, so both runs wrote `vtstep_` and
+   the second overwrote the first. Fix: `vtstep_{$run}.dat`. In the same runs `v(xdut.vtune)` did
+   not exist (vtune is the top-level node that the fixture's 2 kOhm drives): saved as `v(vtune)`.
+2. **vtstep's frequencies had a 10 ps grain** (the first tt run, salvaged: residual 124 kHz rms,
+   steps of 70 to 690 kHz between windows): ngspice keeps a measure's result to 7 significant
+   figures (it formats it with %e), so a crossing time near 10 us is known to 10 ps, 690 kHz on a
+   50-cycle window of 27 ns. Fix: measure differences, the first crossing after the window start
+   with `trig at=` and the span from the first to the 51st crossing, whose 7 figures leave a 10 fs
+   grain (0.7 kHz). The figures of the salvaged first run (tail_frac -0.095, tau 10.2 us at tt) are
+   not kept.
+3. **The tails' df/dI from an iref step would also have counted vg, vbuf and the vb taps** (first
+   pn try at tt: f fell 3.9 MHz with iref 5 % low, b0 0.4 V): iref feeds every bias line, and the
+   vb taps move the varactors directly. Fix: test sinks beside the tails move the tail current
+   alone (f rose 2.6 MHz for 5 % more tail current in that case).
+4. **A degenerated tail's gate noise would be counted at the device's gm** (pn, the circuit's tails
+   with 46 Ohm of source resistance, gm R about 1.4): the device's gm overstates the transconductance
+   from the gate line to the tail current by 1 + gm R, and the source resistor's own noise belongs
+   to the tail. Fix: the transconductance is read from two operating points, the second with 10 nA
+   drawn from gt (the change of the tail current over the change of v(gt)); the tail's own noise
+   counts its device and its source resistor (xmtp, xrtp).
+
