@@ -20,10 +20,13 @@
 *     the runs (average drain current of xmtp over the measuring window, plus the sink), so
 *     df/dI = (f1 - f0) / (I1 - I0) (I: one tail's current, both tails moving together). Only the
 *     tails move: iref itself would also move vg, vbuf and the vb taps. The tail's noise current at
-*     1 MHz is its own channel noise (xmtp's contribution to v(sp) in a .noise dump, file _sp.txt,
-*     over |Z| at sp from .ac with 1 A into sp) and the noise of its gate line gt times its gm
-*     (.noise of v(gt); gm at the operating point): the gate part is common to both tails, the
-*     own part is each tail's (meas/pn.tcl).
+*     1 MHz is its own noise (the contribution of its device xmtp and of its source resistor xrtp,
+*     if any, to v(sp) in a .noise dump, file _sp.txt, over |Z| at sp from .ac with 1 A into sp)
+*     and the noise of its gate line gt times the transconductance from gt to the tail current
+*     (.noise of v(gt); the transconductance from a two-point .dc of a test sink on gt, 0 and
+*     10 nA: the change of xmtp's current over the change of v(gt), so a degenerated tail counts
+*     at its own, lower value): the gate part is common to both tails, the own part is each
+*     tail's (meas/pn.tcl).
 * The Leeson terms are summed and printed by meas/pn.tcl: l1m_dbc_hz, the worst of the six.
 .param bsel=0 vt_v=0.9
 .include $ROOT/ip/wing_tune.spice
@@ -38,6 +41,8 @@ iac xdut.dn xdut.dp dc 0 ac 1
 * in that .ac)
 itsp xdut.sp 0 dc 0 ac 0
 itsn xdut.sn 0 dc 0
+* test sink on the tails' gate line: 0 but in the second operating point
+itgt xdut.xbias.gt 0 dc 0
 .ic v(xdut.dp)={vdd-0.1+0.3} v(xdut.dn)={vdd-0.1-0.3}
 .save v(xdut.dp) v(xdut.dn) v(xdut.sp) @m.xdut.xbias.xmtp.msky130_fd_pr__nfet_01v8[id]
 .control
@@ -102,8 +107,12 @@ foreach b 0 1
   echo "isink_a $&isk" >> {$par}.par
   destroy all
   reset
-  op
-  let gmt = @m.xdut.xbias.xmtp.msky130_fd_pr__nfet_01v8[gm]
+* the transconductance from gt to the tail current: two operating points, 0 and 10 nA from gt
+  save v(xdut.xbias.gt) @m.xdut.xbias.xmtp.msky130_fd_pr__nfet_01v8[id]
+  dc itgt 0 10n 10n
+  let gtv = v(xdut.xbias.gt)
+  let idv = @m.xdut.xbias.xmtp.msky130_fd_pr__nfet_01v8[id]
+  let gmt = (idv[0] - idv[1]) / (gtv[0] - gtv[1])
   echo "gm_tail_s $&gmt" >> {$par}.par
   destroy all
   alter @iac[acmag] = 0

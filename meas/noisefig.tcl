@@ -15,8 +15,10 @@
 #                                     devices xm1, xm2 (varactors, their bias resistors, the bank)
 #   noisefig::factor D             -> {F S_total S_passive}: F = S_total / S_passive at the output
 #   noisefig::gp D ZMAG2 T         -> passive conductance across the output, S_passive / (4 k T |Z|^2)
-#   noisefig::part D PATTERN       -> S in V^2/Hz of the devices whose path matches PATTERN (string
-#                                     match); fails when none matches or the totals do not add up
+#   noisefig::part D PATTERN ...   -> S in V^2/Hz of the devices whose path matches any PATTERN
+#                                     (string match); fails when none matches or the totals do not
+#                                     add up
+#   noisefig::has D PATTERN        -> 1 when some device's path matches PATTERN
 #   noisefig::corner D F           -> flicker corner of the gain devices: F x sum(1/f part) /
 #                                     sum(channel thermal part) of xm1, xm2 (both reach the output
 #                                     by the same path, so the ratio needs no transfer function)
@@ -104,20 +106,29 @@ proc noisefig::gp {d zmag2 t} {
     expr {$pas / (4.0 * $k * $t * $zmag2)}
 }
 
-proc noisefig::part {d pattern} {
+proc noisefig::part {d args} {
     set tot [expr {pow([dict get $d onoise_spectrum], 2)}]
     set sum 0.0
     set s 0.0
     set seen 0
     dict for {p v} [totals $d] {
         set sum [expr {$sum + $v}]
-        if {[string match $pattern $p]} { set s [expr {$s + $v}]; incr seen }
+        foreach pattern $args {
+            if {[string match $pattern $p]} { set s [expr {$s + $v}]; incr seen; break }
+        }
     }
     if {abs($sum - $tot) > 0.01 * $tot} {
         error "noisefig: device totals add to $sum, onoise_spectrum^2 is $tot"
     }
-    if {$seen == 0} { error "noisefig: no generator matches $pattern" }
+    if {$seen == 0} { error "noisefig: no generator matches [join $args {, }]" }
     return $s
+}
+
+proc noisefig::has {d pattern} {
+    foreach p [dict keys [totals $d]] {
+        if {[string match $pattern $p]} { return 1 }
+    }
+    return 0
 }
 
 proc noisefig::corner {d freq} {

@@ -10,12 +10,13 @@
 #                    conductance gp = S_passive / (4 k T |Z|^2) (meas/noisefig.tcl);
 #                    it0_a, f1_hz, it1_a, isink_a (the tail xmtp's average current in the f0 run;
 #                    the frequency and xmtp's current of a run with a test sink of isink_a beside
-#                    each tail, about 5 % of it0_a), gm_tail_s (xmtp's gm at
-#                    the operating point), zsp_ohm (|Z| at sp at 1 MHz), vn_gt_v (V/rtHz at 1 MHz on
+#                    each tail, about 5 % of it0_a), gm_tail_s (the transconductance from the gate
+#                    line gt to the tail current, from two operating points), zsp_ohm (|Z| at sp at 1 MHz), vn_gt_v (V/rtHz at 1 MHz on
 #                    the tails' gate line gt);
 #   pn_bB_vVV_1m.txt the .noise dump at 1 MHz: the gain devices' flicker corner fc;
 #   pn_bB_vVV_sp.txt the .noise dump of v(sp) at 1 MHz: the tail's own noise current, the
-#                    contribution of xdut.xbias.xmtp over zsp_ohm (pn::tailnoise).
+#                    contribution of the tail's generators (pn::tailgen: its device xmtp and its
+#                    source resistor xrtp, if the circuit has one) over zsp_ohm (pn::tailnoise).
 # T is the run's temperature, SIGNOFF_TEMP (C), which must be set. Per case: Q = 2 pi f0 dbdw / (2 gp),
 # Ps = ad^2 gp / 2; at fm = 1 MHz the terms Leeson(F, fc), FM of vtune (Kv vn_tune), FM of the vb
 # ladder (Kv times the largest vn_vbK: an upper bound, the sections' slopes add up to Kv) and their
@@ -26,8 +27,8 @@
 # the sections' slopes having one sign and summing to Kv: an upper bound (pn::vbnoise).
 # The tails' FM term: the tail current I (one tail; both moved together by test sinks) moves f by
 # df/dI = (f1 - f0) / (it1 + isink - it0); its noise at 1 MHz is a part common to both tails, gm_tail vn_gt
-# from the gate line, and each tail's own channel noise i_own (sqrt of xmtp's contribution to v(sp),
-# over zsp_ohm); one tail's own part moves f by half as much, so the FM power is
+# from the gate line, and each tail's own noise i_own (sqrt of its generators' contribution to
+# v(sp), over zsp_ohm); one tail's own part moves f by half as much, so the FM power is
 # (df/dI)^2 (i_com^2 + i_own^2 / 2), the term leeson::fm(fm, |df/dI|, i_tail) with
 # i_tail = sqrt(i_com^2 + i_own^2 / 2) (pn::tailnoise). It is added to the total as the vb term is.
 # Prints l1m_dbc_hz = the highest total over the six cases, only when all six were read. Exit 1 on
@@ -40,6 +41,8 @@ source [file join [file dirname [file normalize [info script]]] noisefig.tcl]
 namespace eval pn {
     variable cases {b0_v04 b0_v09 b0_v14 b1_v04 b1_v09 b1_v14}
     variable keys {f0_hz ad_v gp_s dbdw_f f_noise fc_hz kv_hz_v vn_tune_v vn_vb_v dfdi_hz_a in_tail_a}
+    # the generators of one tail (half p): its device and, in a degenerated tail, its source resistor
+    variable tailgen {xdut.xbias.xmtp.* xdut.xbias.xrtp xdut.xbias.xrtp.*}
     variable inkeys {f0_hz ad_v kv_hz_v dbdw_f zmag2 vn_tune_v vn_vb1_v vn_vb2_v vn_vb3_v
         vn_tap1_v vn_tap2_v vn_tap3_v it0_a f1_hz it1_a isink_a gm_tail_s zsp_ohm vn_gt_v}
 }
@@ -80,7 +83,9 @@ proc pn::tailnoise {p dsp} {
         error "the tail current moved [format %.3g $di] A: no df/dI"
     }
     set dfdi [expr {($f1_hz - $f0_hz) / $di}]
-    set own [noisefig::part $dsp xdut.xbias.xmtp.*]
+    variable tailgen
+    set own [noisefig::part $dsp {*}$tailgen]
+    if {![noisefig::has $dsp xdut.xbias.xmtp.*]} { error "noisefig: no generator matches xdut.xbias.xmtp.* (the tail device)" }
     set iown [expr {sqrt($own) / $zsp_ohm}]
     set icom [expr {$gm_tail_s * $vn_gt_v}]
     list $dfdi [expr {sqrt($icom * $icom + $iown * $iown / 2.0)}] $icom $iown

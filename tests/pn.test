@@ -39,9 +39,9 @@ test pn-e2e-nosp {a missing v(sp) dump: failure naming the file, no figure} -bod
     list [dict get $r rc] [dict get $r out] [string match "*pn_b1_v04_sp.txt: missing or unreadable*" [dict get $r err]]
 } -result {1 {} 1}
 
-test pn-e2e-notail {a v(sp) dump without the tail device: failure, no figure} -body {
+test pn-e2e-notail {a v(sp) dump without the tail device (its resistor alone): failure, no figure} -body {
     set r [cases::post pn.tcl pn_notail]
-    list [dict get $r rc] [dict get $r out] [string match "*pn_b1_v14.par: noisefig: no generator matches xdut.xbias.xmtp.*" [dict get $r err]]
+    list [dict get $r rc] [dict get $r out] [string match "*pn_b1_v14.par: noisefig: no generator matches xdut.xbias.xmtp.\* (the tail device)*" [dict get $r err]]
 } -result {1 {} 1}
 
 test pn-e2e-still {a tail current that did not move (no sink, the device unmoved): failure, no figure} -body {
@@ -72,6 +72,16 @@ test pn-tailnoise {df/dI, common and own parts of the tail noise} -body {
         [near $itail [expr {sqrt(900 + 800) * 1e-12}] 1e-18] [near $dfdi2 48e9 1] [near $iown2 40e-12 1e-18] \
         [near $dfdi3 48e9 1] [near $dfdi4 -24e9 1]
 } -result {ok ok ok ok ok ok ok ok ok ok}
+
+test pn-tailpart {a tail's own noise: its device and its source resistor both count, the other tail's not} -body {
+    set d [dict create onoise_spectrum [expr {sqrt(9e-18 + 4e-18 + 1e-18 + 2e-18)}] \
+        onoise.m.xdut.xbias.xmtp.msky130_fd_pr__nfet_01v8 3e-9 onoise.m.xdut.xbias.xmtp.msky130_fd_pr__nfet_01v8.id 2e-9 \
+        onoise_r.xdut.xbias.xrtp.r1 2e-9 onoise_r.xdut.xbias.xrtp.r1_thermal 2e-9 \
+        onoise.m.xdut.xbias.xmtn.msky130_fd_pr__nfet_01v8 1e-9 onoise_r.xdut.xbias.xrtn.r1 [expr {sqrt(2) * 1e-9}]]
+    list [near [noisefig::part $d {*}$pn::tailgen] 13e-18 1e-24] [near [noisefig::part $d xdut.xbias.xmtp.*] 9e-18 1e-24] \
+        [noisefig::has $d xdut.xbias.xmtp.*] [noisefig::has $d xdut.xbias.xq*] \
+        [catch {noisefig::part $d xdut.xq*} m] $m
+} -result {ok ok 1 0 1 {noisefig: no generator matches xdut.xq*}}
 
 test pn-tailnoise-bad {a failed measure (-1) or a zero |Z| is refused} -body {
     list [catch {pn::tailnoise [tailp it1_a -1] [spd 40e-12 25]} m1] [string match "it1_a = -1 must be positive*" $m1] \

@@ -324,9 +324,10 @@ proc cases::pn_dumps {dir name f0 gp f fc} {
     return $zmag2
 }
 
-# The tails' noise at sp (1 MHz): xmtp's own noise is S_own = (i_own zsp)^2, with its .id and
-# .1overf parts beside the total; xmtn (the other tail, its own noise) and the mirror device xmmc
-# stand beside it and must not count. pn_tail: it0, it1, isink, f1 - f0, gm, zsp, vn_gt (make_pn).
+# The tails' noise at sp (1 MHz): the tail's own noise is S_own = (i_own zsp)^2, 80 % from its
+# device xmtp (with its .id and .1overf parts beside the total) and 20 % from its source resistor
+# xrtp (both count); xmtn (the other tail's own noise), the other tail's resistor xrtn and the
+# mirror device xmmc stand beside them and must not count. pn_tail: it0, it1, isink, f1 - f0, gm, zsp, vn_gt (make_pn).
 namespace eval cases {
     variable pn_tail {it0_a 2.5e-3 it1_a 2.495e-3 isink_a 0.13e-3 df_hz -6e6 gm_tail_s 25e-3 zsp_ohm 25 vn_gt_v 1.2e-9}
     variable pn_iown [expr {40e-12 * sqrt(2)}]
@@ -336,13 +337,16 @@ proc cases::pn_spdump {file iown zsp} {
     set own [expr {pow($iown * $zsp, 2)}]
     set other 3e-18
     write_noise $file [list frequency 1e6 inoise_spectrum 1e-9 \
-        onoise.m.xdut.xbias.xmtp.msky130_fd_pr__nfet_01v8 [expr {sqrt($own)}] \
-        onoise.m.xdut.xbias.xmtp.msky130_fd_pr__nfet_01v8.1overf [expr {sqrt(0.7 * $own)}] \
-        onoise.m.xdut.xbias.xmtp.msky130_fd_pr__nfet_01v8.id [expr {sqrt(0.3 * $own)}] \
+        onoise.m.xdut.xbias.xmtp.msky130_fd_pr__nfet_01v8 [expr {sqrt(0.8 * $own)}] \
+        onoise.m.xdut.xbias.xmtp.msky130_fd_pr__nfet_01v8.1overf [expr {sqrt(0.56 * $own)}] \
+        onoise.m.xdut.xbias.xmtp.msky130_fd_pr__nfet_01v8.id [expr {sqrt(0.24 * $own)}] \
+        onoise_r.xdut.xbias.xrtp.r1 [expr {sqrt(0.2 * $own)}] \
+        onoise_r.xdut.xbias.xrtp.r1_thermal [expr {sqrt(0.2 * $own)}] \
         onoise.m.xdut.xbias.xmtn.msky130_fd_pr__nfet_01v8 [expr {sqrt(0.01 * $own)}] \
+        onoise_r.xdut.xbias.xrtn.r1 [expr {sqrt(0.01 * $own)}] \
         onoise.m.xdut.xbias.xmmc.msky130_fd_pr__nfet_01v8 [expr {sqrt($other)}] \
         onoise_r.xdut.xbias.xrt.rbody [expr {sqrt($other)}] \
-        onoise_spectrum [expr {sqrt(1.01 * $own + 2 * $other)}]]
+        onoise_spectrum [expr {sqrt(1.02 * $own + 2 * $other)}]]
 }
 
 proc cases::write_noise {file cols} {
@@ -393,9 +397,9 @@ proc cases::make_pn {} {
     }
     file delete $here/pn_nodump/pn_b0_v14_1m.txt
     file delete $here/pn_nosp/pn_b1_v04_sp.txt
-    # pn_notail: b1_v14's v(sp) dump without the tail xmtp
+    # pn_notail: b1_v14's v(sp) dump without the tail device xmtp (its resistor alone)
     write_noise $here/pn_notail/pn_b1_v14_sp.txt [list frequency 1e6 \
-        onoise.m.xdut.xbias.xmmc.msky130_fd_pr__nfet_01v8 3e-9 onoise_spectrum 3e-9]
+        onoise.m.xdut.xbias.xmmc.msky130_fd_pr__nfet_01v8 3e-9 onoise_r.xdut.xbias.xrtp.r1 4e-9 onoise_spectrum 5e-9]
 }
 
 # gneg: {file vamp g b} in mS; the smallest drive of dm (10 mV) is in a1, of cm in a0. The dm drive
