@@ -4,8 +4,15 @@
 #   make signoff       signoff run, whole, on each configuration in signoff/
 #   make noise-match   the feedback-ratio sweep by .noise at tt (table for docs/design-notes.md)
 #   make gneg          the core's conductance against drive amplitude, differential and common mode, at tt
+#                      (full sweep; the sign-off's gneg bench runs the 10 mV drives only)
 #   make drain-cap     the tank drain capacitance listed by device at tt (R3)
 #   make pending       the list of what is not met or not built yet
+#   make vtstep        the vtune step bench (0.1 V through the loop filter's 2 kOhm, frequency to 10 us):
+#                      the slow tail's size and time constant, at tt and ff_cold (two runs in parallel,
+#                      about 30 minutes; not in CI)
+#   make crossings     each block's shortest bench once at the specification's range crossings (not in CI)
+# vtstep and crossings run through `signoff sim` on benches/standalone.toml (outside signoff/, so that
+# make signoff does not run them): folders build/signoff/standalone.sim.BENCH/spec/BENCH/CORNER/.
 # Standalone runs (noise-match, gneg) use the kit's combined models at tt, 1.8 V, 27 C, in build/NAME/.
 
 SHELL := /bin/bash
@@ -16,7 +23,7 @@ NGSPICE ?= ngspice
 LEAVES := ip/wt_core.spice ip/wt_bias.spice ip/wt_buf.spice ip/wt_ind.spice
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: test sim signoff noise-match gneg drain-cap pending
+.PHONY: test sim signoff noise-match gneg drain-cap pending vtstep crossings
 
 test:
 	tclsh tests/all.tcl
@@ -44,10 +51,42 @@ noise-match: build/noise_match/run.sp
 	cd build/noise_match && $(NGSPICE) -b run.sp > run.log 2>&1 || { tail -20 run.log; exit 1; }
 	tclsh meas/noise_match.tcl build/noise_match
 
+# the full drive sweep (gfull = 1); the sign-off runs the bench with 10 mV drives only
 gneg: build/gneg/run.sp
-	cd build/gneg && $(NGSPICE) -b run.sp > run.log 2>&1 || { tail -20 run.log; exit 1; }
+	rm -f build/gneg/gneg_*.dat build/gneg/gneg.par
+	sed 's/^\.param gfull=0$$/.param gfull=1/' build/gneg/run.sp > build/gneg/full.sp
+	grep -q '^\.param gfull=1$$' build/gneg/full.sp
+	cd build/gneg && $(NGSPICE) -b full.sp > run.log 2>&1 || { tail -20 run.log; exit 1; }
 	SIGNOFF_DIR=build/gneg tclsh meas/gneg.tcl
 
 drain-cap: build/drain_cap/run.sp
 	cd build/drain_cap && $(NGSPICE) -b run.sp > run.log 2>&1 || { tail -20 run.log; exit 1; }
 	@grep -E '_pf = ' build/drain_cap/run.log
+
+STANDALONE := benches/standalone.toml
+VTSTEP_CORNERS := tt ff_cold
+CROSS_CORNERS := x_ss_cold_hv x_ff_hot_lv x_ss_rclow x_ff_rchigh
+CROSS_BENCHES := bias gneg out tune main
+CROSS_JOBS ?= 3
+
+# each corner in its own signoff sim (own --out folder), at once; fails when any of them fails
+vtstep:
+	@mkdir -p build/vtstep; pids=; for c in $(VTSTEP_CORNERS); do \
+	   signoff sim $(STANDALONE) vtstep --corner $$c --samples 0 --out build/vtstep/$$c > build/vtstep/$$c.log 2>&1 & \
+	   pids="$$pids $$!"; done; \
+	 rc=0; for p in $$pids; do wait $$p || rc=1; done; \
+	 for c in $(VTSTEP_CORNERS); do echo "== vtstep $$c (build/vtstep/$$c.log)"; cat build/vtstep/$$c.log; done; \
+	 exit $$rc
+
+# every bench at every crossing, three runs at a time; each run's log in build/crossings/BENCH.CORNER.log;
+# all run, then the target fails if any of them failed (listed in build/crossings/failed)
+crossings:
+	@mkdir -p build/crossings; rm -f build/crossings/failed; touch build/crossings/failed; \
+	 for c in $(CROSS_CORNERS); do for b in $(CROSS_BENCHES); do echo "$$b $$c"; done; done | \
+	 xargs -P $(CROSS_JOBS) -L 1 sh -c 'signoff sim $(STANDALONE) $$0 --corner $$1 --samples 0 --out build/crossings/$$0.$$1 \
+	   > build/crossings/$$0.$$1.log 2>&1 || echo "$$0 $$1" >> build/crossings/failed'; \
+	 for c in $(CROSS_CORNERS); do for b in $(CROSS_BENCHES); do \
+	   echo "== $$b at $$c"; grep -h -E 'rror|FAIL|not measured' build/crossings/$$b.$$c.log; \
+	   cat build/crossings/$$b.$$c/spec/$$b/$$c/run.log build/crossings/$$b.$$c/spec/$$b/$$c/post.log 2>/dev/null | \
+	   grep -E '^[A-Za-z0-9_]+ = [^ ]+$$' | tr '\n' ' '; echo; done; done; \
+	 if [ -s build/crossings/failed ]; then echo "failed runs:"; cat build/crossings/failed; exit 1; fi
