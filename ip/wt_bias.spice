@@ -1,17 +1,28 @@
 * wt_bias: bias block of wing-tune (SKY130, 1.62 to 1.98 V, -40 to 105 C)
 *
-* iref (100 uA in) -> nfet reference unit (gate on iref) -> res_high_po + MIM filter (gt) -> one
-* 25x tail per half on sp, sn, and a quarter unit that feeds the pfet mirror (pg). The pfet
-* mirror (degenerated unit legs of 25 uA) feeds the vg replica stack (100 uA) and the vbuf diode
-* (100 uA); four 12.5 uA legs on a filtered copy of the gate line (pgt), one per tap, each into
-* its own res_high_po (one resistor sets one tap), each tap then filtered by res_high_po + MIM.
-* A one-shot after en shorts the 1 MOhm filters for about 3 us so the taps start in about 2 us.
-* vbank switches between 0 V and the filtered 0.9 V tap; bandb = NOT band, CMOS from vdd.
+* iref (100 uA in) -> degenerated nfet reference unit (gate on iref) -> 1 MOhm res_high_po and
+* about 30 pF of MOS and MIM (gt) -> one degenerated 27x tail per half on sp, sn, and a quarter
+* unit that feeds the pfet mirror (pg). The pfet mirror (degenerated unit legs of 25 uA) feeds the
+* vg replica stack (100 uA, then a 250 kOhm and MOS filter to vg) and the vbuf diode (100 uA);
+* four 12.5 uA legs on a filtered copy of the gate line (pgt), one per tap, each into its own
+* res_high_po (one resistor sets one tap), each varactor tap then filtered by 250 kOhm res_high_po
+* and MOS accumulation capacitors (10 to 22 pF).
+* A one-shot after en shorts the filter resistors (gt, vg, pgt, taps) for about 3 us, so the
+* bias starts as fast as the earlier 0.25 us gate filter allowed (R10) and the taps in about 2 us.
+* vbank switches between 0.15 V and the filtered 0.9 V tap; bandb = NOT band, CMOS from vdd.
+* Every logic gate here runs from vdd: at the top of the supply range (1.98 V) it holds the whole
+* supply across its devices, as every 1.8 V gate on the chip does.
 * en = 0 pulls gt, vg and vbuf to vss and the pfet gate lines to vdd: only leakage remains
 * (iref still flows into the reference, about a quarter of it through the filter to the switch).
 *
 * Current from vdd at tt (en = 1): pfet master 25 uA, replica 100 uA, vbuf 100 uA, taps
-* 4 x 12.5 uA = 275 uA by design, 270 uA simulated; plus the two tails (2 x 2.5 mA, from the core).
+* 4 x 12.5 uA = 275 uA by design (270 uA simulated before the tails went to 27x); plus the two
+* tails (2 x 2.7 mA, from the core).
+* MOS capacitors (filters only, no signal): nfet or pfet W=40 L=10 nf=4 (400 um2), gate on the
+* node. nfet in inversion to vss where the node sits at 0.8 V or more (gt, vg: about 2.9 pF each,
+* 7 fF/um2, 3.5 times the MIM's density); pfet in accumulation, gate on the tap and source, drain
+* and n-well on vss, for the varactor taps at 0.05 to 0.75 V (1.5 pF each at 0.05 V, 2.9 at
+* 0.4 V, 3.1 at 0.75 V, .op cgg at tt); pfet in inversion to vdd for pgt.
 *
 * MOS junctions: wf = W/nf; ad = floor((nf+1)/2) wf 0.29, as = floor((nf+2)/2) wf 0.29,
 * pd = 2 floor((nf+1)/2) (wf + 0.29), ps = 2 floor((nf+2)/2) (wf + 0.29).
@@ -37,15 +48,31 @@ xr vdd s vdd sky130_fd_pr__res_high_po w=1.41 l=16.14
 xm d g s vdd sky130_fd_pr__pfet_01v8 w=80 l=1 nf=16 ad=11.6 as=13.05 pd=84.64 ps=95.22
 .ends wt_bias_phalf
 
-* Tap filter: 1 MOhm res_high_po (w=0.35, drawn as a meander) then 3 MIMs 29 x 29 um (5.1 pF):
-* corner 31 kHz (tau 5.1 us). At 1 MHz its own noise is sqrt(4kT/R)/(2 pi f C) = 4 nV/rtHz and
-* noise before it is cut by 32. No DC current flows in it, so its value sets no voltage.
+* Varactor tap filter: 250 kOhm res_high_po (w=0.35) then 7 pfet accumulation capacitors, 10 pF
+* at vb1 (0.05 V) and 20 to 22 pF at vb2, vb3: corner 30 to 60 kHz. At 1 MHz its own noise is
+* sqrt(4kT/R)/(2 pi f C), 1.4 nV/rtHz at vb2, vb3 against 4 nV/rtHz with the earlier 1 MOhm and
+* 5.1 pF MIM, and the tap holds four times the charge: the varactor channels of a tap (2 x 0.42 pF)
+* pull it by 4 % of their step instead of 16 % (the slow tuning memory). The taps read 2.0 to
+* 2.4 nV/rtHz at 1 MHz (pn, ff_cold) against 6.3 to 7.1 before. No DC current flows in it, so its
+* value sets no voltage.
 .subckt wt_bias_tapf a y vss
+xrf a y vss sky130_fd_pr__res_high_po w=0.35 l=250
+xc1 vss y vss vss sky130_fd_pr__pfet_01v8 w=40 l=10 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
+xc2 vss y vss vss sky130_fd_pr__pfet_01v8 w=40 l=10 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
+xc3 vss y vss vss sky130_fd_pr__pfet_01v8 w=40 l=10 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
+xc4 vss y vss vss sky130_fd_pr__pfet_01v8 w=40 l=10 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
+xc5 vss y vss vss sky130_fd_pr__pfet_01v8 w=40 l=10 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
+xc6 vss y vss vss sky130_fd_pr__pfet_01v8 w=40 l=10 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
+xc7 vss y vss vss sky130_fd_pr__pfet_01v8 w=40 l=10 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
+.ends wt_bias_tapf
+
+* The 0.9 V tap keeps the 1 MOhm and 5.1 pF MIM filter (it feeds only the bank's bias).
+.subckt wt_bias_tapm a y vss
 xrf a y vss sky130_fd_pr__res_high_po w=0.35 l=1002.6
 xc1 y vss sky130_fd_pr__cap_mim_m3_1 w=29 l=29
 xc2 y vss sky130_fd_pr__cap_mim_m3_1 w=29 l=29
 xc3 y vss sky130_fd_pr__cap_mim_m3_1 w=29 l=29
-.ends wt_bias_tapf
+.ends wt_bias_tapm
 
 .subckt wt_bias vdd vss iref en band sp sn vg vb1 vb2 vb3 vbank vbuf bandb
 
@@ -56,55 +83,98 @@ xie2p en2 enb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd
 xie2n en2 enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * ---- reference and tails
-* Reference unit on iref: W=20 L=0.8 nf=4 (5 um fingers). At 100 uA its Vdsat is 0.16 V
-* (0.20 V hot); L=0.8 for matching and output resistance of the 25x copies. Its gate is on iref
-* and its drain 3 kOhm below (0.3 V at 100 uA), so its Vds (about 0.46 V) matches the tails'
-* (0.45 V) and the 25x ratio holds without a channel-length error; Vds stays above 0.4 V > Vdsat.
-xrx iref dref vss sky130_fd_pr__res_high_po w=1.41 l=11.80
-xmref dref iref vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.8 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
-* Tail gate filter: 34 kOhm res_high_po into gt; gt carries 2 MIMs 22 x 22 um (2 pF) plus the
-* tails' own gate capacitance (2 x 2.2 pF): tau = 34k x 6.4 pF = 0.22 us at tt (R10: <= 0.25 us).
-xrt iref gt vss sky130_fd_pr__res_high_po w=0.69 l=70.97
+* Reference unit on iref: W=20 L=0.8 nf=4 (5 um fingers) over 1.25 kOhm res_generic_po (0.125 V
+* at 100 uA, the tails' degeneration times 25). At 100 uA its Vdsat is 0.16 V (0.20 V hot); L=0.8
+* for matching and output resistance of the copies. Its gate is on iref and its drain 4.3 kOhm
+* below (0.43 V at 100 uA), so its Vds (about 0.33 V) matches the tails' (0.45 V at sp less the
+* 0.125 V of degeneration). L = 1.2 for the reference, tails and master gave 2.2 dB less tail FM
+* noise but a larger noise factor (the tails' Cgs shunts their degeneration at f0): -110.9 against
+* -111.2 dBc/Hz at ss_cold, -110.65 against -110.61 at ff_cold (pn), so L stays 0.8.
+xrx iref dref vss sky130_fd_pr__res_high_po w=1.41 l=17.44
+xmref dref iref sref vss sky130_fd_pr__nfet_01v8 w=20 l=0.8 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
+xrref sref vss sky130_fd_pr__res_generic_po w=1 l=25.93
+* Tail gate filter: 1 MOhm res_high_po into gt; gt carries 2 MIMs 22 x 22 um (2 pF), 8 nfet MOS
+* capacitors (about 23 pF) and the tails' gates (2 x 2.4 pF): about 30 pF, tau about 30 us, a
+* 5 kHz corner. The gate line's noise moves both tails together, and through the swing the
+* frequency (about 50 MHz per mA of tail current, pn): with 34 kOhm and 6.4 pF (tau 0.22 us, R10)
+* gt carried 17 nV/rtHz at 1 MHz, 530 pA/rtHz of tail current at ff_cold and an FM term of
+* -94 dBc/Hz (pn with the tail term); now 0.7 nV/rtHz and about 20 pA/rtHz. R10's aim, start-up,
+* is kept by the fast-start bypass across xrt (below): gt charges from iref in about 0.3 us.
+xrt iref gt vss sky130_fd_pr__res_high_po w=0.35 l=1002.6
 xct1 gt vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 xct2 gt vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
-* Tails: 25 reference units each (W=500 L=0.8 nf=100), its own copy per half: 2.5 mA by ratio
-* (2.43 mA at tt with the drain at 0.45 V against the diode's 0.8 V). Vdsat 0.16 V (0.20 V at
-* 105 C): at the 0.3 V trough the current is within 3% of its value at 0.45 V at every corner.
-xmtp sp gt vss vss sky130_fd_pr__nfet_01v8 w=500 l=0.8 nf=100 ad=72.5 as=73.95 pd=529 ps=539.6
-xmtn sn gt vss vss sky130_fd_pr__nfet_01v8 w=500 l=0.8 nf=100 ad=72.5 as=73.95 pd=529 ps=539.6
+xcgt1 vss gt vss vss sky130_fd_pr__nfet_01v8 w=40 l=10 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
+xcgt2 vss gt vss vss sky130_fd_pr__nfet_01v8 w=40 l=10 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
+xcgt3 vss gt vss vss sky130_fd_pr__nfet_01v8 w=40 l=10 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
+xcgt4 vss gt vss vss sky130_fd_pr__nfet_01v8 w=40 l=10 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
+xcgt5 vss gt vss vss sky130_fd_pr__nfet_01v8 w=40 l=10 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
+xcgt6 vss gt vss vss sky130_fd_pr__nfet_01v8 w=40 l=10 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
+xcgt7 vss gt vss vss sky130_fd_pr__nfet_01v8 w=40 l=10 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
+xcgt8 vss gt vss vss sky130_fd_pr__nfet_01v8 w=40 l=10 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
+* Tails: 27 reference units each (W=540 L=0.8 nf=108), its own copy per half: 2.7 mA by ratio at
+* 100 uA, 2.43 mA at 90 uA (the swing at iref 90 uA, ss_hot: 456 mV, out90). Each over 46 Ohm of
+* res_generic_po (10 um wide for 2.7 mA; 0.125 V): gm R about 1.4, so the tail's own channel noise
+* at 1 MHz falls from 76 to 31 pA/rtHz (pn, ff_cold, xmtp alone; the resistor adds about
+* 10 pA/rtHz) and, since the tails' Cgs (2 pF) does not short 46 Ohm at f0, the noise factor falls
+* from 10.5 to 8.8. Headroom: sp sits at 0.45 V (0.38 V at res low) and does not swing below its
+* DC level (outx, scratch copy of the out bench); the tail keeps 0.17 V or more against a Vdsat
+* of 0.13 V at ff_cold.
+xmtp sp gt stp vss sky130_fd_pr__nfet_01v8 w=540 l=0.8 nf=108 ad=78.3 as=79.75 pd=571.32 ps=581.9
+xrtp stp vss sky130_fd_pr__res_generic_po w=10 l=9.60
+xmtn sn gt stn vss sky130_fd_pr__nfet_01v8 w=540 l=0.8 nf=108 ad=78.3 as=79.75 pd=571.32 ps=581.9
+xrtn stn vss sky130_fd_pr__res_generic_po w=10 l=9.60
 * Tail gate off switch: pulls gt to vss when en = 0 (takes about 23 uA of iref through xrt then);
 * released when en = 1, gt then charges through the filter.
 xmgt gt enb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * ---- pfet mirror master: a quarter reference unit on gt sinks 25 uA from the pfet diode leg
-* (same 5 um finger and L as the unit; on gt so it starts and stops with the tails).
-xmmc pg gt vss vss sky130_fd_pr__nfet_01v8 w=5.1 l=0.8 nf=1 ad=1.479 as=1.479 pd=10.78 ps=10.78
+* (same 5 um finger and L as the unit, over 5 kOhm res_generic_po, the reference's degeneration
+* times 4; on gt so it starts and stops with the tails).
+xmmc pg gt smc vss sky130_fd_pr__nfet_01v8 w=5.1 l=0.8 nf=1 ad=1.479 as=1.479 pd=10.78 ps=10.78
+xrmc smc vss sky130_fd_pr__res_generic_po w=0.5 l=51.87
 xpm pg pg vdd wt_bias_pleg
 * Off switch: pulls the pfet gate line to vdd when en = 0.
 xmpg pg en2 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * Gate line of the tap legs, pgt: pg through 1 MOhm res_high_po (no DC current) with 2 MIMs
-* 29 x 29 um (3.4 pF) to vdd: a 47 kHz corner that keeps the flicker of the master's nfet and of
-* the reference (most of the tap noise) off the taps; to vdd so supply noise stays common to the
-* legs' gate and source. Its own off switch, so the taps stop at once.
+* 29 x 29 um (3.4 pF) and 4 pfet MOS capacitors (about 7 pF) to vdd: a 15 kHz corner that keeps
+* the flicker of the master's nfet and of the reference off the taps; to vdd so supply noise stays
+* common to the legs' gate and source. Its own off switch, so the taps stop at once.
 xrg pg pgt vdd sky130_fd_pr__res_high_po w=0.35 l=1002.6
 xcg1 pgt vdd sky130_fd_pr__cap_mim_m3_1 w=29 l=29
 xcg2 pgt vdd sky130_fd_pr__cap_mim_m3_1 w=29 l=29
+xcg3 vdd pgt vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=10 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
+xcg4 vdd pgt vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=10 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
+xcg5 vdd pgt vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=10 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
+xcg6 vdd pgt vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=10 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
 xmpt pgt en2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* ---- vg replica stack: 4 legs (100 uA) into a W/25 copy of M1 (W=40 L=0.5 nf=8, the same
-* 5 um fingers and current density as M1 at 2.5 mA), diode-connected, above 4.5 kOhm
-* res_high_po: the replica source sits at 0.45 V and vg = 0.45 V + Vgs(M1) tracks M1 over corners.
-xpv1 vg pg vdd wt_bias_pleg
-xpv2 vg pg vdd wt_bias_pleg
-xpv3 vg pg vdd wt_bias_pleg
-xpv4 vg pg vdd wt_bias_pleg
-xm1r vg vg rsp vss sky130_fd_pr__nfet_01v8 w=40 l=0.5 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
+* ---- vg replica stack: 4 legs (100 uA) into a W/25 copy of M1 (W=40 L=0.75 nf=8, the same
+* 5 um fingers and L as M1), diode-connected, above 4.5 kOhm res_high_po: the replica source sits
+* at 0.45 V and vgr = 0.45 V + Vgs(M1) tracks M1 over corners. vgr reaches vg through 250 kOhm
+* res_high_po with 8 nfet MOS capacitors on vg (about 24 pF, plus the core's 5 pF MIM): a 20 kHz
+* corner. The pfet mirror's and the replica's noise on vg moves sp, and sp reaches gt through the
+* tails' Cgd: without this filter it set most of gt's noise at 1 MHz (1.9 nV/rtHz, pn, ff_cold).
+xpv1 vgr pg vdd wt_bias_pleg
+xpv2 vgr pg vdd wt_bias_pleg
+xpv3 vgr pg vdd wt_bias_pleg
+xpv4 vgr pg vdd wt_bias_pleg
+xm1r vgr vgr rsp vss sky130_fd_pr__nfet_01v8 w=40 l=0.75 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
+xrvg vgr vg vss sky130_fd_pr__res_high_po w=0.35 l=250
+xcvg1 vss vg vss vss sky130_fd_pr__nfet_01v8 w=40 l=10 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
+xcvg2 vss vg vss vss sky130_fd_pr__nfet_01v8 w=40 l=10 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
+xcvg3 vss vg vss vss sky130_fd_pr__nfet_01v8 w=40 l=10 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
+xcvg4 vss vg vss vss sky130_fd_pr__nfet_01v8 w=40 l=10 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
+xcvg5 vss vg vss vss sky130_fd_pr__nfet_01v8 w=40 l=10 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
+xcvg6 vss vg vss vss sky130_fd_pr__nfet_01v8 w=40 l=10 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
+xcvg7 vss vg vss vss sky130_fd_pr__nfet_01v8 w=40 l=10 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
+xcvg8 vss vg vss vss sky130_fd_pr__nfet_01v8 w=40 l=10 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
 xrs rsp vss vss sky130_fd_pr__res_high_po w=1.41 l=18.3
-* vg off switch (discharges the core's 5 pF vg MIM when en = 0).
+* vg off switches (discharge vg and vgr when en = 0).
 xmvg vg enb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmvgr vgr enb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * ---- vbuf: 4 legs (100 uA) into one buffer sink unit, diode-connected (W=5 L=0.5 nf=1):
-* wt_buf's W=35 nf=7 sinks then carry 0.7 mA each.
+* wt_buf's W=30 nf=6 sinks then carry 0.6 mA each.
 xpb1 vbuf pg vdd wt_bias_pleg
 xpb2 vbuf pg vdd wt_bias_pleg
 xpb3 vbuf pg vdd wt_bias_pleg
@@ -126,15 +196,19 @@ xp3 l3 pgt vdd wt_bias_phalf
 xr3 l3 vss vss sky130_fd_pr__res_high_po w=0.69 l=126.09
 * vb3 0.75 V: 60 kOhm
 xp9 l9 pgt vdd wt_bias_phalf
-xr9 l9 vss vss sky130_fd_pr__res_high_po w=0.69 l=151.53
-* v09 0.90 V: 72 kOhm, supply of the vbank driver
+xr9 l9 v015 vss sky130_fd_pr__res_high_po w=0.69 l=126.1
+xr9b v015 vss vss sky130_fd_pr__res_high_po w=0.69 l=24.2
+xc015 v015 vss sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6
+* v09 0.90 V: 60 + 12 kOhm, supply of the vbank driver; the 12 kOhm foot gives v015 (0.15 V),
+* vbank's low level (one MIM unit holds it)
 xf1 l1 vb1 vss wt_bias_tapf
 xf2 l2 vb2 vss wt_bias_tapf
 xf3 l3 vb3 vss wt_bias_tapf
-xf9 l9 v09 vss wt_bias_tapf
+xf9 l9 v09 vss wt_bias_tapm
 
 * ---- fast start: for about 3 us after en rises, fst = en AND NOT(en delayed) closes nfet
-* switches across the 1 MOhm filter resistors (xrg and the four tap filters), so pgt and the taps
+* switches across the filter resistors (xrg and the four tap filters; transmission gates across
+* xrt and xrvg, whose nodes sit near 0.8 and 1.2 V), so gt, vg, pgt and the taps
 * settle in about 3 us (pg slews 1.1 V on about 15 pF of leg gates with the master's 25 uA, then
 * the legs charge the tap MIMs and settle with R_i C) instead of 5 to 20 us; then
 * the filters take over from the settled value. An nfet with its gate at vdd passes up to about
@@ -157,6 +231,12 @@ xf1n fst enb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145
 xf2n fst edd vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 * bypass switches, W=2 L=0.15 (a few kOhm on, far below the 1 MOhm they short)
 xsbg pg fst pgt vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsbvn vgr fst vg vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsbvp vgr fstb vg vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xsbtn iref fst gt vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsbtp iref fstb gt vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xfbp fstb fst vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xfbn fstb fst vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xsb1 l1 fst vb1 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xsb2 l2 fst vb2 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xsb3 l3 fst vb3 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -170,12 +250,14 @@ xibn bandb band vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 
 xi2p band2 bandb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xi2n band2 bandb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
-* ---- vbank: inverter of bandb run from v09: 0 V when band = 0, v09 (0.9 V) when band = 1.
+* ---- vbank: inverter of bandb run from v09 and v015: 0.15 V when band = 0, v09 (0.9 V) when
+* band = 1. The 0.15 V on-level keeps the on band switch (gate at vdd) under 1.95 V from gate to
+* channel at 1.98 V: 1.88 V at ff_cold against 2.00 V with vbank at 0 V (outx, schematic).
 * It drives only two res_high_po bias resistors (no DC current), so a transmission gate (both
 * devices have only 0.9 V of drive from a 0.9 V source) is enough as the pull-up; the pfet sits in
 * its own n-well on v09 so its threshold carries no body effect.
 xvbp vbank bandb v09 v09 sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xvbn v09 band2 vbank vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xvbd vbank bandb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xvbd vbank bandb v015 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 .ends wt_bias
