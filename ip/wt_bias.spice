@@ -22,7 +22,8 @@
 * node. nfet in inversion to vss where the node sits at 0.8 V or more (gt, vg: about 2.9 pF each,
 * 7 fF/um2, 3.5 times the MIM's density); pfet in accumulation, gate on the tap and source, drain
 * and n-well on vss, for the varactor taps at 0.05 to 0.75 V (1.5 pF each at 0.05 V, 2.9 at
-* 0.4 V, 3.1 at 0.75 V, .op cgg at tt); pfet in inversion to vdd for pgt.
+* 0.4 V, 3.1 at 0.75 V, .op cgg at tt); 4 pfet capacitors on pgt
+* slowed the mirror's start at ss_cold and were taken out.
 *
 * MOS junctions: wf = W/nf; ad = floor((nf+1)/2) wf 0.29, as = floor((nf+2)/2) wf 0.29,
 * pd = 2 floor((nf+1)/2) (wf + 0.29), ps = 2 floor((nf+2)/2) (wf + 0.29).
@@ -136,38 +137,30 @@ xpm pg pg vdd wt_bias_pleg
 * Off switch: pulls the pfet gate line to vdd when en = 0.
 xmpg pg en2 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * Gate line of the tap legs, pgt: pg through 1 MOhm res_high_po (no DC current) with 2 MIMs
-* 29 x 29 um (3.4 pF) and 4 pfet MOS capacitors (about 7 pF) to vdd: a 15 kHz corner that keeps
+* 29 x 29 um (3.4 pF) to vdd: a 47 kHz corner that keeps
 * the flicker of the master's nfet and of the reference off the taps; to vdd so supply noise stays
 * common to the legs' gate and source. Its own off switch, so the taps stop at once.
 xrg pg pgt vdd sky130_fd_pr__res_high_po w=0.35 l=1002.6
 xcg1 pgt vdd sky130_fd_pr__cap_mim_m3_1 w=29 l=29
 xcg2 pgt vdd sky130_fd_pr__cap_mim_m3_1 w=29 l=29
-xcg3 vdd pgt vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=10 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
-xcg4 vdd pgt vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=10 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
-xcg5 vdd pgt vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=10 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
-xcg6 vdd pgt vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=10 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
 xmpt pgt en2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * ---- vg replica stack: 4 legs (100 uA) into a W/25 copy of M1 (W=40 L=0.75 nf=8, the same
 * 5 um fingers and L as M1), diode-connected, above 4.5 kOhm res_high_po: the replica source sits
-* at 0.45 V and vgr = 0.45 V + Vgs(M1) tracks M1 over corners. vgr reaches vg through 250 kOhm
-* res_high_po with 8 nfet MOS capacitors on vg (about 24 pF, plus the core's 5 pF MIM): a 20 kHz
-* corner. The pfet mirror's and the replica's noise on vg moves sp, and sp reaches gt through the
+* at 0.45 V and vgr = 0.45 V + Vgs(M1) tracks M1 over corners. vgr reaches vg through 500 kOhm
+* res_high_po with 4 nfet MOS capacitors on vg (about 12 pF, plus the core's 5 pF MIM): a 19 kHz
+* corner (8 capacitors at 250 kOhm slowed vg's start at ss_cold to 1.5 us). The pfet mirror's and the replica's noise on vg moves sp, and sp reaches gt through the
 * tails' Cgd: without this filter it set most of gt's noise at 1 MHz (1.9 nV/rtHz, pn, ff_cold).
 xpv1 vgr pg vdd wt_bias_pleg
 xpv2 vgr pg vdd wt_bias_pleg
 xpv3 vgr pg vdd wt_bias_pleg
 xpv4 vgr pg vdd wt_bias_pleg
 xm1r vgr vgr rsp vss sky130_fd_pr__nfet_01v8 w=40 l=0.75 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
-xrvg vgr vg vss sky130_fd_pr__res_high_po w=0.35 l=250
+xrvg vgr vg vss sky130_fd_pr__res_high_po w=0.35 l=500
 xcvg1 vss vg vss vss sky130_fd_pr__nfet_01v8 w=40 l=10 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
 xcvg2 vss vg vss vss sky130_fd_pr__nfet_01v8 w=40 l=10 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
 xcvg3 vss vg vss vss sky130_fd_pr__nfet_01v8 w=40 l=10 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
 xcvg4 vss vg vss vss sky130_fd_pr__nfet_01v8 w=40 l=10 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
-xcvg5 vss vg vss vss sky130_fd_pr__nfet_01v8 w=40 l=10 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
-xcvg6 vss vg vss vss sky130_fd_pr__nfet_01v8 w=40 l=10 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
-xcvg7 vss vg vss vss sky130_fd_pr__nfet_01v8 w=40 l=10 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
-xcvg8 vss vg vss vss sky130_fd_pr__nfet_01v8 w=40 l=10 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
 xrs rsp vss vss sky130_fd_pr__res_high_po w=1.41 l=18.3
 * vg off switches (discharge vg and vgr when en = 0).
 xmvg vg enb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -208,7 +201,10 @@ xf9 l9 v09 vss wt_bias_tapm
 
 * ---- fast start: for about 3 us after en rises, fst = en AND NOT(en delayed) closes nfet
 * switches across the filter resistors (xrg and the four tap filters; transmission gates across
-* xrt and xrvg, whose nodes sit near 0.8 and 1.2 V), so gt, vg, pgt and the taps
+* xrt and xrvg, whose nodes sit near 0.9 and 1.3 V at ss_cold: there an nfet with its gate at vdd
+* barely conducts and a pfet with its n-well on vdd passes 4 uA at W = 40 um with 0.18 V across,
+* so these pfets sit in their own n-wells tied to iref and vgr, which lowers their threshold: 29 uA
+* at W = 40; gt then settles 0.6 us after en at ss_cold), so gt, vg, pgt and the taps
 * settle in about 3 us (pg slews 1.1 V on about 15 pF of leg gates with the master's 25 uA, then
 * the legs charge the tap MIMs and settle with R_i C) instead of 5 to 20 us; then
 * the filters take over from the settled value. An nfet with its gate at vdd passes up to about
@@ -231,10 +227,10 @@ xf1n fst enb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145
 xf2n fst edd vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 * bypass switches, W=2 L=0.15 (a few kOhm on, far below the 1 MOhm they short)
 xsbg pg fst pgt vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xsbvn vgr fst vg vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xsbvp vgr fstb vg vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xsbtn iref fst gt vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xsbtp iref fstb gt vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xsbvn vgr fst vg vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=11.16 ps=22.32
+xsbvp vgr fstb vg vgr sky130_fd_pr__pfet_01v8 w=40 l=0.15 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
+xsbtn iref fst gt vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
+xsbtp iref fstb gt iref sky130_fd_pr__pfet_01v8 w=80 l=0.15 nf=16 ad=11.6 as=13.05 pd=84.64 ps=95.22
 xfbp fstb fst vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xfbn fstb fst vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xsb1 l1 fst vb1 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58

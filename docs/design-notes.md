@@ -268,3 +268,72 @@ open beside the bias block's logic (signoff/pending, ratings_1v98).
     ss_hot). Fix: .ic on the gates with the same swing about the divider's bias; the offset in the
     window is now under 1 mV (signoff sim out and tune at ss_hot). pn and cm read the tank and
     main starts from rest: unaffected.
+
+## Corners with margin: circuit attempts
+
+The review of the first circuit asked for margin on phase noise (L1), band overlap (L2), device
+ratings at 1.98 V (L4), the slow tuning memory (L8) and swing at iref 90 uA (L9). Every figure
+here is from `signoff sim signoff/wing_tune.toml BENCH --corner C --samples 0` on the schematic
+(kind models), run on scratch copies of the project under build/ (not committed) while the design
+moved, unless said otherwise. "pn+tail" is the pn estimate with the tails' FM term of the bench
+work (benches/pn.spice and meas/pn.tcl as they stand on the bench branch, copied into the scratch
+copy, not committed here); "pn" alone is the committed estimate without it.
+
+### Phase noise (L1): what set it, and the attempts
+
+Starting point (first circuit, ff_cold, band 1, vtune 0.9 V, pn): Leeson -109.9 (F 10.6, gain
+devices' flicker corner 10.3 MHz at -40 C), FM of the vb nodes -115.6, of vtune -121.2, total
+-108.6 dBc/Hz. With the tails' FM term (pn+tail) the same circuit gives -97.6 at ff_cold: the
+tail gate line gt carried 17 nV/rtHz at 1 MHz (its 34 kOhm filter resistor, the reference's and the
+mirror master's flicker), 530 pA/rtHz of tail current common to both halves, and the frequency
+moves about 50 MHz per mA of tail current.
+
+| step | change | ff_cold, b1 0.9 V: Leeson / FM vb / FM tail (dBc/Hz) | total |
+|---|---|---|---|
+| A | M1, M2 L 0.5 -> 0.75 um (W 1000), C2 MIM removed | -112.2 / -115.5 / - | pn -110.18 |
+| B | A + varactor bias resistors 9.6 -> 4.9 kOhm | -112.0 / -116.9 / - | pn -110.40; pn+tail -93.5 |
+| C | B + gt filter 250 kOhm with 23 pF of MOS capacitors and a fast-start bypass; tap filters 250 kOhm with 7 MOS capacitors; pgt filter +7 pF | -111.6 / -120.8 / -109.6 | pn+tail -107.2 |
+| D | C + tails W=1000 L=1.6 over 50 Ohm, gt 1 MOhm | -111.0 / -121.0 / -113.8 | pn+tail -108.7 |
+| E | C + tails W=500 L=0.8 over 50 Ohm, gt 1 MOhm, vg filter (250 kOhm, 24 pF) | -112.5 / -120.5 / -118.4 | pn+tail -110.61 |
+| F | E with tails, reference and master at L = 1.2 | -112.1 / -120.6 / -120.6 | pn+tail -110.65 |
+| G (kept) | E + tails 27x (2.7 mA), buffer sinks 0.6 mA, fixed MIM 0.054 pF | -112.6 / -120.1 / -118.3 | pn+tail -110.62 |
+
+What each step found:
+
+- **M1's flicker** (A): the device alone at 2.5 mA and Vds 1.2 V, ff_cold (.noise of its drain
+  current, build/char, not committed): fc 7.5 MHz at L = 0.5 um, 4.6 at 0.75, 3.3 at 1.0; gm 46.7,
+  41.8, 38.0 mS; Cgs 2.3, 3.5, 4.8 pF. At L = 0.75 the extra 1.2 pF of Cgs equals the C2 MIM's
+  share of C2' (2 x 0.61 pF), so removing that MIM keeps n (about 0.43) and the frequency plan;
+  L = 1.0 would add 2.5 pF and pull both bands down about 2.5 %, and cost 20 % of gm (start-up
+  margin at ss_hot): not taken. pn reads fc 6.0 MHz in the circuit at ff_cold (10.3 before).
+- **The vb term** (B, C): vx carries the bias resistor's own thermal noise whole at 1 MHz (vx has
+  about 1.4 pF to AC ground, 110 kOhm at 1 MHz) plus the tap's. 9.6 -> 4.9 kOhm took vx from 10.7
+  to 11.7 nV/rtHz down to 8.7 to 9.7 (ff_cold) at 0.25 dB of Leeson term. The taps themselves were
+  6.3 to 7.1 nV/rtHz, and .noise of v(vb3) by generator showed why: not the 1 MOhm filter resistor
+  (16 %) but the gate line gt (the 34 kOhm resistor 40 %, the reference 18 %, the mirror master
+  10 %) reaching the taps through the tap legs. With gt quiet and the tap filters at 250 kOhm and
+  20 pF (same corner, half the own noise) the taps read 2.0 to 2.4 nV/rtHz.
+- **The gate line** (C): 34 kOhm and 6.4 pF (tau 0.22 us, R10) passes its resistor's noise at
+  1 MHz. With 250 kOhm and about 27 pF, then 1 MOhm and about 30 pF (5 kHz), gt fell to
+  1.9 nV/rtHz, and .noise of v(gt) then showed the rest coming from the pfet mirror and the vg
+  replica: their noise on vg moves sp, and sp reaches gt through the tails' Cgd. A 250 kOhm and
+  24 pF filter between the replica and vg (E) took gt to 0.7 nV/rtHz. R10 asked for a short
+  gate-filter time constant for start-up; the one-shot that already shorted the tap filters for
+  3 us after en now also shorts xrt and the vg filter (transmission gates: gt sits near 0.8 V and
+  vg near 1.2 V, above what an nfet passes at ss_cold), so gt charges from iref in about 0.3 us.
+- **The tails' own noise** (D to F): source degeneration in res_generic_po (res_high_po's contact
+  heads alone are hundreds of ohms). At W = 1000, L = 1.6 (D) the own 1 MHz noise fell to
+  9.5 pA/rtHz (xmtp alone) but the noise factor rose from 10.5 to 12.8 and both bands fell 45 MHz
+  (the tail's drain and gate-drain capacitance sit on sp, in C2'). At W = 500, L = 0.8 over
+  50 Ohm (E) the noise factor fell to 8.8: the tails' 2 pF of Cgs does not short 50 Ohm at f0,
+  so the degeneration works at f0 too, while at L = 1.2 (F) the larger Cgs undoes part of it
+  (F 9.5): F's 2.2 dB less tail FM term is eaten by the Leeson term (ss_cold: -111.2 for E,
+  -110.9 for F). L stays 0.8.
+- **Current** (G): the tails at 27x (2.7 mA) and the buffer sinks at 0.6 mA (for L9) moved
+  Leeson by -0.1 dB and the tail term by +0.1 dB: power went to swing, not to the estimate.
+
+What the pn+tail figures leave out or overstate (bench branch's estimate, read here, not edited):
+its common part is xmtp's gm at the operating point times v(gt), which with 46 Ohm of degeneration
+overstates the tail current's response to gt by 1 + gm R (about 2.4); its own part is xmtp's
+contribution to v(sp) and leaves out the degeneration resistor (about 10 pA/rtHz against
+31 pA/rtHz at ff_cold). Taken together the printed tail term is about 2 dB pessimistic at ff_cold.
