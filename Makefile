@@ -6,6 +6,7 @@
 #   make gneg          the core's conductance against drive amplitude, differential and common mode, at tt
 #   make drain-cap     the tank drain capacitance listed by device at tt (R3)
 #   make pending       the list of what is not met or not built yet
+#   make layout        the core drawn in Magic (layout/core.tcl): build/layout/wt_core.mag and .gds
 # Standalone runs (noise-match, gneg) use the kit's combined models at tt, 1.8 V, 27 C, in build/NAME/.
 
 SHELL := /bin/bash
@@ -16,7 +17,7 @@ NGSPICE ?= ngspice
 LEAVES := ip/wt_core.spice ip/wt_bias.spice ip/wt_buf.spice ip/wt_ind.spice
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: test sim signoff noise-match gneg drain-cap pending
+.PHONY: test sim signoff noise-match gneg drain-cap pending layout
 
 test:
 	tclsh tests/all.tcl
@@ -51,3 +52,14 @@ gneg: build/gneg/run.sp
 drain-cap: build/drain_cap/run.sp
 	cd build/drain_cap && $(NGSPICE) -b run.sp > run.log 2>&1 || { tail -20 run.log; exit 1; }
 	@grep -E '_pf = ' build/drain_cap/run.log
+
+# The core's layout: Magic in batch from build/layout (its generated subcells land there too);
+# prints the dp/dn strap resistance (S1) and the area.
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+layout: build/layout/wt_core.mag
+build/layout/wt_core.mag: layout/core.tcl layout/run.tcl
+	rm -rf build/layout && mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/run.tcl </dev/null > magic.log 2>&1 \
+	  || { tail -20 build/layout/magic.log; exit 1; }
+	@test -s build/layout/wt_core.gds || { echo "layout: no GDS written"; exit 1; }
+	@grep -E '^(STRAP|AREA)' build/layout/magic.log
