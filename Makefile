@@ -8,6 +8,8 @@
 #   make drain-cap     the tank drain capacitance listed by device at tt (R3)
 #   make pending       the list of what is not met or not built yet
 #   make layout        the core drawn in Magic (layout/core.tcl): build/layout/wt_core.mag and .gds
+#   make extract       the drawn core extracted (signoff extract) and its fingers merged (layout/merge.tcl):
+#                      build/merged/wt_core.spice, the netlist both configurations simulate
 # Standalone runs (noise-match, gneg) use the kit's combined models at tt, 1.8 V, 27 C, in build/NAME/.
 
 SHELL := /bin/bash
@@ -18,7 +20,7 @@ NGSPICE ?= ngspice
 LEAVES := ip/wt_core.spice ip/wt_bias.spice ip/wt_buf.spice ip/wt_ind.spice
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: test sim signoff noise-match gneg drain-cap pending layout
+.PHONY: test sim signoff noise-match gneg drain-cap pending layout extract
 
 test:
 	tclsh tests/all.tcl
@@ -68,3 +70,15 @@ build/layout/wt_core.mag: layout/core.tcl layout/run.tcl
 	  || { tail -20 build/layout/magic.log; exit 1; }
 	@test -s build/layout/wt_core.gds || { echo "layout: no GDS written"; exit 1; }
 	@grep -E '^(STRAP|AREA)' build/layout/magic.log
+
+# The drawn core extracted by the sign-off's own extraction (capacitance only, the schematic's net
+# names), then its parallel fingers merged into one MOS per device (S4). `signoff extract` reads a
+# copy of signoff/core.toml without its `extracted` key, which names the file made here. Not part
+# of `make layout`: a layout that does not match its schematic must still be drawn (the planted
+# layout fault), and the extraction refuses it.
+extract: build/merged/wt_core.spice
+build/merged/wt_core.spice: build/layout/wt_core.mag ip/wt_core.spice signoff/core.toml layout/merge.tcl
+	@mkdir -p build/merged
+	grep -v '^extracted = ' signoff/core.toml > build/merged/core_magic.toml
+	signoff extract build/merged/core_magic.toml wt_core > build/merged/extract.log 2>&1 || { tail -20 build/merged/extract.log; exit 1; }
+	tclsh layout/merge.tcl build/extracted/wt_core.spice $@

@@ -1,0 +1,5 @@
+* an element that Magic does not write here (an ideal resistor)
+.subckt t dp sp vg vss
+X0 dp vg sp vss sky130_fd_pr__nfet_01v8 ad=0.725 pd=5.29 as=0.725 ps=5.29 w=5 l=0.5
+R1 dp sp 10
+.ends t
