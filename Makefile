@@ -10,6 +10,7 @@
 #   make layout        the core drawn in Magic (layout/core.tcl): build/layout/wt_core.mag and .gds
 #   make extract       the drawn core extracted (signoff extract) and its fingers merged (layout/merge.tcl):
 #                      build/merged/wt_core.spice, the netlist both configurations simulate
+#   make picture       docs/wt_core_layout.png from the drawn core's GDS (KLayout's Python; not in CI)
 # Standalone runs (noise-match, gneg) use the kit's combined models at tt, 1.8 V, 27 C, in build/NAME/.
 
 SHELL := /bin/bash
@@ -20,7 +21,7 @@ NGSPICE ?= ngspice
 LEAVES := ip/wt_core.spice ip/wt_bias.spice ip/wt_buf.spice ip/wt_ind.spice
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: test sim signoff noise-match gneg drain-cap pending layout extract
+.PHONY: test sim signoff noise-match gneg drain-cap pending layout extract picture
 
 test:
 	tclsh tests/all.tcl
@@ -82,3 +83,8 @@ build/merged/wt_core.spice: build/layout/wt_core.mag ip/wt_core.spice signoff/co
 	grep -v '^extracted = ' signoff/core.toml > build/merged/core_magic.toml
 	signoff extract build/merged/core_magic.toml wt_core > build/merged/extract.log 2>&1 || { tail -20 build/merged/extract.log; exit 1; }
 	tclsh layout/merge.tcl build/extracted/wt_core.spice $@
+
+# The drawn core's picture for the docs, from its GDS by KLayout's Python module ($PYTHON_EXE).
+PYTHON_EXE ?= python3
+picture: build/layout/wt_core.mag layout/picture.py
+	$(PYTHON_EXE) layout/picture.py build/layout/wt_core.gds docs/wt_core_layout.png

@@ -9,25 +9,38 @@
 *         the divider AC-couples them
 * The leaf cells (wt_core, wt_bias, wt_buf, wt_ind) are not included here: the sign-off supplies
 * them, and standalone decks include ip/wt_*.spice before this file.
-* Wire loads are estimates for the routing between the blocks (plain C: parasitics, not devices);
-* once wt_core is drawn its extraction carries the ones on dp, dn, sp, sn.
+* Wire loads are estimates for the routing between the blocks (plain C and R: parasitics, not
+* devices). The drawn core's extraction (capacitance only) carries every wire inside wt_core; the
+* routes outside it (to the inductors, the buffer and the tails) stay here as estimates (S5), and
+* dp and dn carry the series resistance of their straps inside the core and of the routes (S1).
 
 .subckt wing_tune vdd vss iref en band vtune outp outn
 
 xcore vdd vt dp dn sp sn vg vtune vb1 vb2 vb3 bandb vbank vss wt_core
 * The inductors stay outside the drawn core: supply ends joined at vt (R1).
-xlp vt dp vss wt_ind
-xln vt dn vss wt_ind
+xlp vt dpi vss wt_ind
+xln vt dni vss wt_ind
 xbias vdd vss iref en band sp sn vg vb1 vb2 vb3 vbank vbuf bandb wt_bias
 xbuf dp dn outp outn vbuf vdd vss wt_buf
 
 * ---- estimated wire loads ----------------------------------------------------------------------
-* dp, dn: 20 fF each (tank to buffer and inductor ports, about 150 um of wide metal 4/5)
-cwdp dp vss 20f
-cwdn dn vss 20f
-* sp, sn: 10 fF each (core to tail, about 60 um)
-cwsp sp vss 10f
-cwsn sn vss 10f
+* Sheet figures of the kit's Magic extraction table: metal 5 29 mOhm/sq, 6.32 aF/um2 and 38.85 aF/um
+* of edge to the substrate; metal 4 47 mOhm/sq, 8.42 aF/um2 and 36.68 aF/um.
+* dp, dn series R, 0.151 Ohm per side, between the inductor's end and the core's port (S1): the core's
+*   metal-5 trunk, 52 um wide and 167.5 um from its top edge to the farthest tank tap (3.22 sq,
+*   0.093 Ohm, printed by make layout), plus the route out to the inductor's port, metal 5, 30 um wide
+*   and 60 um long (2.0 sq, 0.058 Ohm). Each 0.1 Ohm costs about 0.18 mS of the tank's conductance.
+rwdp dpi dp 0.151
+rwdn dni dn 0.151
+* dp, dn: 21 fF each. Route to the inductor (above): 30 x 60 um of metal 5, 11.4 fF of area and
+*   7.0 fF of edge (180 um); route to the buffer's gates: 40 um of metal 4, 1 um wide, 3.3 fF.
+cwdp dp vss 21f
+cwdn dn vss 21f
+* sp, sn: 7 fF each. Route from the core's bottom edge to the tail in wt_bias: 60 um of metal 4,
+*   4 um wide for the 2.5 mA, 2.0 fF of area and 4.7 fF of edge; its 0.7 Ohm in series with the tail's
+*   high impedance is left out.
+cwsp sp vss 7f
+cwsn sn vss 7f
 * outputs: 30 fF each (buffer to the divider, about 250 um)
 cwop outp vss 30f
 cwon outn vss 30f

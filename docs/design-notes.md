@@ -308,3 +308,44 @@ margin is at ss_hot (1.68 mS). The drawn core's figure comes from signoff/core.t
 extracted core. `make gneg` at tt (standalone, kit's combined models) repeats the earlier table:
 -2.60, -2.58, -2.52, -2.29, -1.42, -0.42, +0.38, +0.95 mS at 0.01 to 1 V differential, +34.3 to
 +36.4 mS in common mode (1.145 GHz), f0 1.802 GHz.
+
+## The core drawn and extracted
+
+layout/core.tcl draws wt_core in Magic from the kit's generators (make layout: build/layout/,
+not committed); docs/wt_core_layout.png is its picture (make picture, layout/picture.py, from the
+GDS). Area 302.2 x 290.9 um = 87906 um2 (the sign-off's wt_core.area_um2). The dp and dn trunks are
+metal 5, 52 um wide, 167.5 um from the top edge to the farthest tank tap: 3.22 squares, 0.093 Ohm
+per side (limit 0.1 Ohm, S1), 1.9 mV at 20 mA peak, printed by make layout.
+
+### Extraction and the merged netlist (S4)
+
+Magic's extraction (`signoff extract`, capacitance only) gives 488 MOS fingers and 215
+capacitors. layout/merge.tcl (make extract, tests/merge.test) merges parallel fingers into one
+device each (10 devices: M1, M2, six varactors, the band switch, the gain row's dummies) with
+junction areas and perimeters summed and every capacitor kept; both configurations sign off on it
+(`extracted = "build/merged/wt_core.spice"`). signoff run signoff/core.toml (drawn checks) holds it
+to the schematic: lvs and pex pass, 3254 fF of wiring capacitance.
+
+Time of one corner of the main bench (signoff sim signoff/wing_tune.toml main --corner tt
+--samples 0, one thread, two runs side by side on the shared machine, 2026-12-25):
+
+| netlist of wt_core | time | bands_ok | f_b0 (GHz) | f_b1 (GHz) | amp_b0 (mV) | t90 (us) |
+|---|---|---|---|---|---|---|
+| schematic (--schematic) | 424 s | 2 | 1.6865 | 1.7732 | 592 | 1.03 |
+| extracted layout, merged | 545 s | 1 | 1.5588 | 1.6215 | 518 | 1.11 |
+
+The merged netlist costs 29% more time than the schematic. The extracted core runs 7.6% (band 0)
+and 8.6% (band 1) lower in frequency, and band 1 leaves its window at tt: the layout's capacitance
+on dp and dn (below) is not yet in the schematic's sizes.
+
+### Findings
+
+1. **Magic counts metal 4 over metal 3 through every MIM's top plate.** One cap_mim_m3_1 unit of
+   15.6 um drawn and extracted alone (Magic, the kit's tech, cthresh 0; scratch in /tmp) gives
+   22.17 fF of wiring capacitance from top to bottom plate besides the device; a 10 um unit gives
+   9.49 fF. That is the tech's metal 4 to metal 3 overlap, 84.03 aF/um2 times the plate's area,
+   plus 27.6 aF/um of edge: the capm plate lies between the two metals at metal 4's potential, so
+   most of it is not physical, while the kit's model counts area only (w + dw)(l + dw). It adds
+   4.5% to every 15.6 um unit: about 180 fF of the extracted dp to sp capacitance (8 C1 units),
+   44 fF of each varactor section's dp to vx, and 18 fF on the bank's MIM. Kept as extracted
+   (merge.tcl keeps Magic's capacitance): the extracted figures below err high by that much.
