@@ -352,6 +352,12 @@ set spines [list [expr {-$GP/2}] [expr {$GP/2}]]
 for {set r 0} {$r < 4} {incr r} {
     set ym [expr {$yMos - $r*$RP}]
     set yb [expr {$ym - $W_F/2}]; set yt [expr {$ym + $W_F/2}]
+    # metal-3 line order within the row: sp sn | dp dn, and sn sp | dn dp in odd rows, so that the
+    # coupling between the source line of one half and the drain line of the other (0.5 um apart)
+    # falls on both halves alike
+    set sw [expr {$r % 2}]
+    set ysA [expr {$sw ? 1.45 : 0.3}]; set ysB [expr {$sw ? 0.3 : 1.45}]
+    set ydA [expr {$sw ? 3.95 : 2.8}]; set ydB [expr {$sw ? 2.8 : 3.95}]
     for {set c 0} {$c < $NCM} {incr c} {
         set gx [expr {$gx0 + $c*$GP}]
         set A [expr {(($c % 2) == 0) != ($r == 1 || $r == 2)}]
@@ -364,8 +370,8 @@ for {set r 0} {$r < 4} {incr r} {
             } else           { via 1 [expr {$xi-0.13}] [expr {$yb+2.8}] [expr {$xi+0.13}] [expr {$yb+4.7}] 0 }
             if {$i < $NF_G && $i % 2 == 0} {
                 set xm [expr {$xi + $PF/2}]
-                set ys [expr {$A ? $yb+0.3 : $yb+1.45}]
-                set yd [expr {$A ? $yb+2.8 : $yb+3.95}]
+                set ys [expr {$yb + ($A ? $ysA : $ysB)}]
+                set yd [expr {$yb + ($A ? $ydA : $ydB)}]
                 via 2 [expr {$xm-0.15}] $ys [expr {$xm+0.15}] [expr {$ys+0.75}] 0.06 0
                 via 2 [expr {$xm-0.15}] $yd [expr {$xm+0.15}] [expr {$yd+0.75}] 0.06 0
             }
@@ -384,12 +390,12 @@ for {set r 0} {$r < 4} {incr r} {
     }
     # source and drain lines (metal 3) along the row, to the trunks
     set xe [expr {-$gx0 + $WG/2}]
-    rect m3 [expr {-$XS1}] [expr {$yb+0.25}] $xe [expr {$yb+1.1}]
-    rect m3 [expr {-$xe}] [expr {$yb+1.4}] $XS1 [expr {$yb+2.25}]
-    rect m3 [expr {-$XT0-0.5}] [expr {$yb+2.75}] $xe [expr {$yb+3.6}]
-    rect m3 [expr {-$xe}] [expr {$yb+3.9}] [expr {$XT0+0.5}] [expr {$yb+4.75}]
-    via 3 [expr {-$XS1+0.1}] [expr {$yb+0.3}] [expr {-$XS0-0.1}] [expr {$yb+1.05}] 0.06 0
-    via 3 [expr {$XS0+0.1}] [expr {$yb+1.45}] [expr {$XS1-0.1}] [expr {$yb+2.2}] 0.06 0
+    rect m3 [expr {-$XS1}] [expr {$yb+$ysA-0.05}] $xe [expr {$yb+$ysA+0.8}]
+    rect m3 [expr {-$xe}] [expr {$yb+$ysB-0.05}] $XS1 [expr {$yb+$ysB+0.8}]
+    rect m3 [expr {-$XT0-0.5}] [expr {$yb+$ydA-0.05}] $xe [expr {$yb+$ydA+0.8}]
+    rect m3 [expr {-$xe}] [expr {$yb+$ydB-0.05}] [expr {$XT0+0.5}] [expr {$yb+$ydB+0.8}]
+    via 3 [expr {-$XS1+0.1}] [expr {$yb+$ysA}] [expr {-$XS0-0.1}] [expr {$yb+$ysA+0.75}] 0.06 0
+    via 3 [expr {$XS0+0.1}] [expr {$yb+$ysB}] [expr {$XS1-0.1}] [expr {$yb+$ysB+0.75}] 0.06 0
     foreach s {-1 1} {
         rect m3 [expr {$s*($XT0+0.5)}] [expr {$yb+0.2}] [expr {$s*($XT0+9)}] [expr {$yb+4.8}]
         via 3 [expr {$s*($XT0+0.5)}] [expr {$yb+0.5}] [expr {$s*($XT0+2.1)}] [expr {$yb+4.5}]

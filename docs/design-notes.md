@@ -349,3 +349,8 @@ on dp and dn (below) is not yet in the schematic's sizes.
    4.5% to every 15.6 um unit: about 180 fF of the extracted dp to sp capacitance (8 C1 units),
    44 fF of each varactor section's dp to vx, and 18 fF on the bank's MIM. Kept as extracted
    (merge.tcl keeps Magic's capacitance): the extracted figures below err high by that much.
+2. **The gain rows coupled dp to sn but not dn to sp.** The first drawing ran the row's metal-3
+   lines as sp, sn | dp, dn in every row: sn and dp lie 0.5 um apart along the whole row, and the
+   extraction gave dp to sn 37.6 fF against dn to sp 8.1 fF. Fix: odd rows run sn, sp | dn, dp;
+   now dp to sn 22 fF and dn to sp 20 fF (make extract, Magic's netlist). DRC and LVS clean
+   (signoff run signoff/core.toml --only drawn).
