@@ -167,8 +167,13 @@ for {set k 0} {$k <= 6} {incr k} {
         if {$t eq "C" && abs($x) < $W_C2/2 + $U/2 + 3.5} { continue }
         if {$dum} {
             lassign [mim dum[incr dn] $U $x $y] top str
-            # a dummy's plates shorted (dropped by LVS)
+            # a dummy's plates shorted (dropped by LVS) and tied to vss: from its bottom plate under
+            # the strip, vias down to a p-tap (a floating dummy is a node with no DC path)
             rect m4 [expr {[lindex $top 2]-0.2}] [expr {$y-1}] [expr {[lindex $str 0]+0.2}] [expr {$y+1}]
+            set xq [expr {([lindex $str 0] + [lindex $str 2])/2.0}]
+            tapbar [expr {$xq-0.3}] [expr {$y-5.5}] [expr {$xq+0.3}] [expr {$y-1.5}]
+            via 1 [expr {$xq-0.15}] [expr {$y-5.0}] [expr {$xq+0.15}] [expr {$y-2.0}] 0.06 0.09
+            via 2 [expr {$xq-0.15}] [expr {$y-5.0}] [expr {$xq+0.15}] [expr {$y-2.0}] 0.07 0.09
             continue
         }
         set h [expr {$t eq "P" ? "p" : "n"}]

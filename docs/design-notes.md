@@ -354,3 +354,8 @@ on dp and dn (below) is not yet in the schematic's sizes.
    extraction gave dp to sn 37.6 fF against dn to sp 8.1 fF. Fix: odd rows run sn, sp | dn, dp;
    now dp to sn 22 fF and dn to sp 20 fF (make extract, Magic's netlist). DRC and LVS clean
    (signoff run signoff/core.toml --only drawn).
+3. **The dummy MIM units floated.** Each dummy of the C1/C2 array had its plates shorted but tied
+   to nothing: 24 nets with only capacitors, a singular matrix in every operating point of the
+   extracted circuit (ngspice fell back to a transient operating point; the out bench at ss_hot,
+   band 0, vtune 1.4 V gave 46 mV of swing). Fix: each dummy's bottom plate goes down by vias under
+   its contact strip to a p-tap (vss); the extraction has no floating net left, DRC and LVS clean.
