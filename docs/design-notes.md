@@ -359,3 +359,41 @@ on dp and dn (below) is not yet in the schematic's sizes.
    extracted circuit (ngspice fell back to a transient operating point; the out bench at ss_hot,
    band 0, vtune 1.4 V gave 46 mV of swing). Fix: each dummy's bottom plate goes down by vias under
    its contact strip to a p-tap (vss); the extraction has no floating net left, DRC and LVS clean.
+
+### The first circuit on its extracted core (before the core's retune)
+
+Every bench at every corner on the extracted core (layout ccc0e3f, merged netlist), circuit
+ip/wt_*.spice as it stood before the retune for extraction; signoff sim signoff/wing_tune.toml
+BENCH --corner C --samples 0, 2026-12-25 04:00 to 04:45 UTC. Schematic figures in brackets are the
+same command with --schematic and the same top cell (only where run).
+
+| figure | tt | ss_hot | ss_cold | ff_cold | ff_hot | worst |
+|---|---|---|---|---|---|---|
+| main.bands_ok (min 2) | 1 [2] | 0 | 0 | 2 | 2 | 0, ss_cold |
+| main.t90_us (max 4) | 1.05 [1.03] | 1.14 | 1.25 | 0.96 | 0.87 | 1.25, ss_cold |
+| main.f_b0_ghz | 1.554 [1.687] | 1.495 | 1.504 | 1.616 | 1.607 | |
+| cm.damping_db (min 20) | 43.2 | 48.6 | 41.6 | 37.3 | 46.3 | 37.3, ff_cold |
+| tune.f_min_ghz (tt: max 1.72) | 1.568 [1.703] | 1.517 | 1.521 | 1.623 | 1.614 | |
+| tune.f_max_ghz (tt: min 1.88) | 1.725 [1.932] | 1.656 [1.832] | 1.672 | 1.805 | 1.779 | 1.725 at tt: missed |
+| tune.b0_range_mhz (min 80) | 86.2 [123.0] | 69.4 [96.3] | 77.2 | 107.9 | 97.2 | 69.4, ss_hot |
+| tune.b1_range_mhz (min 80) | 99.6 [147.5] | 80.6 [115.9] | 90.7 | 123.8 | 110.6 | 80.6, ss_hot |
+| tune.overlap_mhz (min 15) | 28.3 [41.4] | 11.7 [17.3] | 17.5 | 49.7 | 42.3 | 11.7, ss_hot |
+| tune kvco ratio b0 / b1 (max 4) | 1.69 / 1.70 | 1.39 / 1.42 | 1.90 / 1.90 | 2.01 / 1.95 | 1.82 / 1.81 | 2.01, ff_cold |
+| pn.l1m_dbc_hz (max -108) | -109.15 [-109.27] | -107.60 | -108.26 | -109.07 [-108.39] | -109.77 | -107.60, ss_hot |
+| out.amp_diff_mv (min 400) | 461.6 | 320.9 [439.4] | 430.3 | 569.9 | 490.6 | 320.9, ss_hot |
+| out.phase_err_deg (max 5) | 0.18 | 0.11 | 0.13 | 0.25 | 0.22 | 0.25, ff_cold |
+| out.power_mw (tt: max 14) | 12.48 | 11.16 | 11.14 | 13.90 | 13.80 | 12.48 at tt |
+| gneg.g_start_ms (core, min 1) | 1.84 [2.43] | 0.95 [1.53] | 2.20 [2.79] | 2.66 [3.26] | 1.51 [2.10] | 0.95, ss_hot |
+
+(pn on this branch has no tail FM term yet.) The layout adds about 0.7 to 0.8 pF per half to the
+tank (from the shift of the resonance: gneg f0 and tune f_max at tt, L = 2.1 nH): the whole tuning
+plan moves down by 8%, the ranges shrink with it (fixed capacitance in parallel with the varactors),
+and the lower omega L lowers the tank's parallel resistance, so swing and start-up margin fall.
+
+Extracted drain capacitance against the schematic's 0.59 pF estimate (make drain-cap, band 1):
+Magic's netlist puts 930 fF of wiring on dp (941 on dn): 172 to vss, 86 across to dn (172 per half
+in the differential mode), 57 to vg, 388 to sp (in parallel with C1, about 180 of it the MIM count
+of finding 1), 22 to sn, 61 to each varactor's vx (about 44 of it the MIM count), 21 to the bank's
+xbp. What sits where the estimate had its drain parasitic (to AC grounds and across the tank) is
+0.40 pF more: about 0.99 pF per half against 0.59 pF (the budget was 0.8 pF). The feedback node
+gains as well: sp to sn 109 fF (C2' + 0.22 pF), sp to vss 106 fF.
