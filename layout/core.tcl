@@ -2,28 +2,29 @@
 #   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc core.tcl
 # from build/layout; writes wt_core.mag (with its generated subcells) and wt_core.gds.
 # Floorplan, top to bottom: vdd, vt (Rcm) on the axis; the band switch and its bias resistors; the
-# bank and fixed MIMs; the C1/C2 array (rows P N C2 N P, ABBA in y, a ring of dummy units) with the
-# varactor sections mirrored left (dp side) and right (dn side) under the dp and dn trunks; M1/M2
+# bank and fixed MIMs; the C1 array (rows P N C N P, ABBA in y, a ring of dummy units; row C holds
+# C2 when the core has one, else dummies) with the varactor sections mirrored left (dp side) and
+# right (dn side) under the dp and dn trunks; M1/M2
 # in groups of fingers in common centroid in one guard ring; the vg and vtune MIMs; the bias buses.
 # dp and dn leave at the top on metal 5, sp and sn at the bottom on metal 4.
 
 # ---- device sizes: each mirrors a line of ip/wt_core.spice ------------------------------------
-set L_M   0.5    ;# xm1, xm2: l=0.5
+set L_M   0.75   ;# xm1, xm2: l=0.75
 set W_F   5.0    ;# xm1, xm2: w=1000 nf=200, finger width w/nf
 set NF_M  200    ;# xm1, xm2: nf=200
 set NF_G  20     ;# fingers per group (layout: 10 groups a device, 4 rows)
 set U     15.6   ;# MIM unit w = l: xc1p*, xc1n*, xcv*, xcg*, xct*
 set N_C1  8      ;# xc1p1..xc1p8 (and xc1n1..xc1n8): C1 units per half
-set W_C2  17.3   ;# xc21: w=l=17.3
+set W_C2  0      ;# no C2 MIM (xc21 removed: M1's Cgs takes its place); the C row is all dummies
 set N_CG  10     ;# xcg1..xcg10: vg decoupling units
 set N_CT  2      ;# xct1, xct2: vtune units
 set N_CV  2      ;# xcvp1a, xcvp1b: coupling units per varactor section
 set W_V   10.0   ;# xvp1..xvn3: w=100 nf=10, finger width
 set NF_V  10     ;# xvp1..xvn3: nf=10
 set L_V   0.5    ;# xvp1..xvn3: l=0.5
-set L_RV  10     ;# xrvp1..xrvn3: res_high_po_0p35 l=10
-set W_CB  14.0   ;# xcbp, xcbn: w=l=14.0
-set W_CF  7.6    ;# xcfx: w=l=7.6
+set L_RV  4.9    ;# xrvp1..xrvn3: res_high_po_0p35 l=4.9
+set W_CB  12.9   ;# xcbp, xcbn: w=l=12.9
+set W_CF  5.05   ;# xcfx: w=l=5.05
 set W_SW  5.0    ;# xsw: w=60 nf=12, finger width
 set NF_SW 12     ;# xsw: nf=12
 set L_SW  0.15   ;# xsw: l=0.15
@@ -164,7 +165,7 @@ for {set k 0} {$k <= 6} {incr k} {
     for {set c 0} {$c <= $NCOL+1} {incr c} {
         set x [xc $c]
         set dum [expr {$t eq "D" || $t eq "C" || $c == 0 || $c == $NCOL+1}]
-        if {$t eq "C" && abs($x) < $W_C2/2 + $U/2 + 3.5} { continue }
+        if {$t eq "C" && $W_C2 > 0 && abs($x) < $W_C2/2 + $U/2 + 3.5} { continue }
         if {$dum} {
             lassign [mim dum[incr dn] $U $x $y] top str
             # a dummy's plates shorted (dropped by LVS) and tied to vss: from its bottom plate under
@@ -200,13 +201,16 @@ for {set k 0} {$k <= 6} {incr k} {
         }
     }
 }
-# C2 in the middle of row k = 3: top plate (sp) up to a bar to the left, strip (sn) down and right
-set y3 [yk 3]
-lassign [mim xc21 $W_C2 0 $y3] top str
-rect m4 -2 [lindex $top 3] 2 [expr {$y3 + $UPY/2 + 0.8}]
-rect m4 [expr {-$XS1}] [expr {$y3 + $UPY/2 - 0.8}] 2 [expr {$y3 + $UPY/2 + 0.8}]
-rect m4 [lindex $str 0] [lindex $str 1] [lindex $str 2] [expr {$y3 - $UPY/2 - 0.8}]
-rect m4 [lindex $str 0] [expr {$y3 - $UPY/2 - 0.8}] $XS1 [expr {$y3 - $UPY/2 + 0.8}]
+# C2, if any, in the middle of row k = 3: top plate (sp) up to a bar to the left, strip (sn) down
+# and right
+if {$W_C2 > 0} {
+    set y3 [yk 3]
+    lassign [mim xc21 $W_C2 0 $y3] top str
+    rect m4 -2 [lindex $top 3] 2 [expr {$y3 + $UPY/2 + 0.8}]
+    rect m4 [expr {-$XS1}] [expr {$y3 + $UPY/2 - 0.8}] 2 [expr {$y3 + $UPY/2 + 0.8}]
+    rect m4 [lindex $str 0] [lindex $str 1] [lindex $str 2] [expr {$y3 - $UPY/2 - 0.8}]
+    rect m4 [lindex $str 0] [expr {$y3 - $UPY/2 - 0.8}] $XS1 [expr {$y3 - $UPY/2 + 0.8}]
+}
 
 # ---- trunks -------------------------------------------------------------------------------------
 # dp and dn: metal 5 from the top edge down to the last row of gain devices; width from S1
@@ -295,7 +299,7 @@ lassign [mim xcbp $W_CB [expr {-$XB}] $yB] tP sP bP
 lassign [mim xcbn $W_CB $XB $yB] tN sN
 set hb [expr {$W_CB/2}]
 # dp: one metal-5 block over xcbp's and xcfx's top plates, to the left trunk
-rect m5 [expr {-$XT0-1}] [expr {$yB-$hb+0.5}] 2.4 [expr {$yB+$hb-0.5}]
+rect m5 [expr {-$XT0-1}] [expr {$yB-$hb+0.5}] [expr {[lindex $sF 0] - 1.8}] [expr {$yB+$hb-0.5}]
 topvia $bP
 topvia $bF
 # dn: xcbn's and xcfx's strips (widened) up to metal 5, joined below the bank to the right trunk
