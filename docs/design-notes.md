@@ -465,3 +465,18 @@ of finding 1), 22 to sn, 61 to each varactor's vx (about 44 of it the MIM count)
 xbp. What sits where the estimate had its drain parasitic (to AC grounds and across the tank) is
 0.40 pF more: about 0.99 pF per half against 0.59 pF (the budget was 0.8 pF). The feedback node
 gains as well: sp to sn 109 fF (C2' + 0.22 pF), sp to vss 106 fF.
+
+### The settled core redrawn
+
+The core's sizes changed (M1, M2 at L = 0.75 um, no C2 MIM, varactor bias resistors 4.9 kOhm,
+bank MIMs 12.9 um, fixed MIM 5.05 um): layout/core.tcl's size block follows ip/wt_core.spice, row C
+of the array is all dummies now. One DRC failure on the way: the smaller fixed MIM moved its dn
+strip to 0.46 um from the dp metal-5 block over the bank (met5.2, 1.6 um); the block now ends 1.8 um
+short of the strip. DRC and LVS clean, 488 fingers into 10 devices as before (main not re-timed:
+same device count), 3163 fF of wiring. The longer gain rows raise dp to dn from 86 to 104 fF and dp
+to vg from 57 to 75 fF; drain parasitic in the schematic's sense now about 1.04 pF per half against
+the 0.59 pF estimate.
+
+core_start on the extracted core (signoff run signoff/core.toml, gneg): 2.09 mS at tt, 1.160 at
+ss_hot, 2.57 at ss_cold, 2.97 at ff_cold, 1.65 at ff_hot: met at every corner (the sign-off still
+counts the row as on the schematic while the other leaves are undrawn).
