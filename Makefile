@@ -7,6 +7,10 @@
 #                      (full sweep; the sign-off's gneg bench runs the 10 mV drives only)
 #   make drain-cap     the tank drain capacitance listed by device at tt (R3)
 #   make pending       the list of what is not met or not built yet
+#   make layout        the core drawn in Magic (layout/core.tcl): build/layout/wt_core.mag and .gds
+#   make extract       the drawn core extracted (signoff extract) and its fingers merged (layout/merge.tcl):
+#                      build/merged/wt_core.spice, the netlist both configurations simulate
+#   make picture       docs/wt_core_layout.png from the drawn core's GDS (KLayout's Python; not in CI)
 #   make vtstep        the vtune step bench (0.1 V through the loop filter's 2 kOhm, frequency to 10 us):
 #                      the slow tail's size and time constant, at tt and ff_cold (two runs in parallel,
 #                      about 30 minutes; not in CI)
@@ -23,7 +27,7 @@ NGSPICE ?= ngspice
 LEAVES := ip/wt_core.spice ip/wt_bias.spice ip/wt_buf.spice ip/wt_ind.spice
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: test sim signoff noise-match gneg drain-cap pending vtstep crossings
+.PHONY: test sim signoff noise-match gneg drain-cap pending layout extract picture vtstep crossings
 
 test:
 	tclsh tests/all.tcl
@@ -63,6 +67,33 @@ drain-cap: build/drain_cap/run.sp
 	cd build/drain_cap && $(NGSPICE) -b run.sp > run.log 2>&1 || { tail -20 run.log; exit 1; }
 	@grep -E '_pf = ' build/drain_cap/run.log
 
+# The core's layout: Magic in batch from build/layout (its generated subcells land there too);
+# prints the dp/dn strap resistance (S1) and the area.
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+layout: build/layout/wt_core.mag
+build/layout/wt_core.mag: layout/core.tcl layout/run.tcl
+	rm -rf build/layout && mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/run.tcl </dev/null > magic.log 2>&1 \
+	  || { tail -20 build/layout/magic.log; exit 1; }
+	@test -s build/layout/wt_core.gds || { echo "layout: no GDS written"; exit 1; }
+	@grep -E '^(STRAP|AREA)' build/layout/magic.log
+
+# The drawn core extracted by the sign-off's own extraction (capacitance only, the schematic's net
+# names), then its parallel fingers merged into one MOS per device (S4). `signoff extract` reads a
+# copy of signoff/core.toml without its `extracted` key, which names the file made here. Not part
+# of `make layout`: a layout that does not match its schematic must still be drawn (the planted
+# layout fault), and the extraction refuses it.
+extract: build/merged/wt_core.spice
+build/merged/wt_core.spice: build/layout/wt_core.mag ip/wt_core.spice signoff/core.toml layout/merge.tcl
+	@mkdir -p build/merged
+	grep -v '^extracted = ' signoff/core.toml > build/merged/core_magic.toml
+	signoff extract build/merged/core_magic.toml wt_core > build/merged/extract.log 2>&1 || { tail -20 build/merged/extract.log; exit 1; }
+	tclsh layout/merge.tcl build/extracted/wt_core.spice $@
+
+# The drawn core's picture for the docs, from its GDS by KLayout's Python module ($PYTHON_EXE).
+PYTHON_EXE ?= python3
+picture: build/layout/wt_core.mag layout/picture.py
+	$(PYTHON_EXE) layout/picture.py build/layout/wt_core.gds docs/wt_core_layout.png
 STANDALONE := benches/standalone.toml
 VTSTEP_CORNERS := tt ff_cold
 CROSS_CORNERS := x_ss_cold_hv x_ff_hot_lv x_ss_rclow x_ff_rchigh

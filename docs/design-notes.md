@@ -555,3 +555,106 @@ its common part is xmtp's gm at the operating point times v(gt), which with 46 O
 overstates the tail current's response to gt by 1 + gm R (about 2.4); its own part is xmtp's
 contribution to v(sp) and leaves out the degeneration resistor (about 10 pA/rtHz against
 31 pA/rtHz at ff_cold). Taken together the printed tail term is about 2 dB pessimistic at ff_cold.
+## The core drawn and extracted
+
+layout/core.tcl draws wt_core in Magic from the kit's generators (make layout: build/layout/,
+not committed); docs/wt_core_layout.png is its picture (make picture, layout/picture.py, from the
+GDS). Area 302.2 x 290.9 um = 87906 um2 (the sign-off's wt_core.area_um2). The dp and dn trunks are
+metal 5, 52 um wide, 167.5 um from the top edge to the farthest tank tap: 3.22 squares, 0.093 Ohm
+per side (limit 0.1 Ohm, S1), 1.9 mV at 20 mA peak, printed by make layout.
+
+### Extraction and the merged netlist (S4)
+
+Magic's extraction (`signoff extract`, capacitance only) gives 488 MOS fingers and 215
+capacitors. layout/merge.tcl (make extract, tests/merge.test) merges parallel fingers into one
+device each (10 devices: M1, M2, six varactors, the band switch, the gain row's dummies) with
+junction areas and perimeters summed and every capacitor kept; both configurations sign off on it
+(`extracted = "build/merged/wt_core.spice"`). signoff run signoff/core.toml (drawn checks) holds it
+to the schematic: lvs and pex pass, 3254 fF of wiring capacitance.
+
+Time of one corner of the main bench (signoff sim signoff/wing_tune.toml main --corner tt
+--samples 0, one thread, two runs side by side on the shared machine, 2026-12-25):
+
+| netlist of wt_core | time | bands_ok | f_b0 (GHz) | f_b1 (GHz) | amp_b0 (mV) | t90 (us) |
+|---|---|---|---|---|---|---|
+| schematic (--schematic) | 424 s | 2 | 1.6865 | 1.7732 | 592 | 1.03 |
+| extracted layout, merged | 545 s | 1 | 1.5588 | 1.6215 | 518 | 1.11 |
+
+The merged netlist costs 29% more time than the schematic. The extracted core runs 7.6% (band 0)
+and 8.6% (band 1) lower in frequency, and band 1 leaves its window at tt: the layout's capacitance
+on dp and dn (below) is not yet in the schematic's sizes.
+
+### Findings
+
+1. **Magic counts metal 4 over metal 3 through every MIM's top plate.** One cap_mim_m3_1 unit of
+   15.6 um drawn and extracted alone (Magic, the kit's tech, cthresh 0; scratch in /tmp) gives
+   22.17 fF of wiring capacitance from top to bottom plate besides the device; a 10 um unit gives
+   9.49 fF. That is the tech's metal 4 to metal 3 overlap, 84.03 aF/um2 times the plate's area,
+   plus 27.6 aF/um of edge: the capm plate lies between the two metals at metal 4's potential, so
+   most of it is not physical, while the kit's model counts area only (w + dw)(l + dw). It adds
+   4.5% to every 15.6 um unit: about 180 fF of the extracted dp to sp capacitance (8 C1 units),
+   44 fF of each varactor section's dp to vx, and 18 fF on the bank's MIM. Kept as extracted
+   (merge.tcl keeps Magic's capacitance): the extracted figures below err high by that much.
+2. **The gain rows coupled dp to sn but not dn to sp.** The first drawing ran the row's metal-3
+   lines as sp, sn | dp, dn in every row: sn and dp lie 0.5 um apart along the whole row, and the
+   extraction gave dp to sn 37.6 fF against dn to sp 8.1 fF. Fix: odd rows run sn, sp | dn, dp;
+   now dp to sn 22 fF and dn to sp 20 fF (make extract, Magic's netlist). DRC and LVS clean
+   (signoff run signoff/core.toml --only drawn).
+3. **The dummy MIM units floated.** Each dummy of the C1/C2 array had its plates shorted but tied
+   to nothing: 24 nets with only capacitors, a singular matrix in every operating point of the
+   extracted circuit (ngspice fell back to a transient operating point; the out bench at ss_hot,
+   band 0, vtune 1.4 V gave 46 mV of swing). Fix: each dummy's bottom plate goes down by vias under
+   its contact strip to a p-tap (vss); the extraction has no floating net left, DRC and LVS clean.
+
+### The first circuit on its extracted core (before the core's retune)
+
+Every bench at every corner on the extracted core (layout ccc0e3f, merged netlist), circuit
+ip/wt_*.spice as it stood before the retune for extraction; signoff sim signoff/wing_tune.toml
+BENCH --corner C --samples 0, 2026-12-25 04:00 to 04:45 UTC. Schematic figures in brackets are the
+same command with --schematic and the same top cell (only where run).
+
+| figure | tt | ss_hot | ss_cold | ff_cold | ff_hot | worst |
+|---|---|---|---|---|---|---|
+| main.bands_ok (min 2) | 1 [2] | 0 | 0 | 2 | 2 | 0, ss_cold |
+| main.t90_us (max 4) | 1.05 [1.03] | 1.14 | 1.25 | 0.96 | 0.87 | 1.25, ss_cold |
+| main.f_b0_ghz | 1.554 [1.687] | 1.495 | 1.504 | 1.616 | 1.607 | |
+| cm.damping_db (min 20) | 43.2 | 48.6 | 41.6 | 37.3 | 46.3 | 37.3, ff_cold |
+| tune.f_min_ghz (tt: max 1.72) | 1.568 [1.703] | 1.517 | 1.521 | 1.623 | 1.614 | |
+| tune.f_max_ghz (tt: min 1.88) | 1.725 [1.932] | 1.656 [1.832] | 1.672 | 1.805 | 1.779 | 1.725 at tt: missed |
+| tune.b0_range_mhz (min 80) | 86.2 [123.0] | 69.4 [96.3] | 77.2 | 107.9 | 97.2 | 69.4, ss_hot |
+| tune.b1_range_mhz (min 80) | 99.6 [147.5] | 80.6 [115.9] | 90.7 | 123.8 | 110.6 | 80.6, ss_hot |
+| tune.overlap_mhz (min 15) | 28.3 [41.4] | 11.7 [17.3] | 17.5 | 49.7 | 42.3 | 11.7, ss_hot |
+| tune kvco ratio b0 / b1 (max 4) | 1.69 / 1.70 | 1.39 / 1.42 | 1.90 / 1.90 | 2.01 / 1.95 | 1.82 / 1.81 | 2.01, ff_cold |
+| pn.l1m_dbc_hz (max -108) | -109.15 [-109.27] | -107.60 | -108.26 | -109.07 [-108.39] | -109.77 | -107.60, ss_hot |
+| out.amp_diff_mv (min 400) | 461.6 | 320.9 [439.4] | 430.3 | 569.9 | 490.6 | 320.9, ss_hot |
+| out.phase_err_deg (max 5) | 0.18 | 0.11 | 0.13 | 0.25 | 0.22 | 0.25, ff_cold |
+| out.power_mw (tt: max 14) | 12.48 | 11.16 | 11.14 | 13.90 | 13.80 | 12.48 at tt |
+| gneg.g_start_ms (core, min 1) | 1.84 [2.43] | 0.95 [1.53] | 2.20 [2.79] | 2.66 [3.26] | 1.51 [2.10] | 0.95, ss_hot |
+
+(pn on this branch has no tail FM term yet.) The layout adds about 0.7 to 0.8 pF per half to the
+tank (from the shift of the resonance: gneg f0 and tune f_max at tt, L = 2.1 nH): the whole tuning
+plan moves down by 8%, the ranges shrink with it (fixed capacitance in parallel with the varactors),
+and the lower omega L lowers the tank's parallel resistance, so swing and start-up margin fall.
+
+Extracted drain capacitance against the schematic's 0.59 pF estimate (make drain-cap, band 1):
+Magic's netlist puts 930 fF of wiring on dp (941 on dn): 172 to vss, 86 across to dn (172 per half
+in the differential mode), 57 to vg, 388 to sp (in parallel with C1, about 180 of it the MIM count
+of finding 1), 22 to sn, 61 to each varactor's vx (about 44 of it the MIM count), 21 to the bank's
+xbp. What sits where the estimate had its drain parasitic (to AC grounds and across the tank) is
+0.40 pF more: about 0.99 pF per half against 0.59 pF (the budget was 0.8 pF). The feedback node
+gains as well: sp to sn 109 fF (C2' + 0.22 pF), sp to vss 106 fF.
+
+### The settled core redrawn
+
+The core's sizes changed (M1, M2 at L = 0.75 um, no C2 MIM, varactor bias resistors 4.9 kOhm,
+bank MIMs 12.9 um, fixed MIM 5.05 um): layout/core.tcl's size block follows ip/wt_core.spice, row C
+of the array is all dummies now. One DRC failure on the way: the smaller fixed MIM moved its dn
+strip to 0.46 um from the dp metal-5 block over the bank (met5.2, 1.6 um); the block now ends 1.8 um
+short of the strip. DRC and LVS clean, 488 fingers into 10 devices as before (main not re-timed:
+same device count), 3163 fF of wiring. The longer gain rows raise dp to dn from 86 to 104 fF and dp
+to vg from 57 to 75 fF; drain parasitic in the schematic's sense now about 1.04 pF per half against
+the 0.59 pF estimate.
+
+core_start on the extracted core (signoff run signoff/core.toml, gneg): 2.09 mS at tt, 1.160 at
+ss_hot, 2.57 at ss_cold, 2.97 at ff_cold, 1.65 at ff_hot: met at every corner (the sign-off still
+counts the row as on the schematic while the other leaves are undrawn).
