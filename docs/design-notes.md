@@ -325,28 +325,36 @@ pn bench now adds:
   stepping iref instead (the first try) also moves vg, vbuf and the vb taps, whose own effect on f
   would have been charged to the tails. The tail current I (one tail, both moving together) is read
   from the runs (xmtp's current plus the sink), df/dI = (f1 - f0) / (I1 - I0).
-- the tail's noise current at 1 MHz: the gate line's noise, .noise of v(gt) times xmtp's gm at the
-  operating point (common to both tails), and xmtp's own channel noise (its contribution to v(sp)
-  from a .noise dump, over |Z| at sp from .ac with 1 A into sp). One tail's own noise moves f half
-  as much as both tails together: i_tail = sqrt(i_com^2 + i_own^2 / 2).
+- the tail's noise current at 1 MHz: the gate line's noise, .noise of v(gt), times the
+  transconductance from gt to the tail current (a two-point .dc of a 10 nA test sink on gt: the
+  change of xmtp's current over the change of v(gt); for a degenerated tail that is gm / (1 + gm R),
+  not the device's gm), common to both tails; and the tail's own noise (the contribution of its
+  device xmtp and of its source resistor xrtp, if any, to v(sp) from a .noise dump, over |Z| at sp
+  from .ac with 1 A into sp). One tail's own noise moves f half as much as both tails together:
+  i_tail = sqrt(i_com^2 + i_own^2 / 2).
 - the term leeson::fm(1 MHz, |df/dI|, i_tail), printed as `FM tail` in the pn log beside the others
   and added to the total as the vb term is. Known-answer tests in tests/pn.test (-48 MHz/mA x
-  50 pA/rtHz = -115.41 dBc/Hz; the own part at 1/sqrt(2); the sink counted; failures).
+  50 pA/rtHz = -115.41 dBc/Hz; the own part at 1/sqrt(2); the sink counted; the source resistor
+  counted and the other tail's generators not; failures).
 
-Run: signoff sim pn at tt and ff_cold, schematic of the first circuit (main at e22a100):
+Run: signoff sim pn at tt and ff_cold, schematic of the first circuit (main at e22a100), bench at
+daeb886:
 
-| corner | df/dI (MHz/mA) | i_com (pA/rtHz) | i_own (pA/rtHz) | FM tail (dBc/Hz) | Leeson (dBc/Hz) | l1m_dbc_hz |
-|---|---|---|---|---|---|---|
-| tt | +16.6 to +24.9 | 475 | 71 | -105.1 to -101.5 | -110.4 to -110.7 | -100.96 (b1, 0.9 V) |
-| ff_cold | +28.6 to +34.1 | 527 | 76 | -99.4 to -98.1 | -109.8 to -110.1 | -97.60 (b1, 0.9 V) |
+| corner | df/dI (MHz/mA) | gm from gt (mS) | i_com (pA/rtHz) | i_own (pA/rtHz) | FM tail (dBc/Hz) | Leeson (dBc/Hz) | l1m_dbc_hz |
+|---|---|---|---|---|---|---|---|
+| tt | +16.6 to +24.9 | 26.9 | 496 | 71 | -104.7 to -101.2 | -110.4 to -110.7 | -100.64 (b1, 0.9 V) |
+| ff_cold | +28.6 to +34.1 | 31.5 | 550 | 76 | -99.0 to -97.5 | -109.8 to -110.2 | -97.25 (b1, 1.4 V) |
+
+(The first version of the term, with xmtp's gm at the operating point, 25.8 mS at tt, gave -100.96
+at tt and -97.60 at ff_cold.)
 
 **Failure found: the tails' gate line is loud at 1 MHz.** With the term added, phase_noise misses
-by 7 dB (tt) to 10 dB (ff_cold); the tail term is 9 to 12 dB above the Leeson term. The gate line gt
+by 7 dB (tt) to 11 dB (ff_cold); the tail term is 9 to 12 dB above the Leeson term. The gate line gt
 carries 18.4 nV/rtHz at 1 MHz (tt; .noise of v(gt) by generator, a scratch deck in /tmp): the 34 kOhm
 gate filter resistor xrt 68 % (its 23.7 nV/rtHz is cut only to 0.59 of itself at 1 MHz, the filter's
 corner being 0.73 MHz), the reference device xmref 23 % (mostly flicker), the mirror master xmmc 8 %.
-The tails' gm (25.8 mS) turns that into 475 pA/rtHz, common to both halves, against 71 pA/rtHz of
-the tail's own noise. Cause: the gate filter's time constant is bounded by R10 (0.25 us at most)
+The tails' transconductance (26.9 mS) turns that into 496 pA/rtHz, common to both halves, against
+71 pA/rtHz of the tail's own noise. Cause: the gate filter's time constant is bounded by R10 (0.25 us at most)
 and its R was chosen large with a small C, so its thermal noise passes at 1 MHz. What would cure it
 (circuit, not bench): the same time constant with R ten times smaller and C ten times larger
 (noise density past the corner falls as sqrt(4kT/R) / (2 pi f C)), or a lower gm/Id in the tails
