@@ -8,11 +8,13 @@
 #   make drain-cap     the tank drain capacitance listed by device at tt (R3)
 #   make pending       the list of what is not met or not built yet
 #   make vtstep        the vtune step bench (0.1 V through the loop filter's 2 kOhm, frequency to 10 us):
-#                      the slow tail's size and time constant, at tt and ff_cold (two runs in parallel,
-#                      about 30 minutes; not in CI)
-#   make crossings     each block's shortest bench once at the specification's range crossings (not in CI)
+#                      the slow tail's size and time constant, at tt and ff_cold (both corners at once,
+#                      about 40 minutes; not in CI)
+#   make crossings     each block's shortest bench (bias, gneg, out, tune, main) once at the
+#                      specification's range crossings, three runs at a time (about 45 minutes; not in CI)
 # vtstep and crossings run through `signoff sim` on benches/standalone.toml (outside signoff/, so that
-# make signoff does not run them): folders build/signoff/standalone.sim.BENCH/spec/BENCH/CORNER/.
+# make signoff does not run them), each run in its own folder: build/vtstep/CORNER/ and
+# build/crossings/BENCH.CORNER/ (spec/BENCH/CORNER/ inside), with its log beside it.
 # Standalone runs (noise-match, gneg) use the kit's combined models at tt, 1.8 V, 27 C, in build/NAME/.
 
 SHELL := /bin/bash
