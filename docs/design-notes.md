@@ -390,7 +390,10 @@ Run: signoff sim out90 at each corner, schematic of the first circuit:
 The row misses at ss_hot only (391.4 mV, 8.6 mV short; in pending with its figure). The review's
 382 mV came from a power-up at band 0, 1.4 V; out90 starts near steady state and reads the last 20
 cycles of each of its six runs, so the figures differ a little. The circuit is mended by its own
-work; the row stays as it is.
+work; the row stays as it is. The mended circuit (branch circuit at 14262c8, 27x tails: 2.43 mA at
+90 uA), run with out90 in a scratch copy: 455.7 mV at ss_hot (signoff sim out90, schematic), the
+row met there; its pending row (signoff/pending) goes once the merged circuit's run at every
+corner meets it.
 
 ### Tuning memory: the vtstep bench (L8; benches/vtstep.spice, meas/vtstep.tcl, make vtstep)
 
