@@ -480,3 +480,34 @@ the 0.59 pF estimate.
 core_start on the extracted core (signoff run signoff/core.toml, gneg): 2.09 mS at tt, 1.160 at
 ss_hot, 2.57 at ss_cold, 2.97 at ff_cold, 1.65 at ff_hot: met at every corner (the sign-off still
 counts the row as on the schematic while the other leaves are undrawn).
+
+### Schematic against extracted, row by row (the settled core)
+
+Every bench at every corner on the extracted core: extracted layout (layout 30298c0, merged
+netlist), signoff sim signoff/wing_tune.toml BENCH --corner C --samples 0, 2026-12-25 04:50 to
+05:35 UTC, circuit of branch circuit 14262c8, benches of branch bench (pn with the tails' FM term).
+Schematic figures in brackets: the same command with --schematic (same top cell, same benches).
+| row (figure) | tt | ss_hot | ss_cold | ff_cold | ff_hot | worst extracted | worst schematic |
+|---|---|---|---|---|---|---|---|
+| main_typical (tt) / main_corners, min 2 (main.bands_ok) | 0 | 0 | 0 | 1 | 1 | 0 (ss_cold) | - |
+| startup, max 4 us (main.t90_us) | 1.3647 | 1.4344 | 0.00242 | 1.1256 | 1.1865 | 1.4344 (ss_hot) | - |
+| main f_b0 (GHz) (main.f_b0_ghz) | 1.5237 | 1.4432 | 1.7274 | 1.5865 | 1.5764 | - | - |
+| cm_stable, min 20 dB (cm.damping_db) | 46.495 | 50.277 | 41.142 | 41.811 | 67.827 | 41.142 (ss_cold) | - |
+| cover_low (tt), max 1.72 GHz (tune.f_min_ghz) | 1.5509 | 1.5067 | 1.5144 | 1.6026 | 1.5872 | 1.6026 (ff_cold) | - |
+| cover_high (tt), min 1.88 GHz (tune.f_max_ghz) | 1.7006 | 1.6391 | 1.6632 | 1.7742 | 1.7365 | 1.6391 (ss_hot) | - |
+| range_band0, min 80 MHz (tune.b0_range_mhz) | 89.889 | 74.336 | 84.555 | 109.44 | 94.58 | 74.336 (ss_hot) | - |
+| range_band1, min 80 MHz (tune.b1_range_mhz) | 101.51 | 84.307 | 97.198 | 122.71 | 105.18 | 84.307 (ss_hot) | - |
+| overlap, min 15 MHz (tune.overlap_mhz) | 41.68 | 26.235 | 32.903 | 60.6 | 50.378 | 26.235 (ss_hot) | - |
+| kvco_flat_band0, max 4 (tune.b0_kvco_ratio) | 1.4986 | 1.3392 | 1.6524 | 1.689 | 2.3967 | 2.3967 (ff_hot) | - |
+| kvco_flat_band1, max 4 (tune.b1_kvco_ratio) | 1.5059 | 1.3537 | 1.6538 | 1.6752 | 2.3723 | 2.3723 (ff_hot) | - |
+| phase_noise, max -108 dBc/Hz (pn.l1m_dbc_hz) | -112.41 | -111.19 | -112.04 | -111.99 | -112.5 | -111.19 (ss_hot) | - |
+| swing, min 400 mV (out.amp_diff_mv) | 527.7 | 389.1 | 496.15 | 635.61 | 551.52 | 389.1 (ss_hot) | - |
+| antiphase, max 5 deg (out.phase_err_deg) | 0.079305 | 0.041752 | 0.057464 | 0.123 | 0.093683 | 0.123 (ff_cold) | - |
+| power (tt), max 14 mW (out.power_mw) | 12.611 | 11.447 | 11.401 | 13.793 | 13.775 | 13.793 (ff_cold) | - |
+
+main's bands_ok counts a band whose frequency lies in its window, with a steady amplitude. On the
+extracted core the whole band plan sits 150 to 180 MHz low, so at tt, ss_hot, ss_cold no band and
+at ff_cold, ff_hot only band 1 lands in its window. At ss_cold main's core did not start in the run
+(amplitude under 0.1 mV in both bands; the divider's common mode first moves at about 2.0 us), so its
+t90 (0.0024 us) is no figure; at ss_hot band 0 did not start either (0.1 mV) while band 1 ran at
+433 mV.
