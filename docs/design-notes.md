@@ -428,6 +428,26 @@ but to new ones (at 9.9 us vb1 +4.4, vb2 +2.7, vb3 -2.6 mV), since the oscillati
 rectified charge into the taps changes with vtune. In a PLL this is a pole-zero doublet near
 1 / (2 pi 7 us) = 22 kHz of about 8 % of the loop's step: a slow settling tail.
 
+Before and after the circuit's cure (the varactor tap filters at 250 kOhm into 10 to 22 pF of MOS
+capacitance instead of 1 MOhm into 5.1 pF of MIM: four times the charge on each tap), the same
+bench (27c8685 and later, unchanged since) at tt and ff_cold; after: branch circuit at 14262c8 run
+in a scratch copy with this branch's vtstep files (signoff sim on benches/standalone.toml, both
+corners at once, schematic):
+
+| corner | circuit | step_df_mhz | tail A (MHz) | tail_frac | tail_tau_us | fit residual (kHz rms) |
+|---|---|---|---|---|---|---|
+| tt | first (main e22a100) | -14.63 | -1.12 | -0.076 | 7.09 | 1.6 |
+| tt | mended (circuit 14262c8) | -16.81 | -0.34 | -0.020 | 1.56 | 6.5 |
+| ff_cold | first (main e22a100) | -18.83 | -2.13 | -0.113 | 4.09 | 6.7 |
+| ff_cold | mended (circuit 14262c8) | -22.01 | -0.67 | -0.030 | 3.89 | 2.9 |
+
+The tail is 3.8 times smaller at both corners (2.0 % and 3.0 % of the step). The taps' jump at the
+step falls with the larger capacitance (tt, 60 ns after the step: vb1 +4.4, vb2 +1.6, vb3 +0.6 mV,
+vx +1.7 mV, against +7.9, +4.3, +1.8 and +4.4 mV). At tt the mended tail is no longer one clean
+exponential (residual 6.5 kHz rms on a 0.34 MHz tail: Df creeps back 0.29 MHz by 5 us and then
+stands), so its 1.6 us is the fit's compromise between a faster and a slower part; the size is the
+figure to read.
+
 ### Crossings (L6): make crossings
 
 The specification's ranges (1.62 to 1.98 V, -40 to 105 C) allow corners that the lock's five do not
