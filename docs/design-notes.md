@@ -430,7 +430,7 @@ rectified charge into the taps changes with vtune. In a PLL this is a pole-zero 
 
 Before and after the circuit's cure (the varactor tap filters at 250 kOhm into 10 to 22 pF of MOS
 capacitance instead of 1 MOhm into 5.1 pF of MIM: four times the charge on each tap), the same
-bench (27c8685 and later, unchanged since) at tt and ff_cold; after: branch circuit at 14262c8 run
+bench (ae9e0c5, unchanged since) at tt and ff_cold; after: branch circuit at 14262c8 run
 in a scratch copy with this branch's vtstep files (signoff sim on benches/standalone.toml, both
 corners at once, schematic):
 
