@@ -410,8 +410,9 @@ the way the step took it; negative: it overshoots and creeps back) and tail_tau_
 CI). Known-answer tests in tests/vtstep.test (a tail of either sign, twice the size, twice the time
 constant, none; missing, garbled, failed-measure and short inputs).
 
-Run: make vtstep (signoff sim on benches/standalone.toml, schematic of the first circuit, main at
-e22a100):
+Run: the commands of make vtstep, `signoff sim benches/standalone.toml vtstep --corner C --samples 0
+--out build/vtstep/C` for tt and ff_cold at once (schematic of the first circuit, main at e22a100;
+bench at ae9e0c5):
 
 | corner | step_df_mhz | tail_frac | tail_tau_us | tail A (MHz) | fit residual (kHz rms) |
 |---|---|---|---|---|---|
