@@ -50,25 +50,22 @@ xcg9 vg vss sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6
 xcg10 vg vss sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6
 
 * ---- feedback divider --------------------------------------------------------------------
-* C1 = 8 units = 3.97 pF drain to source per half.
+* C1 = 4 units = 1.98 pF drain to source per half. Set on the extracted core, not the bare
+* schematic: the layout adds about 0.75 pF per half to the tank (drain wiring to vss, dp-dn and
+* vg, and about 0.2 pF of wiring in parallel with C1), which put the band 8 % low with 8 units
+* (tune tt, extracted: cover_high 1.70 GHz). With 4 units the series C1-C2' falls by about 0.8 pF
+* and the band is centred again (cover_low, cover_high at tt with 10 to 25 MHz to spare); n falls
+* to about 0.3, still on the flat part of the noise-match sweep, and the drain swing grows.
 xc1p1 dp sp sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6
 xc1p2 dp sp sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6
 xc1p3 dp sp sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6
 xc1p4 dp sp sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6
-xc1p5 dp sp sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6
-xc1p6 dp sp sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6
-xc1p7 dp sp sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6
-xc1p8 dp sp sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6
 xc1n1 dn sn sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6
 xc1n2 dn sn sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6
 xc1n3 dn sn sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6
 xc1n4 dn sn sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6
-xc1n5 dn sn sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6
-xc1n6 dn sn sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6
-xc1n7 dn sn sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6
-xc1n8 dn sn sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6
 * C2: no MIM. The source node's own capacitance (Cgs and Csb of M1 at L = 0.75, the tail's drain)
-* is about 5.3 pF, which is C2' by itself: n = C1 / (C1 + C2') about 0.43, on the flat part of the
+* is about 5.3 pF, which is C2' by itself: n = C1 / (C1 + C2') about 0.3 with the extracted C1, on the flat part of the
 * noise-match sweep (F 8.1 to 8.5 from n = 0.28 to 0.46, start-up factor 4.0 to 4.1; table in the
 * design notes). The earlier 0.61 pF MIM between the sources, with M1 at L = 0.5, gave n = 0.46.
 

@@ -14,7 +14,7 @@ set W_F   5.0    ;# xm1, xm2: w=1000 nf=200, finger width w/nf
 set NF_M  200    ;# xm1, xm2: nf=200
 set NF_G  20     ;# fingers per group (layout: 10 groups a device, 4 rows)
 set U     15.6   ;# MIM unit w = l: xc1p*, xc1n*, xcv*, xcg*, xct*
-set N_C1  8      ;# xc1p1..xc1p8 (and xc1n1..xc1n8): C1 units per half
+set N_C1  4      ;# xc1p1..xc1p4 (and xc1n1..xc1n4): C1 units per half
 set W_C2  0      ;# no C2 MIM (xc21 removed: M1's Cgs takes its place); the C row is all dummies
 set N_CG  10     ;# xcg1..xcg10: vg decoupling units
 set N_CT  2      ;# xct1, xct2: vtune units
@@ -127,7 +127,9 @@ cellname rename wt_core wt_core
 
 # ---- derived geometry ---------------------------------------------------------------------------
 set NCOL [expr {$N_C1/2}]                     ;# C1 units in a row (rows P N C2 N P, 2 rows each half)
-set XA   [expr {($NCOL/2.0 + 0.5)*$UPX + $U/2 + 0.93}]   ;# outer m3 edge of the array (with dummies)
+set NCOLW 4                                    ;# the trunks stand where a 4-column array would end: the gain
+                                              ;# rows below are that wide, and the trunks run down past them
+set XA   [expr {(max($NCOL,$NCOLW)/2.0 + 0.5)*$UPX + $U/2 + 0.93}]   ;# outer m3 edge for the trunks
 set XS0  [expr {$XA + 1.8}]                   ;# sp/sn trunk (metal 4), inner edge
 set XS1  [expr {$XS0 + 3.0}]
 set XT0  [expr {$XS1 + 2.0}]                  ;# dp/dn trunk (metal 5), inner edge
