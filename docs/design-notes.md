@@ -483,31 +483,38 @@ counts the row as on the schematic while the other leaves are undrawn).
 
 ### Schematic against extracted, row by row (the settled core)
 
-Every bench at every corner on the extracted core: extracted layout (layout 30298c0, merged
-netlist), signoff sim signoff/wing_tune.toml BENCH --corner C --samples 0, 2026-12-25 04:50 to
-05:35 UTC, circuit of branch circuit 14262c8, benches of branch bench (pn with the tails' FM term).
-Schematic figures in brackets: the same command with --schematic (same top cell, same benches).
+Every bench at every corner: extracted layout (layout 30298c0, merged netlist), signoff sim
+signoff/wing_tune.toml BENCH --corner C --samples 0, 2026-12-25 04:50 to 05:35 UTC; schematic in
+brackets, the same command with --schematic, 05:35 to 06:17 UTC; both with the circuit of branch
+circuit 14262c8, the benches of branch bench (pn with the tails' FM term) and this top cell (dp, dn
+straps 0.151 Ohm). Worst figure and its corner for each; cover_low, cover_high and power are judged
+at tt only (extracted: 1.5509 GHz met, 1.7006 GHz missed, 12.61 mW met; schematic: 1.7008 met,
+1.9287 met, 12.64 met).
+
 | row (figure) | tt | ss_hot | ss_cold | ff_cold | ff_hot | worst extracted | worst schematic |
 |---|---|---|---|---|---|---|---|
-| main_typical (tt) / main_corners, min 2 (main.bands_ok) | 0 | 0 | 0 | 1 | 1 | 0 (ss_cold) | - |
-| startup, max 4 us (main.t90_us) | 1.3647 | 1.4344 | 0.00242 | 1.1256 | 1.1865 | 1.4344 (ss_hot) | - |
-| main f_b0 (GHz) (main.f_b0_ghz) | 1.5237 | 1.4432 | 1.7274 | 1.5865 | 1.5764 | - | - |
-| cm_stable, min 20 dB (cm.damping_db) | 46.495 | 50.277 | 41.142 | 41.811 | 67.827 | 41.142 (ss_cold) | - |
-| cover_low (tt), max 1.72 GHz (tune.f_min_ghz) | 1.5509 | 1.5067 | 1.5144 | 1.6026 | 1.5872 | 1.6026 (ff_cold) | - |
-| cover_high (tt), min 1.88 GHz (tune.f_max_ghz) | 1.7006 | 1.6391 | 1.6632 | 1.7742 | 1.7365 | 1.6391 (ss_hot) | - |
-| range_band0, min 80 MHz (tune.b0_range_mhz) | 89.889 | 74.336 | 84.555 | 109.44 | 94.58 | 74.336 (ss_hot) | - |
-| range_band1, min 80 MHz (tune.b1_range_mhz) | 101.51 | 84.307 | 97.198 | 122.71 | 105.18 | 84.307 (ss_hot) | - |
-| overlap, min 15 MHz (tune.overlap_mhz) | 41.68 | 26.235 | 32.903 | 60.6 | 50.378 | 26.235 (ss_hot) | - |
-| kvco_flat_band0, max 4 (tune.b0_kvco_ratio) | 1.4986 | 1.3392 | 1.6524 | 1.689 | 2.3967 | 2.3967 (ff_hot) | - |
-| kvco_flat_band1, max 4 (tune.b1_kvco_ratio) | 1.5059 | 1.3537 | 1.6538 | 1.6752 | 2.3723 | 2.3723 (ff_hot) | - |
-| phase_noise, max -108 dBc/Hz (pn.l1m_dbc_hz) | -112.41 | -111.19 | -112.04 | -111.99 | -112.5 | -111.19 (ss_hot) | - |
-| swing, min 400 mV (out.amp_diff_mv) | 527.7 | 389.1 | 496.15 | 635.61 | 551.52 | 389.1 (ss_hot) | - |
-| antiphase, max 5 deg (out.phase_err_deg) | 0.079305 | 0.041752 | 0.057464 | 0.123 | 0.093683 | 0.123 (ff_cold) | - |
-| power (tt), max 14 mW (out.power_mw) | 12.611 | 11.447 | 11.401 | 13.793 | 13.775 | 13.793 (ff_cold) | - |
+| main_typical (tt) / main_corners, min 2 (main.bands_ok) | 0 [2] | 0 [1] | 0 [0] | 1 [2] | 1 [2] | 0 (ss_cold) | 0 (ss_cold) |
+| startup, max 4 us (main.t90_us) | 1.3647 [1.3233] | 1.4344 [1.3878] | 0.00242 [0] | 1.1256 [1.0953] | 1.1865 [1.1303] | 1.4344 (ss_hot) | 1.3878 (ss_hot) |
+| main f_b0 (GHz) (main.f_b0_ghz) | 1.5237 [1.6634] | 1.4432 [1.5147] | 1.7274 [1.9339] | 1.5865 [1.7548] | 1.5764 [1.7297] | - | - |
+| cm_stable, min 20 dB (cm.damping_db) | 46.495 [34.259] | 50.277 [40.867] | 41.142 [33.127] | 41.811 [30.162] | 67.827 [37.414] | 41.142 (ss_cold) | 30.162 (ff_cold) |
+| cover_low (tt), max 1.72 GHz (tune.f_min_ghz) | 1.5509 [1.7008] | 1.5067 [1.6378] | 1.5144 [1.6551] | 1.6026 [1.7798] | 1.5872 [1.7457] | 1.6026 (ff_cold) | 1.7798 (ff_cold) |
+| cover_high (tt), min 1.88 GHz (tune.f_max_ghz) | 1.7006 [1.9287] | 1.6391 [1.8319] | 1.6632 [1.881] | 1.7742 [2.0468] | 1.7365 [1.9728] | 1.6391 (ss_hot) | 1.8319 (ss_hot) |
+| range_band0, min 80 MHz (tune.b0_range_mhz) | 89.889 [132.66] | 74.336 [106.01] | 84.555 [124.88] | 109.44 [164.94] | 94.58 [138.98] | 74.336 (ss_hot) | 106.01 (ss_hot) |
+| range_band1, min 80 MHz (tune.b1_range_mhz) | 101.51 [155.28] | 84.307 [124.7] | 97.198 [148.56] | 122.71 [190.86] | 105.18 [159.81] | 84.307 (ss_hot) | 124.7 (ss_hot) |
+| overlap, min 15 MHz (tune.overlap_mhz) | 41.68 [60.033] | 26.235 [36.631] | 32.903 [47.533] | 60.6 [88.821] | 50.378 [71.653] | 26.235 (ss_hot) | 36.631 (ss_hot) |
+| kvco_flat_band0, max 4 (tune.b0_kvco_ratio) | 1.4986 [1.479] | 1.3392 [1.3273] | 1.6524 [1.628] | 1.689 [1.7741] | 2.3967 [2.3814] | 2.3967 (ff_hot) | 2.3814 (ff_hot) |
+| kvco_flat_band1, max 4 (tune.b1_kvco_ratio) | 1.5059 [1.4801] | 1.3537 [1.3426] | 1.6538 [1.6522] | 1.6752 [1.8104] | 2.3723 [2.3627] | 2.3723 (ff_hot) | 2.3627 (ff_hot) |
+| phase_noise, max -108 dBc/Hz (pn.l1m_dbc_hz) | -112.41 [-111.46] | -111.19 [-111.76] | -112.04 [-111.06] | -111.99 [-110.47] | -112.5 [-111.62] | -111.19 (ss_hot) | -110.47 (ff_cold) |
+| swing, min 400 mV (out.amp_diff_mv) | 527.7 [636.21] | 389.1 [506.41] | 496.15 [578.53] | 635.61 [745.9] | 551.52 [695.34] | 389.1 (ss_hot) | 506.41 (ss_hot) |
+| antiphase, max 5 deg (out.phase_err_deg) | 0.079305 [0.020384] | 0.041752 [0.0146] | 0.057464 [0.016169] | 0.123 [0.024256] | 0.093683 [0.020346] | 0.123 (ff_cold) | 0.024256 (ff_cold) |
+| power (tt), max 14 mW (out.power_mw) | 12.611 [12.638] | 11.447 [11.461] | 11.401 [11.416] | 13.793 [13.823] | 13.775 [13.803] | 13.793 (ff_cold) | 13.823 (ff_cold) |
 
-main's bands_ok counts a band whose frequency lies in its window, with a steady amplitude. On the
-extracted core the whole band plan sits 150 to 180 MHz low, so at tt, ss_hot, ss_cold no band and
-at ff_cold, ff_hot only band 1 lands in its window. At ss_cold main's core did not start in the run
-(amplitude under 0.1 mV in both bands; the divider's common mode first moves at about 2.0 us), so its
-t90 (0.0024 us) is no figure; at ss_hot band 0 did not start either (0.1 mV) while band 1 ran at
-433 mV.
+What the extraction moves: the whole band plan 150 to 270 MHz lower (f_max at tt 1.929 to 1.701
+GHz), the ranges down by a third (fixed capacitance in parallel with the varactors: range_band0
+misses at ss_hot, 74.3 MHz), the swing down by 80 to 120 mV (lower omega L, lower tank resistance:
+389 mV at ss_hot, a miss), main's bands out of their windows at every corner. Overlap (26.2 MHz at
+ss_hot, L2's 25 MHz target met), Kvco flatness, phase noise (-111.19 dBc/Hz worst, at ss_hot: the
+lower f0 helps), antiphase, power and cm damping hold. main does not start at ss_cold on the
+schematic either (amplitude under 0.03 mV in both bands), nor band 0 at ss_hot (0.07 mV): that is
+the circuit's start-up, not the layout's. On the extracted core at ss_cold the divider's common mode
+first moves at about 2.0 us, so its t90 (0.0024 us) is no figure.
