@@ -509,9 +509,9 @@ at tt only (extracted: 1.5509 GHz met, 1.7006 GHz missed, 12.61 mW met; schemati
 | antiphase, max 5 deg (out.phase_err_deg) | 0.079305 [0.020384] | 0.041752 [0.0146] | 0.057464 [0.016169] | 0.123 [0.024256] | 0.093683 [0.020346] | 0.123 (ff_cold) | 0.024256 (ff_cold) |
 | power (tt), max 14 mW (out.power_mw) | 12.611 [12.638] | 11.447 [11.461] | 11.401 [11.416] | 13.793 [13.823] | 13.775 [13.803] | 13.793 (ff_cold) | 13.823 (ff_cold) |
 
-What the extraction moves: the whole band plan 150 to 270 MHz lower (f_max at tt 1.929 to 1.701
+What the extraction moves: the whole band plan 140 to 270 MHz lower (f_max at tt 1.929 to 1.701
 GHz), the ranges down by a third (fixed capacitance in parallel with the varactors: range_band0
-misses at ss_hot, 74.3 MHz), the swing down by 80 to 120 mV (lower omega L, lower tank resistance:
+misses at ss_hot, 74.3 MHz), the swing down by 80 to 145 mV (lower omega L, lower tank resistance:
 389 mV at ss_hot, a miss), main's bands out of their windows at every corner. Overlap (26.2 MHz at
 ss_hot, L2's 25 MHz target met), Kvco flatness, phase noise (-111.19 dBc/Hz worst, at ss_hot: the
 lower f0 helps), antiphase, power and cm damping hold. main does not start at ss_cold on the
