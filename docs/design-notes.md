@@ -385,6 +385,18 @@ GDS). Area 302.2 x 290.9 um = 87906 um2 (the sign-off's wt_core.area_um2). The d
 metal 5, 52 um wide, 167.5 um from the top edge to the farthest tank tap: 3.22 squares, 0.093 Ohm
 per side (limit 0.1 Ohm, S1), 1.9 mV at 20 mA peak, printed by make layout.
 
+### The top cell around the drawn core (S1, S5)
+
+No estimate of the top cell lay inside the core: its old loads were the routes between the blocks,
+so they stay, restated from their geometry with the kit's Magic sheet figures (ip/wing_tune.spice):
+dp and dn 21 fF each (30 x 60 um of metal 5 to the inductor, 40 um of metal 4 to the buffer), sp and
+sn 7 fF each (60 um of metal 4, 4 um wide, to the tails), and on dp and dn a series 0.151 Ohm between
+inductor and core: the core's metal-5 trunk (0.093 Ohm, farthest tap, printed by make layout) plus
+the route (2.0 squares of metal 5, 0.058 Ohm). The trunk figure is the farthest tap's, an upper
+bound: the tank's capacitors hang along the trunk, so the loss-equivalent resistance is lower.
+On the schematic the 0.151 Ohm costs 0.15 mS of g_start_ms at ss_hot (1.68 to 1.53 mS, first
+circuit, signoff sim gneg --schematic).
+
 ### Extraction and the merged netlist (S4)
 
 Magic's extraction (`signoff extract`, capacitance only) gives 488 MOS fingers and 215
