@@ -747,3 +747,42 @@ lower f0 helps), antiphase, power and cm damping hold. main does not start at ss
 schematic either (amplitude under 0.03 mV in both bands), nor band 0 at ss_hot (0.07 mV): that is
 the circuit's start-up, not the layout's. On the extracted core at ss_cold the divider's common mode
 first moves at about 2.0 us, so its t90 (0.0024 us) is no figure.
+
+## The core re-centred on its extraction (C1 8 -> 4 units per half)
+
+The settled core (circuit 14262c8, 2e0ebaa) was centred on the bare schematic; drawn, it ran 8 %
+low (cover_high 1.7006 GHz at tt, range_band0 74.3 MHz and swing 389 mV at ss_hot, above). The
+layout's extra tank capacitance, about 0.75 to 0.83 pF per half, had to come out of the designed
+capacitance; the inductor (2.1 nH) is the specification's. The largest designed part in the tank is
+C1 in series with C2' (about 2.4 pF per half with 8 units and Magic's 0.38 pF of dp-sp wiring in
+parallel), so the attempts changed C1, decided on the extracted netlist itself: the merged
+extraction with C1 units taken out of it, simulated as a scratch schematic (build/, not committed).
+Cause of the miss, for the record: the plan's drain-parasitic estimate (0.59 pF) left out the
+drawn wiring, and the band was tuned before the layout existed.
+
+| attempt (scratch, extracted netlist less C1 units) | gneg f0 at tt (GHz) | tune tt cover_low / cover_high (GHz) | note |
+|---|---|---|---|
+| 8 units, fixed MIM (as drawn) | 1.6251 | 1.5509 / 1.7006 (layout's run) | cover_high missed by 179 MHz |
+| 6 units, fixed MIM | 1.6943 | - | |
+| 6 units, no fixed MIM | 1.7150 | - | |
+| 5 units, no fixed MIM | 1.7601 | 1.6631 / 1.8472 | cover_high missed by 33 MHz |
+| 4 units, no fixed MIM | 1.8139 | 1.7087 / 1.9045 | both met; f_min 11 MHz inside |
+| 4 units, fixed MIM kept (taken) | - | - | ss_hot: ranges 91.4 / 105.3 MHz, overlap 30.8 MHz; pn ff_cold -112.57 dBc/Hz; out ss_hot swing 658.8 mV; main ss_cold and ss_hot bands_ok 2 (t90 1.08, 1.02 us); out ff_cold 13.83 mW, M1 Vds 1.73 V, switch 1.88 V |
+
+The taken core redrawn (layout/core.tcl with N_C1 = 4; the trunks keep the x of a 4-column array,
+NCOLW, because with the narrower array's x they fell on the gain rows and every port shorted to the
+substrate: signoff extract's LVS said so), DRC and LVS clean (signoff run signoff/core.toml --only
+drawn), area unchanged. dp-sp wiring 375 -> 268 fF. On that extraction (signoff sim
+signoff/wing_tune.toml BENCH --corner C --samples 0, 2026-12-25 06:10 to 06:30 UTC):
+
+| bench, corner | figures |
+|---|---|
+| tune, tt | cover_low 1.7002 GHz, cover_high 1.8895 GHz, ranges 110.3 / 126.8 MHz, overlap 47.8 MHz, Kvco ratio 1.57 / 1.55 |
+| pn, ff_cold | -112.56 dBc/Hz (tails' FM term included) |
+| out, ss_hot | swing 676.2 mV, 11.44 mW, M1 Vds 1.19 V |
+| out90, ss_hot | swing 553.7 mV with iref 90 uA |
+
+The removed units' wiring left the band a little lower than the scratch attempt (f_max 1.8895
+against 1.9045 GHz): the 9.5 MHz left above cover_high at tt is the thinnest margin of the design.
+n = C1 / (C1 + C2') is now about 0.3; the noise-match sweep is flat from 0.28 to 0.46 (above), and
+the drain swing grew (swing at ss_hot 389 -> 676 mV).
