@@ -491,3 +491,19 @@ the new filters; it needs both runs in one deck as the bench does them, with the
 - signoff/pending, ratings_1v98: the band switch's 2.00 V is cured by bias (1.88 V at ff_cold and
   ff_hot); what remains at 1.98 V is the static logic of wt_bias across the supply, as every 1.8 V
   gate on the chip, and M1's drain-to-body junction at 2.35 to 2.40 V.
+
+### Not done: the frequency plan for the extracted core
+
+The settled core was centred on the bare schematic. Drawn and extracted (layout branch, its
+figures: `signoff sim` with the extracted core, settled sizes), it runs about 0.75 pF per half
+heavier: tune at tt f_min / f_max 1.551 / 1.701 GHz (cover_high missed by 179 MHz), ranges at
+ss_hot 74.3 / 84.3 MHz (range_band0 missed), overlap 26.2 MHz at ss_hot, out swing 389 mV at
+ss_hot; pn -112.0 (ff_cold) and -112.4 (tt) dBc/Hz with the tail term; core_start met (1.16 mS at
+ss_hot). The extra capacitance: dp to vss 171 fF, dp to dn 104 fF (208 per half), dp to vg 75 fF,
+dp to sp 375 fF in parallel with C1 (about 180 fF of it Magic counting metal 4 over metal 3 through
+the MIM plates), sp to sn 102 fF. The core was not re-centred for it in this work. By hand, per
+half: C1 8 -> 6 units takes about 0.36 pF out of the divider's series C (n falls to about 0.37,
+start-up factor 4.6 against 4.0), the fixed MIM 0.11 pF, and that still leaves about 0.3 pF to
+find (M1's width, whose drain junction and Cgs cost start-up margin, or the varactor coupling,
+which costs range). It needs the extracted net-pair capacitances as explicit capacitors in a
+scratch top cell, tune and gneg at tt and ss_hot, and a redraw.
