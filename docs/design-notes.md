@@ -507,3 +507,11 @@ start-up factor 4.6 against 4.0), the fixed MIM 0.11 pF, and that still leaves a
 find (M1's width, whose drain junction and Cgs cost start-up margin, or the varactor coupling,
 which costs range). It needs the extracted net-pair capacitances as explicit capacitors in a
 scratch top cell, tune and gneg at tt and ss_hot, and a redraw.
+
+One measured step toward it (tune at tt, schematic with the extracted net pairs above added as
+explicit capacitors in a scratch top cell, build/vR*, not committed; the varactor nodes' pairs are
+left out): with the settled sizes f_min / f_max 1.570 / 1.737 GHz (the real extraction gives
+1.551 / 1.701: the scratch model is about 36 MHz high at the top); with C1 at 6 units and no fixed
+MIM, 1.648 / 1.841 GHz, ranges 113.8 / 131.0 MHz, overlap 50.9 MHz. cover_high then still needs
+about 80 MHz more on the scratch model (about 115 MHz on the extraction), and start-up (gneg at
+ss_hot) and swing were not run for it.
