@@ -17,7 +17,8 @@
 #   make crossings     each block's shortest bench (bias, gneg, out, tune, main) once at the
 #                      specification's range crossings, three runs at a time (about 45 minutes; not in CI)
 # vtstep and crossings run through `signoff sim` on benches/standalone.toml (outside signoff/, so that
-# make signoff does not run them), each run in its own folder: build/vtstep/CORNER/ and
+# make signoff does not run them; with the drawn core, as the sign-off: they depend on make extract),
+# each run in its own folder: build/vtstep/CORNER/ and
 # build/crossings/BENCH.CORNER/ (spec/BENCH/CORNER/ inside), with its log beside it.
 # Standalone runs (noise-match, gneg) use the kit's combined models at tt, 1.8 V, 27 C, in build/NAME/.
 
@@ -103,7 +104,7 @@ CROSS_BENCHES := bias gneg out tune main
 CROSS_JOBS ?= 3
 
 # each corner in its own signoff sim (own --out folder), at once; fails when any of them fails
-vtstep:
+vtstep: build/merged/wt_core.spice
 	@mkdir -p build/vtstep; pids=; for c in $(VTSTEP_CORNERS); do \
 	   signoff sim $(STANDALONE) vtstep --corner $$c --samples 0 --out build/vtstep/$$c > build/vtstep/$$c.log 2>&1 & \
 	   pids="$$pids $$!"; done; \
@@ -113,7 +114,7 @@ vtstep:
 
 # every bench at every crossing, three runs at a time; each run's log in build/crossings/BENCH.CORNER.log;
 # all run, then the target fails if any of them failed (listed in build/crossings/failed)
-crossings:
+crossings: build/merged/wt_core.spice
 	@mkdir -p build/crossings; rm -f build/crossings/failed; touch build/crossings/failed; \
 	 for c in $(CROSS_CORNERS); do for b in $(CROSS_BENCHES); do echo "$$b $$c"; done; done | \
 	 xargs -P $(CROSS_JOBS) -L 1 sh -c 'signoff sim $(STANDALONE) $$0 --corner $$1 --samples 0 --out build/crossings/$$0.$$1 \

@@ -4,8 +4,11 @@
 * 0.3 V of differential swing on the tank, bias from its operating point), settles 40 ns, and is
 * measured by meas/out.tcl over its last 20 cycles (swing at the divider's gates gp, gn, antiphase
 * of gn against gp) and over 40 to 55 ns (power from the supply and the iref pin).
-* Also printed here, for the design notes (R6): the largest |Vgs|, |Vgd|, |Vds| of M1 and of the
-* band switch, per run, into stress.par (meas/out.tcl prints the largest).
+* Also printed here, for the design notes (R6, L4): the largest |Vgs|, |Vgd|, |Vds| of M1 and of the
+* band switch, the largest |vtune - vx| of the three dp-side varactor sections (gate to channel),
+* the followers' |Vds|, |Vgs|, |Vgd| (dp side: drain on vdd, gate on dp, source on outp) and M1's
+* drain to body (dp to vss, a reverse-biased junction), per run, into stress.par (meas/out.tcl
+* prints the largest).
 .param bsel=0 vt_v=0.9
 .include $ROOT/ip/wing_tune.spice
 .include $ROOT/benches/divider_load.spice
@@ -21,6 +24,7 @@ vvtx vtx 0 {vt_v}
 .ic v(gp)={1.115+0.28} v(gn)={1.115-0.28}
 .save v(gp) v(gn) i(vsup) i(vsiref) v(iref) v(xdut.dp) v(xdut.dn) v(xdut.vg) v(xdut.sp) v(xdut.sn)
 + v(xdut.bandb) v(xdut.xcore.xbp) v(xdut.xcore.xbn) v(vsx)
++ v(vtune) v(xdut.xcore.vxp1) v(xdut.xcore.vxp2) v(xdut.xcore.vxp3) v(outp) v(vdd)
 .control
 set num_threads=1
 set wr_singlescale
@@ -53,11 +57,26 @@ foreach b 0 1
   meas tran x3 max a3 from=40n to=55n
   meas tran x4 max a4 from=40n to=55n
   meas tran x5 max a5 from=40n to=55n
+  let a6 = max(max(abs(v(vtune) - v(xdut.xcore.vxp1)), abs(v(vtune) - v(xdut.xcore.vxp2))), abs(v(vtune) - v(xdut.xcore.vxp3)))
+  let a7 = abs(v(vdd) - v(outp))
+  let a8 = abs(v(xdut.dp) - v(outp))
+  let a9 = abs(v(xdut.dp) - v(vdd))
+  let a10 = abs(v(xdut.dp))
+  meas tran x6 max a6 from=40n to=55n
+  meas tran x7 max a7 from=40n to=55n
+  meas tran x8 max a8 from=40n to=55n
+  meas tran x9 max a9 from=40n to=55n
+  meas tran x10 max a10 from=40n to=55n
   echo "m1_vgs_b{$b}_v{$t} $&x1" >> stress.par
   echo "m1_vgd_b{$b}_v{$t} $&x2" >> stress.par
   echo "m1_vds_b{$b}_v{$t} $&x3" >> stress.par
   echo "sw_vgs_b{$b}_v{$t} $&x4" >> stress.par
   echo "sw_vgd_b{$b}_v{$t} $&x5" >> stress.par
+  echo "var_vgx_b{$b}_v{$t} $&x6" >> stress.par
+  echo "fol_vds_b{$b}_v{$t} $&x7" >> stress.par
+  echo "fol_vgs_b{$b}_v{$t} $&x8" >> stress.par
+  echo "fol_vgd_b{$b}_v{$t} $&x9" >> stress.par
+  echo "m1_vdb_b{$b}_v{$t} $&x10" >> stress.par
   destroy all
  end
 end

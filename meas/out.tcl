@@ -14,6 +14,7 @@ source [file join [file dirname [file normalize [info script]]] wave.tcl]
 
 namespace eval out {
     variable cases {b0_v04 b0_v09 b0_v14 b1_v04 b1_v09 b1_v14}
+    variable stress_keys {m1_vgs m1_vgd m1_vds sw_vgs sw_vgd var_vgx fol_vds fol_vgs fol_vgd m1_vdb}
 }
 
 # One file's columns -> dict amp phase err power (keys of failed quantities absent) and errors.
@@ -45,8 +46,8 @@ proc out::measure {cols par what} {
     list $r $err
 }
 
-# Also reads stress.par (per run: m1_vgs_C, m1_vgd_C, m1_vds_C, sw_vgs_C, sw_vgd_C, volts) and prints
-# m1_vgs_max_v, m1_vgd_max_v, m1_vds_max_v, sw_vgs_max_v, sw_vgd_max_v, the largest over the runs.
+# Also reads stress.par (per run: m1_vgs_C, m1_vgd_C, m1_vds_C, sw_vgs_C, sw_vgd_C, var_vgx_C, fol_vds_C,
+# fol_vgs_C, fol_vgd_C, m1_vdb_C, volts) and prints each as NAME_max_v, the largest over the runs.
 proc out::run {} {
     variable cases
     set dir [wave::dir]
@@ -84,14 +85,16 @@ proc out::run {} {
             puts "$name = [wave::fmt [expr {[tcl::mathfunc::$pick {*}$v] * $scale}]]"
         }
     }
-    # device stress (R6): stress.par holds, per run, the largest |V| of M1 (gate-source, gate-drain,
-    # drain-source) and of the band switch (gate to each terminal); print the largest of each
+    # device stress (R6, L4): stress.par holds, per run, the largest |V| of M1 (gate-source,
+    # gate-drain, drain-source, drain-body), of the band switch (gate to each terminal), of the
+    # varactors (gate to vx) and of the followers (drain-source, gate-source, gate-drain); print
+    # the largest of each
     if {[catch {
         set sfile [file join $dir stress.par]
         set keys {}
-        foreach q {m1_vgs m1_vgd m1_vds sw_vgs sw_vgd} { foreach c $cases { lappend keys ${q}_$c } }
+        foreach q $out::stress_keys { foreach c $cases { lappend keys ${q}_$c } }
         set sp [wave::read_par $sfile $keys]
-        foreach q {m1_vgs m1_vgd m1_vds sw_vgs sw_vgd} {
+        foreach q $out::stress_keys {
             set v [lmap c $cases {dict get $sp ${q}_$c}]
             puts "${q}_max_v = [wave::fmt [tcl::mathfunc::max {*}$v]]"
         }

@@ -55,7 +55,8 @@ test out-window {a power window past the data fails} -body {
 
 test out-stress {the largest stress of each kind, wherever it sits (last run, or first for sw_vgd)} -body {
     set r [cases::post out.tcl out_ok]
-    list [fig $r m1_vgs_max_v] [fig $r m1_vgd_max_v] [fig $r m1_vds_max_v] [fig $r sw_vgs_max_v] [fig $r sw_vgd_max_v]
-} -result {1.05 1.55 1.85 1.95 1.5}
+    list [fig $r m1_vgs_max_v] [fig $r m1_vgd_max_v] [fig $r m1_vds_max_v] [fig $r sw_vgs_max_v] [fig $r sw_vgd_max_v] \
+        [fig $r var_vgx_max_v] [fig $r fol_vds_max_v] [fig $r fol_vgs_max_v] [fig $r fol_vgd_max_v] [fig $r m1_vdb_max_v]
+} -result {1.05 1.55 1.85 1.95 1.5 1.65 1.45 0.95 0.55 2.45}
 
 cleanupTests

@@ -243,7 +243,8 @@ proc cases::make_out {} {
     set st {runs 6}
     set i 0
     foreach name {b0_v04 b0_v09 b0_v14 b1_v04 b1_v09 b1_v14} {
-        foreach q {m1_vgs m1_vgd m1_vds sw_vgs sw_vgd} base {1.0 1.5 1.8 1.9 1.2} {
+        foreach q {m1_vgs m1_vgd m1_vds sw_vgs sw_vgd var_vgx fol_vds fol_vgs fol_vgd m1_vdb} \
+                base {1.0 1.5 1.8 1.9 1.2 1.6 1.4 0.9 0.5 2.4} {
             lappend st ${q}_$name [expr {$base + 0.01 * $i}]
         }
         incr i

@@ -6,8 +6,10 @@ feedback ratio is noise-matched by ngspice `.noise`, one shared differential tan
 varactors in three staggered sections per half (flat, negative Kvco over 0.4 to 1.4 V) and a
 one-bit MIM band bank, a tail mirror from a 100 uA reference, and a source-follower buffer into the
 divider. Supply 1.62 to 1.98 V, -40 to 105 C. Its headline is phase noise at or below
--108 dBc/Hz at 1 MHz offset. The circuit is hand-written SPICE on the kit's devices; the core is
-not drawn yet, and the real-number model is not written yet (signoff/pending).
+-108 dBc/Hz at 1 MHz offset. The circuit is hand-written SPICE on the kit's devices; the core
+(wt_core) is drawn in Magic by a short script from the kit's device generators, checked (DRC, LVS)
+and simulated from its extraction in every bench; the bias, the buffer and the inductor models
+stay schematics. The real-number model and the datasheet are not written yet (signoff/pending).
 
 ## Block diagram
 
@@ -27,18 +29,22 @@ not drawn yet, and the real-number model is not written yet (signoff/pending).
 ```
 
 Files: ip/wt_core.spice, ip/wt_bias.spice, ip/wt_buf.spice, ip/wt_ind.spice (leaf cells) and
-ip/wing_tune.spice (top: wiring, wire-load estimates, supply decoupling); benches/ (plain ngspice
-decks, the fixture with real sources, the divider's input as the load); meas/ (Tcl measurements,
-each bench's post step); tests/ (tcltest on known-answer cases in tests/cases/); signoff/ (the
-configuration, the committed copy of the locked limits, the pending list); docs/ (design notes,
-review table).
+ip/wing_tune.spice (top: the routes between the blocks as C, and the dp, dn straps' series R,
+supply decoupling); layout/ (core.tcl, the Magic script that draws wt_core; merge.tcl, which merges
+the extraction's parallel fingers; picture.py, the layout picture); benches/ (plain ngspice decks,
+the fixture with real sources, the divider's input as the load; standalone.toml for the runs
+outside the sign-off); meas/ (Tcl measurements, each bench's post step); tests/ (tcltest on
+known-answer cases in tests/cases/, planted faults in tests/faults/); signoff/ (the two
+configurations, wing_tune.toml for the whole circuit and core.toml for the drawn core, the
+committed copies of the locked limits, the pending list); docs/ (design notes, review table, the
+layout picture).
 
 ## Pins
 
 | pin | meaning |
 |---|---|
 | vdd, vss | 1.62 to 1.98 V |
-| iref | 100 uA into the pin |
+| iref | 100 uA into the pin; the table is run at 100 uA, and the swing row is held at 90 uA too (row swing_iref90, out90 bench) |
 | en | 1 runs the VCO; 0 leaves leakage only |
 | band | 1 upper band (bank out), 0 lower band (bank in) |
 | vtune | 0.4 to 1.4 V; Kvco is negative (frequency falls as vtune rises) |

@@ -594,6 +594,185 @@ its common part is xmtp's gm at the operating point times v(gt), which with 46 O
 overstates the tail current's response to gt by 1 + gm R (about 2.4); its own part is xmtp's
 contribution to v(sp) and leaves out the degeneration resistor (about 10 pA/rtHz against
 31 pA/rtHz at ff_cold). Taken together the printed tail term is about 2 dB pessimistic at ff_cold.
+
+### Band overlap (L2)
+
+The overlap is the upper end of band 0 less the lower end of band 1, about a band's range less the
+band step; at ss_hot the ranges shrink (97.6 MHz in band 0) while the step does not, which left
+17.4 MHz. The bank MIMs went 0.40 -> 0.36 pF (w = 12.9 um; 0.357 pF at w = 13.2 gave 28.0 MHz at
+ss_hot, one step short of 30), which lifts band 0 only; the fixed MIM across dp, dn went 0.12 ->
+0.054 pF to put both bands back where M1's longer gate had pulled them (about 30 MHz down at tt
+after step A). tune with the settled core: overlap 36.6 MHz at ss_hot (ranges 107.4 and 126.4 MHz)
+and 60.1 MHz at tt, f_min 1.705 and f_max 1.937 GHz at tt (cover_low 15 MHz inside 1.72 GHz,
+cover_high 57 MHz above 1.88 GHz; extraction adds capacitance, which moves f_min further in and
+takes from f_max). A step in between (tails of W = 1000, L = 1.6 um) showed how much the tail's
+drain capacitance on sp counts: both bands 45 MHz lower (tune at tt, f_max 1.878 GHz, a miss).
+
+### Ratings at 1.98 V (L4)
+
+The out bench prints M1's and the band switch's figures; a scratch copy (benches/outx.spice in
+build/, not committed) adds the varactors (gate to vx), the followers, M1's drain to body, the sp
+trough and vx below ground, over the same steady window (40 to 55 ns), six runs per corner.
+Largest over the six runs, schematic:
+
+| device, pair | ff_cold | ff_hot |
+|---|---|---|
+| M1 Vgs / Vgd / Vds (V) | 0.90 / 1.20 / 1.56 | 0.86 / 1.18 / 1.54 |
+| band switch, on (band 0): gate to channel, vbank 0.15 V (V) | 1.88 | 1.88 |
+| varactor gate (vtune) to vx (V) | 1.57 | 1.52 |
+| follower Vds / Vgs / Vgd (V) | 1.33 / 0.87 / 0.42 | 1.31 / 0.84 / 0.37 |
+| M1 drain to body (junction, V) | 2.40 | 2.35 |
+| vx below ground, varactor junction forward (V) | 0.25 | 0.18 |
+
+The band switch, on in band 0 with its gate at vdd, saw 2.00 V from gate to channel with vbank at
+0 V (first circuit, out at ff_cold and ff_hot). vbank's on-level is now 0.15 V, taken from a
+12 kOhm foot under the 0.9 V tap's resistor (v015, one MIM unit on it): 1.88 V. Its Ron rises
+a little (Vgs 1.83 instead of 1.98 V at ff), and the bank's step and the overlap were measured with
+it. Every gate, drain and source pair of the signal path's devices is then within 1.95 V at
+ff_cold and ff_hot. Not within it: M1's drain to body, 2.40 V at ff_cold, a reverse-biased n+ to
+p-well junction (the drain sits at vdd - 0.1 V and swings 0.45 V above it; the body is vss); a
+junction's breakdown is far above this, but if the 1.95 V figure is read for every pair including
+the body, M1 would need an isolated p-well with its body on the source (as the followers have),
+which moves its Cgs, Csb and body effect: not done here. The static logic gates of wt_bias (enable,
+one-shot, band inverters, vbank driver) sit across the whole supply, as every 1.8 V gate on the
+chip does at the top of the supply range; so do the off switches and, with en = 0, the pfet legs.
+
+### Swing at iref 90 uA (L9)
+
+The tails went from 25 to 27 reference units (2.7 mA at 100 uA, 2.43 mA at 90 uA) and the buffer
+sinks from 0.7 to 0.6 mA each, so the core gets 0.4 mA more for 0.2 mA less in the buffers. The
+degenerated tails also hold their current better at the sp trough. out90 (the bench branch's
+deck, 90 uA into the pin) at ss_hot: 455.7 mV against 391.4 mV in the first circuit; out at tt:
+power 12.64 mW (limit of this work 13.3 mW), swing 666 mV.
+
+### Worst figures over the corners (schematic, signoff sim, 2026-12-25)
+
+Each of main, cm, tune, pn, out run once at every corner with `--samples 0` on the committed
+schematic (ip/ at this section's commit; the project's committed benches), plus the bench branch's
+out90 and pn with the tails' term (pn+tail) on a scratch copy. Worst over the corners, with its
+corner (table by corner below).
+
+| figure | worst | corner | limit |
+|---|---|---|---|
+| main: bands_ok | 2 | every corner | at least 2 |
+| main: t90 (us) | 1.04 | ss_cold | at most 4 |
+| cm: damping (dB) | 28.4 | ff_cold | at least 20 |
+| tune: f_min / f_max at tt (GHz) | 1.706 / 1.938 | tt | at most 1.72 / at least 1.88 |
+| tune: range band 0 / band 1 (MHz) | 107.6 / 126.8 | ss_hot | at least 80 (90 wanted) |
+| tune: overlap (MHz) | 36.7 | ss_hot | at least 15 (30 wanted) |
+| tune: Kvco ratio band 0 / band 1 | 2.34 / 2.32 | ff_hot | at most 4 (stretch 2.5) |
+| pn: l1m (dBc/Hz), committed estimate | -111.42 | ff_cold | at most -108 (-110 wanted) |
+| pn+tail: l1m (dBc/Hz) | -110.60 | ff_cold | (-110 wanted) |
+| out: swing (mV) | 539 | ss_hot | at least 400 |
+| out: antiphase (deg) | 0.026 | ff_cold | at most 5 |
+| out: power at tt (mW) | 12.66 | tt | at most 14 (13.3 wanted) |
+| out90: swing at iref 90 uA (mV) | 456.6 | ss_hot | at least 400 |
+
+| figure | tt | ss_hot | ss_cold | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| main: bands_ok / t90 (us) | 2 / 0.82 | 2 / 0.95 | 2 / 1.04 | 2 / 0.75 | 2 / 0.75 |
+| cm: damping (dB) | 37.8 | 43.3 | 29.8 | 28.4 | 37.6 |
+| tune: f_min / f_max (GHz) | 1.706 / 1.938 | 1.640 / 1.838 | 1.660 / 1.890 | 1.788 / 2.058 | 1.751 / 1.982 |
+| tune: ranges (MHz) | 134.7 / 157.5 | 107.6 / 126.8 | 126.8 / 150.5 | 166.4 / 192.5 | 141.1 / 162.3 |
+| tune: overlap (MHz) | 60.2 | 36.7 | 47.5 | 88.7 | 72.0 |
+| tune: Kvco ratios | 1.50 / 1.51 | 1.35 / 1.37 | 1.65 / 1.67 | 1.78 / 1.81 | 2.34 / 2.32 |
+| pn (dBc/Hz) | -112.04 | -112.16 | -111.72 | -111.42 | -112.11 |
+| pn+tail (dBc/Hz) | -111.63 | -112.08 | -111.26 | -110.60 | -111.77 |
+| out: swing (mV) / power (mW) | 667 / 12.66 | 539 / 11.47 | 604 / 11.42 | 776 / 13.85 | 733 / 13.84 |
+| out90: swing (mV) | 587 | 457 | 536 | 696 | 640 |
+
+The worst phase-noise case is band 1 at vtune 0.9 V at every corner, as before. pn+tail at
+ff_cold: Leeson -112.59 (Q 9.0, Ps 0.97 mW, F 9.5, fc 6.4 MHz), FM vtune -121.4, FM vb -120.1,
+FM tail -118.3 (df/dI 55 MHz/mA, 32 pA/rtHz). Against the target of -110.5 with the tail term,
+ff_cold has 0.1 dB; the committed estimate (no tail term) has 1.4 dB against -110. The Kvco ratio
+rose at ff_hot (1.80 -> 2.34; within the stretch row's 2.5): not analysed further here.
+
+### Slow tuning memory (L8)
+
+Cause, as the review found it: a vtune step changes the varactors' channel charge, which flows
+through vx and the bias resistors into the vb taps; the tap filter (1 MOhm, 5.1 pF MIM) gives it
+back with its own 5 us time constant. By hand the slow part is about (channel C of the sections on
+a tap) / (filter C): 2 x 0.42 pF against 5.1 pF. The bench branch's vtstep bench (0.1 V step at
+0.85 V, band 1, through 2 kOhm, frequency to 10 us) read tail_frac -0.076 with tau 7.1 us on the
+first circuit at tt (its own run, build/vtstep/tt there). The cure here: the tap filters are now
+250 kOhm and 20 to 22 pF of pfet accumulation capacitance at vb2 and vb3 (10 pF at vb1, whose
+0.05 V leaves the capacitor less accumulated), the same corner and lower own noise, four times the
+charge: by the same hand estimate a quarter of the tail, about 2 %. The bias resistors at 4.9 kOhm
+return the charge to the tap in about 7 ns.
+
+Run: the vtstep bench copied into a scratch copy at tt (`signoff sim` on the bench branch's
+benches/standalone.toml). **Failure: it did not finish**: signoff stopped ngspice after 60 minutes
+(the machine loaded by three workers; the step run alone took 27 minutes). The reference run
+(dvt = 0) was then run alone from the same deck (ngspice -b, 32 minutes) and meas/vtstep.tcl read
+both: its fit found no time constant within 0.02 to 50 us and printed no figure. The two runs do
+not start from the same bias: at 0.2 us, before the step, vb3 sits at 0.725 V in the step run and
+0.712 V in the separate reference run (vb2 0.397 against 0.391), and both still settle (tap corner
+about 30 kHz), so their difference carries a drift of its own: the step's Df is -17.11 MHz at
+1.2 us, -17.02 MHz at 3.2 us (0.5 % back, the sign of the old tail) and then drifts to -17.44 MHz
+at 10.7 us as the two runs' taps settle differently. Not measured therefore: the tail's size with
+the new filters; it needs both runs in one deck as the bench does them, with the time to finish
+(about an hour at tt on this machine).
+
+### Failures met in this work, causes and fixes
+
+1. **No oscillation at ss_cold after enable** (main at ss_cold, bands_ok 0, amplitude 7 uV): with
+   the new gate-line capacitance the fast-start bypass across xrt (an nfet W = 2 and a pfet W = 4
+   with its n-well on vdd) could not pass current at ss_cold, where gt sits near 0.9 V: gt reached
+   0.81 V 2 us after en against 0.98 V, the mirror and the pfet legs came up late, and vg was still
+   at 0.06 V at 2.1 us (scratch deck with the node voltages, build/, 20 ps step). A pfet W = 40 with
+   its n-well on vdd passes 4 uA with 0.18 V across at ss_cold, with its n-well on its source 29 uA
+   (.op, device alone). Fix: the bypass pfets in their own n-wells tied to iref and vgr, wider (80
+   and 40 um), the vg filter at 500 kOhm with half the capacitance, the 4 MOS capacitors on pgt
+   removed: gt settles 0.6 us after en, and main at ss_cold gives bands_ok 2, t90 1.04 us.
+2. **Both bands 45 MHz low with long tails** (tune at tt, tails W = 1000, L = 1.6 um): the tail's
+   drain and gate-drain capacitance on sp sit in C2'. Not kept (see step D above).
+3. **The noise factor rose with longer tails** (pn, step D: F 10.5 -> 12.8; step F: 8.8 -> 9.5):
+   the tails' Cgs shorts their degeneration at f0. Tails stay at L = 0.8 um.
+4. **A tap's noise came from upstream, not from its filter** (.noise of v(vb3) by generator, ff_cold):
+   the gate line through the tap legs; fixed at the gate line (above).
+
+### Findings in files this work does not own (benches, meas, signoff)
+
+- pn+tail (bench branch's meas/pn.tcl): the common part uses xmtp's raw gm times v(gt); with the
+  tails' 46 Ohm degeneration the tail current's response to gt is gm / (1 + gm R), about 2.4 times
+  less. The own part counts only xmtp's contribution to v(sp) and leaves out the degeneration
+  resistors' noise (about 10 pA/rtHz at ff_cold against 31 pA/rtHz). Net: the printed tail term is
+  about 2 dB pessimistic at ff_cold; a term built from the .noise of the tail's drain current
+  itself (all generators) would be exact. The tail current is read from xmtp and the gate line from
+  xdut.xbias.gt: both names are kept in wt_bias.
+- vtstep: at tt it needs more than signoff's 60 minutes on a loaded machine with this bias (the MOS
+  filter capacitors slow each step); it needs a longer patience or a shorter window.
+- out: its stress print covers M1 and the band switch; the varactors, the followers and M1's drain
+  to body need the extra measures of the scratch outx deck (table under L4) if L4's figures are to
+  be printed by the sign-off.
+- signoff/pending, ratings_1v98: the band switch's 2.00 V is cured by bias (1.88 V at ff_cold and
+  ff_hot); what remains at 1.98 V is the static logic of wt_bias across the supply, as every 1.8 V
+  gate on the chip, and M1's drain-to-body junction at 2.35 to 2.40 V.
+
+### The frequency plan for the extracted core: not done in this section (done in "The core re-centred on its extraction", below)
+
+The settled core was centred on the bare schematic. Drawn and extracted (layout branch, its
+figures: `signoff sim` with the extracted core, settled sizes), it runs about 0.75 pF per half
+heavier: tune at tt f_min / f_max 1.551 / 1.701 GHz (cover_high missed by 179 MHz), ranges at
+ss_hot 74.3 / 84.3 MHz (range_band0 missed), overlap 26.2 MHz at ss_hot, out swing 389 mV at
+ss_hot; pn -112.0 (ff_cold) and -112.4 (tt) dBc/Hz with the tail term; core_start met (1.16 mS at
+ss_hot). The extra capacitance: dp to vss 171 fF, dp to dn 104 fF (208 per half), dp to vg 75 fF,
+dp to sp 375 fF in parallel with C1 (about 180 fF of it Magic counting metal 4 over metal 3 through
+the MIM plates), sp to sn 102 fF. The core was not re-centred for it in this work. By hand, per
+half: C1 8 -> 6 units takes about 0.36 pF out of the divider's series C (n falls to about 0.37,
+start-up factor 4.6 against 4.0), the fixed MIM 0.11 pF, and that still leaves about 0.3 pF to
+find (M1's width, whose drain junction and Cgs cost start-up margin, or the varactor coupling,
+which costs range). It needs the extracted net-pair capacitances as explicit capacitors in a
+scratch top cell, tune and gneg at tt and ss_hot, and a redraw.
+
+One measured step toward it (tune at tt, schematic with the extracted net pairs above added as
+explicit capacitors in a scratch top cell, build/vR*, not committed; the varactor nodes' pairs are
+left out): with the settled sizes f_min / f_max 1.570 / 1.737 GHz (the real extraction gives
+1.551 / 1.701: the scratch model is about 36 MHz high at the top); with C1 at 6 units and no fixed
+MIM, 1.648 / 1.841 GHz, ranges 113.8 / 131.0 MHz, overlap 50.9 MHz. cover_high then still needs
+about 80 MHz more on the scratch model (about 115 MHz on the extraction), and start-up (gneg at
+ss_hot) and swing were not run for it.
+
 ## The core drawn and extracted
 
 layout/core.tcl draws wt_core in Magic from the kit's generators (make layout: build/layout/,
@@ -786,181 +965,3 @@ The removed units' wiring left the band a little lower than the scratch attempt 
 against 1.9045 GHz): the 9.5 MHz left above cover_high at tt is the thinnest margin of the design.
 n = C1 / (C1 + C2') is now about 0.3; the noise-match sweep is flat from 0.28 to 0.46 (above), and
 the drain swing grew (swing at ss_hot 389 -> 676 mV).
-
-### Band overlap (L2)
-
-The overlap is the upper end of band 0 less the lower end of band 1, about a band's range less the
-band step; at ss_hot the ranges shrink (97.6 MHz in band 0) while the step does not, which left
-17.4 MHz. The bank MIMs went 0.40 -> 0.36 pF (w = 12.9 um; 0.357 pF at w = 13.2 gave 28.0 MHz at
-ss_hot, one step short of 30), which lifts band 0 only; the fixed MIM across dp, dn went 0.12 ->
-0.054 pF to put both bands back where M1's longer gate had pulled them (about 30 MHz down at tt
-after step A). tune with the settled core: overlap 36.6 MHz at ss_hot (ranges 107.4 and 126.4 MHz)
-and 60.1 MHz at tt, f_min 1.705 and f_max 1.937 GHz at tt (cover_low 15 MHz inside 1.72 GHz,
-cover_high 57 MHz above 1.88 GHz; extraction adds capacitance, which moves f_min further in and
-takes from f_max). A step in between (tails of W = 1000, L = 1.6 um) showed how much the tail's
-drain capacitance on sp counts: both bands 45 MHz lower (tune at tt, f_max 1.878 GHz, a miss).
-
-### Ratings at 1.98 V (L4)
-
-The out bench prints M1's and the band switch's figures; a scratch copy (benches/outx.spice in
-build/, not committed) adds the varactors (gate to vx), the followers, M1's drain to body, the sp
-trough and vx below ground, over the same steady window (40 to 55 ns), six runs per corner.
-Largest over the six runs, schematic:
-
-| device, pair | ff_cold | ff_hot |
-|---|---|---|
-| M1 Vgs / Vgd / Vds (V) | 0.90 / 1.20 / 1.56 | 0.86 / 1.18 / 1.54 |
-| band switch, on (band 0): gate to channel, vbank 0.15 V (V) | 1.88 | 1.88 |
-| varactor gate (vtune) to vx (V) | 1.57 | 1.52 |
-| follower Vds / Vgs / Vgd (V) | 1.33 / 0.87 / 0.42 | 1.31 / 0.84 / 0.37 |
-| M1 drain to body (junction, V) | 2.40 | 2.35 |
-| vx below ground, varactor junction forward (V) | 0.25 | 0.18 |
-
-The band switch, on in band 0 with its gate at vdd, saw 2.00 V from gate to channel with vbank at
-0 V (first circuit, out at ff_cold and ff_hot). vbank's on-level is now 0.15 V, taken from a
-12 kOhm foot under the 0.9 V tap's resistor (v015, one MIM unit on it): 1.88 V. Its Ron rises
-a little (Vgs 1.83 instead of 1.98 V at ff), and the bank's step and the overlap were measured with
-it. Every gate, drain and source pair of the signal path's devices is then within 1.95 V at
-ff_cold and ff_hot. Not within it: M1's drain to body, 2.40 V at ff_cold, a reverse-biased n+ to
-p-well junction (the drain sits at vdd - 0.1 V and swings 0.45 V above it; the body is vss); a
-junction's breakdown is far above this, but if the 1.95 V figure is read for every pair including
-the body, M1 would need an isolated p-well with its body on the source (as the followers have),
-which moves its Cgs, Csb and body effect: not done here. The static logic gates of wt_bias (enable,
-one-shot, band inverters, vbank driver) sit across the whole supply, as every 1.8 V gate on the
-chip does at the top of the supply range; so do the off switches and, with en = 0, the pfet legs.
-
-### Swing at iref 90 uA (L9)
-
-The tails went from 25 to 27 reference units (2.7 mA at 100 uA, 2.43 mA at 90 uA) and the buffer
-sinks from 0.7 to 0.6 mA each, so the core gets 0.4 mA more for 0.2 mA less in the buffers. The
-degenerated tails also hold their current better at the sp trough. out90 (the bench branch's
-deck, 90 uA into the pin) at ss_hot: 455.7 mV against 391.4 mV in the first circuit; out at tt:
-power 12.64 mW (limit of this work 13.3 mW), swing 666 mV.
-
-### Worst figures over the corners (schematic, signoff sim, 2026-12-25)
-
-Each of main, cm, tune, pn, out run once at every corner with `--samples 0` on the committed
-schematic (ip/ at this section's commit; the project's committed benches), plus the bench branch's
-out90 and pn with the tails' term (pn+tail) on a scratch copy. Worst over the corners, with its
-corner (table by corner below).
-
-| figure | worst | corner | limit |
-|---|---|---|---|
-| main: bands_ok | 2 | every corner | at least 2 |
-| main: t90 (us) | 1.04 | ss_cold | at most 4 |
-| cm: damping (dB) | 28.4 | ff_cold | at least 20 |
-| tune: f_min / f_max at tt (GHz) | 1.706 / 1.938 | tt | at most 1.72 / at least 1.88 |
-| tune: range band 0 / band 1 (MHz) | 107.6 / 126.8 | ss_hot | at least 80 (90 wanted) |
-| tune: overlap (MHz) | 36.7 | ss_hot | at least 15 (30 wanted) |
-| tune: Kvco ratio band 0 / band 1 | 2.34 / 2.32 | ff_hot | at most 4 (stretch 2.5) |
-| pn: l1m (dBc/Hz), committed estimate | -111.42 | ff_cold | at most -108 (-110 wanted) |
-| pn+tail: l1m (dBc/Hz) | -110.60 | ff_cold | (-110 wanted) |
-| out: swing (mV) | 539 | ss_hot | at least 400 |
-| out: antiphase (deg) | 0.026 | ff_cold | at most 5 |
-| out: power at tt (mW) | 12.66 | tt | at most 14 (13.3 wanted) |
-| out90: swing at iref 90 uA (mV) | 456.6 | ss_hot | at least 400 |
-
-| figure | tt | ss_hot | ss_cold | ff_cold | ff_hot |
-|---|---|---|---|---|---|
-| main: bands_ok / t90 (us) | 2 / 0.82 | 2 / 0.95 | 2 / 1.04 | 2 / 0.75 | 2 / 0.75 |
-| cm: damping (dB) | 37.8 | 43.3 | 29.8 | 28.4 | 37.6 |
-| tune: f_min / f_max (GHz) | 1.706 / 1.938 | 1.640 / 1.838 | 1.660 / 1.890 | 1.788 / 2.058 | 1.751 / 1.982 |
-| tune: ranges (MHz) | 134.7 / 157.5 | 107.6 / 126.8 | 126.8 / 150.5 | 166.4 / 192.5 | 141.1 / 162.3 |
-| tune: overlap (MHz) | 60.2 | 36.7 | 47.5 | 88.7 | 72.0 |
-| tune: Kvco ratios | 1.50 / 1.51 | 1.35 / 1.37 | 1.65 / 1.67 | 1.78 / 1.81 | 2.34 / 2.32 |
-| pn (dBc/Hz) | -112.04 | -112.16 | -111.72 | -111.42 | -112.11 |
-| pn+tail (dBc/Hz) | -111.63 | -112.08 | -111.26 | -110.60 | -111.77 |
-| out: swing (mV) / power (mW) | 667 / 12.66 | 539 / 11.47 | 604 / 11.42 | 776 / 13.85 | 733 / 13.84 |
-| out90: swing (mV) | 587 | 457 | 536 | 696 | 640 |
-
-The worst phase-noise case is band 1 at vtune 0.9 V at every corner, as before. pn+tail at
-ff_cold: Leeson -112.59 (Q 9.0, Ps 0.97 mW, F 9.5, fc 6.4 MHz), FM vtune -121.4, FM vb -120.1,
-FM tail -118.3 (df/dI 55 MHz/mA, 32 pA/rtHz). Against the target of -110.5 with the tail term,
-ff_cold has 0.1 dB; the committed estimate (no tail term) has 1.4 dB against -110. The Kvco ratio
-rose at ff_hot (1.80 -> 2.34; within the stretch row's 2.5): not analysed further here.
-
-### Slow tuning memory (L8)
-
-Cause, as the review found it: a vtune step changes the varactors' channel charge, which flows
-through vx and the bias resistors into the vb taps; the tap filter (1 MOhm, 5.1 pF MIM) gives it
-back with its own 5 us time constant. By hand the slow part is about (channel C of the sections on
-a tap) / (filter C): 2 x 0.42 pF against 5.1 pF. The bench branch's vtstep bench (0.1 V step at
-0.85 V, band 1, through 2 kOhm, frequency to 10 us) read tail_frac -0.076 with tau 7.1 us on the
-first circuit at tt (its own run, build/vtstep/tt there). The cure here: the tap filters are now
-250 kOhm and 20 to 22 pF of pfet accumulation capacitance at vb2 and vb3 (10 pF at vb1, whose
-0.05 V leaves the capacitor less accumulated), the same corner and lower own noise, four times the
-charge: by the same hand estimate a quarter of the tail, about 2 %. The bias resistors at 4.9 kOhm
-return the charge to the tap in about 7 ns.
-
-Run: the vtstep bench copied into a scratch copy at tt (`signoff sim` on the bench branch's
-benches/standalone.toml). **Failure: it did not finish**: signoff stopped ngspice after 60 minutes
-(the machine loaded by three workers; the step run alone took 27 minutes). The reference run
-(dvt = 0) was then run alone from the same deck (ngspice -b, 32 minutes) and meas/vtstep.tcl read
-both: its fit found no time constant within 0.02 to 50 us and printed no figure. The two runs do
-not start from the same bias: at 0.2 us, before the step, vb3 sits at 0.725 V in the step run and
-0.712 V in the separate reference run (vb2 0.397 against 0.391), and both still settle (tap corner
-about 30 kHz), so their difference carries a drift of its own: the step's Df is -17.11 MHz at
-1.2 us, -17.02 MHz at 3.2 us (0.5 % back, the sign of the old tail) and then drifts to -17.44 MHz
-at 10.7 us as the two runs' taps settle differently. Not measured therefore: the tail's size with
-the new filters; it needs both runs in one deck as the bench does them, with the time to finish
-(about an hour at tt on this machine).
-
-### Failures met in this work, causes and fixes
-
-1. **No oscillation at ss_cold after enable** (main at ss_cold, bands_ok 0, amplitude 7 uV): with
-   the new gate-line capacitance the fast-start bypass across xrt (an nfet W = 2 and a pfet W = 4
-   with its n-well on vdd) could not pass current at ss_cold, where gt sits near 0.9 V: gt reached
-   0.81 V 2 us after en against 0.98 V, the mirror and the pfet legs came up late, and vg was still
-   at 0.06 V at 2.1 us (scratch deck with the node voltages, build/, 20 ps step). A pfet W = 40 with
-   its n-well on vdd passes 4 uA with 0.18 V across at ss_cold, with its n-well on its source 29 uA
-   (.op, device alone). Fix: the bypass pfets in their own n-wells tied to iref and vgr, wider (80
-   and 40 um), the vg filter at 500 kOhm with half the capacitance, the 4 MOS capacitors on pgt
-   removed: gt settles 0.6 us after en, and main at ss_cold gives bands_ok 2, t90 1.04 us.
-2. **Both bands 45 MHz low with long tails** (tune at tt, tails W = 1000, L = 1.6 um): the tail's
-   drain and gate-drain capacitance on sp sit in C2'. Not kept (see step D above).
-3. **The noise factor rose with longer tails** (pn, step D: F 10.5 -> 12.8; step F: 8.8 -> 9.5):
-   the tails' Cgs shorts their degeneration at f0. Tails stay at L = 0.8 um.
-4. **A tap's noise came from upstream, not from its filter** (.noise of v(vb3) by generator, ff_cold):
-   the gate line through the tap legs; fixed at the gate line (above).
-
-### Findings in files this work does not own (benches, meas, signoff)
-
-- pn+tail (bench branch's meas/pn.tcl): the common part uses xmtp's raw gm times v(gt); with the
-  tails' 46 Ohm degeneration the tail current's response to gt is gm / (1 + gm R), about 2.4 times
-  less. The own part counts only xmtp's contribution to v(sp) and leaves out the degeneration
-  resistors' noise (about 10 pA/rtHz at ff_cold against 31 pA/rtHz). Net: the printed tail term is
-  about 2 dB pessimistic at ff_cold; a term built from the .noise of the tail's drain current
-  itself (all generators) would be exact. The tail current is read from xmtp and the gate line from
-  xdut.xbias.gt: both names are kept in wt_bias.
-- vtstep: at tt it needs more than signoff's 60 minutes on a loaded machine with this bias (the MOS
-  filter capacitors slow each step); it needs a longer patience or a shorter window.
-- out: its stress print covers M1 and the band switch; the varactors, the followers and M1's drain
-  to body need the extra measures of the scratch outx deck (table under L4) if L4's figures are to
-  be printed by the sign-off.
-- signoff/pending, ratings_1v98: the band switch's 2.00 V is cured by bias (1.88 V at ff_cold and
-  ff_hot); what remains at 1.98 V is the static logic of wt_bias across the supply, as every 1.8 V
-  gate on the chip, and M1's drain-to-body junction at 2.35 to 2.40 V.
-
-### Not done: the frequency plan for the extracted core
-
-The settled core was centred on the bare schematic. Drawn and extracted (layout branch, its
-figures: `signoff sim` with the extracted core, settled sizes), it runs about 0.75 pF per half
-heavier: tune at tt f_min / f_max 1.551 / 1.701 GHz (cover_high missed by 179 MHz), ranges at
-ss_hot 74.3 / 84.3 MHz (range_band0 missed), overlap 26.2 MHz at ss_hot, out swing 389 mV at
-ss_hot; pn -112.0 (ff_cold) and -112.4 (tt) dBc/Hz with the tail term; core_start met (1.16 mS at
-ss_hot). The extra capacitance: dp to vss 171 fF, dp to dn 104 fF (208 per half), dp to vg 75 fF,
-dp to sp 375 fF in parallel with C1 (about 180 fF of it Magic counting metal 4 over metal 3 through
-the MIM plates), sp to sn 102 fF. The core was not re-centred for it in this work. By hand, per
-half: C1 8 -> 6 units takes about 0.36 pF out of the divider's series C (n falls to about 0.37,
-start-up factor 4.6 against 4.0), the fixed MIM 0.11 pF, and that still leaves about 0.3 pF to
-find (M1's width, whose drain junction and Cgs cost start-up margin, or the varactor coupling,
-which costs range). It needs the extracted net-pair capacitances as explicit capacitors in a
-scratch top cell, tune and gneg at tt and ss_hot, and a redraw.
-
-One measured step toward it (tune at tt, schematic with the extracted net pairs above added as
-explicit capacitors in a scratch top cell, build/vR*, not committed; the varactor nodes' pairs are
-left out): with the settled sizes f_min / f_max 1.570 / 1.737 GHz (the real extraction gives
-1.551 / 1.701: the scratch model is about 36 MHz high at the top); with C1 at 6 units and no fixed
-MIM, 1.648 / 1.841 GHz, ranges 113.8 / 131.0 MHz, overlap 50.9 MHz. cover_high then still needs
-about 80 MHz more on the scratch model (about 115 MHz on the extraction), and start-up (gneg at
-ss_hot) and swing were not run for it.
