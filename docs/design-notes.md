@@ -965,3 +965,36 @@ The removed units' wiring left the band a little lower than the scratch attempt 
 against 1.9045 GHz): the 9.5 MHz left above cover_high at tt is the thinnest margin of the design.
 n = C1 / (C1 + C2') is now about 0.3; the noise-match sweep is flat from 0.28 to 0.46 (above), and
 the drain swing grew (swing at ss_hot 389 -> 676 mV).
+
+### Device stress at 1.98 V on the extracted core (L4)
+
+The out bench now prints, besides M1's and the band switch's figures, the largest gate-to-channel
+voltage of the varactors (|vtune - vx|, the three dp-side sections), the followers' |Vds|, |Vgs|,
+|Vgd| and M1's drain to body (meas/out.tcl, tests/out.test out-stress). Run: signoff sim
+signoff/wing_tune.toml out --corner ff_cold --samples 0, extracted core with C1 at 4 units
+(2026-12-25 06:25 UTC): M1 Vgs 0.90, Vgd 1.32, Vds 1.74 V; band switch, on, gate to either
+terminal 1.88 V (vbank's on-level 0.15 V); varactor gate to vx 1.65 V; followers Vds 1.50, Vgs
+0.88, Vgd 0.70 V: every gate, drain and source pair within 1.95 V. M1's drain to body is 2.52 V:
+the drain swings about 0.7 V above vdd by design (the inductor's supply end is at vdd - 0.1 V),
+and the n+ drain to p-substrate junction is reverse-biased by that much. It is a junction, not an
+oxide or a channel, and its breakdown lies far above; it is recorded here, and in the datasheet's
+ratings when that is written, as the one pair above 1.95 V. The larger C1-to-drain swing of the
+re-centred core (4 units) raised M1's Vds from 1.56 (schematic, 8 units) to 1.74 V. The full run's
+figures at every corner are in the README's table.
+
+### Failures met while bringing the parts together, causes and fixes
+
+1. **The band was centred on the bare schematic.** The sizes were settled before the drawn core
+   could be simulated; drawn, the band ran 8 % low (cause: 0.75 pF per half of drawn wiring that no
+   estimate held). Fix: C1 4 units per half, decided on the extracted netlist (section above).
+2. **A narrower C1 array shorted every port.** With N_C1 = 4, layout/core.tcl placed the trunks
+   from the array's own width and they fell on the gain rows (signoff extract's LVS: every port
+   shorted to the substrate's net). Fix: the trunks' x comes from a 4-column array (NCOLW).
+3. **The planted faults went stale.** tail_ratio.patch no longer applied to the degenerated 27x
+   tails (hunk failed), and c1_row_swapped.patch named the 8-unit array's counts. Both regenerated
+   against the files as they stand; tail_ratio's copy draws 15.25 mW at tt (out, patched scratch
+   copy), above the 14 mW row. rcm_short.patch still applies, but to a schematic the sign-off no
+   longer simulates (S2).
+4. **Two scratch runs of one bench in one configuration collided.** signoff sim empties its run
+   folder: the second run's start removed the first's; signoff now refuses ("another run is using
+   build/signoff/...; give another --out"). Fix: one configuration name (or --out) per run.
