@@ -993,8 +993,21 @@ figures at every corner are in the README's table.
 3. **The planted faults went stale.** tail_ratio.patch no longer applied to the degenerated 27x
    tails (hunk failed), and c1_row_swapped.patch named the 8-unit array's counts. Both regenerated
    against the files as they stand; tail_ratio's copy draws 15.25 mW at tt (out, patched scratch
-   copy), above the 14 mW row. rcm_short.patch still applies, but to a schematic the sign-off no
-   longer simulates (S2).
+   copy), above the 14 mW row, and the full run catches it. rcm_short.patch still applies, to a
+   schematic the benches no longer simulate (S2); the full run (CI of 2956dc4) shows what happens
+   to such a slip: the sign-off compares the patched schematic with the extraction, finds Rcm's
+   length differing (0.415 against 4.15 um) and voids every run of the copy, so no row goes from
+   pass to fail (a listed miss in signoff/pending). The plan's review supposed that a mistyped
+   resistor would pass unseen (S2); the sign-off's own comparison sees its size, as a void, not a
+   row's failure.
 4. **Two scratch runs of one bench in one configuration collided.** signoff sim empties its run
    folder: the second run's start removed the first's; signoff now refuses ("another run is using
    build/signoff/...; give another --out"). Fix: one configuration name (or --out) per run.
+
+Drain capacitance of the re-centred core's extraction against the plan's 0.59 pF estimate (make
+drain-cap, schematic): Magic's wiring on dp is 173 fF to vss, 102 fF to dn (204 fF per half in the
+differential mode), 75 fF to vg, 268 fF to sp (in parallel with C1), 27 fF to sn, 61 fF to each
+varactor's vx (build/merged/wt_core.spice of make extract at 2956dc4). What sits where the estimate
+had its drain parasitic (to AC grounds and across the tank) is about 0.45 pF more than the
+schematic's 0.59 pF: about 1.04 pF per half, as for the settled core before it (the C1 change moved
+only the dp-sp wiring, 375 -> 268 fF).
