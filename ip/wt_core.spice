@@ -10,14 +10,16 @@
 * out, upper band); switch terminals biased from vbank (0.15 V on, about 0.9 V off, R6, L4).
 * Rcm from vdd to vt, the inductors' joined supply end, with no decoupling on vt: it damps the
 * common-mode Colpitts loop (R1) while the differential mode sees vt as ground. (The loop of this
-* core stays damped without it too: cm_stable 39.6 dB or more with Rcm at 2 Ohm; it is kept as margin.)
+* core stays damped without it too: cm_stable 39.6 dB or more with Rcm at 2 Ohm, first circuit on
+* its schematic; it is kept as margin.)
 *
 * MIM unit: sky130_fd_pr__cap_mim_m3_1 w=l=15.6 um, (15.6+0.15)^2 x 2 fF/um^2 = 0.496 pF; larger
 * values are repeated units (ready for a common-centroid array).
 * MOS junctions: xschem's sky130 rules, finger width Wf = W/nf, 0.29 um diffusion:
 *   AD = int((nf+1)/2) Wf 0.29, AS = int((nf+2)/2) Wf 0.29,
 *   PD = 2 int((nf+1)/2) (Wf + 0.29), PS = 2 int((nf+2)/2) (Wf + 0.29).
-* Wire loads on dp, dn, sp, sn are carried by the top cell (wing_tune.spice).
+* Drawn by layout/core.tcl: the sign-off simulates its extraction (wiring capacitance included);
+* the top cell (wing_tune.spice) carries the routes outside the core and the straps' series R.
 
 .subckt wt_core vdd vt dp dn sp sn vg vtune vb1 vb2 vb3 bandb vbank vss
 
@@ -33,7 +35,8 @@ xrcm vdd vt sky130_fd_pr__res_generic_po w=10 l=4.15
 * L = 0.5 and 6.0 MHz at 0.75 (ff_cold), -2.3 dB on the Leeson term. W stays at 1000 um (ngspice
 * bins nfet_01v8 on total W), so gm falls 10 % and Cgs rises from 2.3 to 3.5 pF: that 1.2 pF
 * replaces the C2 MIM (1.22 pF of C2'), which is gone, and the divider and frequency plan stay put
-* (n about 0.43). Drain junction and overlap unchanged (0.48 pF, make drain-cap).
+* (n about 0.43 with C1 at 8 units; about 0.3 with the 4 units below). Drain junction and overlap
+* unchanged (0.48 pF, make drain-cap).
 xm1 dp vg sp vss sky130_fd_pr__nfet_01v8 w=1000 l=0.75 nf=200 ad=145 as=146.45 pd=1058 ps=1068.58
 xm2 dn vg sn vss sky130_fd_pr__nfet_01v8 w=1000 l=0.75 nf=200 ad=145 as=146.45 pd=1058 ps=1068.58
 
@@ -54,7 +57,8 @@ xcg10 vg vss sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6
 * schematic: the layout adds about 0.75 pF per half to the tank (drain wiring to vss, dp-dn and
 * vg, and about 0.2 pF of wiring in parallel with C1), which put the band 8 % low with 8 units
 * (tune tt, extracted: cover_high 1.70 GHz). With 4 units the series C1-C2' falls by about 0.8 pF
-* and the band is centred again (cover_low, cover_high at tt with 10 to 25 MHz to spare); n falls
+* and the band is centred again (full run, extracted: cover_low 1.700 GHz, 20 MHz inside 1.72;
+* cover_high 1.890 GHz, 9.5 MHz above 1.88); n falls
 * to about 0.3, still on the flat part of the noise-match sweep, and the drain swing grows.
 xc1p1 dp sp sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6
 xc1p2 dp sp sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6

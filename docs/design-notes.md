@@ -6,6 +6,13 @@ the corner is tt (1.80 V, 27 C). "signoff sim BENCH" stands for
 `signoff sim signoff/wing_tune.toml BENCH --corner tt`; "the full run" for
 `signoff run signoff/wing_tune.toml` (build/signoff/wing_tune/, spec/table.md).
 
+The sections from "Core" to "Design failures, causes and fixes" describe the first circuit (M1 at
+L = 0.5 um, C1 8 units per half, C2 one MIM, the tails at 25x from an RC gate filter of 34 kOhm),
+as it was run then, on its schematic. The sections after them record the repairs of its review
+(L1 to L9), the drawn and extracted core (S1 to S5) and the core re-centred on its extraction: that
+is the circuit as it stands, ip/*.spice, whose comments give each size and its reason. The
+README's table gives the figures of the circuit as it stands, from its full run.
+
 ## Core (ip/wt_core.spice)
 
 - **Gain devices M1, M2**: nfet_01v8 W = 1000 um, L = 0.5 um, 200 fingers of 5 um, 2.47 mA each.
@@ -173,7 +180,7 @@ carries the measured range. Not modelled: the isolated p-well's junction to the 
 wt_ind: 2.1 nH with 2.97 Ohm in series (Q 7.95 at 1.8 GHz with its end capacitance, .ac), 20 fF to
 vss at each end; its resistor's .noise is sqrt(4kTR).
 
-## Corners (the full run)
+## Corners (the full run of the first circuit)
 
 From the full run (`signoff run signoff/wing_tune.toml`, the last CI run on a clean clone, 1498 s; schematic;
 build/signoff/wing_tune/spec/*/CORNER/post.log). SIGNOFF OPEN: every transistor row met.
@@ -207,7 +214,7 @@ amplitude and 0.2 % in frequency over 10 + 10 periods).
 Not run yet: the crossings (slow and cold at high supply; fast and hot at low supply; passives
 against transistors), listed in signoff/pending.
 
-## Device stress (R6)
+## Device stress (R6, first circuit)
 
 Largest over the six out runs (steady window 40 to 55 ns), full run, schematic:
 
