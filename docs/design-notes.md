@@ -1018,3 +1018,52 @@ varactor's vx (build/merged/wt_core.spice of make extract at 2956dc4). What sits
 had its drain parasitic (to AC grounds and across the tank) is about 0.45 pF more than the
 schematic's 0.59 pF: about 1.04 pF per half, as for the settled core before it (the C1 change moved
 only the dp-sp wiring, 375 -> 268 fF).
+
+### The re-centred core: schematic against extracted, row by row
+
+Extracted: the full run (CI of 2956dc4, values.csv and post logs). Schematic: the same circuit with
+wt_core from ip/wt_core.spice, `signoff sim signoff/wing_tune.toml BENCH --corner C --samples 0
+--schematic --out build/sch/BENCH.C` (2026-12-25 07:05 to 07:35 UTC; the top cell is the same,
+so the schematic lacks the core's wiring). Worst over the five corners, with its corner.
+
+| row (figure) | extracted | schematic |
+|---|---|---|
+| main_corners (bands_ok, min 2) | 2, every corner | 1 at ff_cold and ff_hot (band 1 above 2.0 GHz) |
+| startup (t90, max 4 us) | 1.08 us, ss_cold | 1.03 us, ss_cold |
+| cm_stable (min 20 dB) | 38.3 dB, ff_cold | 25.2 dB, ff_cold |
+| cover_low (tt, max 1.72 GHz) | 1.700 GHz | 1.887 GHz (missed) |
+| cover_high (tt, min 1.88 GHz) | 1.890 GHz | 2.186 GHz |
+| range_band0 / band1 (min 80 MHz) | 92.9 / 107.2 MHz, ss_hot | 135.9 / 164.2 MHz, ss_hot |
+| overlap (min 15 MHz) | 31.2 MHz, ss_hot | 41.3 MHz, ss_hot |
+| Kvco ratio band 0 / band 1 (max 4) | 2.14 / 2.07, ff_hot | 1.98 / 1.89, ff_hot |
+| phase_noise (max -108 dBc/Hz) | -112.56, ff_cold | -110.86, ff_cold |
+| swing (min 400 mV) | 676 mV, ss_hot | 872 mV, ss_hot |
+| swing_iref90 (min 400 mV) | 554 mV, ss_hot | 761 mV, ss_hot |
+| antiphase (max 5 deg) | 0.22 deg, ff_cold | 0.035 deg, ff_cold |
+| power (tt, max 14 mW) | 12.64 mW | 12.67 mW |
+
+The sizes are set for the drawn core, so the bare schematic now runs 11 to 16 % high: the layout's
+wiring is part of the design, and only the extracted column is the product's.
+
+### Crossings on the re-centred, drawn core (L6)
+
+`make crossings` (benches/standalone.toml, now with the drawn core as the sign-off simulates it),
+2026-12-25 07:05 to 07:34 UTC, extracted layout for wt_core. All 20 runs ran and every block works
+at every crossing.
+
+| crossing | bias: tail mA, vg V, vbank on V, t90 us | gneg: g_start mS | out: swing mV, power mW, M1 Vds, switch, varactor, M1 drain-body V | tune: f_min / f_max GHz, ranges MHz, overlap MHz, Kvco ratios | main: bands_ok, t90 us |
+|---|---|---|---|---|---|
+| ss, 1.98 V, -40 C | 2.78, 1.245, 0.135, 0.81 | 2.21 | 882, 14.02, 1.67, 1.87, 1.63, 2.43 | 1.699 / 1.894, 114.5 / 131.7, 51.2, 1.83 / 1.81 | 2, 0.89 |
+| ff, 1.62 V, 105 C | 2.73, 1.214, 0.139, 0.72 | 1.50 | 799, 11.26, 1.25, 1.51, 1.59, 2.05 | 1.698 / 1.885, 109.8 / 125.5, 48.4, 1.70 / 1.71 | 2, 0.85 |
+| ss, res and cap low, 1.62 V, 105 C | 2.75, 1.140, 0.124, 0.75 | **0.985** | 746, 11.19, 1.41, 1.52, 1.57, 2.03 | 1.719 / 1.886, 103.9 / 115.3, 52.3, 1.99 / 1.95 | 2, 0.93 |
+| ff, res and cap high, 1.98 V, -40 C | 2.73, 1.313, 0.165, 0.80 | 2.66 | 856, 13.93, 1.52, 1.84, 1.62, 2.42 | 1.691 / 1.903, 114.4 / 135.7, 38.0, 1.66 / 1.63 | 2, 0.87 |
+
+Every row that these benches judge at the lock's corners holds at the crossings except one:
+**core_start at ss with res and cap low, 1.62 V, 105 C: g_start_ms 0.985 mS, 1.5 % under the
+1.0 mS that the core's row asks at the lock's corners** (1.26 worst there, ss_hot). The oscillator
+still starts there (main: both bands, t90 0.93 us; out 746 mV). Cause: the slow, hot transistors
+at the low supply with the low-R, low-C passives, whose lower bank and varactor capacitance raise f0
+(1.79 GHz) while the inductor's Q is fixed, so the tank's loss rises. Not mended in this work: listed
+in signoff/pending (crossing_core_start) with its figure; a 5 % larger tail current or M1 width
+would cover it, at the cost of power (14.02 mW already at ss, 1.98 V, -40 C, where the power row,
+judged at tt only, does not apply).

@@ -33,7 +33,7 @@ Figures named 'extracted core' are from the wing_tune configuration with wt_core
 | L3 | The gneg bench stopped at the slow corners | `meas ac fcmv when dz=0 fall=1` found no common-mode peak at ss_hot and ss_cold, so alterparam got nothing and the run was void | benches/gneg.spice drives at the frequency of the largest impedance in the swept range, ends included; meas/gneg.tcl prints g_start_ms at 10 mV; tests/gneg.test (dead core, missing modes, missing files); the core's row core_start in signoff/core.toml | met: runs at every corner; core_start on the extracted core 1.26 mS worst (ss_hot) against 1.0 (signoff run signoff/core.toml); the row shows as on the schematic for a tool reason (signoff/pending) |
 | L4 | The band switch saw 2.00 V at 1.98 V | out at ff_cold and ff_hot: switch on, gate at vdd, vbank 0 V: gate to channel 2.00 V, above 1.95 V | vbank's on-level 0.15 V (wt_bias); the out bench prints the largest gate-source, gate-drain, drain-source of M1, the switch, the varactors (gate to vx), the followers, and M1's drain to body (tests/out.test out-stress); ratings_1v98 removed from signoff/pending | met for every gate, drain and source pair: largest over the corners (out): M1 Vds 1.74 V (ff_cold), Vgd 1.32 V; the switch, on, 1.88 V (ff_hot 1.885); varactor gate to vx 1.65 V; followers Vds 1.50, Vgs 0.91, Vgd 0.70 V. M1's drain to body, a reverse-biased junction, reaches 2.52 V at ff_cold (2.47 at ff_hot) (the drain swings above vdd by design); written in the design notes, for the datasheet's ratings. The static logic of wt_bias sits across the supply as every 1.8 V gate on the chip does |
 | L5 | Tests wrote scratch files into the project's root | tests/noisefig.test wrote garb.txt, nop.txt, sum.txt, unk.txt into the root, and they were committed | the four files deleted; tests/noisefig.test writes with tcltest's makeFile; tests/all.tcl runs each test file with its own -tmpdir and fails a file that leaves anything there; build/ is in .gitignore; .ci/run compares `git status --porcelain` before and after make test and make signoff | fixed: make test passes and leaves the work tree unchanged (.ci/run) |
-| L6 | The crossings were not run | no run at ss 1.98 V -40 C, ff 1.62 V 105 C, or passives opposite the transistors | `make crossings` (benches/standalone.toml, outside signoff/): bias, gneg, out, tune, main at the four crossings; figures in the design notes | run on the first circuit (schematic): every block works and every judged row holds (overlap 25.2 MHz least, at ff with res and cap high). Not run again on the final circuit and its extracted core: open as a run to repeat, not a failure |
+| L6 | The crossings were not run | no run at ss 1.98 V -40 C, ff 1.62 V 105 C, or passives opposite the transistors | `make crossings` (benches/standalone.toml, outside signoff/, with the drawn core): bias, gneg, out, tune, main at the four crossings; figures in the design notes, for the first circuit and again for the re-centred, drawn core | run on the drawn core: every block works and every judged row holds except core_start at ss with res and cap low, 1.62 V, 105 C (g_start_ms 0.985 mS against 1.0; the core still starts there, t90 0.93 us): listed in signoff/pending (crossing_core_start), not mended yet |
 | L7 | meas/leeson.tcl's header said T = 300 K while each run sets its temperature | a reader takes every pn figure to be at 300 K | the header says 300 K is only the default and that meas/pn.tcl sets SIGNOFF_TEMP; tests/leeson.test leeson-temp-value: 378.15 K against 300.15 K gives +1.00 dB | fixed: make test |
 | L8 | The tuning path had a slow memory | vtune 0.4 -> 1.4 -> 0.4 V: the frequency 80 ns after the return 1100 to 2000 ppm low | benches/vtstep.spice, meas/vtstep.tcl (make vtstep): a 0.1 V step through 2 kOhm, frequency to 10 us, fitted tail size and time constant; tests/vtstep.test; the cause (the step's charge into the vb taps, which then settle through their filters) and the cure (tap filters 250 kOhm with 10 to 22 pF of MOS capacitors, the same corner at half the own noise) in the design notes | fixed on the schematic (circuit 14262c8): tail_frac -0.076 -> -0.020 at tt, -0.113 -> -0.030 at ff_cold; not run on the extracted core (a run takes 20 to 27 min) |
 | L9 | Swing and frequency hang on iref | out with iref 90 uA at ss_hot: 382 to 391 mV; the tails' noise current turns into FM through df/dI | benches/out90.spice and the project's row swing_iref90 (signoff/wing_tune.toml, at least 400 mV, every corner); pn: the tails' FM term, df/dI from a run with test sinks beside the tails times the tail's noise current at 1 MHz from .noise, printed in the pn log (tests/pn.test) | met on the extracted core: swing_iref90 553.7 mV worst (ss_hot; tt 736.7, ss_cold 699.0, ff_cold 879.8, ff_hot 750.1); the tails' FM term printed in every pn log |
