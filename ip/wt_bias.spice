@@ -1,7 +1,7 @@
 * wt_bias: bias block of wing-tune (SKY130, 1.62 to 1.98 V, -40 to 105 C)
 *
 * iref (100 uA in) -> degenerated nfet reference unit (gate on iref) -> 1 MOhm res_high_po and
-* about 30 pF of MOS and MIM (gt) -> one degenerated 27x tail per half on sp, sn, and a quarter
+* about 30 pF of MOS and MIM (gt) -> one degenerated 28x tail per half on sp, sn, and a quarter
 * unit that feeds the pfet mirror (pg). The pfet mirror (degenerated unit legs of 25 uA) feeds the
 * vg replica stack (100 uA, then a 250 kOhm and MOS filter to vg) and the vbuf diode (100 uA);
 * four 12.5 uA legs on a filtered copy of the gate line (pgt), one per tap, each into its own
@@ -17,7 +17,7 @@
 *
 * Current from vdd at tt (en = 1): pfet master 25 uA, replica 100 uA, vbuf 100 uA, taps
 * 4 x 12.5 uA = 275 uA by design (270 uA simulated before the tails went to 27x); plus the two
-* tails (2 x 2.7 mA, from the core).
+* tails (2 x 2.8 mA, from the core).
 * MOS capacitors (filters only, no signal): nfet or pfet W=40 L=10 nf=4 (400 um2), gate on the
 * node. nfet in inversion to vss where the node sits at 0.8 V or more (gt, vg: about 2.9 pF each,
 * 7 fF/um2, 3.5 times the MIM's density); pfet in accumulation, gate on the tap and source, drain
@@ -85,7 +85,7 @@ xie2n en2 enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd
 
 * ---- reference and tails
 * Reference unit on iref: W=20 L=0.8 nf=4 (5 um fingers) over 1.25 kOhm res_generic_po (0.125 V
-* at 100 uA, the tails' degeneration times 25). At 100 uA its Vdsat is 0.16 V (0.20 V hot); L=0.8
+* at 100 uA, the tails' degeneration times 28). At 100 uA its Vdsat is 0.16 V (0.20 V hot); L=0.8
 * for matching and output resistance of the copies. Its gate is on iref and its drain 4.3 kOhm
 * below (0.43 V at 100 uA), so its Vds (about 0.33 V) matches the tails' (0.45 V at sp less the
 * 0.125 V of degeneration). L = 1.2 for the reference, tails and master gave 2.2 dB less tail FM
@@ -112,18 +112,21 @@ xcgt5 vss gt vss vss sky130_fd_pr__nfet_01v8 w=40 l=10 nf=4 ad=5.8 as=8.7 pd=41.
 xcgt6 vss gt vss vss sky130_fd_pr__nfet_01v8 w=40 l=10 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
 xcgt7 vss gt vss vss sky130_fd_pr__nfet_01v8 w=40 l=10 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
 xcgt8 vss gt vss vss sky130_fd_pr__nfet_01v8 w=40 l=10 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
-* Tails: 27 reference units each (W=540 L=0.8 nf=108), its own copy per half: 2.7 mA by ratio at
-* 100 uA, 2.43 mA at 90 uA (the swing at iref 90 uA, ss_hot: 456 mV, out90). Each over 46 Ohm of
-* res_generic_po (10 um wide for 2.7 mA; 0.125 V): gm R about 1.4, so the tail's own channel noise
+* Tails: 28 reference units each (W=560 L=0.8 nf=112), its own copy per half: 2.8 mA by ratio at
+* 100 uA, 2.5 mA at 90 uA. 28 and not 27: at the crossing ss, res and cap low, 1.62 V, 105 C the
+* core's start-up conductance was 0.985 mS at 27x (make crossings, drawn core) and is 1.024 mS at
+* 28x, against core_start's 1.0 mS; 29x gave 1.06 mS but 13.37 mW at tt, above the 13.3 mW kept
+* for power (out, tt). Each over 45 Ohm of res_generic_po (10 um wide for 2.8 mA; 0.125 V, the
+* reference's 1.25 kOhm over 28): gm R about 1.4, so the tail's own channel noise
 * at 1 MHz falls from 76 to 31 pA/rtHz (pn, ff_cold, xmtp alone; the resistor adds about
 * 10 pA/rtHz) and, since the tails' Cgs (2 pF) does not short 46 Ohm at f0, the noise factor falls
 * from 10.5 to 8.8. Headroom: sp sits at 0.45 V (0.38 V at res low) and does not swing below its
 * DC level (outx, scratch copy of the out bench); the tail keeps 0.17 V or more against a Vdsat
 * of 0.13 V at ff_cold.
-xmtp sp gt stp vss sky130_fd_pr__nfet_01v8 w=540 l=0.8 nf=108 ad=78.3 as=79.75 pd=571.32 ps=581.9
-xrtp stp vss sky130_fd_pr__res_generic_po w=10 l=9.60
-xmtn sn gt stn vss sky130_fd_pr__nfet_01v8 w=540 l=0.8 nf=108 ad=78.3 as=79.75 pd=571.32 ps=581.9
-xrtn stn vss sky130_fd_pr__res_generic_po w=10 l=9.60
+xmtp sp gt stp vss sky130_fd_pr__nfet_01v8 w=560 l=0.8 nf=112 ad=81.2 as=82.65 pd=592.48 ps=603.06
+xrtp stp vss sky130_fd_pr__res_generic_po w=10 l=9.26
+xmtn sn gt stn vss sky130_fd_pr__nfet_01v8 w=560 l=0.8 nf=112 ad=81.2 as=82.65 pd=592.48 ps=603.06
+xrtn stn vss sky130_fd_pr__res_generic_po w=10 l=9.26
 * Tail gate off switch: pulls gt to vss when en = 0 (takes about 23 uA of iref through xrt then);
 * released when en = 1, gt then charges through the filter.
 xmgt gt enb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58

@@ -27,7 +27,7 @@ XMFP vdd dp outp outp sky130_fd_pr__nfet_01v8 w=36 l=0.18 nf=8 ad=5.22 as=6.525 
 XMFN vdd dn outn outn sky130_fd_pr__nfet_01v8 w=36 l=0.18 nf=8 ad=5.22 as=6.525 pd=38.32 ps=47.9
 
 * sinks: six units of the W=5 L=0.5 bias diode (W=30 nf=6), 6 x 100 uA = 0.6 mA each: 0.1 mA per side
-* went to the core's tails (27x), which buys more swing per mA than the followers lose (out, out90).
+* went to the core's tails (27x, now 28x), which buys more swing per mA than the followers lose (out, out90).
 * Before: seven units, 0.7 mA each (0.71 to 0.75 mA
 * over corners; the model's width-dependent threshold and the output's Vds against the diode's set the error).
 * L=0.5 for the mirror's accuracy; saturation voltage 0.17 to 0.28 V, under the output's lowest trough
