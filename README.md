@@ -56,7 +56,7 @@ All figures: configuration signoff/wing_tune.toml (kind models), source: **extra
 wt_core (layout/core.tcl drawn in Magic, capacitance-only extraction with the parallel fingers
 merged by layout/merge.tcl, with the top cell's route estimates and the straps' series 0.151 Ohm on
 dp, dn) and schematic for wt_bias, wt_buf and wt_ind (not drawn; the sign-off's table therefore
-says "met on the schematic"). Run: the clean-clone CI run of commit 2956dc4 (.ci/run, 1316 s,
+says "met on the schematic"). Run: the clean-clone CI run of commit aab1bd0 (.ci/run, 1380 s,
 2026-12-25), build/signoff/wing_tune/spec/table.md and values.csv. Worst is over the five corners
 (tt; ss_hot 1.62 V 105 C; ss_cold 1.62 V -40 C; ff_cold 1.98 V -40 C; ff_hot 1.98 V 105 C) unless
 the row is at tt only; mismatch rows are 30 fixed-seed samples at tt.
@@ -65,30 +65,30 @@ the row is at tt only; mismatch rows are 30 fixed-seed samples at tt.
 |---|---|---|---|---|---|
 | main_typical, main_corners: bands that settle (at least 400 mV at the divider, 1.6 to 2.0 GHz, band 1 at least 40 MHz above band 0) | main | at least 2 | 2 | every corner | met |
 | startup (enable to 90 % amplitude) | main | at most 4 us | 1.08 us | ss_cold | met |
-| cm_stable (common-mode kick, fall in 20 ns) | cm | at least 20 dB | 38.3 dB | ff_cold | met |
-| cover_low | tune | at most 1.72 GHz | 1.700 GHz | tt | met |
-| cover_high | tune | at least 1.88 GHz | 1.890 GHz | tt | met (the thinnest margin: 9.5 MHz) |
-| range_band0 / range_band1 | tune | at least 80 MHz | 92.9 / 107.2 MHz | ss_hot | met |
-| overlap | tune | at least 15 MHz | 31.2 MHz | ss_hot | met |
-| kvco_flat_band0 / band1 (max abs K over min abs K) | tune | at most 4 (stretch 2.5) | 2.14 / 2.07 | ff_hot | met, stretch met |
+| cm_stable (common-mode kick, fall in 20 ns) | cm | at least 20 dB | 37.4 dB | ss_cold | met |
+| cover_low | tune | at most 1.72 GHz | 1.701 GHz | tt | met |
+| cover_high | tune | at least 1.88 GHz | 1.891 GHz | tt | met (the thinnest margin: 10.8 MHz) |
+| range_band0 / range_band1 | tune | at least 80 MHz | 92.6 / 106.9 MHz | ss_hot | met |
+| overlap | tune | at least 15 MHz | 30.7 MHz | ss_hot | met |
+| kvco_flat_band0 / band1 (max abs K over min abs K) | tune | at most 4 (stretch 2.5) | 2.11 / 2.04 | ff_hot | met, stretch met |
 | phase_noise at 1 MHz (estimate from .noise and Leeson's model, with the FM of vtune, of the vb taps and of the tails' current) | pn | at most -108 dBc/Hz | -112.6 dBc/Hz | ff_cold | met |
-| phase_noise_stretch | pn | at most -115 dBc/Hz | -113.2 dBc/Hz | tt | stretch missed |
-| swing (peak differential at the divider's gates) | out | at least 400 mV | 676 mV | ss_hot | met |
-| swing_iref90 (the project's row: swing with iref at 90 uA) | out90 | at least 400 mV | 554 mV | ss_hot | met |
+| phase_noise_stretch | pn | at most -115 dBc/Hz | -113.3 dBc/Hz | tt | stretch missed |
+| swing (peak differential at the divider's gates) | out | at least 400 mV | 709 mV | ss_hot | met |
+| swing_iref90 (the project's row: swing with iref at 90 uA) | out90 | at least 400 mV | 586 mV | ss_hot | met |
 | antiphase | out | at most 5 deg | 0.22 deg | ff_cold | met |
-| power | out | at most 14 mW | 12.64 mW | tt | met |
-| swing / antiphase / power under mismatch | out | as above | 812 mV / 0.27 deg / 13.06 mW | tt samples | met |
+| power | out | at most 14 mW | 13.01 mW | tt | met |
+| swing / antiphase / power under mismatch | out | as above | 846 mV / 0.27 deg / 13.44 mW | tt samples | met |
 | model_agreement | model | at most 1 % | not built | | pending |
 
-At tt: band 0 1.700 to 1.810 GHz, band 1 1.763 to 1.890 GHz (tune), Kvco negative (frequency
+At tt: band 0 1.701 to 1.811 GHz, band 1 1.764 to 1.891 GHz (tune), Kvco negative (frequency
 falls as vtune rises). Stress at 1.98 V (out, ff_cold): every gate, drain and source pair of M1,
-the band switch, the varactors and the followers at most 1.89 V (the switch, ff_hot); M1's drain-to-body junction 2.52 V
+the band switch, the varactors and the followers at most 1.89 V (the switch, ff_hot); M1's drain-to-body junction 2.54 V
 reverse (design notes). The last line of that run is SIGNOFF OPEN: what failed (the model's row,
 the planted Rcm slip that no row catches) is on signoff/pending.
 
 The drawn core (signoff/core.toml, the same run): DRC clean (KLayout's deck and Magic's rules), LVS
 match, area **87906 um2** (302.2 x 290.9 um, wt_core.area_um2); core_start (gneg.g_start_ms at 10 mV
-drive, at least 1.0 mS) 1.26 mS worst at ss_hot on the extracted core; the planted layout fault (one
+drive, at least 1.0 mS) 1.32 mS worst at ss_hot on the extracted core; the planted layout fault (one
 C1 row strapped to the other half) is caught by LVS. Last line SIGNOFF OPEN: core_start shows as on
 the schematic because the inductor model, the bias and the buffer have no layout (a tool row in
 signoff/pending, with the extracted run that stands in). Picture: docs/wt_core_layout.png (made by

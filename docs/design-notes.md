@@ -1021,7 +1021,7 @@ only the dp-sp wiring, 375 -> 268 fF).
 
 ### The re-centred core: schematic against extracted, row by row
 
-Extracted: the full run (CI of 2956dc4, values.csv and post logs). Schematic: the same circuit with
+Extracted: the full run (CI of 2956dc4, tails at 27x, values.csv and post logs; the 28x circuit's full run, CI of aab1bd0, is the README's: pn -112.64 dBc/Hz worst, overlap 30.7 MHz, swing 709 mV, swing_iref90 586 mV at ss_hot, power 13.01 mW at tt, core_start 1.32 mS). Schematic: the same circuit with
 wt_core from ip/wt_core.spice, `signoff sim signoff/wing_tune.toml BENCH --corner C --samples 0
 --schematic --out build/sch/BENCH.C` (2026-12-25 07:05 to 07:35 UTC; the top cell is the same,
 so the schematic lacks the core's wiring). Worst over the five corners, with its corner.
@@ -1063,7 +1063,10 @@ Every row that these benches judge at the lock's corners holds at the crossings 
 1.0 mS that the core's row asks at the lock's corners** (1.26 worst there, ss_hot). The oscillator
 still starts there (main: both bands, t90 0.93 us; out 746 mV). Cause: the slow, hot transistors
 at the low supply with the low-R, low-C passives, whose lower bank and varactor capacitance raise f0
-(1.79 GHz) while the inductor's Q is fixed, so the tank's loss rises. Not mended in this work: listed
-in signoff/pending (crossing_core_start) with its figure; a 5 % larger tail current or M1 width
-would cover it, at the cost of power (14.02 mW already at ss, 1.98 V, -40 C, where the power row,
-judged at tt only, does not apply).
+(1.79 GHz) while the inductor's Q is fixed, so the tank's loss rises. Mended: the tails went from
+27 to 28 reference units (2.8 mA; degeneration 45 Ohm, the same 0.125 V): gneg at that crossing
+1.024 mS (signoff sim benches/standalone.toml gneg --corner x_ss_rclow, drawn core). 29 units gave
+1.06 mS but 13.37 mW at tt (out), above the 13.3 mW kept for power. The other crossing figures
+in the table are from the 27x tails and were not run again; at 28x the core runs at 3.7 % more
+current (power 14.02 mW at ss, 1.98 V, -40 C with 27x, where the power row, judged at tt only,
+does not apply). The full run of the 28x circuit is the README's.

@@ -24,21 +24,21 @@ the make targets named; every figure below is from the schematic (kind models, n
 ## Review of the first circuit (L1 to L9) and of the plan for the drawn core (S1 to S5)
 
 Figures named 'extracted core' are from the wing_tune configuration with wt_core as drawn
-(layout/core.tcl, Magic's extraction with the fingers merged, capacitance only), from the clean-clone CI run of commit 2956dc4 (.ci/run, 1316 s, 2026-12-25; build/signoff/wing_tune/spec/values.csv and the benches' post logs).
+(layout/core.tcl, Magic's extraction with the fingers merged, capacitance only), from the clean-clone CI run of commit aab1bd0 (.ci/run, 1380 s, 2026-12-25; build/signoff/wing_tune/spec/values.csv and the benches' post logs).
 
 | id | finding | failing case | answered by | state |
 |---|---|---|---|---|
-| L1 | Phase-noise margin 0.6 dB, and an estimate without the tails' current noise | pn at ff_cold, band 1, 0.9 V: -108.6 dBc/Hz (F 10.6, M1's flicker corner 10.3 MHz at -40 C); with the tails' FM term added (L9) the first circuit gave -97.6 at ff_cold, its tail gate line passing its 34 kOhm resistor's noise at 1 MHz | M1, M2 at L = 0.75 um (flicker corner 6.0 MHz at ff_cold); the tail gate line through 1 MOhm into about 30 pF (MOS capacitors) with the one-shot bypass for start-up; degenerated tails (27x, 2.7 mA); a filter between the vg replica and vg; tap filters 250 kOhm with MOS capacitors; pn bench: the tails' FM term in the estimate (meas/pn.tcl, tests/pn.test); attempts A to G in the design notes | met on the extracted core: -112.56 dBc/Hz worst (ff_cold); tt -113.16, ss_hot -113.04, ss_cold -112.91, ff_hot -113.16, the tails' FM term included; power 12.64 mW at tt. Stretch -115 missed (-113.16 at tt) |
-| L2 | Overlap margin 2.4 MHz at ss_hot, before extraction moves both bands | tune at ss_hot: overlap 17.4 MHz (limit 15); drawn, the first core also lost range and its band (cover_high 1.70 GHz at tt, range_band0 74 MHz at ss_hot) | bank MIMs 0.40 -> 0.36 pF; the core re-centred on its extraction (C1 8 -> 4 units per half, decided on the extracted netlist, design notes); tune at every corner on the extracted core | met on the extracted core: overlap 31.2 MHz worst (ss_hot; tt 47.8, ss_cold 38.1, ff_cold 67.7, ff_hot 58.5); ranges at tt 110.3 / 126.8 MHz, 92.9 / 107.2 at ss_hot; cover_low 1.700 and cover_high 1.890 GHz at tt |
-| L3 | The gneg bench stopped at the slow corners | `meas ac fcmv when dz=0 fall=1` found no common-mode peak at ss_hot and ss_cold, so alterparam got nothing and the run was void | benches/gneg.spice drives at the frequency of the largest impedance in the swept range, ends included; meas/gneg.tcl prints g_start_ms at 10 mV; tests/gneg.test (dead core, missing modes, missing files); the core's row core_start in signoff/core.toml | met: runs at every corner; core_start on the extracted core 1.26 mS worst (ss_hot) against 1.0 (signoff run signoff/core.toml); the row shows as on the schematic for a tool reason (signoff/pending) |
-| L4 | The band switch saw 2.00 V at 1.98 V | out at ff_cold and ff_hot: switch on, gate at vdd, vbank 0 V: gate to channel 2.00 V, above 1.95 V | vbank's on-level 0.15 V (wt_bias); the out bench prints the largest gate-source, gate-drain, drain-source of M1, the switch, the varactors (gate to vx), the followers, and M1's drain to body (tests/out.test out-stress); ratings_1v98 removed from signoff/pending | met for every gate, drain and source pair: largest over the corners (out): M1 Vds 1.74 V (ff_cold), Vgd 1.32 V; the switch, on, 1.88 V (ff_hot 1.885); varactor gate to vx 1.65 V; followers Vds 1.50, Vgs 0.91, Vgd 0.70 V. M1's drain to body, a reverse-biased junction, reaches 2.52 V at ff_cold (2.47 at ff_hot) (the drain swings above vdd by design); written in the design notes, for the datasheet's ratings. The static logic of wt_bias sits across the supply as every 1.8 V gate on the chip does |
+| L1 | Phase-noise margin 0.6 dB, and an estimate without the tails' current noise | pn at ff_cold, band 1, 0.9 V: -108.6 dBc/Hz (F 10.6, M1's flicker corner 10.3 MHz at -40 C); with the tails' FM term added (L9) the first circuit gave -97.6 at ff_cold, its tail gate line passing its 34 kOhm resistor's noise at 1 MHz | M1, M2 at L = 0.75 um (flicker corner 6.0 MHz at ff_cold); the tail gate line through 1 MOhm into about 30 pF (MOS capacitors) with the one-shot bypass for start-up; degenerated tails (27x, 2.7 mA); a filter between the vg replica and vg; tap filters 250 kOhm with MOS capacitors; pn bench: the tails' FM term in the estimate (meas/pn.tcl, tests/pn.test); attempts A to G in the design notes | met on the extracted core: -112.64 dBc/Hz worst (ff_cold); tt -113.26, ss_hot -113.23, ss_cold -112.99, ff_hot -113.28, the tails' FM term included; power 13.01 mW at tt. Stretch -115 missed (-113.26 at tt) |
+| L2 | Overlap margin 2.4 MHz at ss_hot, before extraction moves both bands | tune at ss_hot: overlap 17.4 MHz (limit 15); drawn, the first core also lost range and its band (cover_high 1.70 GHz at tt, range_band0 74 MHz at ss_hot) | bank MIMs 0.40 -> 0.36 pF; the core re-centred on its extraction (C1 8 -> 4 units per half, decided on the extracted netlist, design notes); tune at every corner on the extracted core | met on the extracted core: overlap 30.7 MHz worst (ss_hot; tt 47.1, ss_cold 37.6, ff_cold 66.8, ff_hot 57.6); ranges at tt 110.1 / 126.5 MHz, 92.6 / 106.9 at ss_hot; cover_low 1.701 and cover_high 1.891 GHz at tt |
+| L3 | The gneg bench stopped at the slow corners | `meas ac fcmv when dz=0 fall=1` found no common-mode peak at ss_hot and ss_cold, so alterparam got nothing and the run was void | benches/gneg.spice drives at the frequency of the largest impedance in the swept range, ends included; meas/gneg.tcl prints g_start_ms at 10 mV; tests/gneg.test (dead core, missing modes, missing files); the core's row core_start in signoff/core.toml | met: runs at every corner; core_start on the extracted core 1.32 mS worst (ss_hot) against 1.0 (signoff run signoff/core.toml); the row shows as on the schematic for a tool reason (signoff/pending) |
+| L4 | The band switch saw 2.00 V at 1.98 V | out at ff_cold and ff_hot: switch on, gate at vdd, vbank 0 V: gate to channel 2.00 V, above 1.95 V | vbank's on-level 0.15 V (wt_bias); the out bench prints the largest gate-source, gate-drain, drain-source of M1, the switch, the varactors (gate to vx), the followers, and M1's drain to body (tests/out.test out-stress); ratings_1v98 removed from signoff/pending | met for every gate, drain and source pair: largest over the corners (out): M1 Vds 1.75 V (ff_cold), Vgd 1.34 V; the switch, on, 1.89 V (ff_hot); varactor gate to vx 1.67 V; followers Vds 1.52, Vgs 0.88, Vgd 0.72 V. M1's drain to body, a reverse-biased junction, reaches 2.54 V at ff_cold (2.48 at ff_hot) (the drain swings above vdd by design); written in the design notes, for the datasheet's ratings. The static logic of wt_bias sits across the supply as every 1.8 V gate on the chip does |
 | L5 | Tests wrote scratch files into the project's root | tests/noisefig.test wrote garb.txt, nop.txt, sum.txt, unk.txt into the root, and they were committed | the four files deleted; tests/noisefig.test writes with tcltest's makeFile; tests/all.tcl runs each test file with its own -tmpdir and fails a file that leaves anything there; build/ is in .gitignore; .ci/run compares `git status --porcelain` before and after make test and make signoff | fixed: make test passes and leaves the work tree unchanged (.ci/run) |
-| L6 | The crossings were not run | no run at ss 1.98 V -40 C, ff 1.62 V 105 C, or passives opposite the transistors | `make crossings` (benches/standalone.toml, outside signoff/, with the drawn core): bias, gneg, out, tune, main at the four crossings; figures in the design notes, for the first circuit and again for the re-centred, drawn core | run on the drawn core: every block works and every judged row holds except core_start at ss with res and cap low, 1.62 V, 105 C (g_start_ms 0.985 mS against 1.0; the core still starts there, t90 0.93 us): listed in signoff/pending (crossing_core_start), not mended yet |
+| L6 | The crossings were not run | no run at ss 1.98 V -40 C, ff 1.62 V 105 C, or passives opposite the transistors | `make crossings` (benches/standalone.toml, outside signoff/, with the drawn core): bias, gneg, out, tune, main at the four crossings; figures in the design notes, for the first circuit and again for the re-centred, drawn core | run on the drawn core: every block works and every judged row holds, except core_start at ss with res and cap low, 1.62 V, 105 C (0.985 mS against 1.0), mended by the tails at 28x (1.024 mS there, gneg); the other crossing figures are from the 27x tails |
 | L7 | meas/leeson.tcl's header said T = 300 K while each run sets its temperature | a reader takes every pn figure to be at 300 K | the header says 300 K is only the default and that meas/pn.tcl sets SIGNOFF_TEMP; tests/leeson.test leeson-temp-value: 378.15 K against 300.15 K gives +1.00 dB | fixed: make test |
 | L8 | The tuning path had a slow memory | vtune 0.4 -> 1.4 -> 0.4 V: the frequency 80 ns after the return 1100 to 2000 ppm low | benches/vtstep.spice, meas/vtstep.tcl (make vtstep): a 0.1 V step through 2 kOhm, frequency to 10 us, fitted tail size and time constant; tests/vtstep.test; the cause (the step's charge into the vb taps, which then settle through their filters) and the cure (tap filters 250 kOhm with 10 to 22 pF of MOS capacitors, the same corner at half the own noise) in the design notes | fixed on the schematic (circuit 14262c8): tail_frac -0.076 -> -0.020 at tt, -0.113 -> -0.030 at ff_cold; not run on the extracted core (a run takes 20 to 27 min) |
-| L9 | Swing and frequency hang on iref | out with iref 90 uA at ss_hot: 382 to 391 mV; the tails' noise current turns into FM through df/dI | benches/out90.spice and the project's row swing_iref90 (signoff/wing_tune.toml, at least 400 mV, every corner); pn: the tails' FM term, df/dI from a run with test sinks beside the tails times the tail's noise current at 1 MHz from .noise, printed in the pn log (tests/pn.test) | met on the extracted core: swing_iref90 553.7 mV worst (ss_hot; tt 736.7, ss_cold 699.0, ff_cold 879.8, ff_hot 750.1); the tails' FM term printed in every pn log |
+| L9 | Swing and frequency hang on iref | out with iref 90 uA at ss_hot: 382 to 391 mV; the tails' noise current turns into FM through df/dI | benches/out90.spice and the project's row swing_iref90 (signoff/wing_tune.toml, at least 400 mV, every corner); pn: the tails' FM term, df/dI from a run with test sinks beside the tails times the tail's noise current at 1 MHz from .noise, printed in the pn log (tests/pn.test) | met on the extracted core: swing_iref90 586.2 mV worst (ss_hot; tt 769.4, ss_cold 727.6, ff_cold 914.1, ff_hot 786.5); the tails' FM term printed in every pn log |
 | S1 | Capacitance-only extraction cannot see the tank's strap resistance | 0.2 Ohm of strap would cost the phase-noise margin, and a C-only netlist shows none of it | layout/core.tcl sizes the dp and dn metal-5 trunks from its own squares and sheet resistance and prints them (make layout: 52 um wide, 3.22 squares, 0.093 Ohm per side, limit 0.1); the top cell carries 0.151 Ohm in series on dp and dn (trunk plus the route to the inductor) | met: 0.093 Ohm per side printed by make layout; every extracted run includes the 0.151 Ohm |
 | S2 | Two planted faults cannot reach what is simulated | a slip in ip/wt_core.spice is not simulated once the core is extracted; a patch to layout/core.tcl changes nothing without a rebuild | tests/faults/c1_row_swapped.patch (one C1 row strapped to the other half) with build = "make layout", fails = "lvs" in signoff/core.toml; the model's fault goes into a block still simulated from its schematic | layout fault caught: signoff run signoff/core.toml, faults 1 of 1. The model's fault is open (signoff/pending model_fault) |
 | S3 | The model fit from small-signal C misses by twice the limit, and its tanh had the wrong sign | .ac resonance 1.804 GHz against 1.77 GHz oscillating at tt | the large-signal fit and the sign of Kvco belong to the model's bench | open: the model is not built (signoff/pending model_bench, model_agreement) |
-| S4 | CI time may not close with an extracted core | the generators draw one device per finger: 488 MOS in Magic's extraction | layout/merge.tcl (make extract; tests/merge.test) merges the fingers into 10 devices and keeps every capacitor; both configurations sign off on build/merged/wt_core.spice; main at tt timed: 545 s extracted against 424 s schematic | met: CI 1316 s on 8 cores (clean clone, .ci/run, both configurations on the merged extraction), under the 40 minutes |
+| S4 | CI time may not close with an extracted core | the generators draw one device per finger: 488 MOS in Magic's extraction | layout/merge.tcl (make extract; tests/merge.test) merges the fingers into 10 devices and keeps every capacitor; both configurations sign off on build/merged/wt_core.spice; main at tt timed: 545 s extracted against 424 s schematic | met: CI 1380 s on 8 cores (clean clone, .ci/run, both configurations on the merged extraction), under the 40 minutes |
 | S5 | The configurations as planned do not run | a core configuration listing wt_core alone fails with "unknown subckt ... wt_ind"; dropping all wire loads loses the routes outside the core | signoff/core.toml lists the four leaves, wt_core with its layout; the top cell keeps the routes to the inductors, the buffer and the tails (C, and series R on dp, dn), each with its geometry | met: signoff run signoff/core.toml runs gneg at every corner; its row shows as on the schematic while wt_ind, wt_bias, wt_buf have no layout (tool: row in signoff/pending) |
