@@ -228,12 +228,19 @@ xf1p fx enb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4
 xf2p fst edd fx vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xf1n fst enb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xf2n fst edd vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-* bypass switches, W=2 L=0.15 (a few kOhm on, far below the 1 MOhm they short)
+* bypass switches of the 1 MOhm filters (pgt and the taps below): W=2 L=0.15, a few kOhm on, far
+* below the 1 MOhm they short.
 xsbg pg fst pgt vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* vg and gt bypasses: transmission gates, since vg (about 1.2 V) and gt (about 0.8 V) sit above what
+* an nfet alone passes at ss_cold. Wide (nfet 10 / 40 um, pfet 40 / 80 um) because they must charge
+* the filters' 12 pF (vg) and 30 pF (gt) within the one-shot's 3 us: with W = 2 um main at ss_cold
+* did not start by 2.1 us (design notes). Each pfet's n-well is on its own source side (vgr, iref),
+* not vdd, so its junctions stay off at every level those nodes take.
 xsbvn vgr fst vg vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=11.16 ps=22.32
 xsbvp vgr fstb vg vgr sky130_fd_pr__pfet_01v8 w=40 l=0.15 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
 xsbtn iref fst gt vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
 xsbtp iref fstb gt iref sky130_fd_pr__pfet_01v8 w=80 l=0.15 nf=16 ad=11.6 as=13.05 pd=84.64 ps=95.22
+* fstb = NOT fst for the transmission gates' pfets: a minimum inverter (a few fF of gates to drive).
 xfbp fstb fst vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xfbn fstb fst vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xsb1 l1 fst vb1 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
