@@ -124,3 +124,9 @@ crossings: build/merged/wt_core.spice
 	   cat build/crossings/$$b.$$c/spec/$$b/$$c/run.log build/crossings/$$b.$$c/spec/$$b/$$c/post.log 2>/dev/null | \
 	   grep -E '^[A-Za-z0-9_]+ = [^ ]+$$' | tr '\n' ' '; echo; done; done; \
 	 if [ -s build/crossings/failed ]; then echo "failed runs:"; cat build/crossings/failed; exit 1; fi
+
+# The real-number model (model/wing_tune.sv) and its testbench through Verilator's lint, -Wall, no
+# warning accepted (meas/model_sim.tcl; the model's one waiver is in its source with its reason).
+.PHONY: model-lint
+model-lint:
+	tclsh meas/model_sim.tcl lint

@@ -118,9 +118,14 @@ module wing_tune #(
             extra = "";
             n = $sscanf(line, "%s %f %s", name, value, extra);
             if (n <= 0 || name.substr(0, 0) == "#") continue;   // blank or comment line
-            if (n != 2)
-                $fatal(1, "wing_tune: %s:%0d: not \"name number\" (%s%s): %s", parfile, lineno, name,
-                       extra == "" ? " with no number" : " followed by more", line);
+            if (n != 2) begin
+                while (line.len() > 0 && (line[line.len() - 1] == 8'h0a || line[line.len() - 1] == 8'h0d))
+                    line = line.substr(0, line.len() - 2);   // the line's end, for the message
+                if (extra == "")
+                    $fatal(1, "wing_tune: %s:%0d: %s has no number: '%s'", parfile, lineno, name, line);
+                else
+                    $fatal(1, "wing_tune: %s:%0d: more than \"name number\": '%s'", parfile, lineno, line);
+            end
             if (value != value || value > 1.0e308 || value < -1.0e308)
                 $fatal(1, "wing_tune: %s:%0d: %s is not finite", parfile, lineno, name);
             k = -1;

@@ -1070,3 +1070,63 @@ at the low supply with the low-R, low-C passives, whose lower bank and varactor 
 in the table are from the 27x tails and were not run again; at 28x the core runs at 3.7 % more
 current (power 14.02 mW at ss, 1.98 V, -40 C with 27x, where the power row, judged at tt only,
 does not apply). The full run of the 28x circuit is the README's.
+
+## The real-number model
+
+model/wing_tune.sv is the VCO as equations, in real-number SystemVerilog (Icarus 13 runs it with
+`iverilog -g2012`; `verilator --lint-only -Wall` accepts it). Its ports are the top cell's less
+vdd, vss and iref, plus freq_hz and amp_v for a testbench:
+
+    C(vtune, band) = c0 + cb (1 - band) + sum_{i=1..3} dc_i (1 + tanh((vtune - v_i) / w_i)) / 2
+    f = 1 / (2 pi sqrt(L C)),   A = a0_bB + a1_bB (vtune - 0.9) + a2_bB (vtune - 0.9)^2
+    envelope = A (1 - exp(-(t - t_en - td) / tau)) after t_en + td, 0 before
+    outp, outn = vcm +- envelope/2 sin(phi),   dphi/dt = 2 pi f
+
+With w_i > 0 and dc_i >= 0 each term grows with vtune, so Kvco is negative, as in the circuit (the
+wrong-signed term of the plan's first law is review item S3). Every value comes from a parameter
+file named by the module's PARFILE ("name value" a line, SI units, '#' comment lines, any order; 21
+names); the file per corner is the model bench's, fitted from block runs of the transistors. The
+model stops with $fatal on a missing file, a missing, repeated or unknown name, a line that is not
+"name number" (a value such as "abc", or trailing text), a value that is not finite, or one out of
+range: l_h, c0_f, w_i, tau_s <= 0; dc_i, cb_f, td_s < 0 (cb_f < 0 would put band 0 above band 1). A
+negative A at the point in use, vtune not a number, en unknown after time 0 or band unknown while
+enabled also stop it.
+
+Choices: with en low, outp = outn = vcm, freq_hz = amp_v = 0; en falling takes effect at once (the
+divider after the followers is AC-coupled, so only outp - outn matters). The phase restarts at 0
+when en rises. Time step: 1/32 of the current period (17 ps at 1.8 GHz), timescale 1 ps / 1 fs; the
+phase is brought up to date at every step and at every change of en, band or vtune with the
+frequency that held since the last update, so a vtune or band step is phase-continuous and exact in
+phase. The outputs hold between steps; the sampled peak of outp - outn is within 0.5 % of the
+envelope (cos(pi/32)).
+
+model/tb_wing_tune.sv runs a start-up first (band 0, vtune 1.4 V, en rising 1 ns in, run to td +
+16 tau), takes the envelope of outp - outn from its half-period peaks (a parabola through each
+peak's three samples) and t90 where it first reaches 90 % of the mean of the last 8 peaks; en stays
+high for the sweep (band 0 then 1, vtune 0.4 + k 0.1 V, each point held 2 ns), and en falling is then
+checked to zero the output. meas/model_sim.tcl compiles and runs it (modelsim::run) and lints it
+(modelsim::lint, `make model-lint`).
+
+Run: tests/model_sim.test (18 tests, tclsh, about 9 s), on parameters typed in the test (c0 2.9 pF,
+cb 0.3 pF, dc 0.15/0.15/0.12 pF at 0.55/1.0/1.4 V, w 0.2/0.25/0.2 V, td 0.3 us, tau 0.5 us): the 22
+frequencies and amplitudes match the equations within 1e-7, t90 = 1.45121 us against td + tau ln 10
+= 1.45129 us, and with td and tau swapped in size 1.19 us; each broken file fails. No corner's
+parameters were run here: they come from the model bench. The tests were checked by breaking the
+model on purpose, one slip at a time, then restoring it: the tanh's sign reversed (freq and Kvco
+tests fail), td and tau read into each other (start-up tests), (0.9 - vtune) in the amplitude
+(amplitude test), the band capacitor added in band 1 (freq and band-order tests).
+
+Failures and tool facts met on the way:
+- Icarus 13 cannot bind a `parameter string` that an instance sets from a parameter of its own
+  ("Unable to bind variable"): PARFILE is declared untyped in the model and the testbench; an untyped
+  parameter takes the string as given (iverilog -P tb_wing_tune.PARFILE="...").
+- Icarus 13 has no string method getc; characters are read by index.
+- vvp exits 1 after $fatal (checked on a missing file); modelsim::run also fails on any FATAL or ERROR
+  text and on any output line it cannot parse, and on any text the compiler prints.
+- Verilator warns ZERODLY on the time step `#(step_ps)` (a delay it cannot prove non-zero). The one
+  waiver, in the source with its reason: step_ps = 1e12 / (32 f) with f finite and positive, since
+  l_h, c0_f > 0 and dc_i, cb_f >= 0 are checked at time 0.
+- Speed: the first version took 13 us of CPU per time step (18.6 s for a sweep and a start-up, each
+  settled 20 tau) because it computed f and A again at every step in automatic tasks; now f and A are
+  computed only when band or vtune moves, the tasks are static, and the sweep runs on the oscillator
+  that the start-up has settled: 3.3 s for the same parameters.
