@@ -60,7 +60,7 @@ module wing_tune #(
     localparam real PI = 3.14159265358979323846;
     localparam real VMID_V = 0.9;      // the amplitude polynomial's expansion point (the file's format)
     localparam real STEPS = 32.0;      // time steps a period
-    localparam int  NPAR = 21;       // names in the parameter file
+    localparam int  NPAR = 21;         // names in the parameter file
 
     // The parameters, as read from PARFILE.
     real l_h, c0_f, cb_f;
@@ -73,7 +73,6 @@ module wing_tune #(
     real vcm_v, td_s, tau_s;
 
     // State.
-    bit  loaded = 1'b0;   // parameters read
     bit  on = 1'b0;       // en seen high
     bit  tick = 1'b0;     // toggled once a time step
     real t_en;            // time en rose (s)
@@ -221,7 +220,6 @@ module wing_tune #(
 
     initial begin
         read_params();
-        loaded = 1'b1;
         update();
         forever begin
             @(tick or en or band or vtune);
@@ -229,12 +227,11 @@ module wing_tune #(
         end
     end
 
-    // The time step, while en is high.
+    // The time step, while the oscillator runs (on is set by update(), which sets step_ps with it).
     initial begin
-        wait (loaded);
         forever begin
-            if (en !== 1'b1) @(posedge en);
-            // step_ps = 1e12 / (32 f) is finite and > 0 whenever en is high (l_h, c0_f > 0, dc_f, cb_f
+            if (!on) wait (on);
+            // step_ps = 1e12 / (32 f) is finite and > 0 whenever on is set (l_h, c0_f > 0, dc_f, cb_f
             // >= 0 are checked at time 0), so this delay is never zero; Verilator cannot know it.
             /* verilator lint_off ZERODLY */
             #(step_ps) tick = !tick;

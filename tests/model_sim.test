@@ -210,4 +210,11 @@ test model-lint {verilator --lint-only -Wall accepts the model, and the model wi
     modelsim::lint
 } -result ok
 
+test model-lint-catches {the lint fails on a source with a warning (an unused signal)} -body {
+    set f [makeFile "module lint_probe (input logic a, output logic y);\n    logic u;\n    assign y = a;\nendmodule" lint_probe.sv]
+    set rc [catch {modelsim::lint_one [modelsim::tool verilator] $f} msg]
+    removeFile lint_probe.sv
+    list $rc [string match "*UNUSEDSIGNAL*" $msg]
+} -result {1 1}
+
 cleanupTests

@@ -1107,10 +1107,11 @@ high for the sweep (band 0 then 1, vtune 0.4 + k 0.1 V, each point held 2 ns), a
 checked to zero the output. meas/model_sim.tcl compiles and runs it (modelsim::run) and lints it
 (modelsim::lint, `make model-lint`).
 
-Run: tests/model_sim.test (18 tests, tclsh, about 9 s), on parameters typed in the test (c0 2.9 pF,
+Run: tests/model_sim.test (19 tests, tclsh, about 9 s), on parameters typed in the test (c0 2.9 pF,
 cb 0.3 pF, dc 0.15/0.15/0.12 pF at 0.55/1.0/1.4 V, w 0.2/0.25/0.2 V, td 0.3 us, tau 0.5 us): the 22
-frequencies and amplitudes match the equations within 1e-7, t90 = 1.45121 us against td + tau ln 10
-= 1.45129 us, and with td and tau swapped in size 1.19 us; each broken file fails. No corner's
+frequencies match the equations within 3e-10 (the printed digits) and the amplitudes within
+1.2e-7 (exp(-16) of the build left), t90 = 1.45121 us against td + tau ln 10 = 1.45129 us, and with
+td and tau swapped in size 1.19080 us against 1.19078 us; each broken file fails. No corner's
 parameters were run here: they come from the model bench. The tests were checked by breaking the
 model on purpose, one slip at a time, then restoring it: the tanh's sign reversed (freq and Kvco
 tests fail), td and tau read into each other (start-up tests), (0.9 - vtune) in the amplitude
@@ -1126,6 +1127,9 @@ Failures and tool facts met on the way:
 - Verilator warns ZERODLY on the time step `#(step_ps)` (a delay it cannot prove non-zero). The one
   waiver, in the source with its reason: step_ps = 1e12 / (32 f) with f finite and positive, since
   l_h, c0_f > 0 and dc_i, cb_f >= 0 are checked at time 0.
+- The step process first waited for en itself, and could take its first step before update() had set
+  step_ps (a zero delay, against the waiver's reason); it now waits for the state `on`, which update()
+  sets together with step_ps.
 - Speed: the first version took 13 us of CPU per time step (18.6 s for a sweep and a start-up, each
   settled 20 tau) because it computed f and A again at every step in automatic tasks; now f and A are
   computed only when band or vtune moves, the tasks are static, and the sweep runs on the oscillator
