@@ -17,7 +17,7 @@
 #                                   POINTS: list of {band vtune C}, in any order. Levenberg-Marquardt
 #                                   on the relative residual (C_fit - C) / C, in the variables c0,
 #                                   cb, sqrt(dc_i), v_i and ln(w_i) (so dc_i >= 0 and w_i > 0 by
-#                                   construction), inside a box: w_i 1 mV to 5 V, v_i within the
+#                                   construction), inside a box: w_i 20 mV to 5 V, v_i within the
 #                                   points' vtune span widened by 0.5 V, dc_i at most the largest C.
 #                                   Starts: every triplet v1 < v2 < v3 of VS (0.3 to 1.7 V by 0.2 V)
 #                                   with each w of WS (0.15, 0.3 V) for all three; c0, cb and dc_i
@@ -45,8 +45,9 @@
 namespace eval fit {
     variable keys {c0 cb dc1 v1 w1 dc2 v2 w2 dc3 v3 w3}
     variable pi 3.14159265358979323846
-    # ln w bounds of the fit's box (fit::admissible): w from 1 mV to 5 V
-    variable umin [expr {log(1e-3)}]
+    # ln w bounds of the fit's box (fit::admissible): w from 20 mV (a step narrower than a fifth of
+    # the bench's 0.1 V point spacing falls between two points, unseen) to 5 V
+    variable umin [expr {log(0.02)}]
     variable umax [expr {log(5.0)}]
 }
 
@@ -213,7 +214,7 @@ proc fit::sumsq {r} {
 }
 
 # Bounds a trial point may not leave (BOX: {vlo vhi dcmax}, V and pF): every value finite, w_i from
-# 1 mV to 5 V, v_i within vlo..vhi (the points' vtune span widened by 0.5 V each way), dc_i at most
+# 20 mV to 5 V, v_i within vlo..vhi (the points' vtune span widened by 0.5 V each way), dc_i at most
 # dcmax (the largest C: beyond these the law has no meaning, and a step far outside the points
 # trades dc_i against v_i without end).
 proc fit::admissible {th box} {
