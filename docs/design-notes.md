@@ -1070,3 +1070,52 @@ at the low supply with the low-R, low-C passives, whose lower bank and varactor 
 in the table are from the 27x tails and were not run again; at 28x the core runs at 3.7 % more
 current (power 14.02 mW at ss, 1.98 V, -40 C with 27x, where the power row, judged at tt only,
 does not apply). The full run of the 28x circuit is the README's.
+
+## Fitting the model's capacitance
+
+meas/model_fit.tcl (namespace fit) holds the real-number model's tank law and its fit:
+f = 1 / (2 pi sqrt(L C)), L = 2.1 nH, and
+C = c0 + cb (1 - band) + sum_{i=1..3} dc_i (1 + tanh((vtune - v_i) / w_i)) / 2. fit::tanh3 takes
+the large-signal capacitance at the bench's 24 points (vtune 0.35 to 1.45 V by 0.1 V, both bands)
+and returns the 11 parameters. fit::kvco is the analytic df/dvtune; fit::poly2 a least-squares
+parabola about a given x0.
+
+How it fits: Levenberg-Marquardt on the relative residual (C_fit - C) / C, in the variables c0,
+cb, sqrt(dc_i), v_i, ln(w_i), so that dc_i >= 0 and w_i > 0 hold by construction; internally in
+pF. The variables stay in a box: w_i from 20 mV (a step narrower than a fifth of the 0.1 V point
+spacing falls between two points, unseen) to 5 V, v_i within the points' span widened by 0.5 V
+each way, dc_i at most the largest C. Starts: each triplet v1 < v2 < v3 of 0.3 to 1.7 V by 0.2 V
+with w 0.15 or 0.3 V, c0, cb and dc_i from the linear least squares there; the 8 of lowest
+residual of those 112 iterate. The fit fails, never returns a default, on bad or too few points,
+a start not converged, a non-finite result or a largest residual above 2e-3 (0.1 % in frequency).
+
+What was run (tclsh 8.6, meas/model_fit.tcl at the commit that adds this section; source: points
+made from the law itself, no simulation):
+
+- tests/model_fit.test (make test: 180 passed, 0 failed over all tests/*.test): two known sets
+  come back to 1e-11 relative or better, rms 1e-16; the fit of 24 points takes 0.15 to 0.4 s.
+- Exact points from 40 sets drawn at random over the typical ranges (c0 2.8 to 3.2 pF, cb 0.25
+  to 0.4 pF, dc_i 0.1 to 0.2 pF, v1 0.4 to 0.7, v2 0.85 to 1.15, v3 1.25 to 1.55 V, w_i 0.1 to
+  0.4 V): every parameter back to 7e-10 relative (v_i to 1 uV); slowest fit 0.8 s.
+- The same ranges, 30 sets, each C multiplied by 1 + e with e uniform in +-1e-5 (+-1e-4): every
+  fit passes; f back to 3.6e-5 (1.2e-4); a set's largest Kvco error over the 22 grid points 0.4
+  to 1.4 V is 0.12 % median, 1.9 % worst (1.2 %, 5.2 %); Kvco always negative. The single v_i,
+  w_i, dc_i are not: 12 vtune values per band carry 10 shape parameters, so noise of 1e-4 moves a centre by
+  tens of mV while the law through the points stays within the noise. Read the fitted law, not a
+  single section's parameters, and compare corners by f and Kvco.
+- Wider ranges, 60 sets (v1 0.3 to 0.8, v3 1.2 to 1.7 V, w_i 0.08 to 0.45 V, dc_i 0.05 to
+  0.25 pF), exact points: 58 back to 1e-6; 2 sets, each with v3 at 1.65 to 1.69 V, more than two
+  widths beyond the top point, end on another law at the box's edge (v3 1.95 V) with rms 2e-5 to
+  4e-5: that fit passes (below 2e-3) with the third section's parameters wrong; Kvco at the grid
+  points to 3.4 % in the one looked at. 32 or all 112 starts do not recover it.
+
+### Failures met in this work, causes and fixes
+
+1. **A misfit took 11 to 17 s** (first cut, C alternating +-2 % or +-0.1 % point to point): the
+   damping went up and down by 10, the normal equations were solved by elimination on nested
+   lists, and a section ran without bound beyond the points (dc3 1.7 uF at v3 1.59 V, w3 15 mV,
+   whose tail is an exponential that dc3 and v3 trade without end), so every start used its 2000
+   iterations. Fix: the box above, Nielsen's damping update with the gain ratio, a Cholesky
+   solve, and J'J from the Jacobian's columns; 8 starts of 150 iterations, the 3 lowest not
+   converged then go on. Known answers now converge in 24 to 61 iterations a start and a misfit fails in
+   0.2 s.
