@@ -43,9 +43,9 @@ proc mf::compare {got want} {
     foreach k {c0 cb dc1 v1 w1 dc2 v2 w2 dc3 v3 w3} {
         set g [dict get $got $k]
         set w [dict get $want $k]
+        # v_i: absolute, V; the rest relative
         set err [expr {[string match v* $k] ? abs($g - $w) : abs($g / $w - 1)}]
-        set tol [expr {[string match v* $k] ? 1e-3 : 1e-3}]
-        if {!($err <= $tol)} { lappend bad "$k $g (want $w)" }
+        if {!($err <= 1e-3)} { lappend bad "$k $g (want $w)" }
     }
     expr {[llength $bad] ? $bad : "ok"}
 }
