@@ -124,3 +124,34 @@ crossings: build/merged/wt_core.spice
 	   cat build/crossings/$$b.$$c/spec/$$b/$$c/run.log build/crossings/$$b.$$c/spec/$$b/$$c/post.log 2>/dev/null | \
 	   grep -E '^[A-Za-z0-9_]+ = [^ ]+$$' | tr '\n' ' '; echo; done; done; \
 	 if [ -s build/crossings/failed ]; then echo "failed runs:"; cat build/crossings/failed; exit 1; fi
+
+# The datasheet's generators (docs/gen/): make plots writes docs/plots/*.png from a sign-off run
+# folder (SHEET_RUN; SHEET_LABEL names the run in each plot), make table prints the electrical-
+# characteristics table (Markdown) from its spec/values.csv (SHEET_SOURCE: the netlists the figures
+# come from; SHEET_COMMIT: the commit the run was made from). plots installs Debian's gnuplot-nox
+# when gnuplot is missing (as root). make pushing runs the tune bench at tt with vdd 1.7 and 1.9 V,
+# both at once, each in its own folder build/pushing/vddV/ (log beside it), with the drawn core as
+# the sign-off simulates it, then prints (f(1.9) - f(1.7)) / 0.2 V at vtune 0.4, 0.9, 1.4 V.
+SHEET_RUN ?= build/signoff/wing_tune
+SHEET_LABEL ?= $(SHEET_RUN)
+SHEET_SOURCE ?= extracted wt_core, schematic wt_bias, wt_buf, wt_ind
+SHEET_COMMIT ?=
+PUSH_VDD := 1.7 1.9
+
+.PHONY: plots table pushing
+
+plots:
+	@command -v gnuplot >/dev/null || { apt-get update && apt-get install -y gnuplot-nox; }
+	tclsh docs/gen/plots.tcl --run $(SHEET_RUN) --out docs/plots --work build/plots --label "$(SHEET_LABEL)"
+
+table:
+	@tclsh docs/gen/table.tcl --run $(SHEET_RUN) --source "$(SHEET_SOURCE)" --commit "$(SHEET_COMMIT)"
+
+pushing: build/merged/wt_core.spice
+	@mkdir -p build/pushing; pids=; for v in $(PUSH_VDD); do \
+	   signoff sim signoff/wing_tune.toml tune --corner tt --at vdd=$$v --samples 0 --out build/pushing/vdd$$v \
+	     > build/pushing/vdd$$v.log 2>&1 & pids="$$pids $$!"; done; \
+	 rc=0; for p in $$pids; do wait $$p || rc=1; done; \
+	 for v in $(PUSH_VDD); do echo "== tune at tt, vdd $$v V (build/pushing/vdd$$v.log)"; cat build/pushing/vdd$$v.log; done; \
+	 test $$rc = 0 || exit 1; \
+	 tclsh docs/gen/pushing.tcl $(addprefix build/pushing/vdd,$(PUSH_VDD))
