@@ -23,7 +23,8 @@
 #                    must agree with the log's to 0.05 dB (the log prints F to 3 digits), else it fails.
 #   startup.png      the start-up envelope: the peak differential amplitude (max - min) / 2 of
 #                    v(gp) - v(gn) in each cycle (between rising zero crossings) against time from
-#                    the enable edge, spec/main/CORNER/main.dat and main.par (t_en, t_band), band 0
+#                    the enable edge (log amplitude axis: the growth from the bench's thermal seed
+#                    shows as a line), spec/main/CORNER/main.dat and main.par (t_en, t_band), band 0
 #                    ([t_en, t_band]), at tt and at the corner with the largest t90 of values.csv's
 #                    startup row; with each corner's 90 % line (0.9 A0, A0 = band 0's final amplitude,
 #                    meas/main.tcl) and its t90, which must agree with values.csv to 1e-4.
@@ -212,7 +213,7 @@ proc plots::envelope {dir} {
     set rows {}
     foreach ta [lrange $cr 0 end-1] tb [lrange $cr 1 end] {
         lassign [wave::extremes $t $vd $ta $tb] lo hi
-        lappend rows [format "%.5f %.2f" [expr {(($ta + $tb) / 2.0 - $t_en) * 1e6}] [expr {($hi - $lo) / 2.0 * 1e3}]]
+        lappend rows [format "%.5f %.4g" [expr {(($ta + $tb) / 2.0 - $t_en) * 1e6}] [expr {($hi - $lo) / 2.0 * 1e3}]]
     }
     list [expr {[dict get $fig t90_us] * 1e-6}] $a0 $rows [expr {($t_band - $t_en) * 1e6}]
 }
@@ -259,12 +260,14 @@ proc plots::startup {corners} {
     gnuplot startup "[footer]
 set title \"Start-up from enable (main bench, band 0): amplitude per cycle at the divider's gates\"
 set xlabel \"time from the enable edge (us)\"
-set ylabel \"peak differential amplitude (mV)\"
+set ylabel \"peak differential amplitude (mV, log scale)\"
+set logscale y
+set format y \"%g\"
 set xrange \[0:[format %.3f $span]\]
-set yrange \[0:*\]
+set yrange \[1e-3:3000\]
 set grid lt 1 lw 0.5 lc rgb \"#dddddd\"
 set bmargin 4.5
-set key bottom right
+set key left top at graph 0.01, graph 0.72 opaque samplen 2 width -3
 [join $arrows \n]
 plot [join $plot {, }]" [file join [dict get $opt out] startup.png]
 }

@@ -6,8 +6,8 @@
 #
 # Each DIR is the --out folder of one `signoff sim signoff/wing_tune.toml tune --corner C --at vdd=V
 # --samples 0` (make pushing: build/pushing/vdd1.7 and build/pushing/vdd1.9). In each, exactly one
-# run folder spec/tune/*/ must hold run.sp (its ".param vdd=V" and ".temp T" lines give the supply
-# and temperature), cells.spice (its second line says whether wt_core is the extraction) and
+# run folder spec/tune/*/ must hold run.sp (its ".param vdd=V" and ".temp T" lines, one value each
+# however often the deck repeats them, give the supply and temperature), cells.spice (its second line says whether wt_core is the extraction) and
 # post.log (the lines "tune: bN vtune/V:" and "tune: bN f/GHz:" of meas/tune.tcl, read by
 # sheet::tune_log). The two runs must be at one temperature and corner folder prefix, the high
 # supply above the low one, and each must have the steps 0.4, 0.9 and 1.4 V. Anything missing or
@@ -35,8 +35,9 @@ proc pushing::run {dir} {
         if {[regexp {^\.temp (\S+)\s*$} $l -> v]} { lappend temp $v }
     }
     foreach {k v} [list vdd $vdd temp $temp] {
-        if {[llength $v] != 1 || ![string is double -strict [lindex $v 0]]} {
-            error "[file join $rd run.sp]: $k set [llength $v] times or not a number: '$v'"
+        set u [lsort -unique $v]
+        if {[llength $u] != 1 || ![string is double -strict [lindex $u 0]]} {
+            error "[file join $rd run.sp]: $k not set, set to different values or not a number: '$v'"
         }
     }
     set cells [split [sheet::slurp [file join $rd cells.spice]] \n]

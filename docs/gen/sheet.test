@@ -183,7 +183,7 @@ test table-twice {a corner given twice fails} -body {
 # (so +5.0 and +15.0 MHz/V). A swapped pair of folders must fail.
 proc pushrun {dir vdd f0 f1} {
     makeDirectory $dir/spec/tune/tt_vdd_$vdd
-    makeFile "* title\n.temp 27\n.param vdd=$vdd\n" $dir/spec/tune/tt_vdd_$vdd/run.sp
+    makeFile "* title\n.temp 27\n.param vdd=$vdd\n* band 1\n.param vdd=$vdd\n" $dir/spec/tune/tt_vdd_$vdd/run.sp
     makeFile "* The cells of bench tune\n* wt_core, extracted by the project\n" $dir/spec/tune/tt_vdd_$vdd/cells.spice
     set log [tunelog x.log $f0 $f1]
     file rename -force $log [file join [temporaryDirectory] $dir/spec/tune/tt_vdd_$vdd/post.log]
@@ -203,6 +203,13 @@ test pushing-swapped {the high supply first fails} -body {
     set hi [pushrun hi 1.9 1.801 1.903]
     err { pushing::main [list $hi $lo] }
 } -match glob -result {the high run's vdd 1.7 V is not above the low run's 1.9 V} -cleanup push_cleanup
+
+test pushing-two-supplies {a deck that sets vdd to two values fails} -body {
+    set lo [pushrun lo 1.7 1.800 1.900]
+    set hi [pushrun hi 1.9 1.801 1.903]
+    makeFile "* title\n.temp 27\n.param vdd=1.7\n.param vdd=1.8\n" lo/spec/tune/tt_vdd_1.7/run.sp
+    err { pushing::main [list $lo $hi] }
+} -match glob -result {*run.sp: vdd not set, set to different values or not a number: '1.7 1.8'} -cleanup push_cleanup
 
 test pushing-no-run {a folder without a tune run fails} -body {
     makeDirectory lo/spec

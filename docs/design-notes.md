@@ -1070,3 +1070,89 @@ at the low supply with the low-R, low-C passives, whose lower bank and varactor 
 in the table are from the 27x tails and were not run again; at 28x the core runs at 3.7 % more
 current (power 14.02 mW at ss, 1.98 V, -40 C with 27x, where the power row, judged at tt only,
 does not apply). The full run of the 28x circuit is the README's.
+
+## Datasheet plots and pushing
+
+### The generators (docs/gen/)
+
+- `make plots` (docs/gen/plots.tcl, gnuplot's pngcairo terminal; the target installs Debian's
+  gnuplot-nox when gnuplot is missing) reads one sign-off run folder (SHEET_RUN, default
+  build/signoff/wing_tune) and writes docs/plots/tune_freq.png, tune_kvco.png, phase_noise.png and
+  startup.png (640 x 420, each under 60 kB or the run fails). It prints the run folder and every
+  file each plot read, and fails on a missing corner, file or line. Data and gnuplot scripts go to
+  build/plots/.
+- `make table` (docs/gen/table.tcl) prints the electrical-characteristics table in Markdown from
+  spec/values.csv and the [[spec]] rows of signoff/wing_tune.limits.toml and signoff/wing_tune.toml:
+  least, tt and greatest over the corners a row ran at (mismatch rows: least, mean, greatest over
+  the samples), unit, limit, where from, source (SHEET_SOURCE), and a line naming the run
+  (SHEET_COMMIT). It states figures and limits and does not judge them: the sign-off's
+  spec/table.md does. A row with no value prints "not measured" (the model's row today).
+- `make pushing` runs the tune bench at tt with vdd 1.7 and 1.9 V (both at once, build/pushing/)
+  and prints the table below (docs/gen/pushing.tcl).
+- docs/gen/sheet.test: 19 tcltest cases on known answers (the logs' readers, Leeson at 1 MHz, the
+  table's least/tt/greatest and sample mean, pushing in MHz/V and its sign, the start-up envelope
+  and t90 of a known ramped sine) and on missing or garbled inputs. `tclsh docs/gen/sheet.test`:
+  19 passed. It is not under tests/, so `make test` does not run it yet.
+
+### The committed plots
+
+docs/plots/*.png: made by `make plots SHEET_RUN=/tmp/ci/build/signoff/wing_tune` from the clean-clone
+CI run of commit aab1bd0 (configuration signoff/wing_tune.toml: extracted wt_core, schematic
+wt_bias, wt_buf, wt_ind; 2026-12-25), the run of the README's table.
+
+- tune_freq.png, tune_kvco.png: spec/tune/CORNER/post.log, the five corners, both bands; K of each
+  0.1 V step at its midpoint. Largest |K| 181 MHz/V (ff_cold, band 1, 0.85 and 0.95 V), smallest
+  67 MHz/V (ff_hot, band 0, 1.35 V).
+- phase_noise.png: the pn row's worst point, ff_cold, band 1, vtune 0.9 V (f0 1.8967 GHz, -40 C),
+  total -112.64 dBc/Hz at 1 MHz. Leeson's curve from the log's Q 8.285, Ps 1.876 mW, F 12.1,
+  fc 6.549 MHz through meas/leeson.tcl at 233.15 K gives -113.87 dBc/Hz at 1 MHz, the log's value
+  (the generator fails beyond 0.05 dB). The FM terms (vtune -123.55, vb taps -122.22, tails
+  -125.33 dBc/Hz at 1 MHz) are drawn as 1/fm^2 from those values: this assumes their noise white
+  beyond the tap filters' 30 to 60 kHz corners, so below those offsets the FM curves are not an
+  estimate. Leeson's term, 1/fm^3 up to its 6.5 MHz flicker corner, sets the total below 1 MHz
+  (0.5 dB under it at 316 kHz, 1.2 dB at 1 MHz); above, the FM terms fall only as 1/fm^2 and lift
+  the total 2.5 to 4.6 dB over Leeson's between 3 and 30 MHz (build/plots/pn.dat).
+- startup.png: spec/main/tt and spec/main/ss_cold (the largest t90 of values.csv's startup row),
+  peak differential amplitude (max - min) / 2 of v(gp) - v(gn) per cycle, band 0, from the enable
+  edge, on a log axis: tt A0 861 mV, t90 0.869 us; ss_cold A0 800 mV, t90 1.078 us (both equal to
+  values.csv to 1e-4, recomputed by meas/main.tcl's procedures). The bench seeds the tank with its
+  thermal noise (main.spice's trrandom source, about 35 uV); the envelope stays at that floor
+  (1 to 30 uV at the divider's gates) while the bias comes up, reaches 1 mV at 0.829 us (tt) and
+  1.038 us (ss_cold), and goes from 1 mV to 90 % in 40 ns at both. t90 is set by the bias's start
+  and the growth out of the seed, not by the last build-up.
+
+### Supply pushing (make pushing)
+
+tune bench, tt (27 C), vdd 1.7 and 1.9 V (`signoff sim signoff/wing_tune.toml tune --corner tt
+--at vdd=V --samples 0 --out build/pushing/vddV`), extracted wt_core (build/merged/wt_core.spice
+from `make layout extract`), schematic wt_bias, wt_buf, wt_ind; commit 534a046 (the circuit of
+aab1bd0), 2026-12-25 08:37 to 08:44 UTC, about 6.5 minutes a run, both at once.
+Pushing = (f(1.9 V) - f(1.7 V)) / 0.2 V.
+
+| band | vtune (V) | f at 1.7 V (GHz) | f at 1.9 V (GHz) | pushing (MHz/V) |
+|---|---|---|---|---|
+| 0 | 0.4 | 1.80900 | 1.81368 | +23.4 |
+| 0 | 0.9 | 1.75485 | 1.75939 | +22.7 |
+| 0 | 1.4 | 1.69948 | 1.70294 | +17.3 |
+| 1 | 0.4 | 1.88774 | 1.89365 | +29.6 |
+| 1 | 0.9 | 1.82555 | 1.83122 | +28.4 |
+| 1 | 1.4 | 1.76204 | 1.76632 | +21.4 |
+
+The frequency rises with vdd, by 17 to 30 MHz/V: 0.19 to 0.31 of |Kvco| at the same point (K of
+the neighbouring step at tt; band 0 at 0.9 V: 22.7 against 128 MHz/V), so 1 mV on vdd moves f as
+0.2 to 0.3 mV on vtune does. The
+1.8 V run of the CI (band 0, 0.4 V: 1.81139 GHz) lies 0.05 MHz from the two runs' mean, so the
+slope is linear over 1.7 to 1.9 V. Its cause was not separated by a run; candidates: the tank's
+common mode is vdd - 0.1 V, so the reverse-biased drain junctions at dp, dn lose capacitance as
+vdd rises, and the varactors' bias taps may move with the supply.
+
+### Failures met on the way (generators)
+
+- pushing.tcl refused its first real input: the tune deck sets `.param vdd` twice (once for each
+  band's part), and the first version required one line. Fixed: repeated lines must agree, two
+  different values still fail (sheet.test pushing-two-supplies).
+- plots.tcl read the point b1_v09 as the octal 09 (Tcl's expr) and stopped. Fixed: the case name
+  is read by scan with %d.
+- The PNGs came out at 56 to 58 kB with pngcairo and dotted grids; gnuplot's libgd png terminal
+  was hardly smaller (45 against 57 kB on tune_kvco). Kept pngcairo with a light solid grid; the
+  generator fails a PNG over 60 kB rather than writing it.
