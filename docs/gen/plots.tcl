@@ -31,7 +31,7 @@
 #
 # Each plot prints the run folder and the files it read. Any missing corner, file or line, or a
 # garbled one, fails the whole run (exit 1) before gnuplot is called for that plot; a PNG over
-# 60 kB fails too.
+# 60 kB fails too. The PNGs are made in --work and copied to --out only when all four were made.
 
 set here [file dirname [file normalize [info script]]]
 set root [file dirname [file dirname $here]]
@@ -44,6 +44,7 @@ namespace eval plots {
         limits signoff/wing_tune.limits.toml]
     variable colour {tt "#000000" ss_hot "#c0392b" ss_cold "#2c6fbb" ff_cold "#16a085" ff_hot "#e67e22"}
     variable maxbytes 60000
+    variable pngs {tune_freq.png tune_kvco.png phase_noise.png startup.png}
     variable term {set terminal pngcairo size 640,420 font "Sans,9" noenhanced}
 }
 
@@ -125,11 +126,11 @@ proc plots::tune {corners} {
     gnuplot tune_freq "$common
 set title \"Frequency against vtune, both bands, every corner (tune bench)\"
 set ylabel \"frequency (GHz)\"
-plot [join $pf {, }], $bands" [file join [dict get $opt out] tune_freq.png]
+plot [join $pf {, }], $bands" [file join [dict get $opt work] tune_freq.png]
     gnuplot tune_kvco "$common
 set title \"Kvco against vtune: slope of each 0.1 V step, at its midpoint (tune bench)\"
 set ylabel \"Kvco (MHz/V)\"
-plot [join $pk {, }], $bands" [file join [dict get $opt out] tune_kvco.png]
+plot [join $pk {, }], $bands" [file join [dict get $opt work] tune_kvco.png]
 }
 
 # The worst corner and point of the pn row, its estimate against offset.
@@ -191,7 +192,7 @@ plot [q $dat] using 1:6 with lines lw 2.5 lc rgb \"#000000\" title \"total (powe
   [q $dat] using 1:4 with lines lw 1.5 dt 3 lc rgb \"#e67e22\" title \"FM of the vb taps (1/fm^2)\", \
   [q $dat] using 1:5 with lines lw 1.5 dt 4 lc rgb \"#8e44ad\" title \"FM of the tails' current (1/fm^2)\", \
   [q $lim] using 1:2 with points pt 9 ps 1.6 lc rgb \"#c0392b\" title \"specification: at most -108 dBc/Hz at 1 MHz\"" \
-        [file join [dict get $opt out] phase_noise.png]
+        [file join [dict get $opt work] phase_noise.png]
 }
 
 # One corner's envelope: {t90_s a0_v rows} with rows "t_us amp_mv" per cycle.
@@ -269,7 +270,7 @@ set grid lt 1 lw 0.5 lc rgb \"#dddddd\"
 set bmargin 4.5
 set key left top at graph 0.01, graph 0.72 opaque samplen 2 width -3
 [join $arrows \n]
-plot [join $plot {, }]" [file join [dict get $opt out] startup.png]
+plot [join $plot {, }]" [file join [dict get $opt work] startup.png]
 }
 
 proc plots::main {argv} {
@@ -287,9 +288,15 @@ proc plots::main {argv} {
     set cd [sheet::corners [dict get $opt limits]]
     set corners [lmap d $cd {dict get $d name}]
     puts "plots: corners [join $corners {, }] ([dict get $opt limits])"
+    foreach f $plots::pngs { file delete -force [file join [dict get $opt work] $f] }
     tune $corners
     pn $cd
     startup $corners
+    # all four made: only now do they replace the ones in --out
+    foreach f $plots::pngs {
+        file copy -force [file join [dict get $opt work] $f] [file join [dict get $opt out] $f]
+        puts "plots: copied to [file join [dict get $opt out] $f]"
+    }
 }
 
 if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
