@@ -1126,7 +1126,9 @@ wt_bias, wt_buf, wt_ind; 2026-12-25), the run of the README's table.
 tune bench, tt (27 C), vdd 1.7 and 1.9 V (`signoff sim signoff/wing_tune.toml tune --corner tt
 --at vdd=V --samples 0 --out build/pushing/vddV`), extracted wt_core (build/merged/wt_core.spice
 from `make layout extract`), schematic wt_bias, wt_buf, wt_ind; commit 534a046 (the circuit of
-aab1bd0), 2026-12-25 08:37 to 08:44 UTC, about 6.5 minutes a run, both at once.
+aab1bd0). Run twice, both supplies at once each time: by hand with the same commands
+(2026-12-25 08:37 to 08:44 UTC) and by `make pushing` (08:45 to 08:52 UTC, 6 min 29 s in all);
+the two gave the same figures to the last digit.
 Pushing = (f(1.9 V) - f(1.7 V)) / 0.2 V.
 
 | band | vtune (V) | f at 1.7 V (GHz) | f at 1.9 V (GHz) | pushing (MHz/V) |
