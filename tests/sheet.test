@@ -1,11 +1,11 @@
 # sheet.test -- the datasheet generators' readers and arithmetic (docs/gen/sheet.tcl, table.tcl,
 # pushing.tcl, plots.tcl's envelope) on known answers, and their failures on missing or garbled input.
-#   tclsh docs/gen/sheet.test ?-tmpdir DIR?
+#   tclsh tests/sheet.test ?-tmpdir DIR?   (run by make test)
 # Every input is written here into tcltest's temporary folder and removed at the end.
 package require tcltest 2.5
 namespace import ::tcltest::*
 eval configure $argv
-set here [file dirname [file normalize [info script]]]
+set here [file join [file dirname [file dirname [file normalize [info script]]]] docs gen]
 source [file join $here table.tcl]
 source [file join $here pushing.tcl]
 source [file join $here plots.tcl]
