@@ -25,10 +25,11 @@
 //   td_s, tau_s         start-up: delay from en rising (>= 0) and build-up time constant (> 0)
 // Every value comes from a parameter file; none is written here. The model's command bench
 // (meas/model.tcl) fits them per corner from block runs of the transistors (the core's large-signal
-// effective capacitance, amplitudes, the start-up) and writes build/.../model/CORNER.par; a file for
-// tests may be written by the tests. The file is read at time 0: a missing file, a missing, repeated
-// or unknown name, a line that is not "name number", a value that is not finite or out of its range
-// above stops the simulation with $fatal (vvp then exits 1).
+// effective capacitance, amplitudes, the start-up) and writes SIGNOFF_DIR/model.par, that is
+// build/signoff/wing_tune/spec/model/CORNER/model.par; a file for tests may be written by the
+// tests. The file is read at time 0: a missing file, a missing, repeated or unknown name, a line
+// that is not "name number", a value that is not finite or out of its range above stops the
+// simulation with $fatal (vvp then exits 1).
 //
 // Behaviour chosen for the model:
 //   - en low (or en rising, before td): outp = outn = vcm, amp_v = 0; freq_hz = 0 while en is low.
