@@ -1182,6 +1182,75 @@ made from the law itself, no simulation):
    solve, and J'J from the Jacobian's columns; 8 starts of 150 iterations, the 3 lowest not
    converged then go on. Known answers now converge in 24 to 61 iterations a start and a misfit fails in
    0.2 s.
+## The model's command bench (bench model, row model_agreement)
+
+meas/model.tcl is the model's command bench (signoff/wing_tune.toml, bench model, `command =
+"tclsh meas/model.tcl"`, the four leaf cells): once per corner it fits model/wing_tune.sv's
+parameters from block runs of the transistors, runs the model in Icarus, runs the transistors, and
+prints f_err_pct. Every deck is written into the run's folder from $SIGNOFF_HEADER,
+$SIGNOFF_NETLIST (the drawn core's extraction, the other leaves' schematics) and the circuit part of
+a bench deck; one ngspice at a time.
+
+The fit (S3). A small-signal resonance (.ac) misses the oscillation by 3.5 % at tt here (1.878 GHz
+.ac at band 0, 0.35 V, against 1.811 GHz driven), so the capacitance is taken large-signal. The
+tank is driven across dp, dn by a sine through 1 mOhm each side (benches/model_drive.spice, the
+gneg bench's drive), 35 periods at 1/111 of a period, fundamentals over the last 10. With the drive's
+admittance Y = I1/V1, the inductors' own (their branch currents, and each half's R + j w L from its
+voltage and current), the rest of the tank and core is Yr = Gr + j w Cr. The large-signal resonance
+w0 solves w0 Cr = Im(1 / (2 (R + j w0 L))); the model's capacitance per half is C = 1 / (w0^2 2.1 nH),
+the capacitance that resonates with the model's inductor where the driven circuit does. Each of 24
+points (vtune 0.35 to 1.45 V by 0.1 V, off the judged grid, both bands) is solved in rounds: the
+next drive frequency is the last w0, the next amplitude the secant zero of G = Gr + Re(YL) at w0. A
+point converges when its drive is within 0.2 % of its w0 and the next amplitude step is under 3 %;
+C and the output amplitude are then interpolated between its last two drives. Three drives a point
+at tt (four for four band-1 points). Then fit::tanh3, the amplitude parabolas (fit::poly2), vcm.
+tau = C / (-G_small) from a 10 mV drive at band 0, 1.4 V (the envelope's rate, -G / 2Cd with Cd =
+C/2 across the halves); td from an enable run with the tank held by 20 Ohm across dp, dn: the tails'
+current (the inductors' DC current) reaching 90 % of its final value.
+
+Checks on the method (tt, band 1, 0.7 V; scratch decks in a temporary folder, the same netlist):
+- The drive frequency: driven at 1.70, 1.77 and 1.90 GHz, Cr is 1.801, 1.812 and 1.828 pF (the rest
+  is not a pure capacitor), so w0 moves 0.068 for each unit of drive offset; hence the rounds.
+- Settling: w0 over successive 10-period windows falls by 1.7e-4 from periods 10-20 to 30-40 and
+  by 5e-5 more to 400 periods; 35 periods keep it within 1e-4.
+- Time step: 1/444 of a period gives w0 0.027 % above 1/111 (the trapezoidal rule's warping of L
+  and Cr, (w h)^2 / 12, seen as L = 2.1006 nH); not corrected.
+
+The gap to the transistors: the driven w0 runs 0.12 to 0.35 % below the free-running frequency at
+the same vtune (tt: -0.17 % at band 0, 1.4 V; -0.35 % at band 1, 0.7 V). A free-running run at
+band 1, 0.7 V (200 periods at 2.5 ps, .ic kick) oscillates at 1.85716 GHz, the staircase's
+1.85727 within 6e-5, and its rest shows Cr = 1.7204 pF at 1.095 V, against 1.7307 pF driven at the
+same amplitude: the rest presents 0.6 % less capacitance when free. Ruled out: the third harmonic
+(1.6 % of the fundamental free-running; added to the drive at its free-running phase it moves w0 by
++0.033 %, in phase +-0.017 %), the settling and the step (above), the amplitude (the driven G = 0
+amplitude is within 1 % of the free one; 15 % more amplitude moves C by 0.6 %). Not found; the row
+holds with this gap (0.38 % worst of 1 %).
+
+Runs (signoff sim signoff/wing_tune.toml model --corner C --samples 0, extracted core, commit
+9069a14's circuit):
+
+| corner | f_err_pct | amp_err_pct | t90 model / transistors (us) | td (us) | tau (ns) | G_small (mS) | fit max residual | minutes |
+|---|---|---|---|---|---|---|---|---|
+| tt | 0.346 | 1.47 | 0.810 / 0.870 | 0.804 | 2.49 | -1.68 | 7.6e-4 | 12.3 |
+| ss_hot | 0.384 | 0.39 | 0.887 / 1.009 | 0.878 | 3.94 | -1.13 | 7.8e-4 | |
+| ff_cold | 0.319 | 2.20 | 0.760 / 0.787 | 0.756 | 1.84 | -2.12 | 4.7e-4 | |
+
+The model's t90 is td + 2.3 tau (plus the testbench's envelope sampling) and runs 3 to 12 % short
+of the transistors': the transistors' build from the tank's noise (about 10 e-folds from 35 uV) at
+a rate that is still rising with the tails is not in the model's exponential build. Printed, not
+judged. The transistors' t90 here (band 0, 1.4 V, 10 ps steps, to 1.4 us) is 0.8696 us at tt
+against the main bench's 0.8690 us (2.5 ps).
+
+The fitted law's single parameters wander between corners (untied fit: v = 0.77/1.19/1.29 V at tt,
+-0.15/0.61/1.14 at ss_hot, 0.85/0.92/1.23 at ff_cold), as the fit's own section warns: the swing
+averages the three steps into one broad curve.
+
+### Failures met in this work, causes and fixes
+
+1. **The first drive frequency from .ac was 3.5 % high**, and a point driven there came out 0.24 %
+   off its own resonance: the rest's reactance moves with frequency. Fix: rounds that move the
+   drive to the last w0 (converged within 0.2 %; 0.068 of that reaches w0).
+
 ## Datasheet plots and pushing
 
 ### The generators (docs/gen/)
