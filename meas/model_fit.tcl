@@ -12,8 +12,8 @@
 #                                These three fail (message "fit: ...") on a key missing or not a
 #                                finite number, a w_i <= 0 or dc_i < 0 (PARAM), a band other than
 #                                0 or 1 or a vtune not finite (POINT), L not positive, C <= 0 (PARAM).
-#   fit::tanh3 POINTS ?-maxrel R? ?-maxiter N? ?-vgrid VS? ?-wgrid WS? ?-keep K?
-#                                -> dict: params (P), rms_rel, max_rel, iterations, starts.
+#   fit::tanh3 POINTS ?-maxrel R? ?-maxiter N? ?-vgrid VS? ?-wgrid WS? ?-keep K? ?-tie T?
+#                                -> dict: params (P), rms_rel, max_rel, iterations, starts, tied (T).
 #                                   POINTS: list of {band vtune C}, in any order. Levenberg-Marquardt
 #                                   on the relative residual (C_fit - C) / C, in the variables c0,
 #                                   cb, sqrt(dc_i), v_i and ln(w_i) (so dc_i >= 0 and w_i > 0 by
@@ -35,6 +35,14 @@
 #                                   start not converged within N iterations (CONVERGE); a dc_i or
 #                                   w_i not finite (NONFINITE); max |relative residual| above R
 #                                   (2e-3, 0.1 % in frequency) (MAXREL).
+#                                   -tie 1 (T, default 0): the tied law, the three sections with one
+#                                   dc and one w (identical sections at three biases): 7 variables
+#                                   c0, cb, sqrt(dc), v1, v2, v3, ln(w), the same box, steps, checks
+#                                   and failures (12 points or more); params holds the 11 keys with
+#                                   dc1 = dc2 = dc3 and w1 = w2 = w3. Its starts, unless VS and WS
+#                                   are given: every triplet v1 < v2 < v3 of 0.2 to 1.8 V by 0.1 V
+#                                   at least 0.15 V apart, with each w of 0.1, 0.2, 0.3, 0.4, 0.6 V;
+#                                   c0, cb and dc of a start from the linear least squares there.
 #   fit::poly2 POINTS X0         -> {a0 a1 a2}: least squares y = a0 + a1 (x - X0) + a2 (x - X0)^2
 #                                   over POINTS {x y}. Fails on fewer than 3 points, a point that
 #                                   is not 2 finite numbers, a singular system (fewer than 3
@@ -207,6 +215,30 @@ proc fit::resid {th bs vs cs {grad 0}} {
     list $r $a $g
 }
 
+# The tied fit's variables TH = {c0 cb s v1 v2 v3 u} (one sqrt(dc) and one ln(w) for the three
+# sections) as the 11 of fit::resid.
+proc fit::untie {th} {
+    lassign $th c0 cb s v1 v2 v3 u
+    list $c0 $cb $s $v1 $u $s $v2 $u $s $v3 $u
+}
+
+# fit::resid of the tied variables: with GRAD 1, J'J and J'r summed over the variables each tied
+# variable stands for (J_s = J_s1 + J_s2 + J_s3, J_u likewise; J'J becomes T' J'J T).
+proc fit::residt {th bs vs cs {grad 0}} {
+    set out [resid [untie $th] $bs $vs $cs $grad]
+    if {!$grad} { return $out }
+    lassign $out r a g
+    # the tied variable each of the 11 stands for
+    set map {0 1 2 3 6 2 4 6 2 5 6}
+    set at [lrepeat 7 [lrepeat 7 0.0]]
+    set gt [lrepeat 7 0.0]
+    foreach i $map ai $a gi $g {
+        lset gt $i [expr {[lindex $gt $i] + $gi}]
+        foreach j $map x $ai { lset at $i $j [expr {[lindex $at $i $j] + $x}] }
+    }
+    list $r $at $gt
+}
+
 proc fit::sumsq {r} {
     set s 0.0
     foreach x $r { set s [expr {$s + $x * $x}] }
@@ -271,10 +303,11 @@ proc fit::damped {a mu b} {
 # every variable (pF, V, ln V; relative where the variable exceeds 1), or the cost (sum of squared
 # relative residuals) below 1e-26, or the gradient's largest cosine with the residual below 1e-10,
 # or no descent left at a damping of 1e12 (a stationary point to working precision).
-proc fit::lm {th bs vs cs box maxiter} {
+proc fit::lm {th bs vs cs box maxiter {tied 0}} {
+    set rp [expr {$tied ? "residt" : "resid"}]
     set mu 1e-3
     set nu 2.0
-    lassign [resid $th $bs $vs $cs 1] r a g
+    lassign [$rp $th $bs $vs $cs 1] r a g
     set cost [sumsq $r]
     for {set it 1} {$it <= $maxiter} {incr it} {
         if {$cost < 1e-26} { return [list $th $cost [expr {$it - 1}] 1] }
@@ -290,8 +323,8 @@ proc fit::lm {th bs vs cs box maxiter} {
             set step [damped $a $mu $mg]
             if {$step ne ""} {
                 set trial [lmap x $th d $step {expr {$x + $d}}]
-                if {[admissible $trial $box]} {
-                    set ct [sumsq [resid $trial $bs $vs $cs]]
+                if {[admissible [expr {$tied ? [untie $trial] : $trial}] $box]} {
+                    set ct [sumsq [$rp $trial $bs $vs $cs]]
                     # predicted decrease of cost/2: step' (mu diag(A) step - g) / 2
                     set pred 0.0
                     set i 0
@@ -314,7 +347,7 @@ proc fit::lm {th bs vs cs box maxiter} {
         set th $trial
         set mu [expr {max($mu * max(1.0 / 3.0, 1.0 - (2.0 * $rho - 1.0) ** 3), 1e-15)}]
         set nu 2.0
-        lassign [resid $th $bs $vs $cs 1] r a g
+        lassign [$rp $th $bs $vs $cs 1] r a g
         set cost [sumsq $r]
         if {$small} { return [list $th $cost $it 1] }
     }
@@ -323,12 +356,21 @@ proc fit::lm {th bs vs cs box maxiter} {
 
 proc fit::tanh3 {points args} {
     set opt [dict create -maxrel 2e-3 -maxiter 2000 -vgrid {0.3 0.5 0.7 0.9 1.1 1.3 1.5 1.7} \
-        -wgrid {0.15 0.3} -keep 8]
+        -wgrid {0.15 0.3} -keep 8 -tie 0]
+    set given {}
     foreach {k v} $args {
         if {![dict exists $opt $k]} { fail fit::tanh3 "unknown option '$k' (known: [join [dict keys $opt] {, }])" USAGE }
         dict set opt $k $v
+        lappend given $k
     }
     if {[llength $args] % 2} { fail fit::tanh3 "option '[lindex $args end]' has no value" USAGE }
+    set tied [dict get $opt -tie]
+    if {$tied ne "0" && $tied ne "1"} { fail fit::tanh3 "option -tie '$tied' is not 0 or 1" USAGE }
+    # the tied fit's own start grid, unless given: centres 0.2 to 1.8 V by 0.1 V, widths 0.1 to 0.6 V
+    if {$tied} {
+        if {"-vgrid" ni $given} { dict set opt -vgrid {0.2 0.3 0.4 0.5 0.6 0.7 0.8 0.9 1.0 1.1 1.2 1.3 1.4 1.5 1.6 1.7 1.8} }
+        if {"-wgrid" ni $given} { dict set opt -wgrid {0.1 0.2 0.3 0.4 0.6} }
+    }
     foreach k {-maxrel -maxiter -keep} {
         set x [dict get $opt $k]
         if {![finite $x] || $x <= 0} { fail fit::tanh3 "option $k '$x' is not a positive number" USAGE }
@@ -360,7 +402,9 @@ proc fit::tanh3 {points args} {
         lappend bs [expr {double($b)}]; lappend vs [expr {double($v)}]; lappend cs [expr {$c * 1e12}]
     }
     if {[llength $bad]} { fail fit::tanh3 [join $bad {; }] POINT }
-    if {[llength $cs] < 12} { fail fit::tanh3 "[llength $cs] points, at least 12 needed (11 parameters)" FEW }
+    if {[llength $cs] < 12} {
+        fail fit::tanh3 "[llength $cs] points, at least 12 needed ([expr {$tied ? "7 parameters tied, the untied fit's floor kept" : "11 parameters"}])" FEW
+    }
     foreach band {0 1} {
         if {[lsearch -exact $bs [expr {double($band)}]] < 0} { fail fit::tanh3 "no point in band $band: both bands needed (cb)" FEW }
     }
@@ -379,9 +423,16 @@ proc fit::tanh3 {points args} {
             for {set j [expr {$i + 1}]} {$j < $nv} {incr j} {
                 for {set k [expr {$j + 1}]} {$k < $nv} {incr k} {
                     set vt [list [lindex $vg $i] [lindex $vg $j] [lindex $vg $k]]
-                    set th [linstart $vt $w $bs $vs $cs]
-                    if {$th eq "" || ![admissible $th $box]} continue
-                    lappend starts [list [sumsq [resid $th $bs $vs $cs]] $th]
+                    if {$tied} {
+                        # tied: centres at least 0.15 V apart (closer, two sections act as one)
+                        if {[lindex $vt 1] - [lindex $vt 0] < 0.15 - 1e-9 || [lindex $vt 2] - [lindex $vt 1] < 0.15 - 1e-9} continue
+                        set th [linstartt $vt $w $bs $vs $cs]
+                        if {$th eq "" || ![admissible [untie $th] $box]} continue
+                    } else {
+                        set th [linstart $vt $w $bs $vs $cs]
+                        if {$th eq "" || ![admissible $th $box]} continue
+                    }
+                    lappend starts [list [sumsq [resid [expr {$tied ? [untie $th] : $th}] $bs $vs $cs]] $th]
                 }
             }
         }
@@ -394,7 +445,7 @@ proc fit::tanh3 {points args} {
     set n1 [expr {min(150, $maxiter)}]
     set ends {}
     foreach s $starts {
-        lappend ends [lm [lindex $s 1] $bs $vs $cs $box $n1]
+        lappend ends [lm [lindex $s 1] $bs $vs $cs $box $n1 $tied]
     }
     set ends [lsort -real -index 1 $ends]
     set more 0
@@ -402,13 +453,14 @@ proc fit::tanh3 {points args} {
     foreach e $ends {
         if {[lindex $e 3] || $more >= 3} { incr k; continue }
         lassign $e th cost iters
-        set e2 [lm $th $bs $vs $cs $box [expr {$maxiter - $iters}]]
+        set e2 [lm $th $bs $vs $cs $box [expr {$maxiter - $iters}] $tied]
         lset ends $k [list [lindex $e2 0] [lindex $e2 1] [expr {$iters + [lindex $e2 2]}] [lindex $e2 3]]
         incr more
         incr k
     }
     set best [lindex [lsort -real -index 1 $ends] 0]
     lassign $best th cost iters conv
+    if {$tied} { set th [untie $th] }
 
     # sections in the order of v_i, back to SI
     lassign $th c0 cb
@@ -441,7 +493,7 @@ proc fit::tanh3 {points args} {
     if {!($mx <= [dict get $opt -maxrel])} {
         fail fit::tanh3 "max relative residual [format %.3g $mx] exceeds [dict get $opt -maxrel] (rms [format %.3g $rms]): no tanh law fits these points" MAXREL
     }
-    dict create params $p rms_rel $rms max_rel $mx iterations $iters starts [llength $starts]
+    dict create params $p rms_rel $rms max_rel $mx iterations $iters starts [llength $starts] tied $tied
 }
 
 # The internal start vector at section centres VT (3) and common width W: c0, cb, dc_i from the
@@ -466,6 +518,28 @@ proc fit::linstart {vt w bs vs cs} {
     set th [list $c0 $cb]
     foreach vi $vt d [lrange $x 2 4] { lappend th [expr {sqrt(max($d, 1e-3))}] $vi [expr {log($w)}] }
     return $th
+}
+
+# fit::linstart for the tied law: one dc for the three sections, c0, cb and dc from the least
+# squares of sum ((c0 + cb (1-b) + dc sum_i h_i) / C - 1)^2; the tied variables {c0 cb s v1 v2 v3 u}.
+proc fit::linstartt {vt w bs vs cs} {
+    set n 3
+    set a [lrepeat $n [lrepeat $n 0.0]]
+    set y [lrepeat $n 0.0]
+    foreach b $bs v $vs c $cs {
+        set h 0.0
+        foreach vi $vt { set h [expr {$h + (1.0 + tanh(($v - $vi) / $w)) / 2.0}] }
+        set row [list [expr {1.0 / $c}] [expr {(1.0 - $b) / $c}] [expr {$h / $c}]]
+        for {set i 0} {$i < $n} {incr i} {
+            set ri [lindex $row $i]
+            lset y $i [expr {[lindex $y $i] + $ri}]
+            for {set j 0} {$j < $n} {incr j} { lset a $i $j [expr {[lindex $a $i $j] + $ri * [lindex $row $j]}] }
+        }
+    }
+    set x [solve $a $y 1e-12]
+    if {$x eq ""} { return "" }
+    lassign $x c0 cb d
+    concat [list $c0 $cb [expr {sqrt(max($d, 1e-3))}]] $vt [list [expr {log($w)}]]
 }
 
 proc fit::poly2 {points x0} {

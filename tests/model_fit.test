@@ -171,8 +171,8 @@ test model-fit-known-a {A's 24 points: every parameter back, rms below 1e-6} -bo
     list [mf::compare [dict get $r params] $mf::A] [expr {[dict get $r rms_rel] < 1e-6}] \
         [expr {[dict get $r max_rel] < 1e-6 && [dict get $r max_rel] >= [dict get $r rms_rel]}] \
         [expr {[dict get $r starts] >= 1 && [dict get $r iterations] >= 1}] \
-        [dict keys $r] [dict keys [dict get $r params]]
-} -result {ok 1 1 1 {params rms_rel max_rel iterations starts} {c0 cb dc1 v1 w1 dc2 v2 w2 dc3 v3 w3}}
+        [dict keys $r] [dict keys [dict get $r params]] [dict get $r tied]
+} -result {ok 1 1 1 {params rms_rel max_rel iterations starts tied} {c0 cb dc1 v1 w1 dc2 v2 w2 dc3 v3 w3} 0}
 
 test model-fit-known-b-reversed {B's 24 points in reverse order: every parameter back} -body {
     set r [fit::tanh3 [lreverse [mf::points $mf::B]]]
@@ -293,6 +293,152 @@ test model-fit-nonfinite {an iteration ending on an infinite width: fails, namin
 test model-fit-option-bad {an unknown option, a -maxrel of zero} -body {
     list [lindex [mf::err {fit::tanh3 [mf::points $mf::A] -maxerr 1e-3}] 0] [lindex [mf::err {fit::tanh3 [mf::points $mf::A] -maxrel 0}] 0]
 } -result {{MEAS FIT USAGE} {MEAS FIT USAGE}}
+
+# ---- the tied fit (-tie 1: one dc and one w for the three sections)
+
+namespace eval mf {
+    # tied sets: T1 at the sections' typical centres, T2 wider steps spaced 0.45 and 0.5 V
+    variable T1 {c0 3.0e-12 cb 0.3e-12 dc1 0.14e-12 v1 0.55 w1 0.2 dc2 0.14e-12 v2 1.0 w2 0.2
+                 dc3 0.14e-12 v3 1.4 w3 0.2}
+    variable T2 {c0 3.2e-12 cb 0.28e-12 dc1 0.2e-12 v1 0.5 w1 0.35 dc2 0.2e-12 v2 0.95 w2 0.35
+                 dc3 0.2e-12 v3 1.45 w3 0.35}
+    # large-signal C per half (pF) of the model bench's 24 fit points, vtune 0.35, 0.45, ..., 1.45 V,
+    # band 0 then band 1: signoff sim, bench model, extracted core, at tt, ff_cold and ss_hot
+    variable real {
+        tt {3.67737 3.70961 3.74896 3.79508 3.84536 3.89902 3.95324 4.00751 4.06137 4.11244 4.15810 4.19776
+            3.37646 3.40914 3.44858 3.49458 3.54609 3.60119 3.65690 3.71244 3.76706 3.81918 3.86609 3.90659}
+        ff_cold {3.36769 3.40029 3.44028 3.48797 3.54303 3.60385 3.66649 3.72680 3.78368 3.83590 3.88035 3.91642
+            3.09646 3.12982 3.17029 3.21826 3.27357 3.33468 3.39815 3.45945 3.51697 3.56942 3.61470 3.65137}
+        ss_hot {3.98237 4.01477 4.05311 4.09732 4.14290 4.18939 4.23660 4.28497 4.33378 4.38038 4.42598 4.46693
+            3.65649 3.68928 3.72797 3.77164 3.81853 3.86680 3.91572 3.96548 4.01561 4.06468 4.11035 4.15191}
+    }
+}
+
+# the fit points {band vtune C} of a corner of mf::real
+proc mf::realpoints {corner} {
+    variable real
+    set pts {}
+    set k 0
+    foreach c [dict get $real $corner] {
+        lappend pts [list [expr {$k / 12}] [expr {0.35 + 0.1 * ($k % 12)}] [expr {$c * 1e-12}]]
+        incr k
+    }
+    return $pts
+}
+
+# "ok" when the three sections of P share dc and w exactly and v1 < v2 < v3, else what is not
+proc mf::tiedshape {p} {
+    dict with p {
+        set bad {}
+        if {$dc1 != $dc2 || $dc2 != $dc3} { lappend bad "dc $dc1 $dc2 $dc3" }
+        if {$w1 != $w2 || $w2 != $w3} { lappend bad "w $w1 $w2 $w3" }
+        if {!($v1 <= $v2 && $v2 <= $v3)} { lappend bad "v $v1 $v2 $v3" }
+    }
+    expr {[llength $bad] ? $bad : "ok"}
+}
+
+test model-fit-tied-gradient {the tied fit's J'r is the gradient of half the sum of squares, by central differences} -body {
+    # 24 points of a made-up C (pF), the tied variables {c0 cb sqrt(dc) v1 v2 v3 ln(w)} off any optimum
+    set bs {}; set vs {}; set cs {}
+    foreach b {0 1} {
+        for {set k 0} {$k < 12} {incr k} {
+            lappend bs $b; lappend vs [expr {0.35 + 0.1 * $k}]; lappend cs [expr {3.5 + 0.05 * $k - 0.3 * $b}]
+        }
+    }
+    set th {3.1 0.3 0.4 0.6 1.0 1.35 -1.2}
+    set g [lindex [fit::residt $th $bs $vs $cs 1] 2]
+    set bad {}
+    set h 1e-6
+    for {set i 0} {$i < 7} {incr i} {
+        set x [lindex $th $i]
+        set up [fit::sumsq [fit::residt [lreplace $th $i $i [expr {$x + $h}]] $bs $vs $cs]]
+        set dn [fit::sumsq [fit::residt [lreplace $th $i $i [expr {$x - $h}]] $bs $vs $cs]]
+        set fd [expr {($up - $dn) / (4 * $h)}]
+        if {!(abs([lindex $g $i] / $fd - 1) < 1e-5)} { lappend bad [list $i [lindex $g $i] $fd] }
+    }
+    set bad
+} -result {}
+
+test model-fit-tied-known {T1's and T2's (reversed) 24 points, tied: every parameter back, the shape tied, key tied 1} -body {
+    set out {}
+    foreach p [list $mf::T1 $mf::T2] order {0 1} {
+        set pts [mf::points $p]
+        if {$order} { set pts [lreverse $pts] }
+        set r [fit::tanh3 $pts -tie 1]
+        lappend out [mf::compare [dict get $r params] $p] [mf::tiedshape [dict get $r params]] \
+            [expr {[dict get $r max_rel] < 1e-6}] [dict get $r tied]
+    }
+    lappend out [dict keys $r] [dict keys [dict get $r params]]
+} -result {ok ok 1 1 ok ok 1 1 {params rms_rel max_rel iterations starts tied} {c0 cb dc1 v1 w1 dc2 v2 w2 dc3 v3 w3}}
+
+test model-fit-tied-sorted {T1's sections typed 3, 1, 2 (v 1.4, 0.55, 1.0): back in the order of v} -body {
+    set p [dict replace $mf::T1 v1 1.4 v2 0.55 v3 1.0]
+    mf::compare [dict get [fit::tanh3 [mf::points $p] -tie 1] params] $mf::T1
+} -result ok
+
+test model-fit-tied-kvco {Kvco of T1's tied fit: negative at the 22 grid points, and T1's own to 1e-4} -body {
+    set q [dict get [fit::tanh3 [mf::points $mf::T1] -tie 1] params]
+    set bad {}
+    foreach band {0 1} {
+        for {set k 0} {$k <= 10} {incr k} {
+            set vt [expr {0.4 + 0.1 * $k}]
+            if {abs([fit::kvco $q $band $vt] / [fit::kvco $mf::T1 $band $vt] - 1) > 1e-4} { lappend bad [list $band $vt] }
+        }
+    }
+    list [mf::kvneg fit::kvco $q] $bad
+} -result {ok {}}
+
+test model-fit-tied-untied-data {A (unequal dc and w): the tied fit returns one dc and one w, not A's three} -body {
+    # A's law is no tied law: its fit passes or fails the bound, but never gives back A's sections
+    if {[catch {fit::tanh3 [mf::points $mf::A] -tie 1} r]} { return "failed: $r" }
+    list [mf::tiedshape [dict get $r params]] [expr {[mf::compare [dict get $r params] $mf::A] ne "ok"}]
+} -result {ok 1}
+
+test model-fit-tied-real {the bench's points at tt, ff_cold, ss_hot, tied: converged, max_rel 1e-4 to 2e-3, the shape tied, Kvco negative} -body {
+    set out {}
+    foreach corner {tt ff_cold ss_hot} {
+        set pts [mf::realpoints $corner]
+        set r [fit::tanh3 $pts -tie 1]
+        set p [dict get $r params]
+        lassign [mf::resid $p $pts] rms mx
+        lappend out $corner [mf::tiedshape $p] [expr {$mx > 1e-4 && $mx < 2e-3 && abs([dict get $r max_rel] / $mx - 1) < 1e-9}] \
+            [mf::kvneg fit::kvco $p]
+    }
+    set out
+} -result {tt ok 1 ok ff_cold ok 1 ok ss_hot ok 1 ok}
+
+test model-fit-tied-real-tt {tt's points, tied: the centres 0.58, 0.95, 1.33 V, the width 0.42 V, dc 0.237 pF (to 10 mV, 10 mV, 2 fF)} -body {
+    set p [dict get [fit::tanh3 [mf::realpoints tt] -tie 1] params]
+    set bad {}
+    foreach k {v1 v2 v3 w1} want {0.576 0.954 1.331 0.421} {
+        if {!(abs([dict get $p $k] - $want) < 0.01)} { lappend bad "$k [dict get $p $k]" }
+    }
+    if {!(abs([dict get $p dc1] - 0.237e-12) < 2e-15)} { lappend bad "dc1 [dict get $p dc1]" }
+    set bad
+} -result {}
+
+test model-fit-tied-misfit {steps 0.05, 0.3, 0.05 pF, 80 mV wide: the untied fit passes, the tied one fails the bound} -body {
+    set p {c0 3.0e-12 cb 0.3e-12 dc1 0.05e-12 v1 0.6 w1 0.08 dc2 0.3e-12 v2 0.95 w2 0.08
+           dc3 0.05e-12 v3 1.3 w3 0.08}
+    set pts [mf::points $p]
+    set e [mf::err {fit::tanh3 $pts -tie 1}]
+    list [mf::compare [dict get [fit::tanh3 $pts] params] $p] [lindex $e 0] \
+        [regexp {^fit::tanh3: max relative residual (\S+) exceeds 2e-3 } [lindex $e 1] -> mx] [expr {$mx > 3e-3 && $mx < 1e-2}]
+} -result {ok {MEAS FIT MAXREL} 1 1}
+
+test model-fit-tied-option {-tie 0 is the untied fit (A's parameters, tied 0); -tie 2 or x fails; 11 points tied fail} -body {
+    set r [fit::tanh3 [mf::points $mf::A] -tie 0]
+    list [mf::compare [dict get $r params] $mf::A] [dict get $r tied] \
+        [mf::err {fit::tanh3 [mf::points $mf::A] -tie 2}] [lindex [mf::err {fit::tanh3 [mf::points $mf::A] -tie x}] 0] \
+        [mf::err {fit::tanh3 [lrange [mf::points $mf::T1] 0 10] -tie 1}]
+} -result {ok 0 {{MEAS FIT USAGE} {fit::tanh3: option -tie '2' is not 0 or 1}} {MEAS FIT USAGE} {{MEAS FIT FEW} {fit::tanh3: 11 points, at least 12 needed (7 parameters tied, the untied fit's floor kept)}}}
+
+test model-fit-tied-speed {a tied fit of 24 points takes well under 10 s} -body {
+    set t0 [clock milliseconds]
+    fit::tanh3 [mf::points $mf::T2] -tie 1
+    set ms [expr {[clock milliseconds] - $t0}]
+    expr {$ms < 5000 ? "ok" : "$ms ms"}
+} -result ok
 
 # ---- poly2
 
