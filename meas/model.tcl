@@ -12,7 +12,7 @@
 #
 # 1. Fit (benches/model_drive.spice), never reading the staircase of step 3:
 #    a. .ac: the small-signal resonance at each fit point, the drives' first frequency;
-#    b. drives: the tank driven across dp, dn by a sine of amplitude a at frequency fd, 45 periods,
+#    b. drives: the tank driven across dp, dn by a sine of amplitude a at frequency fd, 35 periods,
 #       step 1/111 period, fundamentals over the last 10 (wave::dft). With Y = I1 / V1 the drive's
 #       admittance, YL = the two inductors' (their own currents), and each inductor's series
 #       R + j w L read from its voltage and current, the rest of the tank and core is
@@ -23,8 +23,9 @@
 #       (it carries the inductor's series loss and the core's reactance with it).
 #       Each point is solved in rounds: the next drive frequency is the last w0 / 2 pi, the next
 #       amplitude the secant zero of G(a) (the first step 15 % up or down by G's sign). A point has
-#       converged when its drive frequency is within 5e-4 of its w0 and the next amplitude step is
-#       under 2 %; C and the output amplitude are then taken at the secant's amplitude, between the
+#       converged when its drive frequency is within 0.2 % of its w0 (its w0 then within about
+#       1.4e-4 of the drive-free answer: w0 moves 0.068 of a drive offset) and the next amplitude
+#       step is under 3 %; C and the output amplitude are then taken at the secant's amplitude, between the
 #       last two drives. Not converged within 6 drives: a failure.
 #       Fit points: vtune 0.35 to 1.45 V in 0.1 V steps (off the judged grid), both bands.
 #    c. the small drive: 10 mV at band 0, vtune 1.4 V (the start-up row's point), two runs at the
@@ -34,7 +35,8 @@
 #       at 1 ns steps: the tails' current (the inductors' DC current) against time; td = its first
 #       reach of 90 % of its final value, from the enable edge (the swing follows the tail current
 #       once the loop has started, and the loop's own build is a few tau);
-#    e. fits: C(vtune, band) by fit::tanh3 (meas/model_fit.tcl), the output amplitude
+#    e. fits: C(vtune, band) by fit::tanh3 -tie 1 (meas/model_fit.tcl: the three sections are
+#       identical devices, so they share one dc and one w; their centres are free), the output amplitude
 #       (outp - outn, peak) of each band by fit::poly2 about 0.9 V, vcm the outputs' mean level.
 #    The parameters go to $SIGNOFF_DIR/model.par (model/wing_tune.sv's format).
 # 2. The model: modelsim::run (meas/model_sim.tcl) runs model/tb_wing_tune.sv in Icarus: its
@@ -452,7 +454,7 @@ proc model::run {} {
         lappend vcms $vcm
         puts stderr [format "model:   b%d %.2f %.4f %.6f %.5f %.4f" $band $vtune $a [expr {$f0 / 1e9}] [expr {$c * 1e12}] $aout]
     }
-    set fr [fit::tanh3 $cpts]
+    set fr [fit::tanh3 $cpts -tie 1]
     set p [dict get $fr params]
     set par [dict create l_h $lmodel]
     foreach k {c0 cb dc1 dc2 dc3} { dict set par ${k}_f [dict get $p $k] }

@@ -1182,6 +1182,66 @@ made from the law itself, no simulation):
    solve, and J'J from the Jacobian's columns; 8 starts of 150 iterations, the 3 lowest not
    converged then go on. Known answers now converge in 24 to 61 iterations a start and a misfit fails in
    0.2 s.
+### The tied fit (fit::tanh3 -tie 1)
+
+The three varactor sections are identical devices (same coupling MIMs, same varactor W/L) biased
+at vb = 0.05, 0.40 and 0.75 V, so by design dc1 = dc2 = dc3 and w1 = w2 = w3, and the centres
+sit near vb_i + Vth (about 0.55, 1.0, 1.4 V at tt). On the large-signal points of the model bench
+the 11-parameter fit passes, but its sections wander from corner to corner: the swing averages the
+three steps into one broad curve. `fit::tanh3 POINTS -tie 1` fits the tied law: one dc and one w
+for the three sections, 7 variables (c0, cb, sqrt(dc), v1, v2, v3, ln(w)), the same box, damping,
+checks, failures and 2e-3 bound; J'J and J'r of the tied variables are those of the 11 summed over
+the variables each stands for. Starts: every triplet v1 < v2 < v3 of 0.2 to 1.8 V by 0.1 V at
+least 0.15 V apart with each w of 0.1, 0.2, 0.3, 0.4, 0.6 V (2275 linear fits for c0, cb, dc); the
+8 of lowest residual iterate. The returned dict has the 11 keys (the shared dc and w repeated) and
+`tied` 1. The default stays -tie 0; the model bench (meas/model.tcl) calls the tied fit: the
+sections are identical devices, and with dc and w shared the law's parameters no longer trade dc
+against w from corner to corner (the residual is the same within 1e-4, below).
+
+What was run (tclsh 8.6, meas/model_fit.tcl at the commit that adds this subsection):
+
+- tests/model_fit.test (make test: 247 passed, 0 failed over all tests/*.test): two tied sets
+  (w 0.2 and 0.35 V) come back to 2e-13 relative (v to 1e-13 V), in 8 to 23 iterations, 0.6 to
+  1.0 s a fit; their Kvco is negative at the 22 grid points; the tied J'r matches a central
+  difference to 1e-5; steps of 0.05, 0.3, 0.05 pF 80 mV wide pass the untied fit exactly and fail
+  the tied one (max 5.2e-3 > 2e-3).
+- The model bench's 24 fit points at tt, ff_cold and ss_hot (source: signoff sim, bench model,
+  the drawn core's extraction, large-signal C per half; the C column of its fit-point table,
+  typed into the test), fitted untied and tied:
+
+  | corner  | fit    | c0 pF  | cb pF  | dc pF               | v V                | w V                | rms     | max     |
+  |---------|--------|--------|--------|---------------------|--------------------|--------------------|---------|---------|
+  | tt      | untied | 3.2537 | 0.2971 | 0.291/0.031/0.600   | 0.770/1.194/1.292  | 0.482/0.203/1.015  | 4.49e-4 | 7.58e-4 |
+  | tt      | tied   | 3.3029 | 0.2971 | 0.2371              | 0.576/0.954/1.331  | 0.421              | 4.53e-4 | 7.79e-4 |
+  | ff_cold | untied | 2.9873 | 0.2685 | 0.013/0.764/0.008   | 0.846/0.919/1.228  | 0.172/0.639/0.136  | 2.73e-4 | 4.70e-4 |
+  | ff_cold | tied   | 3.0042 | 0.2685 | 0.2534              | 0.821/0.821/1.155  | 0.563              | 2.92e-4 | 4.99e-4 |
+  | ss_hot  | untied | 3.3926 | 0.3215 | 0.270/0.045/0.629   | -0.150/0.608/1.136 | 0.887/0.232/0.687  | 4.98e-4 | 7.79e-4 |
+  | ss_hot  | tied   | 3.5777 | 0.3215 | 0.3092              | 0.609/1.184/1.931  | 0.445              | 5.03e-4 | 8.67e-4 |
+
+  Every tied fit converges (22 to 29 iterations, 0.5 s) with the residual of the untied one
+  within 1e-4: the residual left (about 5e-4) is not the tie's. 60 starts instead of 8 end on the
+  same tied fits. Between the tied and untied laws f differs by 8e-5 at most and Kvco by 1.9 % at
+  most over the 22 grid points (0.4 to 1.4 V, both bands).
+- Do the tied centres track the design? At tt yes: 0.58, 0.95, 1.33 V, 0.38 V apart (design about
+  0.55, 1.0, 1.4 V, 0.4 to 0.45 V apart). At ff_cold no: two sections merge at 0.82 V and the third
+  sits at 1.15 V. At ss_hot no: 0.61, 1.18, 1.93 V, 0.58 and 0.75 V apart, the third 0.48 V beyond
+  the last point (1.45 V). Tying fixes dc and w from corner to corner but not the centres.
+- Why: a scan of the tied law with its centres held vm - d, vm, vm + d (vm and w scanned, c0, cb,
+  dc by least squares) gives the least rms 4.9e-4 at d = 0 (a single step, w 0.77 V), 4.8e-4 at
+  d = 0.3 and 5.2e-4 at d = 0.4 V at tt; 3.4e-4 for d = 0 to 0.3 V and 1.3e-3 at d = 0.4 V at
+  ff_cold; 5.4e-4 to 5.2e-4 for d = 0 to 0.5 V at ss_hot. The large-signal points bound the
+  spread from above (at ff_cold below the design's 0.4 V) and not from below: they carry one broad
+  step (height, centre, width), not three. The sections' centres are read from the small-signal
+  C(vtune) or from the design, not from this fit; the tied fit gives a law whose parameters no
+  longer trade dc against w, for use where that matters (a corner-to-corner comparison of dc, w).
+
+### Failures met in this work (the tied fit)
+
+1. **None in the tied fit itself.** Found on the way, untied and not changed: steps of 0.05, 0.3,
+   0.05 pF at v 0.6, 0.95, 1.3 V, 50 mV wide (exact points) fail the untied fit (max 3.9e-3): it
+   ends on another law from starts three to six times wider (w 0.15, 0.3 V). At 80 mV it passes
+   exactly. Not a case of the bench (its fitted widths are 0.14 V or more).
+
 ## The model's command bench (bench model, row model_agreement)
 
 meas/model.tcl is the model's command bench (signoff/wing_tune.toml, bench model, `command =
@@ -1245,69 +1305,38 @@ The fitted law's single parameters wander between corners (untied fit: v = 0.77/
 -0.15/0.61/1.14 at ss_hot, 0.85/0.92/1.23 at ff_cold), as the fit's own section warns: the swing
 averages the three steps into one broad curve.
 
+With the tied fit (the bench's since this table's runs; the same drives refitted, the model run
+again in Icarus and compared with the same staircase, scratch script): f_err_pct 0.349 (tt), 0.383
+(ss_hot), 0.323 (ff_cold); tied law at tt c0 3.303, cb 0.297, dc 0.237 pF, v 0.576, 0.954, 1.331 V,
+w 0.421 V.
+
+### The planted bias fault and the model (tests/faults/vb_tap.patch)
+
+The vb2 tap resistor typed a tenth of its value (l=6.673 for 66.73): vb2 near 0.04 V, so the second
+section steps near the first. Runs on a patched copy (signoff sim, tt, extracted core; the model's
+figures from the same drives refitted tied, as above):
+
+| at tt | without the slip | with it |
+|---|---|---|
+| tune: band 1 at 0.4 V (f_max) | 1.8908 GHz | 1.8706 GHz (cover_high, at least 1.88: missed) |
+| tune: band 0 at 1.4 V (f_min) | 1.7013 GHz | 1.6962 GHz |
+| tune: Kvco ratio band 0 / band 1 | 1.57 / 1.55 | 1.98 / 1.99 (held: the swing averages the two coinciding steps) |
+| tune: Kvco peak | -128 (band 0) and -148 (band 1) MHz/V at 0.8 to 1.0 V | -129 and -143 MHz/V at 0.6 to 0.8 V |
+| model: fitted centres v1, v2, v3 | 0.576, 0.954, 1.331 V | 0.512, 0.697, 1.518 V (v2 down 0.26 V) |
+| model: dc, w | 0.237 pF, 0.421 V | 0.247 pF, 0.412 V |
+| model: band 1 at 0.4 V | 1.8853 GHz | 1.8619 GHz |
+| model: f_err_pct | 0.349 | 0.584 |
+
+The sign-off's fault check runs the cover_high row (tune at tt) on the patched copy; the model's row
+stays met with the slip (the model is refitted from the slipped circuit and follows it), so it is not
+the row that catches it. With the untied fit the same drives give v 0.381, 0.724, 1.404 V against
+0.770, 1.194, 1.293: the centres move too, but the untied sections also trade dc against w.
+
 ### Failures met in this work, causes and fixes
 
 1. **The first drive frequency from .ac was 3.5 % high**, and a point driven there came out 0.24 %
    off its own resonance: the rest's reactance moves with frequency. Fix: rounds that move the
    drive to the last w0 (converged within 0.2 %; 0.068 of that reaches w0).
-
-### The tied fit (fit::tanh3 -tie 1)
-
-The three varactor sections are identical devices (same coupling MIMs, same varactor W/L) biased
-at vb = 0.05, 0.40 and 0.75 V, so by design dc1 = dc2 = dc3 and w1 = w2 = w3, and the centres
-sit near vb_i + Vth (about 0.55, 1.0, 1.4 V at tt). On the large-signal points of the model bench
-the 11-parameter fit passes, but its sections wander from corner to corner: the swing averages the
-three steps into one broad curve. `fit::tanh3 POINTS -tie 1` fits the tied law: one dc and one w
-for the three sections, 7 variables (c0, cb, sqrt(dc), v1, v2, v3, ln(w)), the same box, damping,
-checks, failures and 2e-3 bound; J'J and J'r of the tied variables are those of the 11 summed over
-the variables each stands for. Starts: every triplet v1 < v2 < v3 of 0.2 to 1.8 V by 0.1 V at
-least 0.15 V apart with each w of 0.1, 0.2, 0.3, 0.4, 0.6 V (2275 linear fits for c0, cb, dc); the
-8 of lowest residual iterate. The returned dict has the 11 keys (the shared dc and w repeated) and
-`tied` 1. The default stays -tie 0: meas/model.tcl and the model bench's figures are unchanged.
-
-What was run (tclsh 8.6, meas/model_fit.tcl at the commit that adds this subsection):
-
-- tests/model_fit.test (make test: 247 passed, 0 failed over all tests/*.test): two tied sets
-  (w 0.2 and 0.35 V) come back to 2e-13 relative (v to 1e-13 V), in 8 to 23 iterations, 0.6 to
-  1.0 s a fit; their Kvco is negative at the 22 grid points; the tied J'r matches a central
-  difference to 1e-5; steps of 0.05, 0.3, 0.05 pF 80 mV wide pass the untied fit exactly and fail
-  the tied one (max 5.2e-3 > 2e-3).
-- The model bench's 24 fit points at tt, ff_cold and ss_hot (source: signoff sim, bench model,
-  the drawn core's extraction, large-signal C per half; the C column of its fit-point table,
-  typed into the test), fitted untied and tied:
-
-  | corner  | fit    | c0 pF  | cb pF  | dc pF               | v V                | w V                | rms     | max     |
-  |---------|--------|--------|--------|---------------------|--------------------|--------------------|---------|---------|
-  | tt      | untied | 3.2537 | 0.2971 | 0.291/0.031/0.600   | 0.770/1.194/1.292  | 0.482/0.203/1.015  | 4.49e-4 | 7.58e-4 |
-  | tt      | tied   | 3.3029 | 0.2971 | 0.2371              | 0.576/0.954/1.331  | 0.421              | 4.53e-4 | 7.79e-4 |
-  | ff_cold | untied | 2.9873 | 0.2685 | 0.013/0.764/0.008   | 0.846/0.919/1.228  | 0.172/0.639/0.136  | 2.73e-4 | 4.70e-4 |
-  | ff_cold | tied   | 3.0042 | 0.2685 | 0.2534              | 0.821/0.821/1.155  | 0.563              | 2.92e-4 | 4.99e-4 |
-  | ss_hot  | untied | 3.3926 | 0.3215 | 0.270/0.045/0.629   | -0.150/0.608/1.136 | 0.887/0.232/0.687  | 4.98e-4 | 7.79e-4 |
-  | ss_hot  | tied   | 3.5777 | 0.3215 | 0.3092              | 0.609/1.184/1.931  | 0.445              | 5.03e-4 | 8.67e-4 |
-
-  Every tied fit converges (22 to 29 iterations, 0.5 s) with the residual of the untied one
-  within 1e-4: the residual left (about 5e-4) is not the tie's. 60 starts instead of 8 end on the
-  same tied fits. Between the tied and untied laws f differs by 8e-5 at most and Kvco by 1.9 % at
-  most over the 22 grid points (0.4 to 1.4 V, both bands).
-- Do the tied centres track the design? At tt yes: 0.58, 0.95, 1.33 V, 0.38 V apart (design about
-  0.55, 1.0, 1.4 V, 0.4 to 0.45 V apart). At ff_cold no: two sections merge at 0.82 V and the third
-  sits at 1.15 V. At ss_hot no: 0.61, 1.18, 1.93 V, 0.58 and 0.75 V apart, the third 0.48 V beyond
-  the last point (1.45 V). Tying fixes dc and w from corner to corner but not the centres.
-- Why: a scan of the tied law with its centres held vm - d, vm, vm + d (vm and w scanned, c0, cb,
-  dc by least squares) gives the least rms 4.9e-4 at d = 0 (a single step, w 0.77 V), 4.8e-4 at
-  d = 0.3 and 5.2e-4 at d = 0.4 V at tt; 3.4e-4 for d = 0 to 0.3 V and 1.3e-3 at d = 0.4 V at
-  ff_cold; 5.4e-4 to 5.2e-4 for d = 0 to 0.5 V at ss_hot. The large-signal points bound the
-  spread from above (at ff_cold below the design's 0.4 V) and not from below: they carry one broad
-  step (height, centre, width), not three. The sections' centres are read from the small-signal
-  C(vtune) or from the design, not from this fit; the tied fit gives a law whose parameters no
-  longer trade dc against w, for use where that matters (a corner-to-corner comparison of dc, w).
-
-### Failures met in this work (the tied fit)
-
-1. **None in the tied fit itself.** Found on the way, untied and not changed: steps of 0.05, 0.3,
-   0.05 pF at v 0.6, 0.95, 1.3 V, 50 mV wide (exact points) fail the untied fit (max 3.9e-3): it
-   ends on another law from starts three to six times wider (w 0.15, 0.3 V). At 80 mV it passes
-   exactly. Not a case of the bench (its fitted widths are 0.14 V or more).
 
 ## Datasheet plots and pushing
 
