@@ -1,5 +1,6 @@
 # sheet.test -- the datasheet generators' readers and arithmetic (docs/gen/sheet.tcl, table.tcl,
-# pushing.tcl, plots.tcl's envelope) on known answers, and their failures on missing or garbled input.
+# pushing.tcl, plots.tcl's envelope and the model plot's limit) on known answers, and their failures on
+# missing or garbled input.
 #   tclsh tests/sheet.test ?-tmpdir DIR?   (run by make test)
 # Every input is written here into tcltest's temporary folder and removed at the end.
 package require tcltest 2.5
@@ -244,5 +245,100 @@ test envelope-truncated {a main.dat cut short fails} -body {
     makeFile "t_en 10e-9\nt_band 200e-9\nt_stop 300e-9" m/main.par
     err { plots::envelope [file join [temporaryDirectory] m] }
 } -match glob -result {*main.dat: truncated*} -cleanup { removeFile m/main.dat; removeFile m/main.par; removeDirectory m }
+
+# The model bench's command.log (meas/model.tcl): fit-point lines first (also "model:   bN ..."), the
+# table's header, 22 lines, then the figures. Transistors: band 0 from 1.800 GHz, band 1 from
+# 1.900 GHz, 10 MHz lower a 0.1 V step; the model off by ERRS (22 values, %), printed as model::compare
+# prints them (err from the printed frequencies, 3 decimals). EDIT maps line text to new text.
+proc modellog {name errs fe {edit {}}} {
+    set t "model: fit points (band, vtune/V, drive amplitude/V, f0/GHz, C/pF, output amplitude/V)\n"
+    append t "model:   b0 0.35 1.0436 1.811096 3.67737 0.9895\nmodel:   b1 1.45 1.0214 1.757162 3.90659 0.9690\n"
+    append t "model: band vtune/V  f_model/GHz f_tr/GHz err/%   amp_model/V amp_tr/V err/%\n"
+    set i 0
+    foreach e $errs {
+        set b [expr {$i / 11}]
+        set v [expr {0.4 + 0.1 * ($i % 11)}]
+        set ftr [format %.6f [expr {1.8 + 0.1 * $b - 0.01 * ($i % 11)}]]
+        set fm [format %.6f [expr {$ftr * (1 + $e / 100.0)}]]
+        append t [format "model:   b%d %.1f  %s %s %+.3f  %.4f %.4f %+.2f" $b $v $fm $ftr \
+            [expr {($fm - $ftr) / $ftr * 100.0}] 0.9800 0.9900 -1.01]\n
+        incr i
+    }
+    append t "f_err_pct = $fe\namp_err_pct = 1.01\nt90_model_us = 0.81\n"
+    makeFile [string map $edit $t] $name
+}
+# Band 0: -0.2 % at 0.4 V, -0.6 % at 1.0 V (the largest |err|, negative); band 1: +0.1 to +0.5 %.
+set merr0 {-0.200 -0.210 -0.220 -0.230 -0.240 -0.250 -0.600 -0.270 -0.280 -0.290 -0.300}
+set merr1 {0.100 0.140 0.180 0.220 0.260 0.300 0.340 0.380 0.420 0.460 0.500}
+
+test model-log-known {22 lines: vtune, err in %, each band; largest |err| negative} -body {
+    set d [sheet::model_log [modellog m1.log [concat $merr0 $merr1] 0.6000123]]
+    list [dict get $d b0 vt] [lindex [dict get $d b0 err] 0] [lindex [dict get $d b0 err] 6] \
+        [lindex [dict get $d b1 err] end] [llength [dict get $d b1 vt]] [near [dict get $d max_err] 0.6 1e-9] \
+        [dict get $d f_err_pct]
+} -result {{0.4 0.5 0.6 0.7 0.8 0.9 1.0 1.1 1.2 1.3 1.4} -0.2 -0.6 0.5 11 ok 0.6000123} \
+    -cleanup { removeFile m1.log }
+
+test model-log-known-positive {largest |err| positive, in band 1: the other order} -body {
+    set e1 [lreplace $merr1 end end 0.800]
+    near [dict get [sheet::model_log [modellog m2.log [concat $merr0 $e1] 0.80004]] max_err] 0.8 1e-9
+} -result ok -cleanup { removeFile m2.log }
+
+test model-log-mismatch {f_err_pct 2e-3 off the table's largest |err| fails} -body {
+    err { sheet::model_log [modellog m3.log [concat $merr0 $merr1] 0.602] }
+} -match glob -result {*m3.log: largest |err| of the table 0.600 % against f_err_pct = 0.602 %} \
+    -cleanup { removeFile m3.log }
+
+test model-log-mismatch-half {f_err_pct half the largest |err| (a factor of 2) fails} -body {
+    err { sheet::model_log [modellog m4.log [concat $merr0 $merr1] 0.3] }
+} -match glob -result {*m4.log: largest |err| of the table 0.600 % against f_err_pct = 0.3 %} \
+    -cleanup { removeFile m4.log }
+
+test model-log-no-figure {the line f_err_pct missing fails} -body {
+    err { sheet::model_log [modellog m5.log [concat $merr0 $merr1] 0.6 {"f_err_pct = 0.6\n" ""}] }
+} -match glob -result {*m5.log: no line 'f_err_pct = '} -cleanup { removeFile m5.log }
+
+test model-log-no-header {the table's header line missing fails} -body {
+    err { sheet::model_log [modellog m6.log [concat $merr0 $merr1] 0.6 {"model: band vtune/V" "model: band vtune"}] }
+} -match glob -result {*m6.log: the table's header line 'model: band vtune/V *' appears 0 times, expected once} \
+    -cleanup { removeFile m6.log }
+
+test model-log-garbled {a garbled number in a line fails} -body {
+    err { sheet::model_log [modellog m7.log [concat $merr0 $merr1] 0.6 {" 1.900000 " " 1.9OOOOO "}] }
+} -match glob -result {*m7.log: garbled line 'model:   b1 0.4  * 1.9OOOOO +0.100 *'} -cleanup { removeFile m7.log }
+
+test model-log-21-lines {a 21-line table (band 1 at 1.4 V missing) fails} -body {
+    err { sheet::model_log [modellog m8.log [concat $merr0 [lrange $merr1 0 end-1]] 0.6] }
+} -match glob -result {*m8.log: 21 lines in the model's table, expected 22 *} -cleanup { removeFile m8.log }
+
+test model-log-missing-line {a line cut out of the middle (band 0, 0.9 V) fails} -body {
+    set f [modellog m9.log [concat $merr0 $merr1] 0.6]
+    set fh [open $f]; set t [read $fh]; close $fh
+    set t [join [lsearch -all -inline -not -glob [split $t \n] "model:   b0 0.9 *"] \n]
+    makeFile [string trimright $t \n] m9.log
+    err { sheet::model_log $f }
+} -match glob -result {*m9.log: 21 lines in the model's table, expected 22 *} -cleanup { removeFile m9.log }
+
+test model-log-order {a band 1 line in band 0's place fails} -body {
+    err { sheet::model_log [modellog m10.log [concat $merr0 $merr1] 0.6 {"model:   b0 1.4 " "model:   b1 1.4 "}] }
+} -match glob -result {*m10.log: line 11 of the table is band 1, vtune 1.4 V; expected band 0, vtune 1.4 V:*} \
+    -cleanup { removeFile m10.log }
+
+test model-log-sign {an err whose sign disagrees with its two frequencies fails} -body {
+    err { sheet::model_log [modellog m11.log [concat $merr0 $merr1] 0.6 {" +0.500 " " -0.500 "}] }
+} -match glob -result {*m11.log: band 1, vtune 1.4 V: err -0.500 % is not (f_model - f_tr) / f_tr = +0.5* %} \
+    -cleanup { removeFile m11.log }
+
+test model-log-missing-file {a corner without its command.log fails} -body {
+    err { sheet::model_log [file join [temporaryDirectory] none.log] }
+} -match glob -result {*none.log: missing file}
+
+test model-limit {the plot's limit lines: max of the model.f_err_pct row, one row only} -body {
+    set head "kind = \"models\"\n\[\[spec\]\]\nname = \"a\"\nfigure = \"tune.f\"\nmax = 5\nunit = \"%\"\n"
+    set row "\[\[spec\]\]\nname = \"model_agreement\"\nfigure = \"model.f_err_pct\"\nmax = 1\nunit = \"%\"\n"
+    set one [plots::model_limit [makeFile "$head$row" l1.toml]]
+    list $one [err { plots::model_limit [makeFile "$head$row$row" l1.toml] }] [err { plots::model_limit [makeFile $head l1.toml] }]
+} -result {1.0 {*l1.toml: 2 \[\[spec\]\] with figure model.f_err_pct, expected one} {*l1.toml: 0 \[\[spec\]\] with figure model.f_err_pct, expected one}} \
+    -match glob -cleanup { removeFile l1.toml }
 
 cleanupTests

@@ -28,10 +28,18 @@
 #                    ([t_en, t_band]), at tt and at the corner with the largest t90 of values.csv's
 #                    startup row; with each corner's 90 % line (0.9 A0, A0 = band 0's final amplitude,
 #                    meas/main.tcl) and its t90, which must agree with values.csv to 1e-4.
+#   model.png        the real-number model's frequency error (f_model - f_tr) / f_tr in % against
+#                    vtune, both bands, every corner: the model (model/wing_tune.sv in Icarus) against
+#                    the transistors' tune staircase (the sign-off's netlist: the extracted core),
+#                    spec/model/CORNER/command.log, its 22 lines "model:   bN V.V ..." after the
+#                    table's header and its line "f_err_pct = X" (meas/model.tcl, read by
+#                    sheet::model_log: 22 lines in order, each err equal to its two frequencies' and
+#                    the largest |err| equal to f_err_pct, to 1e-3 %); with the specification's limit
+#                    lines +-max of the row whose figure is model.f_err_pct (from --limits).
 #
 # Each plot prints the run folder and the files it read. Any missing corner, file or line, or a
 # garbled one, fails the whole run (exit 1) before gnuplot is called for that plot; a PNG over
-# 60 kB fails too. The PNGs are made in --work and copied to --out only when all four were made.
+# 60 kB fails too. The PNGs are made in --work and copied to --out only when all five were made.
 
 set here [file dirname [file normalize [info script]]]
 set root [file dirname [file dirname $here]]
@@ -44,7 +52,7 @@ namespace eval plots {
         limits signoff/wing_tune.limits.toml]
     variable colour {tt "#000000" ss_hot "#c0392b" ss_cold "#2c6fbb" ff_cold "#16a085" ff_hot "#e67e22"}
     variable maxbytes 60000
-    variable pngs {tune_freq.png tune_kvco.png phase_noise.png startup.png}
+    variable pngs {tune_freq.png tune_kvco.png phase_noise.png startup.png model.png}
     variable term {set terminal pngcairo size 640,420 font "Sans,9" noenhanced}
 }
 
@@ -273,6 +281,72 @@ set key left top at graph 0.01, graph 0.72 opaque samplen 2 width -3
 plot [join $plot {, }]" [file join [dict get $opt work] startup.png]
 }
 
+# The specification's limit on the model's frequency error: max of the one [[spec]] whose figure is
+# model.f_err_pct, in %.
+proc plots::model_limit {limits} {
+    set hit {}
+    foreach t [sheet::toml_tables $limits spec] {
+        set d [lindex $t 1]
+        if {[dict exists $d figure] && [dict get $d figure] eq "model.f_err_pct"} { lappend hit $d }
+    }
+    if {[llength $hit] != 1} {
+        error "$limits: [llength $hit] \[\[spec\]\] with figure model.f_err_pct, expected one"
+    }
+    set d [lindex $hit 0]
+    if {![dict exists $d max] || [dict exists $d min] || ![dict exists $d unit] || [dict get $d unit] ne "%"} {
+        error "$limits: the model.f_err_pct row is not a max in %"
+    }
+    set m [dict get $d max]
+    if {!($m > 0)} { error "$limits: the model.f_err_pct row's max $m is not positive" }
+    return $m
+}
+
+# The model's frequency error against vtune, both bands, every corner, with the limit lines +-LIM %.
+proc plots::model {corners lim} {
+    variable opt
+    set run [dict get $opt run]
+    set work [dict get $opt work]
+    set logs {}
+    set d {}
+    foreach c $corners {
+        set f [file join $run spec model $c command.log]
+        lappend logs $f
+        dict set d $c [sheet::model_log $f]
+    }
+    read_note "model.png" $logs
+    set pl {}
+    set top $lim
+    foreach c $corners {
+        set fe [dict get $d $c f_err_pct]
+        puts [format "plots: model at %s: largest |err| %.3f %%, f_err_pct %s %%" $c [dict get $d $c max_err] $fe]
+        set top [expr {max($top, [dict get $d $c max_err])}]
+        foreach b {0 1} {
+            set fd [file join $work model_${c}_b$b.dat]
+            write $fd [join [lmap v [dict get $d $c b$b vt] e [dict get $d $c b$b err] {format "%.4f %.4f" $v $e}] \n]\n
+            set dt [expr {$b ? 2 : 1}]
+            set pt [expr {$b ? 9 : 7}]
+            set tt [expr {$b ? "notitle" : "title [q [format "%s: largest %.3f %%" $c $fe]]"}]
+            lappend pl "[q $fd] using 1:2 with linespoints lw 1.5 dt $dt pt $pt ps 0.6 lc rgb [q [colour $c]] $tt"
+        }
+    }
+    set ylim [format %.3f [expr {1.2 * $top}]]
+    set l [format %.6g $lim]
+    lappend pl "$l with lines lw 2 lc rgb \"#c0392b\" title [q "specification: |err| at most $l %"]" \
+        "-$l with lines lw 2 lc rgb \"#c0392b\" notitle"
+    lappend pl {NaN with linespoints lw 1.5 dt 1 pt 7 lc rgb "#555555" title "band 0 (solid)"} \
+        {NaN with linespoints lw 1.5 dt 2 pt 9 lc rgb "#555555" title "band 1 (dashed)"}
+    gnuplot model "[footer]
+set title \"Model's frequency error against vtune, both bands, every corner (model bench):\\nthe real-number model in Icarus against the transistors' tune staircase (extracted core)\"
+set xlabel \"vtune (V)\"
+set ylabel \"(f_model - f_transistors) / f_transistors (%)\"
+set grid lt 1 lw 0.5 lc rgb \"#dddddd\"
+set xrange \[0.35:1.45\]
+set yrange \[-$ylim:$ylim\]
+set key right top at graph 0.98, graph 0.88 opaque samplen 2
+set bmargin 4.5
+plot [join $pl {, }]" [file join $work model.png]
+}
+
 proc plots::main {argv} {
     variable opt
     foreach {k v} $argv {
@@ -292,7 +366,8 @@ proc plots::main {argv} {
     tune $corners
     pn $cd
     startup $corners
-    # all four made: only now do they replace the ones in --out
+    model $corners [model_limit [dict get $opt limits]]
+    # all five made: only now do they replace the ones in --out
     foreach f $plots::pngs {
         file copy -force [file join [dict get $opt work] $f] [file join [dict get $opt out] $f]
         puts "plots: copied to [file join [dict get $opt out] $f]"

@@ -11,6 +11,15 @@
 #                                    value a number, as many f as vtune, one K fewer)
 #   sheet::pn_log FILE            -> dict CASE -> {q ps_w f fc_hz leeson fm_tune fm_vb fm_tail total}
 #                                    from the lines "pn: CASE: Q = ..." of meas/pn.tcl (all six cases)
+#   sheet::model_log FILE         -> dict b0|b1 -> {vt {V...} err {%...}}, f_err_pct X, max_err Y
+#                                    from meas/model.tcl's command.log (bench model): the 22 lines
+#                                    "model:   bN V.V  FMODEL FTR ERR  AMODEL ATR AERR" after the line
+#                                    "model: band vtune/V  f_model/GHz ..." (every line after it that
+#                                    starts "model: " up to the first that does not; band 0 then 1,
+#                                    vtune 0.4 to 1.4 V in 0.1 V steps, in that order) and the line
+#                                    "f_err_pct = X". Each ERR must equal (FMODEL - FTR) / FTR x 100 to
+#                                    1e-3 (the log prints it to 3 decimals), and the largest |ERR| (Y)
+#                                    must equal X to 1e-3, in %
 #   sheet::toml_tables FILE TABLES -> list of {TABLE dict} for each [[TABLE]] of TABLES, in order;
 #                                    keys of those tables must read as "key = value" with a string,
 #                                    a number, true/false or a one-line array of those
@@ -24,6 +33,7 @@ source [file join [file dirname [file dirname [file dirname [file normalize [inf
 namespace eval sheet {
     variable pn_cases {b0_v04 b0_v09 b0_v14 b1_v04 b1_v09 b1_v14}
     variable num $::wave::num
+    variable model_head {model: band vtune/V  f_model/GHz f_tr/GHz err/%   amp_model/V amp_tr/V err/%}
 }
 
 proc sheet::slurp {file} { wave::slurp $file }
@@ -104,6 +114,59 @@ proc sheet::pn_log {file} {
     if {[dict size $out] != [llength $pn_cases]} {
         error "$file: cases [dict keys $out], expected $pn_cases"
     }
+    return $out
+}
+
+proc sheet::model_log {file} {
+    variable num
+    variable model_head
+    set text [slurp $file]
+    set lines [split $text \n]
+    set at [lsearch -all -exact $lines $model_head]
+    if {[llength $at] != 1} {
+        error "$file: the table's header line '$model_head' appears [llength $at] times, expected once"
+    }
+    set n "($num)"
+    set re "^model:\\s+b(\[01\])\\s+$n\\s+$n\\s+$n\\s+$n\\s+$n\\s+$n\\s+$n\$"
+    set rows {}
+    foreach l [lrange $lines [expr {[lindex $at 0] + 1}] end] {
+        if {[string first "model: " $l] != 0} break
+        if {![regexp $re $l -> b v fm ftr e am atr ae]} { error "$file: garbled line '$l'" }
+        lappend rows [list $b $v $fm $ftr $e $l]
+    }
+    if {[llength $rows] != 22} {
+        error "$file: [llength $rows] lines in the model's table, expected 22 (band 0 then 1, vtune 0.4 to 1.4 V)"
+    }
+    set out [dict create b0 {vt {} err {}} b1 {vt {} err {}}]
+    set emax 0.0
+    set i 0
+    foreach r $rows {
+        lassign $r b v fm ftr e l
+        set wb [expr {$i / 11}]
+        set wv [expr {0.4 + 0.1 * ($i % 11)}]
+        if {$b != $wb || abs($v - $wv) > 1e-6} {
+            error "$file: line [expr {$i + 1}] of the table is band $b, vtune $v V; expected band $wb, vtune [format %.1f $wv] V: '$l'"
+        }
+        if {!($fm > 0 && $ftr > 0)} { error "$file: band $b, vtune $v V: a frequency is not positive: '$l'" }
+        set want [expr {($fm - $ftr) / $ftr * 100.0}]
+        if {abs($e - $want) > 1e-3} {
+            error "$file: band $b, vtune $v V: err $e % is not (f_model - f_tr) / f_tr = [format %+.4f $want] %"
+        }
+        dict with out b$b {
+            lappend vt [expr {double($v)}]
+            lappend err [expr {double($e)}]
+        }
+        set emax [expr {max($emax, abs($e))}]
+        incr i
+    }
+    set fe [numbers $file f_err_pct [line $file $text "f_err_pct = "]]
+    if {[llength $fe] != 1} { error "$file: f_err_pct: [llength $fe] values, expected one" }
+    set fe [lindex $fe 0]
+    if {abs($emax - $fe) > 1e-3} {
+        error "$file: largest |err| of the table [format %.3f $emax] % against f_err_pct = $fe %"
+    }
+    dict set out f_err_pct $fe
+    dict set out max_err $emax
     return $out
 }
 

@@ -1257,10 +1257,16 @@ averages the three steps into one broad curve.
 
 - `make plots` (docs/gen/plots.tcl, gnuplot's pngcairo terminal; the target installs Debian's
   gnuplot-nox when gnuplot is missing) reads one sign-off run folder (SHEET_RUN, default
-  build/signoff/wing_tune) and writes docs/plots/tune_freq.png, tune_kvco.png, phase_noise.png and
-  startup.png (640 x 420, each under 60 kB or the run fails). It prints the run folder and every
-  file each plot read, and fails on a missing corner, file or line. Data and gnuplot scripts go to
-  build/plots/.
+  build/signoff/wing_tune) and writes docs/plots/tune_freq.png, tune_kvco.png, phase_noise.png,
+  startup.png and model.png (640 x 420, each under 60 kB or the run fails). It prints the run folder
+  and every file each plot read, and fails on a missing corner, file or line; the five PNGs replace
+  the ones in docs/plots/ only when all five were made. Data and gnuplot scripts go to build/plots/.
+- model.png: the model's frequency error (f_model - f_tr) / f_tr in % against vtune, both bands,
+  every corner of the limits, from spec/model/CORNER/command.log of the model bench (the 22 table
+  lines after "model: band vtune/V ..." and "f_err_pct = X"), with the specification's limit lines
+  (+-max of the model.f_err_pct row, 1 %). The reader (sheet::model_log) fails unless the table has
+  22 lines, band 0 then 1 at vtune 0.4 to 1.4 V in order, each err equal to its two frequencies'
+  (f_model - f_tr) / f_tr to 1e-3 %, and its largest |err| equal to f_err_pct to 1e-3 %.
 - `make table` (docs/gen/table.tcl) prints the electrical-characteristics table in Markdown from
   spec/values.csv and the [[spec]] rows of signoff/wing_tune.limits.toml and signoff/wing_tune.toml:
   least, tt and greatest over the corners a row ran at (mismatch rows: least, mean, greatest over
@@ -1269,10 +1275,13 @@ averages the three steps into one broad curve.
   spec/table.md does. A row with no value prints "not measured" (the model's row today).
 - `make pushing` runs the tune bench at tt with vdd 1.7 and 1.9 V (both at once, build/pushing/)
   and prints the table below (docs/gen/pushing.tcl).
-- docs/gen/sheet.test: 19 tcltest cases on known answers (the logs' readers, Leeson at 1 MHz, the
-  table's least/tt/greatest and sample mean, pushing in MHz/V and its sign, the start-up envelope
-  and t90 of a known ramped sine) and on missing or garbled inputs. `tclsh docs/gen/sheet.test`:
-  19 passed. It is not under tests/, so `make test` does not run it yet.
+- tests/sheet.test (run by `make test`): 32 tcltest cases on known answers (the logs' readers,
+  Leeson at 1 MHz, the table's least/tt/greatest and sample mean, pushing in MHz/V and its sign, the
+  start-up envelope and t90 of a known ramped sine, the model log's 22 errors with its largest |err|
+  negative in band 0 and, in the other order, positive in band 1) and on missing or garbled inputs
+  (for the model log: f_err_pct 0.002 % or a factor of 2 off the table, no f_err_pct line, no
+  header, a garbled number, 21 lines, a line cut out, a line out of order, an err of the wrong
+  sign; the limit row missing or given twice).
 
 ### The committed plots
 
@@ -1300,6 +1309,16 @@ wt_bias, wt_buf, wt_ind; 2026-12-25), the run of the README's table.
   (1 to 30 uV at the divider's gates) while the bias comes up, reaches 1 mV at 0.829 us (tt) and
   1.038 us (ss_cold), and goes from 1 mV to 90 % in 40 ns at both. t90 is set by the bias's start
   and the growth out of the seed, not by the last build-up.
+
+model.png is not in docs/plots/ yet: the CI run of aab1bd0 has no model bench. It is made with the
+others by `make plots` from a sign-off run holding spec/model/ at all five corners. A trial of the
+generator (2026-12-25): a scratch run folder with the model bench's command.log of its `signoff sim`
+runs at tt, ss_hot and ff_cold (extracted core), spec/tune, pn and main of the CI run of aab1bd0 at
+those corners, and a copy of the limits with those three corners; all five PNGs made, model.png
+39 kB, largest |err| 0.346 % (tt), 0.384 % (ss_hot), 0.319 % (ff_cold), each equal to its
+f_err_pct; all five PNGs byte-identical on a second run. Every error is negative (the model low),
+largest in band 1 at vtune 0.6 to 0.8 V. With the locked limits (five corners) the same folder fails
+on spec/model/ss_cold/command.log, missing, and docs/plots/ is left as it was.
 
 ### Supply pushing (make pushing)
 
