@@ -9,7 +9,8 @@ divider. Supply 1.62 to 1.98 V, -40 to 105 C. Its headline is phase noise at or 
 -108 dBc/Hz at 1 MHz offset. The circuit is hand-written SPICE on the kit's devices; the core
 (wt_core) is drawn in Magic by a short script from the kit's device generators, checked (DRC, LVS)
 and simulated from its extraction in every bench; the bias, the buffer and the inductor models
-stay schematics. The real-number model and the datasheet are not written yet (signoff/pending).
+stay schematics. A real-number SystemVerilog model (model/wing_tune.sv) is fitted per corner from
+block runs of the transistors and judged against them; docs/datasheet.md is the datasheet.
 
 ## Block diagram
 
@@ -36,8 +37,9 @@ the fixture with real sources, the divider's input as the load; standalone.toml 
 outside the sign-off); meas/ (Tcl measurements, each bench's post step); tests/ (tcltest on
 known-answer cases in tests/cases/, planted faults in tests/faults/); signoff/ (the two
 configurations, wing_tune.toml for the whole circuit and core.toml for the drawn core, the
-committed copies of the locked limits, the pending list); docs/ (design notes, review table, the
-layout picture).
+committed copies of the locked limits, the pending list); model/ (the real-number model and its
+testbench); docs/ (datasheet.md, design notes, review table, the layout picture; gen/, the
+generators of the datasheet's plots and table; plots/, the plots they made).
 
 ## Pins
 

@@ -1332,6 +1332,16 @@ stays met with the slip (the model is refitted from the slipped circuit and foll
 the row that catches it. With the untied fit the same drives give v 0.381, 0.724, 1.404 V against
 0.770, 1.194, 1.293: the centres move too, but the untied sections also trade dc against w.
 
+### The tuning path's slow tail on the extracted core (L8, make vtstep)
+
+`make vtstep` (benches/standalone.toml, bench vtstep, tt and ff_cold at once, 51 minutes; extracted
+core, the circuit of commit ccea386, the same as the release's): a 0.1 V step of vtune (0.85 to
+0.95 V, band 0) through 2 kOhm; step_df_mhz -13.87 (tt) and -16.83 MHz (ff_cold); tail_frac
+-0.032 and -0.055 of the step, tail_tau_us 2.55 and 4.64 us. On the schematic (circuit 14262c8)
+the tail was -0.020 (tt) and -0.030 (ff_cold): the drawn core's larger varactor-node capacitance to
+the taps' lines (extracted wiring) puts more charge into the taps per step. The loop sees it as a
+slow pole-zero doublet of 3 to 5.5 % at 35 to 60 kHz. Not changed here; in the datasheet.
+
 ### Failures met in this work, causes and fixes
 
 1. **The first drive frequency from .ac was 3.5 % high**, and a point driven there came out 0.24 %
