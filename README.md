@@ -113,5 +113,8 @@ extraction with the fingers merged: build/merged/wt_core.spice, which both confi
 picture), `make noise-match` (the feedback-ratio sweep), `make gneg` (conductance against
 amplitude), `make drain-cap` (the tank's drain capacitance by device), `make vtstep` (the tuning
 path's slow tail after a vtune step), `make crossings` (each block's shortest bench at the supply
-and temperature crossings), `make pending`. CI (.ci/run) installs what it uses, runs `make test`,
-`make layout extract` and `make signoff`, and prints signoff/pending and its own time.
+and temperature crossings), `make model-lint` (the model through Verilator's lint), `make plots`
+and `make table` (the datasheet's plots and characteristics table from a sign-off run; plots
+installs Debian's gnuplot-nox when gnuplot is missing), `make pushing` (supply pushing at tt),
+`make pending`. CI (.ci/run) installs what it uses (Icarus Verilog and Verilator included), runs
+`make test`, `make layout extract` and `make signoff`, and prints signoff/pending and its own time.

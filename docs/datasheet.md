@@ -106,7 +106,7 @@ Further characteristics (not rows of the specification):
 | power over the corners | 11.73 (ss_cold) | 13.01 | 14.21 (ff_cold) | mW | both bands; the specification holds power at tt only | out, extracted core, run @RUN@ |
 | supply current | | 7.2 | | mA | tt, 1.8 V (power / vdd, iref's share included) | out, run @RUN@ |
 | output common mode | 0.64 | | 1.10 | V | outp, outn DC | wt_buf's own runs (schematic), docs/design-notes.md |
-| band change to settled | | under 0.6 | | us | band 0 to 1 at vtune 1.4 V | main (band switched at 1.5 us, settled by 2.1 us), run @RUN@ |
+| band change to settled | | | 0.6 | us | band 0 to 1 at vtune 1.4 V; an upper bound: the main bench changes band at 1.5 us and finds band 1 steady (amplitude within 5 %, frequency within 0.2 % between its last two 10-period windows) by 2.1 us | main, run @RUN@ |
 
 ## Typical curves
 
@@ -189,13 +189,15 @@ are not drawn in this release (their wire loads are estimates in ip/wing_tune.sp
   worst (ss_hot, row swing_iref90), at 100 uA 709 mV. The reference's noise reaches the tails through
   their 1 MOhm gate filter.
 - **Decoupling.** The top cell holds 9.9 pF of MIM from vdd to vss beside the core for the 2 f0
-  ripple; the benches feed vdd through 0.1 Ohm. Supply pushing is +17 to +30 MHz/V at tt: keep the
-  supply's noise well below 10 uV/rtHz at 1 MHz to stay 10 dB under the phase noise.
+  ripple; the benches feed vdd through 0.1 Ohm. Supply pushing is +17 to +30 MHz/V at tt, so supply
+  noise vn at offset fm adds (K vn)^2 / (2 fm^2) of phase noise: to stay 10 dB under -112.6 dBc/Hz
+  at 1 MHz, keep it under about 35 nV/rtHz there (K = 30 MHz/V). The pn bench's estimate holds the
+  supply quiet.
 - **vtune.** The benches drive vtune through 2 kOhm (the loop filter's resistor); its thermal noise
   is in the phase-noise estimate. After a vtune step, most of the frequency change follows within
   tens of ns, and a small tail follows the varactor bias taps' filters (row above).
 - **Enable and band.** From en rising, the one-shot fast start brings the bias up; 90 % of the swing
-  comes 0.79 to 1.08 us after en. A band change settles within 0.6 us. en low stops everything but
-  leakage.
+  comes 0.79 to 1.08 us after en. A band change is steady within 0.6 us (an upper bound from the
+  main bench). en low stops everything but leakage.
 - **Inductors.** Two 2.1 nH inductors of Q 8 or better at 1.8 GHz, supply ends joined (vt), each
   with 20 fF or less to the substrate per end; their series loss is in every figure here.

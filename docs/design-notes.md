@@ -1335,7 +1335,7 @@ the row that catches it. With the untied fit the same drives give v 0.381, 0.724
 ### The tuning path's slow tail on the extracted core (L8, make vtstep)
 
 `make vtstep` (benches/standalone.toml, bench vtstep, tt and ff_cold at once, 51 minutes; extracted
-core, the circuit of commit ccea386, the same as the release's): a 0.1 V step of vtune (0.85 to
+core, ip/ as at commit 534a046, unchanged in the release): a 0.1 V step of vtune (0.85 to
 0.95 V, band 0) through 2 kOhm; step_df_mhz -13.87 (tt) and -16.83 MHz (ff_cold); tail_frac
 -0.032 and -0.055 of the step, tail_tau_us 2.55 and 4.64 us. On the schematic (circuit 14262c8)
 the tail was -0.020 (tt) and -0.030 (ff_cold): the drawn core's larger varactor-node capacitance to

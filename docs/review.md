@@ -35,7 +35,7 @@ Figures named 'extracted core' are from the wing_tune configuration with wt_core
 | L5 | Tests wrote scratch files into the project's root | tests/noisefig.test wrote garb.txt, nop.txt, sum.txt, unk.txt into the root, and they were committed | the four files deleted; tests/noisefig.test writes with tcltest's makeFile; tests/all.tcl runs each test file with its own -tmpdir and fails a file that leaves anything there; build/ is in .gitignore; .ci/run compares `git status --porcelain` before and after make test and make signoff | fixed: make test passes and leaves the work tree unchanged (.ci/run) |
 | L6 | The crossings were not run | no run at ss 1.98 V -40 C, ff 1.62 V 105 C, or passives opposite the transistors | `make crossings` (benches/standalone.toml, outside signoff/, with the drawn core): bias, gneg, out, tune, main at the four crossings; figures in the design notes, for the first circuit and again for the re-centred, drawn core | run on the drawn core: every block works and every judged row holds, except core_start at ss with res and cap low, 1.62 V, 105 C (0.985 mS against 1.0), mended by the tails at 28x (1.024 mS there, gneg); the other crossing figures are from the 27x tails |
 | L7 | meas/leeson.tcl's header said T = 300 K while each run sets its temperature | a reader takes every pn figure to be at 300 K | the header says 300 K is only the default and that meas/pn.tcl sets SIGNOFF_TEMP; tests/leeson.test leeson-temp-value: 378.15 K against 300.15 K gives +1.00 dB | fixed: make test |
-| L8 | The tuning path had a slow memory | vtune 0.4 -> 1.4 -> 0.4 V: the frequency 80 ns after the return 1100 to 2000 ppm low | benches/vtstep.spice, meas/vtstep.tcl (make vtstep): a 0.1 V step through 2 kOhm, frequency to 10 us, fitted tail size and time constant; tests/vtstep.test; the cause (the step's charge into the vb taps, which then settle through their filters) and the cure (tap filters 250 kOhm with 10 to 22 pF of MOS capacitors, the same corner at half the own noise) in the design notes | fixed on the schematic (circuit 14262c8): tail_frac -0.076 -> -0.020 at tt, -0.113 -> -0.030 at ff_cold; not run on the extracted core (a run takes 20 to 27 min) |
+| L8 | The tuning path had a slow memory | vtune 0.4 -> 1.4 -> 0.4 V: the frequency 80 ns after the return 1100 to 2000 ppm low | benches/vtstep.spice, meas/vtstep.tcl (make vtstep): a 0.1 V step through 2 kOhm, frequency to 10 us, fitted tail size and time constant; tests/vtstep.test; the cause (the step's charge into the vb taps, which then settle through their filters) and the cure (tap filters 250 kOhm with 10 to 22 pF of MOS capacitors, the same corner at half the own noise) in the design notes | reduced, not removed: on the schematic (circuit 14262c8) tail_frac -0.076 -> -0.020 at tt, -0.113 -> -0.030 at ff_cold; on the extracted core (make vtstep, circuit of the release, 51 min) -0.032 at tt (2.55 us), -0.055 at ff_cold (4.64 us); in the datasheet |
 | L9 | Swing and frequency hang on iref | out with iref 90 uA at ss_hot: 382 to 391 mV; the tails' noise current turns into FM through df/dI | benches/out90.spice and the project's row swing_iref90 (signoff/wing_tune.toml, at least 400 mV, every corner); pn: the tails' FM term, df/dI from a run with test sinks beside the tails times the tail's noise current at 1 MHz from .noise, printed in the pn log (tests/pn.test) | met on the extracted core: swing_iref90 586.2 mV worst (ss_hot; tt 769.4, ss_cold 727.6, ff_cold 914.1, ff_hot 786.5); the tails' FM term printed in every pn log |
 | S1 | Capacitance-only extraction cannot see the tank's strap resistance | 0.2 Ohm of strap would cost the phase-noise margin, and a C-only netlist shows none of it | layout/core.tcl sizes the dp and dn metal-5 trunks from its own squares and sheet resistance and prints them (make layout: 52 um wide, 3.22 squares, 0.093 Ohm per side, limit 0.1); the top cell carries 0.151 Ohm in series on dp and dn (trunk plus the route to the inductor) | met: 0.093 Ohm per side printed by make layout; every extracted run includes the 0.151 Ohm |
 | S2 | Two planted faults cannot reach what is simulated | a slip in ip/wt_core.spice is not simulated once the core is extracted; a patch to layout/core.tcl changes nothing without a rebuild | tests/faults/c1_row_swapped.patch (one C1 row strapped to the other half) with build = "make layout", fails = "lvs" in signoff/core.toml; the model's fault goes into a block still simulated from its schematic | layout fault caught: signoff run signoff/core.toml, faults 1 of 1. The model's fault is open (signoff/pending model_fault) |
