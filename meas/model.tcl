@@ -8,7 +8,8 @@
 # Every simulation is a deck written here into SIGNOFF_DIR: a title, the sign-off's header (models,
 # temperature, supply) and netlist (the four leaf cells as the sign-off simulates them: the drawn
 # core's extraction, the others' schematics), then the circuit part of a bench deck with $ROOT set,
-# then a .control section. One ngspice at a time, one thread each.
+# then a .control section. One thread each ngspice; the staircase of step 3 runs beside the fit
+# (two at a time: the sign-off starts this bench late, when the machine has cores to spare).
 #
 # 1. Fit (benches/model_drive.spice), never reading the staircase of step 3:
 #    a. .ac: the small-signal resonance at each fit point, the drives' first frequency;
@@ -70,6 +71,7 @@ namespace eval model {
     variable ncyc 35
     variable nwin 10
     variable ppp 111
+    variable bg {}
 }
 
 proc model::fail {msg} { return -code error -errorcode {MODEL} $msg }
@@ -107,13 +109,29 @@ proc model::deck {name title deckfile body {dropctl 0}} {
 
 # Run DIR/NAME.sp; fail when ngspice fails or writes an error.
 proc model::spice {name} {
+    spice_finish $name [spice_start $name]
+}
+
+# Start ngspice on DIR/NAME.sp in the background (its log DIR/NAME.log); returns the channel.
+proc model::spice_start {name} {
+    variable bg
     set dir [env SIGNOFF_DIR]
-    set log [file join $dir $name.log]
     set here [pwd]
     cd $dir
-    set rc [catch {exec ngspice -b $name.sp > $log 2>@1} msg]
+    set rc [catch {open |[list sh -c "exec ngspice -b $name.sp > $name.log 2>&1"] r} chan]
     cd $here
-    if {$rc} { fail "ngspice $name.sp failed ($msg); see $log" }
+    if {$rc} { fail "ngspice $name.sp could not start ($chan)" }
+    lappend bg $chan
+    return $chan
+}
+
+# Wait for it; fail when ngspice failed or wrote an error. Returns the log's text.
+proc model::spice_finish {name chan} {
+    variable bg
+    set dir [env SIGNOFF_DIR]
+    set log [file join $dir $name.log]
+    set bg [lsearch -all -inline -not -exact $bg $chan]
+    if {[catch {close $chan} msg]} { fail "ngspice $name.sp failed ($msg); see $log" }
     set fh [open $log]
     set text [read $fh]
     close $fh
@@ -121,6 +139,16 @@ proc model::spice {name} {
         if {[regexp $pat $text m]} { fail "ngspice $name.sp: '$m' in $log" }
     }
     return $text
+}
+
+# Stop what still runs in the background (after a failure).
+proc model::stop_all {} {
+    variable bg
+    foreach chan $bg {
+        foreach pid [pid $chan] { catch {exec kill $pid} }
+        catch {close $chan}
+    }
+    set bg {}
 }
 
 proc model::ctl_head {} {
@@ -329,7 +357,8 @@ proc model::enable_measure {file ten} {
 }
 
 # ---- 3. transistors ----------------------------------------------------------------------------
-# The tune bench's staircase, its own run, with the outputs saved too.
+# The tune bench's staircase, its own run, with the outputs saved too: started in the background
+# (it takes as long as the fit, and shares nothing with it); returns the channel.
 proc model::staircase {} {
     variable root
     set dir [env SIGNOFF_DIR]
@@ -348,7 +377,13 @@ proc model::staircase {} {
     foreach f {tune_b0.dat tune_b1.dat tune.par} { file delete [file join $dir $f] }
     # the deck's own .control is kept: it runs both bands and writes tune.par
     deck model_tune "the tune bench's staircase, outputs saved" $tmp {}
-    spice model_tune
+    spice_start model_tune
+}
+
+# Its result, once it has run: {band vtune f amp} at the 22 points.
+proc model::staircase_read {chan} {
+    set dir [env SIGNOFF_DIR]
+    spice_finish model_tune $chan
     set par [wave::read_par [file join $dir tune.par] {t0 tstep nsteps v0 dv}]
     dict with par {}
     set pts {}
@@ -438,6 +473,8 @@ proc model::run {} {
     set corner [env SIGNOFF_CORNER]
     env SIGNOFF_HEADER
     env SIGNOFF_NETLIST
+    # 3 (started first). the transistors' staircase, in the background while the fit runs
+    set stair [staircase]
     # 1. fit
     set pts {}
     foreach b {0 1} { foreach v $fitv { lappend pts [list $b $v] } }
@@ -481,8 +518,8 @@ proc model::run {} {
     # 2. the model in Icarus
     set ms [modelsim::run $pfile [file join $dir icarus]]
     # 3. the transistors
-    set tr [staircase]
     set t90tr [startup]
+    set tr [staircase_read $stair]
     # compare
     lassign [compare [dict get $ms points] $tr] ferr aerr lines
     foreach l $lines { puts stderr "model: $l" }
@@ -498,6 +535,7 @@ proc model::run {} {
 
 if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
     if {[catch {model::run} rc]} {
+        model::stop_all
         puts stderr "model: $rc"
         exit 1
     }

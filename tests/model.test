@@ -309,4 +309,34 @@ test model-staircase-lines {a tune deck without the lines the bench extends fail
     unset ::env(SIGNOFF_DIR) ::env(SIGNOFF_HEADER) ::env(SIGNOFF_NETLIST)
 } -result {1 1}
 
+# ---- ngspice runs ----------------------------------------------------------------------------------
+test model-spice-fails {a deck that ngspice refuses fails the run, in the foreground and the background} -setup {
+    set ::env(SIGNOFF_DIR) [temporaryDirectory]
+} -body {
+    set fh [open [file join [temporaryDirectory] bad.sp] w]
+    puts $fh "* a deck with a missing include\n.include [file join [temporaryDirectory] none.spice]\n.end"
+    close $fh
+    set r1 [catch {model::spice bad} m1]
+    set chan [model::spice_start bad]
+    set r2 [catch {model::spice_finish bad $chan} m2]
+    list $r1 $r2 [string match "*bad.sp*" $m1] [llength $model::bg]
+} -cleanup {
+    file delete [file join [temporaryDirectory] bad.sp] [file join [temporaryDirectory] bad.log]
+    unset ::env(SIGNOFF_DIR)
+} -result {1 1 1 0}
+
+test model-spice-ok {a deck that runs gives its log} -setup {
+    set ::env(SIGNOFF_DIR) [temporaryDirectory]
+} -body {
+    set fh [open [file join [temporaryDirectory] ok.sp] w]
+    puts $fh "* a divider\nv1 a 0 1\nr1 a b 1k\nr2 b 0 1k\n.control\nop\nprint v(b)\n.endc\n.end"
+    close $fh
+    set log [model::spice ok]
+    regexp {v\(b\) = ([0-9.e+-]+)} $log -> vb
+    list [near $vb 0.5 1e-9] [llength $model::bg]
+} -cleanup {
+    file delete [file join [temporaryDirectory] ok.sp] [file join [temporaryDirectory] ok.log]
+    unset ::env(SIGNOFF_DIR)
+} -result {ok 0}
+
 cleanupTests

@@ -18,7 +18,8 @@ block runs of the transistors and judged against them; docs/datasheet.md is the 
  vdd ── Rcm 20 Ohm (wt_core) ── vt ──┬── wt_ind 2.1 nH ── dp ──┐
                                      └── wt_ind 2.1 nH ── dn ──┤
    ┌───────────────────────────────────────────────────────────┴──────────┐
-   │ wt_core: M1, M2 common gate (vg), C1 drain-source, C2 source-source,  │── dp, dn ──> wt_buf ──> outp, outn ──> divider
+   │ wt_core: M1, M2 common gate (vg), C1 drain-source MIM, C2' = the      │
+   │ source node's own C (Cgs, Csb, tail drain; no C2 MIM),                │── dp, dn ──> wt_buf ──> outp, outn ──> divider
    │ 3 varactor sections per half (gate on vtune, vb1..vb3 bias),          │<── vtune (0.4 to 1.4 V)
    │ band bank dp-MIM-switch-MIM-dn (gate bandb, terminals from vbank)     │<── bandb, vbank, vb1..vb3
    └───────────┬──────────────────────────────────────────────┬──────────┘
@@ -58,8 +59,9 @@ All figures: configuration signoff/wing_tune.toml (kind models), source: **extra
 wt_core (layout/core.tcl drawn in Magic, capacitance-only extraction with the parallel fingers
 merged by layout/merge.tcl, with the top cell's route estimates and the straps' series 0.151 Ohm on
 dp, dn) and schematic for wt_bias, wt_buf and wt_ind (not drawn; the sign-off's table therefore
-says "met on the schematic"). Run: the clean-clone CI run of commit aab1bd0 (.ci/run, 1380 s,
-2026-12-25), build/signoff/wing_tune/spec/table.md and values.csv. Worst is over the five corners
+says "met on the schematic"). Run: the clean-clone CI run of commit @RUN@ (.ci/run, @CITIME@ s,
+2026-12-25), build/signoff/wing_tune/spec/table.md and values.csv; the transistor rows' figures
+are the same as in the run of aab1bd0 (the circuit has not changed since). Worst is over the five corners
 (tt; ss_hot 1.62 V 105 C; ss_cold 1.62 V -40 C; ff_cold 1.98 V -40 C; ff_hot 1.98 V 105 C) unless
 the row is at tt only; mismatch rows are 30 fixed-seed samples at tt.
 
@@ -80,13 +82,17 @@ the row is at tt only; mismatch rows are 30 fixed-seed samples at tt.
 | antiphase | out | at most 5 deg | 0.22 deg | ff_cold | met |
 | power | out | at most 14 mW | 13.01 mW | tt | met |
 | swing / antiphase / power under mismatch | out | as above | 846 mV / 0.27 deg / 13.44 mW | tt samples | met |
-| model_agreement | model | at most 1 % | not built | | pending |
+| model_agreement (the real-number model's frequency against the transistors', 22 points: both bands, vtune 0.4 to 1.4 V by 0.1 V) | model | at most 1 % | 0.599 % (0.207 to 0.599 over the corners) | ff_hot | met |
 
 At tt: band 0 1.701 to 1.811 GHz, band 1 1.764 to 1.891 GHz (tune), Kvco negative (frequency
 falls as vtune rises). Stress at 1.98 V (out, ff_cold): every gate, drain and source pair of M1,
 the band switch, the varactors and the followers at most 1.89 V (the switch, ff_hot); M1's drain-to-body junction 2.54 V
-reverse (design notes). The last line of that run is SIGNOFF OPEN: what failed (the model's row,
-the planted Rcm slip that no row catches) is on signoff/pending.
+reverse (design notes). The model (source: model/wing_tune.sv in Icarus with the parameters its
+bench fitted at each corner from the extracted core): amplitude within 2.2 % of the transistors',
+t90 3 to 12 % short (printed, not judged). Planted faults: the bias slip (the buffer's bias diode ten
+times too wide) is caught by swing, the tails' ratio by power; the Rcm slip is caught by no row (a listed miss
+in signoff/pending). The last line of that run is SIGNOFF OPEN: what failed is on signoff/pending.
+The datasheet, with these figures, the curves and the model's use: docs/datasheet.md.
 
 The drawn core (signoff/core.toml, the same run): DRC clean (KLayout's deck and Magic's rules), LVS
 match, area **87906 um2** (302.2 x 290.9 um, wt_core.area_um2); core_start (gneg.g_start_ms at 10 mV

@@ -27,7 +27,7 @@ says otherwise.
 - 13.0 mW at 1.8 V, 27 C; start-up 1.08 us or less from enable.
 - Drawn core 0.088 mm2 (302.2 x 290.9 um), DRC and LVS clean; the inductors stay outside it.
 - A real-number SystemVerilog model (frequency, amplitude, start-up), fitted per corner from the
-  transistors, within 0.4 % of their frequency.
+  transistors, within 0.6 % of their frequency at every corner (limit 1 %).
 
 ## Block diagram
 
@@ -35,7 +35,8 @@ says otherwise.
  vdd ── Rcm 20 Ohm (wt_core) ── vt ──┬── wt_ind 2.1 nH ── dp ──┐
                                      └── wt_ind 2.1 nH ── dn ──┤
    ┌───────────────────────────────────────────────────────────┴──────────┐
-   │ wt_core: M1, M2 common gate (vg), C1 drain-source, C2 source-source,  │── dp, dn ──> wt_buf ──> outp, outn ──> divider
+   │ wt_core: M1, M2 common gate (vg), C1 drain-source MIM, C2' = the      │
+   │ source node's own C (Cgs, Csb, tail drain; no C2 MIM),                │── dp, dn ──> wt_buf ──> outp, outn ──> divider
    │ 3 varactor sections per half (gate on vtune, vb1..vb3 bias),          │<── vtune (0.4 to 1.4 V)
    │ band bank dp-MIM-switch-MIM-dn (gate bandb, terminals from vbank)     │<── bandb, vbank, vb1..vb3
    └───────────┬──────────────────────────────────────────────┬──────────┘
@@ -162,9 +163,10 @@ the same 22 points):
 @MODELTABLE@
 
 What the model leaves out: phase noise, supply and iref dependence (pushing), the tuning path's slow
-tail and the band change's transient, harmonics. Its frequency runs 0.1 to 0.4 % below the
-transistors' (the driven tank resonates slightly below the free-running one; docs/design-notes.md,
-The model's command bench), and its t90 3 to 12 % short of theirs.
+tail and the band change's transient, harmonics. Its frequency runs 0.06 to 0.60 % below the
+transistors' at every point (the driven tank resonates slightly below the free-running one;
+docs/design-notes.md, The model's command bench), its amplitude within 2.2 %, and its t90 3 to
+12 % short of theirs.
 
 ## Layout
 

@@ -1283,8 +1283,10 @@ band 1, 0.7 V (200 periods at 2.5 ps, .ic kick) oscillates at 1.85716 GHz, the s
 same amplitude: the rest presents 0.6 % less capacitance when free. Ruled out: the third harmonic
 (1.6 % of the fundamental free-running; added to the drive at its free-running phase it moves w0 by
 +0.033 %, in phase +-0.017 %), the settling and the step (above), the amplitude (the driven G = 0
-amplitude is within 1 % of the free one; 15 % more amplitude moves C by 0.6 %). Not found; the row
-holds with this gap (0.38 % worst of 1 %).
+amplitude is within 1 % of the free one; 15 % more amplitude moves C by 0.6 %). Not found. Over the
+five corners (the release's CI run, bench model) the model runs 0.06 to 0.60 % low at every one of
+the 110 points, most at ff_hot, band 1, 0.6 V (-0.599 %): the row holds with this gap, 0.4 % from
+its limit.
 
 Runs (signoff sim signoff/wing_tune.toml model --corner C --samples 0, extracted core, commit
 9069a14's circuit):
@@ -1310,11 +1312,34 @@ again in Icarus and compared with the same staircase, scratch script): f_err_pct
 (ss_hot), 0.323 (ff_cold); tied law at tt c0 3.303, cb 0.297, dc 0.237 pF, v 0.576, 0.954, 1.331 V,
 w 0.421 V.
 
-### The planted bias fault and the model (tests/faults/vb_tap.patch)
+### The planted bias fault and the model (tests/faults/vbuf_diode.patch)
 
-The vb2 tap resistor typed a tenth of its value (l=6.673 for 66.73): vb2 near 0.04 V, so the second
-section steps near the first. Runs on a patched copy (signoff sim, tt, extracted core; the model's
-figures from the same drives refitted tied, as above):
+The buffer's bias diode in wt_bias typed w=50 for w=5 (one zero too many): the diode is ten sink
+units, so each follower's sink carries about 60 uA for 0.6 mA, and the followers slew on their
+falling edges into the divider's input. Runs on a patched copy (signoff sim, extracted core; the
+model bench at tt and ss_hot, and the out bench), against the release's CI run (no slip):
+
+| | tt, no slip | tt, slip | ss_hot, no slip | ss_hot, slip |
+|---|---|---|---|---|
+| out: swing at the divider's gates (row swing, at least 400 mV) | 885.9 mV | 411.6 mV | 708.7 mV | 340.0 mV (missed) |
+| out: power | 13.01 mW | 11.14 mW | 11.77 mW | 10.19 mW |
+| model: amplitude law a0, a1 of band 0 (V, V/V) | 0.937, -0.095 | 0.429, -0.018 | 0.767, -0.096 | 0.362, -0.021 |
+| model: amplitude law a0, a1 of band 1 | 1.015, -0.095 | 0.446, -0.016 | 0.870, -0.091 | 0.387, -0.018 |
+| model: output level vcm | 0.862 V | 1.194 V | 0.666 V | 0.976 V |
+| model: band 0 at 0.5 V | 1.7991 GHz | 1.7954 GHz | 1.7298 GHz | 1.7265 GHz |
+| model: f_err_pct / amp_err_pct | 0.349 / 1.47 | 0.342 / 1.70 | 0.383 / 0.39 | 0.379 / 2.31 |
+
+The slip halves the model's amplitude and lifts its output level by 0.3 V (less current, less Vgs in
+the followers); the model follows the slipped circuit, so its own row holds. The swing row catches
+it at ss_hot (and at tt it is 11.6 mV from failing): the sign-off's fault check runs the swing row
+(out bench, every corner) on the patched copy, about 1.5 minutes.
+
+### A vb tap slip against the model (planted and caught; not in CI)
+
+The vb2 tap resistor typed a tenth of its value (l=6.673 for 66.73; a patch that was
+tests/faults/vb_tap.patch): vb2 near 0.04 V, so the second section steps near the first. Runs on a
+patched copy (signoff sim, tt, extracted core; the model's figures from the same drives refitted
+tied, as above):
 
 | at tt | without the slip | with it |
 |---|---|---|
@@ -1327,9 +1352,12 @@ figures from the same drives refitted tied, as above):
 | model: band 1 at 0.4 V | 1.8853 GHz | 1.8619 GHz |
 | model: f_err_pct | 0.349 | 0.584 |
 
-The sign-off's fault check runs the cover_high row (tune at tt) on the patched copy; the model's row
-stays met with the slip (the model is refitted from the slipped circuit and follows it), so it is not
-the row that catches it. With the untied fit the same drives give v 0.381, 0.724, 1.404 V against
+In CI this fault (fails = "spec:cover_high") was caught (the CI run of 846d52b: faults 2 of 3, the
+Rcm slip the listed miss), but the sign-off runs faults after every row, and its tune run at tt
+(386 s) was the last thing CI waited for: that run took 2539 s against the 40 minutes. The model's
+row stays met with the slip (the model is refitted from the slipped circuit and follows it), so it
+is not the row that catches it. CI's bias fault is now the buffer's bias diode (below), caught by
+the out bench (85 s a run). With the untied fit the same drives give v 0.381, 0.724, 1.404 V against
 0.770, 1.194, 1.293: the centres move too, but the untied sections also trade dc against w.
 
 ### The tuning path's slow tail on the extracted core (L8, make vtstep)
@@ -1337,10 +1365,11 @@ the row that catches it. With the untied fit the same drives give v 0.381, 0.724
 `make vtstep` (benches/standalone.toml, bench vtstep, tt and ff_cold at once, 51 minutes; extracted
 core, ip/ as at commit 534a046, unchanged in the release): a 0.1 V step of vtune (0.85 to
 0.95 V, band 0) through 2 kOhm; step_df_mhz -13.87 (tt) and -16.83 MHz (ff_cold); tail_frac
--0.032 and -0.055 of the step, tail_tau_us 2.55 and 4.64 us. On the schematic (circuit 14262c8)
-the tail was -0.020 (tt) and -0.030 (ff_cold): the drawn core's larger varactor-node capacitance to
-the taps' lines (extracted wiring) puts more charge into the taps per step. The loop sees it as a
-slow pole-zero doublet of 3 to 5.5 % at 35 to 60 kHz. Not changed here; in the datasheet.
+-0.032 and -0.055 (the frequency overshoots its settled change by 3.2 and 5.5 % and creeps back),
+tail_tau_us 2.55 and 4.64 us. On the schematic (circuit 14262c8) the tail was -0.020 (tt) and
+-0.030 (ff_cold). Why the drawn core's tail is larger was not run down (the extraction's wiring
+capacitance on the varactor nodes is a likely part). The loop sees it as a slow pole-zero doublet
+of 3 to 5.5 % at 35 to 60 kHz. Not changed here; in the datasheet.
 
 ### Failures met in this work, causes and fixes
 
