@@ -89,8 +89,8 @@ falls as vtune rises). Stress at 1.98 V (out, ff_cold): every gate, drain and so
 the band switch, the varactors and the followers at most 1.89 V (the switch, ff_hot); M1's drain-to-body junction 2.54 V
 reverse (design notes). The model (source: model/wing_tune.sv in Icarus with the parameters its
 bench fitted at each corner from the extracted core): amplitude within 2.2 % of the transistors',
-t90 3 to 12 % short (printed, not judged). Planted faults: the bias slip (the buffer's bias diode ten
-times too wide) is caught by swing, the tails' ratio by power; the Rcm slip is caught by no row (a listed miss
+t90 3 to 12 % short (printed, not judged). Planted faults: the bias slip (the buffer's bias diode a
+tenth of its width) is caught by power, as is the tails' ratio; the Rcm slip is caught by no row (a listed miss
 in signoff/pending). The last line of that run is SIGNOFF OPEN: what failed is on signoff/pending.
 The datasheet, with these figures, the curves and the model's use: docs/datasheet.md.
 

@@ -1249,7 +1249,7 @@ meas/model.tcl is the model's command bench (signoff/wing_tune.toml, bench model
 parameters from block runs of the transistors, runs the model in Icarus, runs the transistors, and
 prints f_err_pct. Every deck is written into the run's folder from $SIGNOFF_HEADER,
 $SIGNOFF_NETLIST (the drawn core's extraction, the other leaves' schematics) and the circuit part of
-a bench deck; one ngspice at a time.
+a bench deck; one thread each, and the transistor staircase runs beside the fit (two at a time).
 
 The fit (S3). A small-signal resonance (.ac) misses the oscillation by 3.5 % at tt here (1.878 GHz
 .ac at band 0, 0.35 V, against 1.811 GHz driven), so the capacitance is taken large-signal. The
@@ -1314,25 +1314,34 @@ w 0.421 V.
 
 ### The planted bias fault and the model (tests/faults/vbuf_diode.patch)
 
-The buffer's bias diode in wt_bias typed w=50 for w=5 (one zero too many): the diode is ten sink
-units, so each follower's sink carries about 60 uA for 0.6 mA, and the followers slew on their
-falling edges into the divider's input. Runs on a patched copy (signoff sim, extracted core; the
-model bench at tt and ss_hot, and the out bench), against the release's CI run (no slip):
+The buffer's bias diode in wt_bias (W=5 L=0.5, one sink unit at 100 uA) typed w=0.5 for w=5: the
+followers' sinks (six units each) then mirror its current sixty times in place of six. Runs on a
+patched copy (signoff sim, tt, extracted core: the out bench and the model bench), against the
+release's CI run (no slip):
 
-| | tt, no slip | tt, slip | ss_hot, no slip | ss_hot, slip |
-|---|---|---|---|---|
-| out: swing at the divider's gates (row swing, at least 400 mV) | 885.9 mV | 411.6 mV | 708.7 mV | 340.0 mV (missed) |
-| out: power | 13.01 mW | 11.14 mW | 11.77 mW | 10.19 mW |
-| model: amplitude law a0, a1 of band 0 (V, V/V) | 0.937, -0.095 | 0.429, -0.018 | 0.767, -0.096 | 0.362, -0.021 |
-| model: amplitude law a0, a1 of band 1 | 1.015, -0.095 | 0.446, -0.016 | 0.870, -0.091 | 0.387, -0.018 |
-| model: output level vcm | 0.862 V | 1.194 V | 0.666 V | 0.976 V |
-| model: band 0 at 0.5 V | 1.7991 GHz | 1.7954 GHz | 1.7298 GHz | 1.7265 GHz |
-| model: f_err_pct / amp_err_pct | 0.349 / 1.47 | 0.342 / 1.70 | 0.383 / 0.39 | 0.379 / 2.31 |
+| at tt | no slip | slip |
+|---|---|---|
+| out: power (row power, at most 14 mW) | 13.01 mW | 26.88 mW (missed) |
+| out: swing at the divider's gates | 885.9 mV | 681.5 mV |
+| model: amplitude law a0, a1 of band 0 (V, V/V) | 0.937, -0.095 | 0.720, -0.076 |
+| model: amplitude law a0, a1 of band 1 | 1.015, -0.095 | 0.782, -0.075 |
+| model: output level vcm | 0.862 V | 0.547 V |
+| model: band 0 at 0.5 V | 1.7991 GHz | 1.7969 GHz |
+| model: f_err_pct / amp_err_pct | 0.349 / 1.47 | 0.344 / 1.74 |
 
-The slip halves the model's amplitude and lifts its output level by 0.3 V (less current, less Vgs in
-the followers); the model follows the slipped circuit, so its own row holds. The swing row catches
-it at ss_hot (and at tt it is 11.6 mV from failing): the sign-off's fault check runs the swing row
-(out bench, every corner) on the patched copy, about 1.5 minutes.
+The slip takes a quarter off the model's amplitude and drops its output level by 0.32 V (the
+followers' larger Vgs at several mA); the model follows the slipped circuit, so its own row holds.
+
+The sign-off's fault check runs the power row (out bench at tt) on the patched copy: one run of
+about 1.5 minutes.
+
+The same diode typed ten times too wide (w=50) was planted first: the sinks carry about 60 uA, the
+followers slew into the divider's input, and the swing falls to 411.6 mV at tt and 340.0 mV at
+ss_hot (swing missed there); the model's amplitude law halves (band 0 a0 0.937 -> 0.429 V at tt,
+0.767 -> 0.362 V at ss_hot) and its output level rises from 0.862 to 1.194 V (tt). Caught in CI (the
+run of 220e93d: faults 2 of 3, the Rcm slip the listed miss), but the swing row runs at every
+corner, the sign-off ran the fault's five out runs two or three at a time after every row (322 s),
+and that CI took 2416 s against the 40 minutes. The power row runs at tt only.
 
 ### A vb tap slip against the model (planted and caught; not in CI)
 
@@ -1356,8 +1365,8 @@ In CI this fault (fails = "spec:cover_high") was caught (the CI run of 846d52b: 
 Rcm slip the listed miss), but the sign-off runs faults after every row, and its tune run at tt
 (386 s) was the last thing CI waited for: that run took 2539 s against the 40 minutes. The model's
 row stays met with the slip (the model is refitted from the slipped circuit and follows it), so it
-is not the row that catches it. CI's bias fault is now the buffer's bias diode (below), caught by
-the out bench (85 s a run). With the untied fit the same drives give v 0.381, 0.724, 1.404 V against
+is not the row that catches it. CI's bias fault is the buffer's bias diode (above), caught by the
+out bench at tt. With the untied fit the same drives give v 0.381, 0.724, 1.404 V against
 0.770, 1.194, 1.293: the centres move too, but the untied sections also trade dc against w.
 
 ### The tuning path's slow tail on the extracted core (L8, make vtstep)
