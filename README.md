@@ -59,7 +59,7 @@ All figures: configuration signoff/wing_tune.toml (kind models), source: **extra
 wt_core (layout/core.tcl drawn in Magic, capacitance-only extraction with the parallel fingers
 merged by layout/merge.tcl, with the top cell's route estimates and the straps' series 0.151 Ohm on
 dp, dn) and schematic for wt_bias, wt_buf and wt_ind (not drawn; the sign-off's table therefore
-says "met on the schematic"). Run: the clean-clone CI run of commit @RUN@ (.ci/run, @CITIME@ s,
+says "met on the schematic"). Run: the clean-clone CI run of commit d5b4529 (.ci/run, 2056 s,
 2026-12-25), build/signoff/wing_tune/spec/table.md and values.csv; the transistor rows' figures
 are the same as in the run of aab1bd0 (the circuit has not changed since). Worst is over the five corners
 (tt; ss_hot 1.62 V 105 C; ss_cold 1.62 V -40 C; ff_cold 1.98 V -40 C; ff_hot 1.98 V 105 C) unless

@@ -1385,6 +1385,14 @@ of 3 to 5.5 % at 35 to 60 kHz. Not changed here; in the datasheet.
 1. **The first drive frequency from .ac was 3.5 % high**, and a point driven there came out 0.24 %
    off its own resonance: the rest's reactance moves with frequency. Fix: rounds that move the
    drive to the last w0 (converged within 0.2 %; 0.068 of that reaches w0).
+2. **CI ran over its 40 minutes** with the model bench: 2539 s (the run of 846d52b). The sign-off
+   starts the benches in the order of the rows, not of the [[bench]] entries (reordering them
+   changed nothing), and model_agreement is the lock's last row, so the five model runs (12.3 min
+   each alone) started 21 minutes in; the faults run after every row, and the vb tap slip's tune run
+   at tt (386 s) came last. Fixes: the bench runs its transistor staircase beside its fit (6.7 min a
+   corner alone); the bias fault moved to a row the out bench judges at tt only (the diode ten times
+   too wide, on swing at every corner, still took 322 s of fault runs, two or three at a time: 2416 s
+   for the run of 220e93d); the release's run is below 40 minutes (README).
 
 ## Datasheet plots and pushing
 

@@ -24,7 +24,7 @@ the make targets named; every figure below is from the schematic (kind models, n
 ## Review of the first circuit (L1 to L9) and of the plan for the drawn core and the model (S1 to S5)
 
 Figures named 'extracted core' are from the wing_tune configuration with wt_core as drawn
-(layout/core.tcl, Magic's extraction with the fingers merged, capacitance only), from the clean-clone CI run of commit aab1bd0 (.ci/run, 1380 s, 2026-12-25; build/signoff/wing_tune/spec/values.csv and the benches' post logs).
+(layout/core.tcl, Magic's extraction with the fingers merged, capacitance only), from the clean-clone CI run of commit d5b4529 (.ci/run, 2056 s, 2026-12-25; build/signoff/wing_tune/spec/values.csv and the benches' post logs); the transistor rows' figures there are those of the run of aab1bd0 (the circuit has not changed since).
 
 | id | finding | failing case | answered by | state |
 |---|---|---|---|---|
@@ -38,7 +38,7 @@ Figures named 'extracted core' are from the wing_tune configuration with wt_core
 | L8 | The tuning path had a slow memory | vtune 0.4 -> 1.4 -> 0.4 V: the frequency 80 ns after the return 1100 to 2000 ppm low | benches/vtstep.spice, meas/vtstep.tcl (make vtstep): a 0.1 V step through 2 kOhm, frequency to 10 us, fitted tail size and time constant; tests/vtstep.test; the cause (the step's charge into the vb taps, which then settle through their filters) and the cure (tap filters 250 kOhm with 10 to 22 pF of MOS capacitors, the same corner at half the own noise) in the design notes | reduced, not removed: on the schematic (circuit 14262c8) tail_frac -0.076 -> -0.020 at tt, -0.113 -> -0.030 at ff_cold; on the extracted core (make vtstep, circuit of the release, 51 min) -0.032 at tt (2.55 us), -0.055 at ff_cold (4.64 us); in the datasheet |
 | L9 | Swing and frequency hang on iref | out with iref 90 uA at ss_hot: 382 to 391 mV; the tails' noise current turns into FM through df/dI | benches/out90.spice and the project's row swing_iref90 (signoff/wing_tune.toml, at least 400 mV, every corner); pn: the tails' FM term, df/dI from a run with test sinks beside the tails times the tail's noise current at 1 MHz from .noise, printed in the pn log (tests/pn.test) | met on the extracted core: swing_iref90 586.2 mV worst (ss_hot; tt 769.4, ss_cold 727.6, ff_cold 914.1, ff_hot 786.5); the tails' FM term printed in every pn log |
 | S1 | Capacitance-only extraction cannot see the tank's strap resistance | 0.2 Ohm of strap would cost the phase-noise margin, and a C-only netlist shows none of it | layout/core.tcl sizes the dp and dn metal-5 trunks from its own squares and sheet resistance and prints them (make layout: 52 um wide, 3.22 squares, 0.093 Ohm per side, limit 0.1); the top cell carries 0.151 Ohm in series on dp and dn (trunk plus the route to the inductor) | met: 0.093 Ohm per side printed by make layout; every extracted run includes the 0.151 Ohm |
-| S2 | Two planted faults cannot reach what is simulated | a slip in ip/wt_core.spice is not simulated once the core is extracted; a patch to layout/core.tcl changes nothing without a rebuild | tests/faults/c1_row_swapped.patch (one C1 row strapped to the other half) with build = "make layout", fails = "lvs" in signoff/core.toml; the model's fault in wt_bias, simulated from its schematic in every bench: tests/faults/vbuf_diode.patch (the buffer's bias diode a tenth of its width), fails = "spec:power" in signoff/wing_tune.toml; with and without it the model's figures in the design notes (The planted bias fault and the model); two more bias slips (the same diode ten times too wide; vb2's tap resistor a tenth) were planted and caught, and left out of CI for its time (design notes) | met: layout fault caught (signoff run signoff/core.toml, faults 1 of 1); the bias fault caught by power (26.9 mW at tt; @S2RUN@); it moves the model's amplitude law and output level (band 0 a0 0.937 -> 0.720 V, vcm 0.862 -> 0.547 V, tt, patched copy, signoff sim); the wide diode moved the amplitude law's a0 from 0.937 to 0.429 V (tt), the vb tap slip the fitted v2 from 0.954 to 0.697 V (tt) |
-| S3 | The model fit from small-signal C misses by twice the limit, and its tanh had the wrong sign | .ac resonance 1.804 GHz against 1.77 GHz oscillating at tt | meas/model.tcl (bench model): the tank driven at its steady amplitude across dp, dn (benches/model_drive.spice, the gneg bench's drive), the large-signal resonance from the fundamental admittance with the inductors taken out, C = 1 / (w0^2 2.1 nH) at vtune 0.35 to 1.45 V (off the judged grid), both bands; the law tanh((vtune - v_i) / w_i) with w_i > 0 (model/wing_tune.sv, meas/model_fit.tcl); tests/model_fit.test (known answers returned; Kvco negative at the 22 grid points; a reversed tanh argument caught), tests/model.test (the drive's admittance and resonance on known answers, the rounds, the comparison), tests/model_sim.test (the model's frequency equals the law within 3e-10) | met: model_agreement at every corner (CI of 6566bac): f_err_pct 0.349 (tt), 0.383 (ss_hot), 0.207 (ss_cold), 0.323 (ff_cold), 0.599 (ff_hot) % against 1 %; the .ac first guess was 3.5 % high at band 0, 0.35 V (tt); Kvco negative at every point of every corner (tune and model) |
-| S4 | CI time may not close with an extracted core | the generators draw one device per finger: 488 MOS in Magic's extraction | layout/merge.tcl (make extract; tests/merge.test) merges the fingers into 10 devices and keeps every capacitor; both configurations sign off on build/merged/wt_core.spice; main at tt timed: 545 s extracted against 424 s schematic | met: CI 1380 s on 8 cores (clean clone, .ci/run, both configurations on the merged extraction), under the 40 minutes |
+| S2 | Two planted faults cannot reach what is simulated | a slip in ip/wt_core.spice is not simulated once the core is extracted; a patch to layout/core.tcl changes nothing without a rebuild | tests/faults/c1_row_swapped.patch (one C1 row strapped to the other half) with build = "make layout", fails = "lvs" in signoff/core.toml; the model's fault in wt_bias, simulated from its schematic in every bench: tests/faults/vbuf_diode.patch (the buffer's bias diode a tenth of its width), fails = "spec:power" in signoff/wing_tune.toml; with and without it the model's figures in the design notes (The planted bias fault and the model); two more bias slips (the same diode ten times too wide; vb2's tap resistor a tenth) were planted and caught, and left out of CI for its time (design notes) | met: layout fault caught (signoff run signoff/core.toml, faults 1 of 1); the bias fault caught by power (26.9 mW at tt; signoff run signoff/wing_tune.toml, CI of d5b4529: faults 2 of 3, the Rcm slip the listed miss); it moves the model's amplitude law and output level (band 0 a0 0.937 -> 0.720 V, vcm 0.862 -> 0.547 V, tt, patched copy, signoff sim); the wide diode moved the amplitude law's a0 from 0.937 to 0.429 V (tt), the vb tap slip the fitted v2 from 0.954 to 0.697 V (tt) |
+| S3 | The model fit from small-signal C misses by twice the limit, and its tanh had the wrong sign | .ac resonance 1.804 GHz against 1.77 GHz oscillating at tt | meas/model.tcl (bench model): the tank driven at its steady amplitude across dp, dn (benches/model_drive.spice, the gneg bench's drive), the large-signal resonance from the fundamental admittance with the inductors taken out, C = 1 / (w0^2 2.1 nH) at vtune 0.35 to 1.45 V (off the judged grid), both bands; the law tanh((vtune - v_i) / w_i) with w_i > 0 (model/wing_tune.sv, meas/model_fit.tcl); tests/model_fit.test (known answers returned; Kvco negative at the 22 grid points; a reversed tanh argument caught), tests/model.test (the drive's admittance and resonance on known answers, the rounds, the comparison), tests/model_sim.test (the model's frequency equals the law within 3e-10) | met: model_agreement at every corner (CI of d5b4529): f_err_pct 0.349 (tt), 0.383 (ss_hot), 0.207 (ss_cold), 0.323 (ff_cold), 0.599 (ff_hot) % against 1 %; the .ac first guess was 3.5 % high at band 0, 0.35 V (tt); Kvco negative at every point of every corner (tune and model) |
+| S4 | CI time may not close with an extracted core | the generators draw one device per finger: 488 MOS in Magic's extraction | layout/merge.tcl (make extract; tests/merge.test) merges the fingers into 10 devices and keeps every capacitor; both configurations sign off on build/merged/wt_core.spice; main at tt timed: 545 s extracted against 424 s schematic | met: CI 2056 s on 8 cores with the model bench (clean clone, .ci/run of d5b4529, both configurations on the merged extraction), under the 40 minutes; the first two runs with the model bench ran over (2539 s, then 2416 s): the fixes in the design notes (The model's command bench, failures) |
 | S5 | The configurations as planned do not run | a core configuration listing wt_core alone fails with "unknown subckt ... wt_ind"; dropping all wire loads loses the routes outside the core | signoff/core.toml lists the four leaves, wt_core with its layout; the top cell keeps the routes to the inductors, the buffer and the tails (C, and series R on dp, dn), each with its geometry | met: signoff run signoff/core.toml runs gneg at every corner; its row shows as on the schematic while wt_ind, wt_bias, wt_buf have no layout (tool: row in signoff/pending) |
