@@ -496,6 +496,18 @@ proc fit::tanh3 {points args} {
     dict create params $p rms_rel $rms max_rel $mx iterations $iters starts [llength $starts] tied $tied
 }
 
+# Adds one row r of a least-squares system with target 1 to its normal equations A x = y:
+# A += r r', y += r (A and y named in the caller).
+proc fit::normal_add {aname yname row} {
+    upvar 1 $aname a $yname y
+    set n [llength $row]
+    for {set i 0} {$i < $n} {incr i} {
+        set ri [lindex $row $i]
+        lset y $i [expr {[lindex $y $i] + $ri}]
+        for {set j 0} {$j < $n} {incr j} { lset a $i $j [expr {[lindex $a $i $j] + $ri * [lindex $row $j]}] }
+    }
+}
+
 # The internal start vector at section centres VT (3) and common width W: c0, cb, dc_i from the
 # least squares of sum ((c0 + cb (1-b) + sum dc_i h_i) / C - 1)^2; a negative dc_i is raised to 1 fF.
 # "" when that system is singular.
@@ -506,11 +518,7 @@ proc fit::linstart {vt w bs vs cs} {
     foreach b $bs v $vs c $cs {
         set row [list [expr {1.0 / $c}] [expr {(1.0 - $b) / $c}]]
         foreach vi $vt { lappend row [expr {(1.0 + tanh(($v - $vi) / $w)) / 2.0 / $c}] }
-        for {set i 0} {$i < $n} {incr i} {
-            set ri [lindex $row $i]
-            lset y $i [expr {[lindex $y $i] + $ri}]
-            for {set j 0} {$j < $n} {incr j} { lset a $i $j [expr {[lindex $a $i $j] + $ri * [lindex $row $j]}] }
-        }
+        normal_add a y $row
     }
     set x [solve $a $y 1e-12]
     if {$x eq ""} { return "" }
@@ -530,11 +538,7 @@ proc fit::linstartt {vt w bs vs cs} {
         set h 0.0
         foreach vi $vt { set h [expr {$h + (1.0 + tanh(($v - $vi) / $w)) / 2.0}] }
         set row [list [expr {1.0 / $c}] [expr {(1.0 - $b) / $c}] [expr {$h / $c}]]
-        for {set i 0} {$i < $n} {incr i} {
-            set ri [lindex $row $i]
-            lset y $i [expr {[lindex $y $i] + $ri}]
-            for {set j 0} {$j < $n} {incr j} { lset a $i $j [expr {[lindex $a $i $j] + $ri * [lindex $row $j]}] }
-        }
+        normal_add a y $row
     }
     set x [solve $a $y 1e-12]
     if {$x eq ""} { return "" }

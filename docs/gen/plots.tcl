@@ -98,19 +98,26 @@ proc plots::read_note {what files} {
     foreach f $files { puts "plots:   [string map [list [dict get $opt run]/ {}] $f]" }
 }
 
+# Each corner's RUN/spec/BENCH/CORNER/FILE through READER: dict corner -> its result; notes which
+# files were read for PLOT (read_note).
+proc plots::read_corners {run bench file reader corners plot} {
+    set logs {}
+    set d {}
+    foreach c $corners {
+        set f [file join $run spec $bench $c $file]
+        lappend logs $f
+        dict set d $c [$reader $f]
+    }
+    read_note $plot $logs
+    return $d
+}
+
 # Frequency and Kvco against vtune, both bands, every corner.
 proc plots::tune {corners} {
     variable opt
     set run [dict get $opt run]
     set work [dict get $opt work]
-    set logs {}
-    set d {}
-    foreach c $corners {
-        set f [file join $run spec tune $c post.log]
-        lappend logs $f
-        dict set d $c [sheet::tune_log $f]
-    }
-    read_note "tune_freq.png, tune_kvco.png" $logs
+    set d [read_corners $run tune post.log sheet::tune_log $corners "tune_freq.png, tune_kvco.png"]
     set pf {}
     set pk {}
     foreach c $corners {
@@ -306,14 +313,7 @@ proc plots::model {corners lim} {
     variable opt
     set run [dict get $opt run]
     set work [dict get $opt work]
-    set logs {}
-    set d {}
-    foreach c $corners {
-        set f [file join $run spec model $c command.log]
-        lappend logs $f
-        dict set d $c [sheet::model_log $f]
-    }
-    read_note "model.png" $logs
+    set d [read_corners $run model command.log sheet::model_log $corners "model.png"]
     set pl {}
     set top $lim
     foreach c $corners {

@@ -1428,9 +1428,11 @@ of 3 to 5.5 % at 35 to 60 kHz. Not changed here; in the datasheet.
 
 ### The committed plots
 
-docs/plots/*.png: made by `make plots SHEET_RUN=/tmp/ci/build/signoff/wing_tune` from the clean-clone
-CI run of commit aab1bd0 (configuration signoff/wing_tune.toml: extracted wt_core, schematic
-wt_bias, wt_buf, wt_ind; 2026-12-25), the run of the README's table.
+docs/plots/*.png: first made by `make plots SHEET_RUN=...` from the clean-clone CI run of commit
+aab1bd0 (configuration signoff/wing_tune.toml: extracted wt_core, schematic wt_bias, wt_buf,
+wt_ind; 2026-12-25), the figures below; the committed PNGs are made again, with model.png, from the
+clean-clone CI run of commit d5b4529 (the run of the README's table; SHEET_RUN set to that clone's
+build/signoff/wing_tune), whose transistor figures are the same as aab1bd0's.
 
 - tune_freq.png, tune_kvco.png: spec/tune/CORNER/post.log, the five corners, both bands; K of each
   0.1 V step at its midpoint. Largest |K| 181 MHz/V (ff_cold, band 1, 0.85 and 0.95 V), smallest
