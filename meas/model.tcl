@@ -98,7 +98,12 @@ proc model::deck {name title deckfile body {dropctl 0}} {
         if {$lc eq ".end"} break
         if {$dropctl && $lc eq ".control"} { set inctl 1; incr nctl; continue }
         if {$inctl} { if {$lc eq ".endc"} { set inctl 0 }; continue }
-        lappend out [string map [list {$ROOT} $root] $line]
+        # $ROOT in the circuit's lines only (a comment keeps its words)
+        if {[string index [string trimleft $line] 0] eq "*"} {
+            lappend out $line
+        } else {
+            lappend out [string map [list {$ROOT} $root] $line]
+        }
     }
     if {$dropctl && $nctl != 1} { fail "$deckfile: expected one .control section, found $nctl" }
     lappend out {*}$body .end

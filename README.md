@@ -51,7 +51,7 @@ generators of the datasheet's plots and table; plots/, the plots they made).
 | en | 1 runs the VCO; 0 leaves leakage only |
 | band | 1 upper band (bank out), 0 lower band (bank in) |
 | vtune | 0.4 to 1.4 V; Kvco is negative (frequency falls as vtune rises) |
-| outp, outn | source-follower outputs, common mode vdd - 0.1 V - Vgs (0.64 to 1.10 V over the corners in the buffer's own runs); the divider AC-couples them |
+| outp, outn | source-follower outputs, common mode vdd - 0.1 V - Vgs (0.64 to 1.08 V over the corners while oscillating: the model bench's drives, run d5b4529, extracted core; datasheet); the divider AC-couples them |
 
 ## Results
 

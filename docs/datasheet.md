@@ -57,7 +57,7 @@ says otherwise.
 | en | input | 1.8 V CMOS | 1 runs the VCO; 0 stops tails, ladder and buffers (leakage only) |
 | band | input | 1.8 V CMOS | 1: upper band (bank out); 0: lower band (bank in) |
 | vtune | input | 0.4 to 1.4 V | tuning voltage; Kvco negative (frequency falls as vtune rises) |
-| outp, outn | output | common mode vdd - 0.1 V - Vgs, 0.64 to 1.10 V over the corners | source-follower outputs, about 0.6 mA each; to be AC-coupled |
+| outp, outn | output | level vdd - 0.1 V - Vgs, 0.64 to 1.08 V over the corners (row below) | source-follower outputs, about 0.6 mA each; to be AC-coupled |
 
 ## Absolute ratings
 
@@ -132,7 +132,7 @@ Further characteristics (not rows of the specification):
 | tuning path's slow tail after a 0.1 V vtune step | the frequency overshoots its settled change (-13.9 MHz at tt) by 3.2 % and creeps back with tau 2.55 us (tt); 5.5 % and 4.64 us (ff_cold, -16.8 MHz) | | | | 0.1 V step through 2 kOhm, frequency to 10 us | `make vtstep`, extracted core, the release's circuit (ip/ unchanged since commit 534a046), 51 min |
 | power over the corners | 11.73 (ss_cold) | 13.01 | 14.21 (ff_cold) | mW | both bands; the specification holds power at tt only | out, extracted core, run d5b4529 |
 | supply current | | 7.2 | | mA | tt, 1.8 V (power / vdd, iref's share included) | out, run d5b4529 |
-| output common mode | 0.64 | | 1.10 | V | outp, outn DC | wt_buf's own runs (schematic), docs/design-notes.md |
+| output level (mean of outp, outn while oscillating) | 0.636 (ss_cold) | 0.862 | 1.084 (ff_hot) | V | band 0 and 1, vtune 0.35 to 1.45 V, mean over the fit's drives | model bench (its drives at the steady amplitude, vcm_v of model.par), extracted core, run d5b4529 |
 | band change to settled | | | 0.6 | us | band 0 to 1 at vtune 1.4 V; an upper bound: the main bench changes band at 1.5 us and finds band 1 steady (amplitude within 5 %, frequency within 0.2 % between its last two 10-period windows) by 2.1 us | main, run d5b4529 |
 
 ## Typical curves
@@ -213,7 +213,7 @@ are not drawn in this release (their wire loads are estimates in ip/wing_tune.sp
 
 ## Application notes
 
-- **Divider coupling.** outp and outn sit at vdd - 0.1 V - Vgs (0.64 to 1.10 V over the corners):
+- **Divider coupling.** outp and outn sit at vdd - 0.1 V - Vgs (0.64 to 1.08 V over the corners):
   AC-couple them. The benches load them with the divider's input: a 1 pF MIM each side (22.2 um
   square) into gates biased at about 1.1 V from the divider's own replica through res_high_po; the
   swing is taken at those gates (0.94 of the tank's swing at tt). A DC-coupled divider would see the
