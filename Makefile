@@ -2,7 +2,7 @@
 #   make test          the measurement scripts' tests (tcltest)
 #   make sim           the main bench at tt through the sign-off: the IP's main job, its figures printed
 #   make signoff       signoff run, whole, on each configuration in signoff/
-#   make noise-match   the feedback-ratio sweep by .noise at tt (table for docs/design-notes.md)
+#   make noise-match   the feedback-ratio sweep by .noise at tt (table for doc/design-notes.md)
 #   make gneg          the core's conductance against drive amplitude, differential and common mode, at tt
 #                      (full sweep; the sign-off's gneg bench runs the 10 mV drives only)
 #   make drain-cap     the tank drain capacitance listed by device at tt (R3)
@@ -10,7 +10,7 @@
 #   make layout        the core drawn in Magic (layout/core.tcl): build/layout/wt_core.mag and .gds
 #   make extract       the drawn core extracted (signoff extract) and its fingers merged (layout/merge.tcl):
 #                      build/merged/wt_core.spice, the netlist both configurations simulate
-#   make picture       docs/wt_core_layout.png from the drawn core's GDS (KLayout's Python; not in CI)
+#   make picture       doc/wt_core_layout.png from the drawn core's GDS (KLayout's Python; not in CI)
 #   make vtstep        the vtune step bench (0.1 V through the loop filter's 2 kOhm, frequency to 10 us):
 #                      the slow tail's size and time constant, at tt and ff_cold (both corners at once,
 #                      about 40 minutes; not in CI)
@@ -35,7 +35,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 test:
 	tclsh tests/all.tcl
 
-sim:
+sim: build/merged/wt_core.spice
 	signoff sim signoff/wing_tune.toml main --corner tt
 
 signoff:
@@ -96,7 +96,7 @@ build/merged/wt_core.spice: build/layout/wt_core.mag ip/wt_core.spice signoff/co
 # The drawn core's picture for the docs, from its GDS by KLayout's Python module ($PYTHON_EXE).
 PYTHON_EXE ?= python3
 picture: build/layout/wt_core.mag layout/picture.py
-	$(PYTHON_EXE) layout/picture.py build/layout/wt_core.gds docs/wt_core_layout.png
+	$(PYTHON_EXE) layout/picture.py build/layout/wt_core.gds doc/wt_core_layout.png
 STANDALONE := benches/standalone.toml
 VTSTEP_CORNERS := tt ff_cold
 CROSS_CORNERS := x_ss_cold_hv x_ff_hot_lv x_ss_rclow x_ff_rchigh
@@ -130,7 +130,7 @@ crossings: build/merged/wt_core.spice
 .PHONY: model-lint
 model-lint:
 	tclsh meas/model_sim.tcl lint
-# The datasheet's generators (docs/gen/): make plots writes docs/plots/*.png from a sign-off run
+# The datasheet's generators (doc/gen/): make plots writes doc/plots/*.png from a sign-off run
 # folder (SHEET_RUN; SHEET_LABEL names the run in each plot), make table prints the electrical-
 # characteristics table (Markdown) from its spec/values.csv (SHEET_SOURCE: the netlists the figures
 # come from; SHEET_COMMIT: the commit the run was made from). plots installs Debian's gnuplot-nox
@@ -147,10 +147,10 @@ PUSH_VDD := 1.7 1.9
 
 plots:
 	@command -v gnuplot >/dev/null || { apt-get update && apt-get install -y gnuplot-nox; }
-	tclsh docs/gen/plots.tcl --run $(SHEET_RUN) --out docs/plots --work build/plots --label "$(SHEET_LABEL)"
+	tclsh doc/gen/plots.tcl --run $(SHEET_RUN) --out doc/plots --work build/plots --label "$(SHEET_LABEL)"
 
 table:
-	@tclsh docs/gen/table.tcl --run $(SHEET_RUN) --source "$(SHEET_SOURCE)" --commit "$(SHEET_COMMIT)"
+	@tclsh doc/gen/table.tcl --run $(SHEET_RUN) --source "$(SHEET_SOURCE)" --commit "$(SHEET_COMMIT)"
 
 pushing: build/merged/wt_core.spice
 	@mkdir -p build/pushing; pids=; for v in $(PUSH_VDD); do \
@@ -159,4 +159,4 @@ pushing: build/merged/wt_core.spice
 	 rc=0; for p in $$pids; do wait $$p || rc=1; done; \
 	 for v in $(PUSH_VDD); do echo "== tune at tt, vdd $$v V (build/pushing/vdd$$v.log)"; cat build/pushing/vdd$$v.log; done; \
 	 test $$rc = 0 || exit 1; \
-	 tclsh docs/gen/pushing.tcl $(addprefix build/pushing/vdd,$(PUSH_VDD))
+	 tclsh doc/gen/pushing.tcl $(addprefix build/pushing/vdd,$(PUSH_VDD))

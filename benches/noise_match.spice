@@ -6,7 +6,7 @@
 * small-signal resonance f0 (Im Y = 0), the ratio n = |v(sp, sn)| / |v(dp, dn)| there and the net
 * conductance Re Y (negative: the core's gain exceeds the tank's loss); .noise at f0 dumps every
 * generator's contribution to v(dp, dn), from which meas/noise_match.tcl takes the noise factor
-* F = total / resonator and prints the table recorded in docs/design-notes.md.
+* F = total / resonator and prints the table recorded in doc/design-notes.md.
 * Run by `make noise-match` (typical corner), not by the sign-off.
 .param dc1w=0.1 dc2w=0.1
 .include $ROOT/ip/wing_tune.spice

@@ -1,6 +1,6 @@
-# picture.py -- draws docs/wt_core_layout.png from the core's GDS (build/layout/wt_core.gds, written
+# picture.py -- draws doc/wt_core_layout.png from the core's GDS (build/layout/wt_core.gds, written
 # by make layout) with KLayout's Python module and the kit's layer colours. Run by `make picture`:
-#   $PYTHON_EXE layout/picture.py build/layout/wt_core.gds docs/wt_core_layout.png
+#   $PYTHON_EXE layout/picture.py build/layout/wt_core.gds doc/wt_core_layout.png
 # The PNG is generated: it carries a caption naming this script and the GDS it was drawn from.
 import os
 import sys

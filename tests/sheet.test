@@ -1,4 +1,4 @@
-# sheet.test -- the datasheet generators' readers and arithmetic (docs/gen/sheet.tcl, table.tcl,
+# sheet.test -- the datasheet generators' readers and arithmetic (doc/gen/sheet.tcl, table.tcl,
 # pushing.tcl, plots.tcl's envelope and the model plot's limit) on known answers, and their failures on
 # missing or garbled input.
 #   tclsh tests/sheet.test ?-tmpdir DIR?   (run by make test)
@@ -6,7 +6,7 @@
 package require tcltest 2.5
 namespace import ::tcltest::*
 eval configure $argv
-set here [file join [file dirname [file dirname [file normalize [info script]]]] docs gen]
+set here [file join [file dirname [file dirname [file normalize [info script]]]] doc gen]
 source [file join $here table.tcl]
 source [file join $here pushing.tcl]
 source [file join $here plots.tcl]

@@ -1,8 +1,8 @@
-# plots.tcl -- generates the datasheet's plots, docs/plots/*.png, from one sign-off run folder.
+# plots.tcl -- generates the datasheet's plots, doc/plots/*.png, from one sign-off run folder.
 #
-#   tclsh docs/gen/plots.tcl ?--run DIR? ?--out DIR? ?--work DIR? ?--label TEXT? ?--limits FILE?
+#   tclsh doc/gen/plots.tcl ?--run DIR? ?--out DIR? ?--work DIR? ?--label TEXT? ?--limits FILE?
 #
-# DIR defaults: --run build/signoff/wing_tune (a run of signoff/wing_tune.toml), --out docs/plots,
+# DIR defaults: --run build/signoff/wing_tune (a run of signoff/wing_tune.toml), --out doc/plots,
 # --work build/plots (the data and gnuplot scripts, not committed); --label names the run in each
 # plot's footer (default: the run folder); --limits gives the corners (default
 # signoff/wing_tune.limits.toml). `make plots` runs it (and installs gnuplot-nox when gnuplot is
@@ -48,7 +48,7 @@ source [file join $root meas leeson.tcl]
 source [file join $root meas main.tcl]
 
 namespace eval plots {
-    variable opt [dict create run build/signoff/wing_tune out docs/plots work build/plots label "" \
+    variable opt [dict create run build/signoff/wing_tune out doc/plots work build/plots label "" \
         limits signoff/wing_tune.limits.toml]
     variable colour {tt "#000000" ss_hot "#c0392b" ss_cold "#2c6fbb" ff_cold "#16a085" ff_hot "#e67e22"}
     variable maxbytes 60000
@@ -351,7 +351,7 @@ proc plots::main {argv} {
     variable opt
     foreach {k v} $argv {
         if {$k ni {--run --out --work --label --limits} || $v eq ""} {
-            error "usage: tclsh docs/gen/plots.tcl ?--run DIR? ?--out DIR? ?--work DIR? ?--label TEXT? ?--limits FILE?"
+            error "usage: tclsh doc/gen/plots.tcl ?--run DIR? ?--out DIR? ?--work DIR? ?--label TEXT? ?--limits FILE?"
         }
         dict set opt [string range $k 2 end] $v
     }

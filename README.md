@@ -10,7 +10,7 @@ divider. Supply 1.62 to 1.98 V, -40 to 105 C. Its headline is phase noise at or 
 (wt_core) is drawn in Magic by a short script from the kit's device generators, checked (DRC, LVS)
 and simulated from its extraction in every bench; the bias, the buffer and the inductor models
 stay schematics. A real-number SystemVerilog model (model/wing_tune.sv) is fitted per corner from
-block runs of the transistors and judged against them; docs/datasheet.md is the datasheet.
+block runs of the transistors and judged against them; doc/datasheet.md is the datasheet.
 
 ## Block diagram
 
@@ -39,7 +39,7 @@ outside the sign-off); meas/ (Tcl measurements, each bench's post step); tests/ 
 known-answer cases in tests/cases/, planted faults in tests/faults/); signoff/ (the two
 configurations, wing_tune.toml for the whole circuit and core.toml for the drawn core, the
 committed copies of the locked limits, the pending list); model/ (the real-number model and its
-testbench); docs/ (datasheet.md, design notes, review table, the layout picture; gen/, the
+testbench); doc/ (datasheet.md, design notes, review table, the layout picture; gen/, the
 generators of the datasheet's plots and table; plots/, the plots they made).
 
 ## Pins
@@ -92,17 +92,17 @@ bench fitted at each corner from the extracted core): amplitude within 2.2 % of 
 t90 3 to 12 % short (printed, not judged). Planted faults: the bias slip (the buffer's bias diode a
 tenth of its width) is caught by power, as is the tails' ratio; the Rcm slip is caught by no row (a listed miss
 in signoff/pending). The last line of that run is SIGNOFF OPEN: what failed is on signoff/pending.
-The datasheet, with these figures, the curves and the model's use: docs/datasheet.md.
+The datasheet, with these figures, the curves and the model's use: doc/datasheet.md.
 
 The drawn core (signoff/core.toml, the same run): DRC clean (KLayout's deck and Magic's rules), LVS
 match, area **87906 um2** (302.2 x 290.9 um, wt_core.area_um2); core_start (gneg.g_start_ms at 10 mV
 drive, at least 1.0 mS) 1.32 mS worst at ss_hot on the extracted core; the planted layout fault (one
 C1 row strapped to the other half) is caught by LVS. Last line SIGNOFF OPEN: core_start shows as on
 the schematic because the inductor model, the bias and the buffer have no layout (a tool row in
-signoff/pending, with the extracted run that stands in). Picture: docs/wt_core_layout.png (made by
+signoff/pending, with the extracted run that stands in). Picture: doc/wt_core_layout.png (made by
 `make picture`, layout/picture.py, from the GDS).
 
-![wt_core as drawn](docs/wt_core_layout.png)
+![wt_core as drawn](doc/wt_core_layout.png)
 
 ## Set-up
 
@@ -110,7 +110,8 @@ The project needs `signoff`, its sign-off tool, installed on the machine (with n
 SKY130 kit under $PDK_ROOT). Only the last line `SIGNOFF PASS` of `signoff run` is signed off;
 `SIGNOFF OPEN` means that what failed is all on signoff/pending.
 
-    make sim     # the main job: the whole circuit from cold, both bands, at tt (signoff sim ... main)
+    make sim     # the main job: draws and extracts the core, then runs the whole circuit from cold,
+                 # both bands, at tt (signoff sim ... main); about 10 minutes on one core
     make test    # the measurement scripts' tests (tclsh tests/all.tcl)
 
 Further targets: `make layout` (the core drawn in Magic: build/layout/), `make extract` (its

@@ -783,7 +783,7 @@ ss_hot) and swing were not run for it.
 ## The core drawn and extracted
 
 layout/core.tcl draws wt_core in Magic from the kit's generators (make layout: build/layout/,
-not committed); docs/wt_core_layout.png is its picture (make picture, layout/picture.py, from the
+not committed); doc/wt_core_layout.png is its picture (make picture, layout/picture.py, from the
 GDS). Area 302.2 x 290.9 um = 87906 um2 (the sign-off's wt_core.area_um2). The dp and dn trunks are
 metal 5, 52 um wide, 167.5 um from the top edge to the farthest tank tap: 3.22 squares, 0.093 Ohm
 per side (limit 0.1 Ohm, S1), 1.9 mV at 20 mA peak, printed by make layout.
@@ -1396,28 +1396,28 @@ of 3 to 5.5 % at 35 to 60 kHz. Not changed here; in the datasheet.
 
 ## Datasheet plots and pushing
 
-### The generators (docs/gen/)
+### The generators (doc/gen/)
 
-- `make plots` (docs/gen/plots.tcl, gnuplot's pngcairo terminal; the target installs Debian's
+- `make plots` (doc/gen/plots.tcl, gnuplot's pngcairo terminal; the target installs Debian's
   gnuplot-nox when gnuplot is missing) reads one sign-off run folder (SHEET_RUN, default
-  build/signoff/wing_tune) and writes docs/plots/tune_freq.png, tune_kvco.png, phase_noise.png,
+  build/signoff/wing_tune) and writes doc/plots/tune_freq.png, tune_kvco.png, phase_noise.png,
   startup.png and model.png (640 x 420, each under 60 kB or the run fails). It prints the run folder
   and every file each plot read, and fails on a missing corner, file or line; the five PNGs replace
-  the ones in docs/plots/ only when all five were made. Data and gnuplot scripts go to build/plots/.
+  the ones in doc/plots/ only when all five were made. Data and gnuplot scripts go to build/plots/.
 - model.png: the model's frequency error (f_model - f_tr) / f_tr in % against vtune, both bands,
   every corner of the limits, from spec/model/CORNER/command.log of the model bench (the 22 table
   lines after "model: band vtune/V ..." and "f_err_pct = X"), with the specification's limit lines
   (+-max of the model.f_err_pct row, 1 %). The reader (sheet::model_log) fails unless the table has
   22 lines, band 0 then 1 at vtune 0.4 to 1.4 V in order, each err equal to its two frequencies'
   (f_model - f_tr) / f_tr to 1e-3 %, and its largest |err| equal to f_err_pct to 1e-3 %.
-- `make table` (docs/gen/table.tcl) prints the electrical-characteristics table in Markdown from
+- `make table` (doc/gen/table.tcl) prints the electrical-characteristics table in Markdown from
   spec/values.csv and the [[spec]] rows of signoff/wing_tune.limits.toml and signoff/wing_tune.toml:
   least, tt and greatest over the corners a row ran at (mismatch rows: least, mean, greatest over
   the samples), unit, limit, where from, source (SHEET_SOURCE), and a line naming the run
   (SHEET_COMMIT). It states figures and limits and does not judge them: the sign-off's
   spec/table.md does. A row with no value prints "not measured" (the model's row today).
 - `make pushing` runs the tune bench at tt with vdd 1.7 and 1.9 V (both at once, build/pushing/)
-  and prints the table below (docs/gen/pushing.tcl).
+  and prints the table below (doc/gen/pushing.tcl).
 - tests/sheet.test (run by `make test`): 32 tcltest cases on known answers (the logs' readers,
   Leeson at 1 MHz, the table's least/tt/greatest and sample mean, pushing in MHz/V and its sign, the
   start-up envelope and t90 of a known ramped sine, the model log's 22 errors with its largest |err|
@@ -1428,7 +1428,7 @@ of 3 to 5.5 % at 35 to 60 kHz. Not changed here; in the datasheet.
 
 ### The committed plots
 
-docs/plots/*.png: first made by `make plots SHEET_RUN=...` from the clean-clone CI run of commit
+doc/plots/*.png: first made by `make plots SHEET_RUN=...` from the clean-clone CI run of commit
 aab1bd0 (configuration signoff/wing_tune.toml: extracted wt_core, schematic wt_bias, wt_buf,
 wt_ind; 2026-12-25), the figures below; the committed PNGs are made again, with model.png, from the
 clean-clone CI run of commit d5b4529 (the run of the README's table; SHEET_RUN set to that clone's
@@ -1455,7 +1455,7 @@ build/signoff/wing_tune), whose transistor figures are the same as aab1bd0's.
   1.038 us (ss_cold), and goes from 1 mV to 90 % in 40 ns at both. t90 is set by the bias's start
   and the growth out of the seed, not by the last build-up.
 
-model.png is not in docs/plots/ yet: the CI run of aab1bd0 has no model bench. It is made with the
+model.png is not in doc/plots/ yet: the CI run of aab1bd0 has no model bench. It is made with the
 others by `make plots` from a sign-off run holding spec/model/ at all five corners. A trial of the
 generator (2026-12-25): a scratch run folder with the model bench's command.log of its `signoff sim`
 runs at tt, ss_hot and ff_cold (extracted core), spec/tune, pn and main of the CI run of aab1bd0 at
@@ -1463,7 +1463,7 @@ those corners, and a copy of the limits with those three corners; all five PNGs 
 39 kB, largest |err| 0.346 % (tt), 0.384 % (ss_hot), 0.319 % (ff_cold), each equal to its
 f_err_pct; all five PNGs byte-identical on a second run. Every error is negative (the model low),
 largest in band 1 at vtune 0.6 to 0.8 V. With the locked limits (five corners) the same folder fails
-on spec/model/ss_cold/command.log, missing, and docs/plots/ is left as it was.
+on spec/model/ss_cold/command.log, missing, and doc/plots/ is left as it was.
 
 ### Supply pushing (make pushing)
 

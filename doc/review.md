@@ -9,7 +9,7 @@ the make targets named; every figure below is from the schematic (kind models, n
 |---|---|---|---|
 | R1 | The common mode is a Colpitts too and starts first | Rcm (20 Ohm res_generic_po, vdd to vt, no decoupling on vt) in ip/wt_core.spice; cm bench, row cm_stable at every corner; `make gneg` common-mode conductance; planted fault tests/faults/rcm_short.patch (Rcm a decade short), aimed at cm_stable | met: cm_stable 31.1 dB worst (ff_cold) over the corners; gneg common mode +34 mS. The planted 2 Ohm Rcm leaves cm_stable at 39.6 dB or more: this core's common mode does not start without Rcm either (listed miss in signoff/pending) |
 | R2 | The varactor window cannot reach the top of vtune | varactor gate on vtune, source and drain tied, AC-coupled, biased from vb1..vb3 (0.05, 0.40, 0.74 V at tt) through res_high_po; tune bench, rows range_band*, kvco_flat_band* at every corner; Kvco is negative (pin table, README) | met: ranges 97.6 / 117.5 MHz worst (ss_hot), Kvco ratio 1.88 worst (ff_cold), every section reachable from 0.4 to 1.4 V |
-| R3 | The drain parasitic budget was half the real one; cover_high fails | drain capacitance by device, `make drain-cap` (.ac of each device at its DC levels), in docs/design-notes.md; tune at tt, row cover_high | met: drain parasitic 0.59 pF per half (budget 0.8); cover_high 1.937 GHz at tt |
+| R3 | The drain parasitic budget was half the real one; cover_high fails | drain capacitance by device, `make drain-cap` (.ac of each device at its DC levels), in doc/design-notes.md; tune at tt, row cover_high | met: drain parasitic 0.59 pF per half (budget 0.8); cover_high 1.937 GHz at tt |
 | R4 | The swing budget assumed hard switching | core 2.5 mA per half, followers with body tied to source (gain 0.93 to 0.95), out bench, row swing at every corner | met: swing 474 mV worst (ss_hot), 590 mV worst under mismatch |
 | R5 | The phase-noise budget rested on a 3 MHz flicker corner and no FM noise | pn bench: F, Q, Ps, the gain devices' flicker corner from .noise, FM of vtune's 2 kOhm and of the vb nodes, each term in its log; M1 at L = 0.5 from the corner; vb resistors 9.6 kOhm | met: -108.6 dBc/Hz worst (ff_cold), terms in each pn log; flicker corner 6.3 MHz at tt, 10.3 MHz at -40 C; stretch -115 missed (-109.6 at tt) |
 | R6 | The band switch is overstressed or half on when off | switch terminals biased from vbank (0 V on, 0.88 V off); out bench writes the largest Vgs, Vgd, Vds of M1 and the switch per run (stress.par, printed by meas/out.tcl); figures at ff_cold in the design notes | open: M1 within 1.55 V; the band switch, on, sees 2.00 V at ff_cold and ff_hot (gate at vdd = 1.98 V), above 1.95 V: signoff/pending ratings_1v98 |
