@@ -54,9 +54,32 @@ build/%/run.sp: benches/%.spice $(LEAVES) ip/wing_tune.spice benches/fixture.spi
 	   for f in $(LEAVES); do echo ".include $(CURDIR)/$$f"; done; \
 	   tail -n +2 $< | sed 's#\$$ROOT#$(CURDIR)#g'; } > $@
 
-noise-match: build/noise_match/run.sp
-	cd build/noise_match && $(NGSPICE) -b run.sp > run.log 2>&1 || { tail -20 run.log; exit 1; }
-	tclsh meas/noise_match.tcl build/noise_match
+# The noise-match sweep on the drawn core's extraction: a copy of the merged netlist whose gain
+# devices (the two lines with w=1000 l=0.75 nf=200) take their width and length from m1w and m1l, areas
+# and perimeters scaled with the width,
+# and whose 8 C1 units (15.6 um MIMs between dp, sp and dn, sn) take their side from c1u (fails unless
+# exactly those lines change); the bench in two parts at once (psel 0, 1), one thread each.
+NM := build/noise_match
+$(NM)/wt_core_m1w.spice: build/merged/wt_core.spice
+	@mkdir -p $(@D)
+	sed -E '/^XM[0-9]+ .* w=1000 l=0.75 nf=200 /{s/ w=1000 l=0.75 / w={m1w} l={m1l} /; s/ ad=([0-9.]+)/ ad={\1*m1w\/1000}/; s/ as=([0-9.]+)/ as={\1*m1w\/1000}/; s/ pd=([0-9.]+)/ pd={\1*(m1w\/200+0.29)\/5.29}/; s/ ps=([0-9.]+)/ ps={\1*(m1w\/200+0.29)\/5.29}/}' $< > $@
+	sed -i -E 's/^(X[0-9]+ (dp sp|dn sn|sp dp|sn dn) sky130_fd_pr__cap_mim_m3_1) l=15\.6 w=15\.6$$/\1 l={c1u} w={c1u}/' $@
+	@test "$$(grep -c 'w={m1w} l={m1l} nf=200 ad={' $@)" = 2 || { echo "noise-match: M1, M2 not found in $<"; rm -f $@; exit 1; }
+	@test "$$(grep -c 'l={c1u} w={c1u}$$' $@)" = 8 || { echo "noise-match: the 8 C1 units not found in $<"; rm -f $@; exit 1; }
+$(NM)/p%.sp: benches/noise_match.spice $(NM)/wt_core_m1w.spice ip/wt_bias.spice ip/wt_buf.spice ip/wt_ind.spice ip/wing_tune.spice benches/fixture.spice benches/divider_load.spice
+	@mkdir -p $(@D)
+	@{ echo "* noise_match part $* at tt, 1.8 V, 27 C, on the extracted core (standalone, written by make)"; \
+	   echo ".lib $(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice tt"; \
+	   echo ".temp 27"; echo ".param vdd=1.8"; \
+	   echo ".include $(CURDIR)/$(NM)/wt_core_m1w.spice"; \
+	   for f in ip/wt_bias.spice ip/wt_buf.spice ip/wt_ind.spice; do echo ".include $(CURDIR)/$$f"; done; \
+	   tail -n +2 $< | sed 's#\$$ROOT#$(CURDIR)#g; s#^\.param m1w=1000 m1l=0.75 c1u=15.6 c2w=0.1 psel=0$$#.param m1w=1000 m1l=0.75 c1u=15.6 c2w=0.1 psel=$*#'; } > $@
+	@grep -q '^\.param .* psel=$*$$' $@ || { echo "noise-match: psel not set in $@"; exit 1; }
+noise-match: $(NM)/p0.sp $(NM)/p1.sp
+	rm -f $(NM)/nm_*
+	cd $(NM) && { $(NGSPICE) -b p0.sp > p0.log 2>&1 & a=$$!; $(NGSPICE) -b p1.sp > p1.log 2>&1 & b=$$!; \
+	  rc=0; wait $$a || rc=1; wait $$b || rc=1; [ $$rc = 0 ] || { tail -20 p0.log p1.log; exit 1; }; }
+	tclsh meas/noise_match.tcl $(NM)
 
 # the full drive sweep (gfull = 1); the sign-off runs the bench with 10 mV drives only
 gneg: build/gneg/run.sp
