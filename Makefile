@@ -8,8 +8,16 @@
 #   make drain-cap     the tank drain capacitance listed by device at tt (R3)
 #   make pending       the list of what is not met or not built yet
 #   make layout        the core drawn in Magic (layout/core.tcl): build/layout/wt_core.mag and .gds
-#   make extract       the drawn core extracted (signoff extract) and its fingers merged (layout/merge.tcl):
-#                      build/merged/wt_core.spice, the netlist both configurations simulate
+#   make extract       the drawn core extracted (signoff extract), its fingers merged and the metal 4 to
+#                      metal 3 capacitance that Magic counts through each MIM's top plate removed
+#                      (layout/merge.tcl, M2): build/merged/wt_core.spice, the netlist both configurations
+#                      simulate; merge.tcl prints what it removed per net pair and in total
+#   make tune-magic    the tune bench at tt on Magic's capacitances as they stand (layout/merge.tcl -magic:
+#                      fingers merged, no MIM plate correction; build/merged_magic/wt_core.spice), through
+#                      signoff sim on a copy of signoff/wing_tune.toml that names that netlist
+#                      (build/merged_magic/wing_tune_magic.toml); run folder build/tune_magic/, log
+#                      build/tune_magic.log; prints f_min_ghz, f_max_ghz, the ranges and the overlap
+#                      (about 10 minutes; not in CI)
 #   make picture       doc/wt_core_layout.png from the drawn core's GDS (KLayout's Python; not in CI)
 #   make vtstep        the vtune step bench (0.1 V through the loop filter's 2 kOhm, frequency to 10 us):
 #                      the slow tail's size and time constant, at tt and ff_cold (both corners at once,
@@ -30,7 +38,7 @@ NGSPICE ?= ngspice
 LEAVES := ip/wt_core.spice ip/wt_bias.spice ip/wt_buf.spice ip/wt_ind.spice
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: test sim signoff noise-match gneg drain-cap pending layout extract picture vtstep crossings
+.PHONY: test sim signoff noise-match gneg drain-cap pending layout extract tune-magic picture vtstep crossings
 
 test:
 	tclsh tests/all.tcl
@@ -91,7 +99,28 @@ build/merged/wt_core.spice: build/layout/wt_core.mag ip/wt_core.spice signoff/co
 	@mkdir -p build/merged
 	grep -v '^extracted = ' signoff/core.toml > build/merged/core_magic.toml
 	signoff extract build/merged/core_magic.toml wt_core > build/merged/extract.log 2>&1 || { tail -20 build/merged/extract.log; exit 1; }
-	tclsh layout/merge.tcl build/extracted/wt_core.spice $@
+	rm -f $@
+	tclsh layout/merge.tcl build/extracted/wt_core.spice $@ > build/merged/merge.log 2>&1 || { cat build/merged/merge.log; exit 1; }
+	@cat build/merged/merge.log
+
+# The same extraction with Magic's capacitances as they stand (no MIM plate correction), and the tune
+# bench at tt on it: the frequency plan held on both counts (M2).
+build/merged_magic/wt_core.spice: build/merged/wt_core.spice layout/merge.tcl
+	@mkdir -p build/merged_magic; rm -f $@
+	tclsh layout/merge.tcl -magic build/extracted/wt_core.spice $@
+build/merged_magic/wing_tune_magic.toml: signoff/wing_tune.toml
+	@mkdir -p build/merged_magic
+	sed 's#^extracted = "build/merged/wt_core.spice"$$#extracted = "build/merged_magic/wt_core.spice"#' $< > $@
+	@test "$$(grep -c '^extracted = "build/merged_magic/wt_core.spice"$$' $@)" = 1 \
+	  || { echo "tune-magic: signoff/wing_tune.toml has no single extracted = \"build/merged/wt_core.spice\" line"; exit 1; }
+tune-magic: build/merged_magic/wt_core.spice build/merged_magic/wing_tune_magic.toml
+	rm -rf build/tune_magic
+	signoff sim build/merged_magic/wing_tune_magic.toml tune --corner tt --samples 0 --out build/tune_magic \
+	  > build/tune_magic.log 2>&1 || { tail -20 build/tune_magic.log; exit 1; }
+	@echo "== tune at tt on Magic's capacitances as they stand (build/merged_magic/wt_core.spice)"
+	@f=build/tune_magic/spec/tune/tt; for k in f_min_ghz f_max_ghz b0_range_mhz b1_range_mhz overlap_mhz; do \
+	   v=$$(cat $$f/run.log $$f/post.log 2>/dev/null | grep -E "^$$k = [^ ]+$$" | tail -1); \
+	   test -n "$$v" || { echo "tune-magic: no $$k in $$f/run.log or post.log"; exit 1; }; echo "$$v"; done
 
 # The drawn core's picture for the docs, from its GDS by KLayout's Python module ($PYTHON_EXE).
 PYTHON_EXE ?= python3

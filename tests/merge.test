@@ -1,4 +1,5 @@
-# merge.test -- layout/merge.tcl: Magic's parallel fingers merged into one MOS per device.
+# merge.test -- layout/merge.tcl: Magic's parallel fingers merged into one MOS per device, and the
+# metal 4 to metal 3 capacitance that Magic counts through each MIM's top plate taken out (M2).
 package require tcltest 2.5
 namespace import ::tcltest::*
 set here [file dirname [file normalize [info script]]]
@@ -73,5 +74,66 @@ test merge-script {as a script: writes the merged file, exit 0; a garbled input 
     file delete $ok $bad
     set r
 } -result {0 1 1 1 1 0}
+
+# the MIM plate correction on a merged case: {text report removed total}
+proc corrected {name} { mim_correct [merged $name] }
+# a capacitor's value in fF from a netlist's text
+proc cap_ff {text name} {
+    foreach l [split $text \n] {
+        set w [regexp -inline -all {\S+} $l]
+        if {[lindex $w 0] eq $name} { return [expr {[lindex $w 3] * 1e15}] }
+    }
+    error "no $name"
+}
+proc near_ff {x want} { expr {abs($x - $want) <= 1e-4 ? "ok" : "got $x fF, want $want fF"} }
+
+test merge-mim-dc {dC of one unit: Magic's lone-unit figures less its count with capm shielding} -body {
+    # 15.6 um: 22173.1 - 1868.28 aF; 10 um: 9487.27 - 1180.42 aF; 15.6 x 10 either way: 12988.25 aF
+    list [near_ff [expr {[mim_dc 15.6 15.6]*1e15}] 20.3048] [near_ff [expr {[mim_dc 10 10]*1e15}] 8.30685] \
+        [near_ff [expr {[mim_dc 15.6 10]*1e15}] 12.98824] [near_ff [expr {[mim_dc 10 15.6]*1e15}] 12.98824] \
+        [mim_dc 0.1 0.1]
+} -result {ok ok ok ok 0.0}
+
+test merge-mim-one {one 15.6 x 10 um unit: 12.988 fF taken from the larger of its plates' two capacitors; the rest kept} -body {
+    lassign [corrected mim_one] t report removed total
+    list [near_ff [cap_ff $t Cw0] 2.01176] [near_ff [cap_ff $t Cw1] 5.0] [near_ff [cap_ff $t Cw2] 40.0] \
+        [near_ff [expr {$removed*1e15}] 12.98824] [near_ff [expr {$total*1e15}] 60.0] \
+        [lmap r $report {lrange $r 0 2}] [near_ff [expr {[lindex $report 0 3]*1e15}] 20.0] \
+        [regexp -line {^X2 vss vss sky130_fd_pr__cap_mim_m3_1 l=15.6 w=15.6$} $t] \
+        [regexp -line {^\* MIM plate correction: 12.99 fF of Magic's 60 fF .* 1 MIM units; 1 with both plates on one net\)$} $t]
+} -result {ok ok ok ok ok {{dp sp 1}} ok 1 1}
+
+test merge-mim-short {a plate pair with less Magic capacitance (10 fF) than its MIM's dC (20.30 fF) fails} -body {
+    list [catch {corrected mim_short} e] [string match "MIM plates dp-sp: Magic gives 10 fF between them, less than the 20.3 fF to remove (1 units)*" $e]
+} -result {1 1}
+
+test merge-mim-half {the correction may take at most half of Magic's capacitance: 20.30 of 35 fF fails, of 41 fF passes} -body {
+    set bad [list [catch {corrected mim_half} e] [string match "*would remove 20.3 fF of Magic's 35 fF wiring capacitance, more than half" $e]]
+    lassign [corrected mim_half_ok] t report removed total
+    list {*}$bad [near_ff [cap_ff $t Cw0] 4.6952] [near_ff [cap_ff $t Cw1] 16.0]
+} -result {1 1 ok ok}
+
+test merge-mim-garbled {a MIM with no w, and a MIM of a kind with no derived correction, fail} -body {
+    list [catch {corrected mim_now} e1] $e1 [catch {corrected mim_m32} e2] [string match "no plate correction derived for sky130_fd_pr__cap_mim_m3_2: X1 dp sp *" $e2]
+} -result {1 {X1 has no w > 0: X1 dp sp sky130_fd_pr__cap_mim_m3_1 l=15.6} 1 1}
+
+test merge-mim-script {as a script: corrects by default and prints per pair and total; -magic keeps Magic's count; a MIM with no capacitance between its plates, or no input, exits 1 and writes nothing} -body {
+    set dir [temporaryDirectory]
+    set c [file join $dir c.spice]; set m [file join $dir m.spice]; set bad [file join $dir bad.spice]
+    set rc1 [catch {exec [info nameofexecutable] $script [file join $cases mim_one.spice] $c} out1]
+    set rc2 [catch {exec [info nameofexecutable] $script -magic [file join $cases mim_one.spice] $m} out2]
+    set tc [viewFile $c]; set tm [viewFile $m]
+    set rc3 [catch {exec [info nameofexecutable] $script [file join $cases apart.spice] $bad} out3]
+    set rc4 [catch {exec [info nameofexecutable] $script [file join $cases nosuch.spice] $bad} out4]
+    set r [list $rc1 [regexp -line {^merge: MIM plates dp +sp +1 units: Magic +20.000 fF, removed +12.988 fF, kept +7.012 fF$} $out1] \
+        [regexp -line {^merge: MIM plate correction removed 12.988 fF of Magic's 60.000 fF wiring capacitance \(21.6 %\)$} $out1] \
+        [near_ff [cap_ff $tc Cw0] 2.01176] \
+        $rc2 [string match "*-magic: Magic's capacitances kept as extracted*" $out2] [near_ff [cap_ff $tm Cw0] 15.0] \
+        [string match "*(-magic: no MIM plate correction)*" $tm] \
+        $rc3 [string match "*MIM plates dp-sp: Magic gives 0 fF*" $out3] $rc4 [string match "merge: *nosuch.spice*" $out4] \
+        [file exists $bad]]
+    file delete $c $m
+    set r
+} -result {0 1 1 ok 0 1 ok 1 1 1 1 1 0}
 
 cleanupTests
