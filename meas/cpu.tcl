@@ -19,8 +19,8 @@
 #       TIMEFILE: "user U sys S real R" (bash's time around `make signoff`, TIMEFORMAT 'user %3U
 #       sys %3S real %3R'): the CPU that make signoff used, all of it (signoff itself, Magic, netgen,
 #       every bench). Each NAME is one configuration's folder under ROOT (build/signoff/NAME); its run
-#       folders are the directories under NAME/spec holding a run.log or run.log.cmd, the bench being
-#       the first name under spec/. Prints a table: bench (NAME/BENCH), runs, CPU s, share % of the
+#       folders are the directories under NAME/spec holding a run.log or a command line that signoff
+#       wrote (*.log.cmd: run.log.cmd, post.log.cmd), the bench being the first name under spec/. Prints a table: bench (NAME/BENCH), runs, CPU s, share % of the
 #       total; the processes under NAME outside spec/, by the folder they work in (NAME/cells/: the
 #       drawn checks' Magic and netgen; the planted faults' runs); the rest of the total not read from
 #       a process (signoff's own work, the kit's .lib, the time lost after last samples); the total.
@@ -149,7 +149,7 @@ proc cpu::runs {root name} {
     while {[llength $todo]} {
         set d [lindex $todo 0]; set todo [lrange $todo 1 end]
         set full [file join $root $d]
-        if {[file exists [file join $full run.log]] || [file exists [file join $full run.log.cmd]]} {
+        if {[file exists [file join $full run.log]] || [llength [glob -nocomplain -directory $full *.log.cmd]]} {
             dict set found $d [lindex [file split $d] 2]
         }
         lappend todo {*}[lmap e [glob -nocomplain -directory $full -types d -tails *] {file join $d $e}]
