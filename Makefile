@@ -18,6 +18,10 @@
 #                      (build/merged_magic/wing_tune_magic.toml); run folder build/tune_magic/, log
 #                      build/tune_magic.log; prints f_min_ghz, f_max_ghz, the ranges and the overlap
 #                      (about 10 minutes; not in CI)
+#   make mim-fit       the MIM plate correction of layout/merge.tcl derived again (layout/mimfit.tcl): one
+#                      cap_mim_m3_1 unit alone at 7 sizes, extracted in Magic with the kit's tech and with
+#                      capm shielding metal 4 from metal 3; prints the fit and checks merge.tcl's constants
+#                      (build/mimfit/; seconds; not in CI)
 #   make picture       doc/wt_core_layout.png from the drawn core's GDS (KLayout's Python; not in CI)
 #   make vtstep        the vtune step bench (0.1 V through the loop filter's 2 kOhm, frequency to 10 us):
 #                      the slow tail's size and time constant, at tt and ff_cold (both corners at once,
@@ -38,7 +42,7 @@ NGSPICE ?= ngspice
 LEAVES := ip/wt_core.spice ip/wt_bias.spice ip/wt_buf.spice ip/wt_ind.spice
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: test sim signoff noise-match gneg drain-cap pending layout extract tune-magic picture vtstep crossings
+.PHONY: test sim signoff noise-match gneg drain-cap pending layout extract tune-magic mim-fit picture vtstep crossings
 
 test:
 	tclsh tests/all.tcl
@@ -121,6 +125,9 @@ tune-magic: build/merged_magic/wt_core.spice build/merged_magic/wing_tune_magic.
 	@f=build/tune_magic/spec/tune/tt; for k in f_min_ghz f_max_ghz b0_range_mhz b1_range_mhz overlap_mhz; do \
 	   v=$$(cat $$f/run.log $$f/post.log 2>/dev/null | grep -E "^$$k = [^ ]+$$" | tail -1); \
 	   test -n "$$v" || { echo "tune-magic: no $$k in $$f/run.log or post.log"; exit 1; }; echo "$$v"; done
+
+mim-fit: layout/mimfit.tcl layout/merge.tcl
+	tclsh layout/mimfit.tcl build/mimfit
 
 # The drawn core's picture for the docs, from its GDS by KLayout's Python module ($PYTHON_EXE).
 PYTHON_EXE ?= python3
