@@ -67,17 +67,19 @@ build/%/run.sp: benches/%.spice $(LEAVES) ip/wing_tune.spice benches/fixture.spi
 	   tail -n +2 $< | sed 's#\$$ROOT#$(CURDIR)#g'; } > $@
 
 # The noise-match sweep on the drawn core's extraction: a copy of the merged netlist whose gain
-# devices (the two lines with w=1000 l=0.75 nf=200) take their width and length from m1w and m1l, areas
-# and perimeters scaled with the width,
-# and whose 8 C1 units (15.6 um MIMs between dp, sp and dn, sn) take their side from c1u (fails unless
+# devices (the two lines with w=1000 nf=200) take their width and length from m1w and m1l, areas and
+# perimeters scaled with the width, whose 8 C1 units (the MIMs between dp, sp and dn, sn) take their
+# side from c1u, and whose C2 MIM between sp and sn, if drawn, takes its side from c2w (fails unless
 # exactly those lines change); the bench in two parts at once (psel 0, 1), one thread each.
 NM := build/noise_match
 $(NM)/wt_core_m1w.spice: build/merged/wt_core.spice
 	@mkdir -p $(@D)
-	sed -E '/^XM[0-9]+ .* w=1000 l=0.75 nf=200 /{s/ w=1000 l=0.75 / w={m1w} l={m1l} /; s/ ad=([0-9.]+)/ ad={\1*m1w\/1000}/; s/ as=([0-9.]+)/ as={\1*m1w\/1000}/; s/ pd=([0-9.]+)/ pd={\1*(m1w\/200+0.29)\/5.29}/; s/ ps=([0-9.]+)/ ps={\1*(m1w\/200+0.29)\/5.29}/}' $< > $@
-	sed -i -E 's/^(X[0-9]+ (dp sp|dn sn|sp dp|sn dn) sky130_fd_pr__cap_mim_m3_1) l=15\.6 w=15\.6$$/\1 l={c1u} w={c1u}/' $@
+	sed -E '/^XM[0-9]+ .* w=1000 l=[0-9.]+ nf=200 /{s/ w=1000 l=[0-9.]+ / w={m1w} l={m1l} /; s/ ad=([0-9.]+)/ ad={\1*m1w\/1000}/; s/ as=([0-9.]+)/ as={\1*m1w\/1000}/; s/ pd=([0-9.]+)/ pd={\1*(m1w\/200+0.29)\/5.29}/; s/ ps=([0-9.]+)/ ps={\1*(m1w\/200+0.29)\/5.29}/}' $< > $@
+	sed -i -E 's/^(X[0-9]+ (dp sp|dn sn|sp dp|sn dn) sky130_fd_pr__cap_mim_m3_1) l=[0-9.]+ w=[0-9.]+$$/\1 l={c1u} w={c1u}/; s/^(X[0-9]+ (sp sn|sn sp) sky130_fd_pr__cap_mim_m3_1) l=[0-9.]+ w=[0-9.]+$$/\1 l={c2w} w={c2w}/' $@
 	@test "$$(grep -c 'w={m1w} l={m1l} nf=200 ad={' $@)" = 2 || { echo "noise-match: M1, M2 not found in $<"; rm -f $@; exit 1; }
 	@test "$$(grep -c 'l={c1u} w={c1u}$$' $@)" = 8 || { echo "noise-match: the 8 C1 units not found in $<"; rm -f $@; exit 1; }
+	@test "$$(grep -c 'l={c2w} w={c2w}$$' $@)" -le 1 || { echo "noise-match: more than one C2 MIM in $<"; rm -f $@; exit 1; }
+	@if grep -q 'l={c2w} w={c2w}$$' $@; then echo "c2" > $(NM)/c2_drawn; else echo "none" > $(NM)/c2_drawn; fi
 $(NM)/p%.sp: benches/noise_match.spice $(NM)/wt_core_m1w.spice ip/wt_bias.spice ip/wt_buf.spice ip/wt_ind.spice ip/wing_tune.spice benches/fixture.spice benches/divider_load.spice
 	@mkdir -p $(@D)
 	@{ echo "* noise_match part $* at tt, 1.8 V, 27 C, on the extracted core (standalone, written by make)"; \
@@ -86,6 +88,8 @@ $(NM)/p%.sp: benches/noise_match.spice $(NM)/wt_core_m1w.spice ip/wt_bias.spice 
 	   echo ".include $(CURDIR)/$(NM)/wt_core_m1w.spice"; \
 	   for f in ip/wt_bias.spice ip/wt_buf.spice ip/wt_ind.spice; do echo ".include $(CURDIR)/$$f"; done; \
 	   tail -n +2 $< | sed 's#\$$ROOT#$(CURDIR)#g; s#^\.param m1w=1000 m1l=0.75 c1u=15.6 c2w=0.1 psel=0$$#.param m1w=1000 m1l=0.75 c1u=15.6 c2w=0.1 psel=$*#'; } > $@
+	@if [ "$$(cat $(NM)/c2_drawn)" = c2 ]; then sed -i 's#^xc2 xdut.sp xdut.sn #* xc2 (the drawn C2 takes c2w) xdut.sp xdut.sn #' $@; \
+	   test "$$(grep -c '^xc2 ' $@)" = 0 || { echo "noise-match: bench xc2 not removed"; exit 1; }; fi
 	@grep -q '^\.param .* psel=$*$$' $@ || { echo "noise-match: psel not set in $@"; exit 1; }
 noise-match: $(NM)/p0.sp $(NM)/p1.sp
 	rm -f $(NM)/nm_*

@@ -1,17 +1,18 @@
 * noise_match: the feedback ratio n = C1 / (C1 + C2') chosen by .noise at constant frequency (Hitko, section 4.2.3)
 *
 * The whole circuit at its bias (en high, band 0, vtune 0.9 V) with the drawn core's extraction
-* (build/merged/wt_core.spice; make noise-match writes a copy whose gain devices M1, M2 take their
-* width and length from the parameters m1w and m1l, junction areas and perimeters scaled with the
-* width, and whose 4 C1 units per half take their side from c1u: k units per half are 4 MIMs of
-* (15.75 sqrt(k / 4) - 0.15) um, the wiring as drawn for 4). C1 and C2' are traded at constant
-* frequency: per point M1's width or length (C2' = 2 C2 + Cgs + Csb + the tail's drain; the kit's
-* nfet_01v8 bins end at 1000 um of total width, so C2' grows by L) and the C1 units per half are
-* set, and a C2 MIM between sp and sn is found (regula falsi on 1/f^2) that puts the
-* small-signal resonance of the tank (.ac, 1 A differential current, Im Y = 0) within 1 MHz of the
-* drawn core's own (point 1, which the deck measures first). A point whose resonance is already
-* below the target with no C2 is printed as out of reach, one not brought within 1 MHz in 12 steps as
-* not found. At the point found:
+* (build/merged/wt_core.spice, the sign-off's netlist; make noise-match writes a copy whose gain
+* devices M1, M2 take their width and length from the parameters m1w and m1l, junction areas and
+* perimeters scaled with the width, whose 4 C1 units per half take their side from c1u (k units per
+* half are 4 MIMs of (15.75 sqrt(k / 4) - 0.15) um) and whose C2 MIM between sp and sn, if drawn,
+* takes its side from c2w; the wiring stays as drawn). C1 and C2' are traded at constant frequency:
+* per point M1's width or length (C2' = 2 C2 + Cgs + Csb + the tail's drain; the kit's nfet_01v8
+* bins end at 1000 um of total width, so C2' grows by L) and the C1 units per half are set, and the
+* C2 MIM between sp and sn is found (regula falsi on 1/f^2) that puts the small-signal resonance of
+* the tank (.ac, 1 A differential current, Im Y = 0) within 1 MHz of that of point 1, the core
+* before the sweep (M1 1000 / 0.75 um, 4 C1 units of 15.6 um, no C2), which the deck measures first.
+* A point whose resonance is already below the target with no C2 is printed as out of reach, one not
+* brought within 1 MHz in 12 steps as not found. At the point found:
 *   - .ac at f0 and f0 +- 0.5 %: n = |v(sp, sn)| / |v(dp, dn)|, the net conductance Re Y (negative:
 *     the core's gain exceeds the tank's loss), |Z|^2 and dB/domega (for Q);
 *   - a transient near steady state (.ic 0.3 V differential on the tank, 45 ns, as the pn bench):

@@ -2,8 +2,9 @@
 *
 * Per half: M1 (M2) common gate, gate on vg (MIM-decoupled here), source on sp (sn) fed by the
 * tail in wt_bias, drain on the tank (dp, dn) through the off-core inductors wt_ind from vt.
-* Feedback divider: C1 drain to source in each half; C2' = Cgs + Csb of M1 + the tail's drain at
-* each source (no C2 MIM between the sources since M1 went to L = 0.75: its Cgs takes that place).
+* Feedback divider: C1 drain to source in each half; C2 a MIM between the sources, C2' = 2 C2 + Cgs +
+* Csb of M1 + the tail's drain at each source; n = C1 / (C1 + C2') chosen by the constant-frequency
+* noise-match sweep on the extracted core (make noise-match, table in the design notes).
 * Tuning: k = 3 MOS varactor sections per half, gate on vtune, source and drain tied and coupled
 * to the drain by a MIM, biased from vb1..vb3 through res_high_po (R2, R5). Kvco is negative.
 * Band bank: dp - MIM - nfet switch - MIM - dn; switch gate on bandb (band = 1: bandb = 0, bank
@@ -28,15 +29,14 @@
 xrcm vdd vt sky130_fd_pr__res_generic_po w=10 l=4.15
 
 * ---- gain devices ------------------------------------------------------------------------
-* W = 1000 um, L = 0.75 um, 200 fingers of 5 um: gm about 42 mS at 2.5 mA (ff_cold, device alone),
-* moderate inversion. L sets the flicker corner that enters the Leeson estimate (R5): the device
-* alone at 2.5 mA, Vds 1.2 V, ff_cold (.noise, build/char, not committed) gives fc 7.5 MHz at
-* L = 0.5 and 4.6 MHz at 0.75 (3.3 MHz at 1.0, gm 38 mS); in the circuit pn reads 10.3 MHz at
-* L = 0.5 and 6.0 MHz at 0.75 (ff_cold), -2.3 dB on the Leeson term. W stays at 1000 um (ngspice
-* bins nfet_01v8 on total W), so gm falls 10 % and Cgs rises from 2.3 to 3.5 pF: that 1.2 pF
-* replaces the C2 MIM (1.22 pF of C2'), which is gone, and the divider and frequency plan stay put
-* (n about 0.43 with C1 at 8 units; about 0.3 with the 4 units below). Drain junction and overlap
-* unchanged (0.48 pF, make drain-cap).
+* W = 1000 um, L = 0.75 um, 200 fingers of 5 um, 2.7 mA a half: moderate inversion. L sets the
+* gain devices' flicker corner, which enters the Leeson estimate (R5): L = 0.5 gave 10.3 MHz in the
+* circuit at ff_cold, 0.75 gave 6.0. The noise-match sweep (make noise-match, extracted core, tt)
+* tried L = 0.8 to 1.2 at constant frequency: 0.8 to 0.9 lower the corner (4.1 -> 3.7 to 3.2 MHz)
+* and gain 0.2 to 0.8 dB of Leeson's term, but cut the start-up margin to 1.45 to 1.56, and at 0.8
+* core_start read 0.909 mS at ss_hot (gneg, against 1.0): L stays 0.75. W stays at 1000 um: the kit's
+* nfet_01v8 bins end there (ngspice bins on total W). Drain junction and overlap 0.48 pF (make
+* drain-cap).
 xm1 dp vg sp vss sky130_fd_pr__nfet_01v8 w=1000 l=0.75 nf=200 ad=145 as=146.45 pd=1058 ps=1068.58
 xm2 dn vg sn vss sky130_fd_pr__nfet_01v8 w=1000 l=0.75 nf=200 ad=145 as=146.45 pd=1058 ps=1068.58
 
@@ -53,25 +53,27 @@ xcg9 vg vss sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6
 xcg10 vg vss sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6
 
 * ---- feedback divider --------------------------------------------------------------------
-* C1 = 4 units = 1.98 pF drain to source per half. Set on the extracted core, not the bare
-* schematic: the layout adds about 0.75 pF per half to the tank (drain wiring to vss, dp-dn and
-* vg, and about 0.2 pF of wiring in parallel with C1), which put the band 8 % low with 8 units
-* (tune tt, extracted: cover_high 1.70 GHz). With 4 units the series C1-C2' falls by about 0.8 pF
-* and the band is centred again (full run, extracted: cover_low 1.700 GHz, 20 MHz inside 1.72;
-* cover_high 1.890 GHz, 9.5 MHz above 1.88); n falls
-* to about 0.3, still on the flat part of the noise-match sweep, and the drain swing grows.
-xc1p1 dp sp sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6
-xc1p2 dp sp sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6
-xc1p3 dp sp sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6
-xc1p4 dp sp sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6
-xc1n1 dn sn sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6
-xc1n2 dn sn sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6
-xc1n3 dn sn sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6
-xc1n4 dn sn sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6
-* C2: no MIM. The source node's own capacitance (Cgs and Csb of M1 at L = 0.75, the tail's drain)
-* is about 5.3 pF, which is C2' by itself: n = C1 / (C1 + C2') about 0.3 with the extracted C1, on the flat part of the
-* noise-match sweep (F 8.1 to 8.5 from n = 0.28 to 0.46, start-up factor 4.0 to 4.1; table in the
-* design notes). The earlier 0.61 pF MIM between the sources, with M1 at L = 0.5, gave n = 0.46.
+* Chosen by the constant-frequency noise-match sweep on the extracted core (make noise-match, tt,
+* band 0, vtune 0.9 V; table in the design notes): C1 and C2' traded with the resonance held; F,
+* swing, flicker corner and start-up margin printed per point. F falls as n rises (11.0 at n = 0.30,
+* 6.3 at 0.46), but at a fixed tail current the swing falls as (1 - n) and Leeson's term with it:
+* flat within 0.3 dB from n = 0.25 to 0.30, 1 to 6 dB worse above 0.34; the start-up margin falls
+* below n = 0.30 (1.70 at 0.30, 1.62 at 0.28, 1.52 at 0.25). Taken: n = 0.28 with a C2 MIM, the
+* least C1 whose margin holds core_start at ss_hot (1.095 mS, gneg, against 1.0; n = 0.26 gave
+* 0.909), Leeson's term -114.21 dBc/Hz (-114.24 with no C2 at n = 0.30).
+* C1 = 4 units of 15.1 um per half (3.75 of the 15.6 um units' area, 1.86 pF): the units keep the
+* array's pitch and its 15.6 um dummies.
+xc1p1 dp sp sky130_fd_pr__cap_mim_m3_1 w=15.1 l=15.1
+xc1p2 dp sp sky130_fd_pr__cap_mim_m3_1 w=15.1 l=15.1
+xc1p3 dp sp sky130_fd_pr__cap_mim_m3_1 w=15.1 l=15.1
+xc1p4 dp sp sky130_fd_pr__cap_mim_m3_1 w=15.1 l=15.1
+xc1n1 dn sn sky130_fd_pr__cap_mim_m3_1 w=15.1 l=15.1
+xc1n2 dn sn sky130_fd_pr__cap_mim_m3_1 w=15.1 l=15.1
+xc1n3 dn sn sky130_fd_pr__cap_mim_m3_1 w=15.1 l=15.1
+xc1n4 dn sn sky130_fd_pr__cap_mim_m3_1 w=15.1 l=15.1
+* C2: one MIM of 10.27 um between the sources (0.22 pF differential, 0.43 pF per half, in the middle
+* of the C1 array's row C): with M1's Cgs and Csb and the tail's drain, C2' about 5.3 pF per half.
+xc21 sp sn sky130_fd_pr__cap_mim_m3_1 w=10.27 l=10.27
 
 * ---- varactors: 3 sections per half --------------------------------------------------------
 * Section: coupling MIM 2 units (0.99 pF) from the drain to vx; nfet_01v8 W = 100 um, L = 0.5 um,

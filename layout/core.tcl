@@ -15,7 +15,8 @@ set NF_M  200    ;# xm1, xm2: nf=200
 set NF_G  20     ;# fingers per group (layout: 10 groups a device, 4 rows)
 set U     15.6   ;# MIM unit w = l: xc1p*, xc1n*, xcv*, xcg*, xct*
 set N_C1  4      ;# xc1p1..xc1p4 (and xc1n1..xc1n4): C1 units per half
-set W_C2  0      ;# no C2 MIM (xc21 removed: M1's Cgs takes its place); the C row is all dummies
+set U_C1  15.1   ;# xc1p1..4, xc1n1..4: w=l=15.1, a C1 unit (placed at the array's pitch like the U units)
+set W_C2  10.27  ;# xc21: w=l=10.27, between sp and sn in the middle of row C (dummies beside it)
 set N_CG  10     ;# xcg1..xcg10: vg decoupling units
 set N_CT  2      ;# xct1, xct2: vtune units
 set N_CV  2      ;# xcvp1a, xcvp1b: coupling units per varactor section
@@ -181,7 +182,7 @@ for {set k 0} {$k <= 6} {incr k} {
         }
         set h [expr {$t eq "P" ? "p" : "n"}]
         set i [incr cnt($h)]
-        lassign [mim xc1$h$i $U $x $y] top str tab
+        lassign [mim xc1$h$i $U_C1 $x $y] top str tab
         # top plate to the row's metal 5 (dp or dn)
         topvia $tab
         # bottom plate: strip down (k = 5, 4) or up (k = 1, 2) to the row's bar in the gap

@@ -73,7 +73,7 @@ proc nm::run {dir} {
     set p [read_parts $dir]
     set npts [dict get $p npts]
     if {$npts < 3} { error "only $npts points" }
-    puts [format "target: the drawn core's small-signal resonance, %.4f GHz (band 0, vtune 0.9 V, tt)" \
+    puts [format "target: the small-signal resonance of point 1 (the core before the sweep), %.4f GHz (band 0, vtune 0.9 V, tt)" \
         [expr {[dict get $p f_target_0] / 1e9}]]
     puts [format "%-3s %6s %5s %4s %7s %8s %8s %6s %6s %7s %7s %6s %6s %5s %8s" \
         k M1_W M1_L C1_u C2_pF f0_GHz fl_GHz n F margin 1/n(1-n) fc_MHz ad_V Q L1M_dBc]
@@ -86,16 +86,16 @@ proc nm::run {dir} {
         set nc1 [dict get $p nc1_$k]
         set m1l [dict get $p m1l_$k]
         if {[dict get $p dead_$k] == 1} {
-            puts [format "%-3d %6.0f %5.2f %4.1f   out of reach: below the target with no C2" $k $m1w $m1l $nc1]
+            puts [format "%-3d %6.0f %5.2f %4.2f   out of reach: below the target with no C2" $k $m1w $m1l $nc1]
             continue
         }
         if {[dict get $p found_$k] != 1} {
-            puts [format "%-3d %6.0f %5.2f %4.1f   not found: no C2 within 1 MHz of the target in 12 steps" $k $m1w $m1l $nc1]
+            puts [format "%-3d %6.0f %5.2f %4.2f   not found: no C2 within 1 MHz of the target in 12 steps" $k $m1w $m1l $nc1]
             continue
         }
         set r [point $dir $p $k $tk]
         dict with r {
-            puts [format "%-3d %6.0f %5.2f %4.1f %7.3f %8.4f %8.4f %6.3f %6.2f %7.2f %7.2f %6.2f %6.3f %5.2f %8.2f" \
+            puts [format "%-3d %6.0f %5.2f %4.2f %7.3f %8.4f %8.4f %6.3f %6.2f %7.2f %7.2f %6.2f %6.3f %5.2f %8.2f" \
                 $k $m1w $m1l $nc1 $c2_pf [expr {$f0 / 1e9}] [expr {$fl / 1e9}] $n $f $margin $sf \
                 [expr {$fc / 1e6}] $ad $q $leeson]
         }
@@ -103,7 +103,7 @@ proc nm::run {dir} {
     }
     if {$best eq ""} { error "no point was reached" }
     dict with best {
-        puts [format "least Leeson term: %.2f dBc/Hz at n = %.3f (point %d: M1 %.0f / %.2f um, %.1f C1 units, C2 %.3f pF; F %.2f)" \
+        puts [format "least Leeson term: %.2f dBc/Hz at n = %.3f (point %d: M1 %.0f / %.2f um, %.2f C1 units, C2 %.3f pF; F %.2f)" \
             $leeson $n $k $m1w $m1l $nc1 $c2_pf $f]
     }
 }
