@@ -8,7 +8,10 @@
 * band switch, the largest |vtune - vx| of the three dp-side varactor sections (gate to channel),
 * the followers' |Vds|, |Vgs|, |Vgd| (dp side: drain on vdd, gate on dp, source on outp) and M1's
 * drain to body (dp to vss, a reverse-biased junction), per run, into stress.par (meas/out.tcl
-* prints the largest).
+* prints the largest). Per run too, for the lowest levels (meas/out.tcl prints the smallest): the
+* buffer sinks' drain-source voltage and its margin over the sink's own saturation voltage (BSIM4
+* vdsat, both sinks, M7), and the lowest level of the six varactor nodes vx (both halves, all three
+* sections: a level below ground forward-biases the varactor's source-drain junction, M4).
 .param bsel=0 vt_v=0.9
 .include $ROOT/ip/wing_tune.spice
 .include $ROOT/benches/divider_load.spice
@@ -25,6 +28,9 @@ vvtx vtx 0 {vt_v}
 .save v(gp) v(gn) i(vsup) i(vsiref) v(iref) v(xdut.dp) v(xdut.dn) v(xdut.vg) v(xdut.sp) v(xdut.sn)
 + v(xdut.bandb) v(xdut.xcore.xbp) v(xdut.xcore.xbn) v(vsx)
 + v(vtune) v(xdut.xcore.vxp1) v(xdut.xcore.vxp2) v(xdut.xcore.vxp3) v(outp) v(vdd)
++ v(xdut.xcore.vxn1) v(xdut.xcore.vxn2) v(xdut.xcore.vxn3)
++ @m.xdut.xbuf.xmsp.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xbuf.xmsp.msky130_fd_pr__nfet_01v8[vdsat]
++ @m.xdut.xbuf.xmsn.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xbuf.xmsn.msky130_fd_pr__nfet_01v8[vdsat]
 .control
 set num_threads=1
 set wr_singlescale
@@ -77,6 +83,21 @@ foreach b 0 1
   echo "fol_vgs_b{$b}_v{$t} $&x8" >> stress.par
   echo "fol_vgd_b{$b}_v{$t} $&x9" >> stress.par
   echo "m1_vdb_b{$b}_v{$t} $&x10" >> stress.par
+  let sdp = @m.xdut.xbuf.xmsp.msky130_fd_pr__nfet_01v8[vds]
+  let sdn = @m.xdut.xbuf.xmsn.msky130_fd_pr__nfet_01v8[vds]
+  let smp = sdp - @m.xdut.xbuf.xmsp.msky130_fd_pr__nfet_01v8[vdsat]
+  let smn = sdn - @m.xdut.xbuf.xmsn.msky130_fd_pr__nfet_01v8[vdsat]
+  let vxl = min(min(min(v(xdut.xcore.vxp1), v(xdut.xcore.vxp2)), min(v(xdut.xcore.vxp3), v(xdut.xcore.vxn1))), min(v(xdut.xcore.vxn2), v(xdut.xcore.vxn3)))
+  meas tran y1 min sdp from=40n to=55n
+  meas tran y2 min sdn from=40n to=55n
+  meas tran y3 min smp from=40n to=55n
+  meas tran y4 min smn from=40n to=55n
+  meas tran y5 min vxl from=40n to=55n
+  let y12 = min(y1, y2)
+  let y34 = min(y3, y4)
+  echo "sink_vds_b{$b}_v{$t} $&y12" >> stress.par
+  echo "sink_margin_b{$b}_v{$t} $&y34" >> stress.par
+  echo "vx_b{$b}_v{$t} $&y5" >> stress.par
   destroy all
  end
 end

@@ -15,6 +15,8 @@ source [file join [file dirname [file normalize [info script]]] wave.tcl]
 namespace eval out {
     variable cases {b0_v04 b0_v09 b0_v14 b1_v04 b1_v09 b1_v14}
     variable stress_keys {m1_vgs m1_vgd m1_vds sw_vgs sw_vgd var_vgx fol_vds fol_vgs fol_vgd m1_vdb}
+    # lowest levels: the buffer sinks' Vds and its margin over their Vdsat (M7), the varactor nodes vx (M4)
+    variable low_keys {sink_vds sink_margin vx}
 }
 
 # One file's columns -> dict amp phase err power (keys of failed quantities absent) and errors.
@@ -47,7 +49,9 @@ proc out::measure {cols par what} {
 }
 
 # Also reads stress.par (per run: m1_vgs_C, m1_vgd_C, m1_vds_C, sw_vgs_C, sw_vgd_C, var_vgx_C, fol_vds_C,
-# fol_vgs_C, fol_vgd_C, m1_vdb_C, volts) and prints each as NAME_max_v, the largest over the runs.
+# fol_vgs_C, fol_vgd_C, m1_vdb_C, volts) and prints each as NAME_max_v, the largest over the runs;
+# and sink_vds_C, sink_margin_C, vx_C (lowest levels in the run, volts, may be negative), printed
+# as NAME_min_v, the smallest over the runs.
 proc out::run {} {
     variable cases
     set dir [wave::dir]
@@ -97,6 +101,13 @@ proc out::run {} {
         foreach q $out::stress_keys {
             set v [lmap c $cases {dict get $sp ${q}_$c}]
             puts "${q}_max_v = [wave::fmt [tcl::mathfunc::max {*}$v]]"
+        }
+        set keys {}
+        foreach q $out::low_keys { foreach c $cases { lappend keys ${q}_$c } }
+        set sp [wave::read_par $sfile $keys]
+        foreach q $out::low_keys {
+            set v [lmap c $cases {dict get $sp ${q}_$c}]
+            puts "${q}_min_v = [wave::fmt [tcl::mathfunc::min {*}$v]]"
         }
     } msg]} {
         lappend err $msg

@@ -250,8 +250,22 @@ proc cases::make_out {} {
         incr i
     }
     lappend st sw_vgd_b0_v04 1.5
+    # lowest levels: sink_vds falls run by run (smallest in the last), sink_margin rises (smallest in
+    # the first), vx is negative with its lowest in b1_v04 (-0.35 V; a pick by magnitude or by the
+    # largest would give -0.20 or -0.15)
+    set i 0
+    foreach name {b0_v04 b0_v09 b0_v14 b1_v04 b1_v09 b1_v14} vx {-0.20 -0.25 -0.30 -0.35 -0.15 -0.22} {
+        lappend st sink_vds_$name [expr {0.30 - 0.02 * $i}] sink_margin_$name [expr {0.05 + 0.01 * $i}] vx_$name $vx
+        incr i
+    }
     set st [dict create {*}$st]
     write_par $here/out_ok/stress.par $st
+    # out_lowgarbled, out_lowmissing: out_ok's out.par and stress.par with one lowest level garbled
+    # (vx_b1_v04 "-0.35x") or missing (sink_margin_b0_v09); no .dat files
+    write_par $here/out_lowgarbled/out.par $out_par
+    write_par $here/out_lowgarbled/stress.par [dict replace $st vx_b1_v04 -0.35x]
+    write_par $here/out_lowmissing/out.par $out_par
+    write_par $here/out_lowmissing/stress.par [dict remove $st sink_margin_b0_v09]
 }
 
 # cm: |delta| peaks every quarter period of fr = 2 GHz, at t_after + 0.1 ns + m 0.25 ns; the peaks
