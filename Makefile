@@ -14,6 +14,8 @@
 #   make vtstep        the vtune step bench (0.1 V through the loop filter's 2 kOhm, frequency to 10 us):
 #                      the slow tail's size and time constant, at tt and ff_cold (both corners at once,
 #                      about 40 minutes; not in CI)
+#   make stress        device stress with vtune at vdd - 0.2 V (a charge pump's reach), both bands, at ff_cold
+#                      and ff_hot (both at once, about 1 minute; not in CI): vtune's absolute maximum
 #   make crossings     each block's shortest bench (bias, gneg, out, tune, main) once at the
 #                      specification's range crossings, three runs at a time (about 45 minutes; not in CI)
 # vtstep and crossings run through `signoff sim` on benches/standalone.toml (outside signoff/, so that
@@ -30,7 +32,7 @@ NGSPICE ?= ngspice
 LEAVES := ip/wt_core.spice ip/wt_bias.spice ip/wt_buf.spice ip/wt_ind.spice
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: test sim signoff noise-match gneg drain-cap pending layout extract picture vtstep crossings
+.PHONY: test sim signoff noise-match gneg drain-cap pending layout extract picture vtstep crossings stress
 
 test:
 	tclsh tests/all.tcl
@@ -110,6 +112,19 @@ vtstep: build/merged/wt_core.spice
 	   pids="$$pids $$!"; done; \
 	 rc=0; for p in $$pids; do wait $$p || rc=1; done; \
 	 for c in $(VTSTEP_CORNERS); do echo "== vtstep $$c (build/vtstep/$$c.log)"; cat build/vtstep/$$c.log; done; \
+	 exit $$rc
+
+# device stress with vtune at vdd - 0.2 V (benches/stress.spice), ff_cold and ff_hot at once, each in
+# build/stress/CORNER/ with its log beside it; fails when either run fails
+STRESS_CORNERS := ff_cold ff_hot
+stress: build/merged/wt_core.spice
+	@mkdir -p build/stress; pids=; for c in $(STRESS_CORNERS); do \
+	   signoff sim $(STANDALONE) stress --corner $$c --samples 0 --out build/stress/$$c > build/stress/$$c.log 2>&1 & \
+	   pids="$$pids $$!"; done; \
+	 rc=0; for p in $$pids; do wait $$p || rc=1; done; \
+	 for c in $(STRESS_CORNERS); do echo "== stress $$c (build/stress/$$c.log)"; \
+	   cat build/stress/$$c/spec/stress/$$c/post.log 2>/dev/null | grep -E '^[A-Za-z0-9_]+ = [^ ]+$$'; \
+	   grep -h -E 'rror|FAIL' build/stress/$$c.log; done; \
 	 exit $$rc
 
 # every bench at every crossing, three runs at a time; each run's log in build/crossings/BENCH.CORNER.log;

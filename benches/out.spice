@@ -5,7 +5,7 @@
 * measured by meas/out.tcl over its last 20 cycles (swing at the divider's gates gp, gn, antiphase
 * of gn against gp) and over 40 to 55 ns (power from the supply and the iref pin).
 * Also printed here, for the design notes (R6, L4): the largest |Vgs|, |Vgd|, |Vds| of M1 and of the
-* band switch, the largest |vtune - vx| of the three dp-side varactor sections (gate to channel),
+* band switch, the largest |vtune - vx| of the six varactor sections (gate to channel, both halves),
 * the followers' |Vds|, |Vgs|, |Vgd| (dp side: drain on vdd, gate on dp, source on outp) and M1's
 * drain to body (dp to vss, a reverse-biased junction), per run, into stress.par (meas/out.tcl
 * prints the largest). Per run too, for the lowest levels (meas/out.tcl prints the smallest): the
@@ -63,7 +63,9 @@ foreach b 0 1
   meas tran x3 max a3 from=40n to=55n
   meas tran x4 max a4 from=40n to=55n
   meas tran x5 max a5 from=40n to=55n
-  let a6 = max(max(abs(v(vtune) - v(xdut.xcore.vxp1)), abs(v(vtune) - v(xdut.xcore.vxp2))), abs(v(vtune) - v(xdut.xcore.vxp3)))
+  let a6p = max(max(abs(v(vtune) - v(xdut.xcore.vxp1)), abs(v(vtune) - v(xdut.xcore.vxp2))), abs(v(vtune) - v(xdut.xcore.vxp3)))
+  let a6n = max(max(abs(v(vtune) - v(xdut.xcore.vxn1)), abs(v(vtune) - v(xdut.xcore.vxn2))), abs(v(vtune) - v(xdut.xcore.vxn3)))
+  let a6 = max(a6p, a6n)
   let a7 = abs(v(vdd) - v(outp))
   let a8 = abs(v(xdut.dp) - v(outp))
   let a9 = abs(v(xdut.dp) - v(vdd))

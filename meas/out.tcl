@@ -91,29 +91,30 @@ proc out::run {} {
     }
     # device stress (R6, L4): stress.par holds, per run, the largest |V| of M1 (gate-source,
     # gate-drain, drain-source, drain-body), of the band switch (gate to each terminal), of the
-    # varactors (gate to vx) and of the followers (drain-source, gate-source, gate-drain); print
-    # the largest of each
-    if {[catch {
-        set sfile [file join $dir stress.par]
-        set keys {}
-        foreach q $out::stress_keys { foreach c $cases { lappend keys ${q}_$c } }
-        set sp [wave::read_par $sfile $keys]
-        foreach q $out::stress_keys {
-            set v [lmap c $cases {dict get $sp ${q}_$c}]
-            puts "${q}_max_v = [wave::fmt [tcl::mathfunc::max {*}$v]]"
-        }
-        set keys {}
-        foreach q $out::low_keys { foreach c $cases { lappend keys ${q}_$c } }
-        set sp [wave::read_par $sfile $keys]
-        foreach q $out::low_keys {
-            set v [lmap c $cases {dict get $sp ${q}_$c}]
-            puts "${q}_min_v = [wave::fmt [tcl::mathfunc::min {*}$v]]"
-        }
-    } msg]} {
+    # varactors (gate to vx) and of the followers (drain-source, gate-source, gate-drain), and the
+    # lowest levels (the sinks' Vds and its margin over Vdsat, vx); print the worst of each
+    if {[catch { stress [file join $dir stress.par] $cases } msg]} {
         lappend err $msg
     }
     foreach e $err { puts stderr "out: $e" }
     expr {[llength $err] > 0}
+}
+
+# The stress print of one stress.par over the runs CASES: each of stress_keys as NAME_max_v (the largest
+# over the runs), each of low_keys as NAME_min_v (the smallest). An error on a missing or garbled file
+# or key, after the figures read so far.
+proc out::stress {sfile cases} {
+    variable stress_keys
+    variable low_keys
+    foreach {qs pick suffix} [list $stress_keys max max $low_keys min min] {
+        set keys {}
+        foreach q $qs { foreach c $cases { lappend keys ${q}_$c } }
+        set sp [wave::read_par $sfile $keys]
+        foreach q $qs {
+            set v [lmap c $cases {dict get $sp ${q}_$c}]
+            puts "${q}_${suffix}_v = [wave::fmt [tcl::mathfunc::$pick {*}$v]]"
+        }
+    }
 }
 
 if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {

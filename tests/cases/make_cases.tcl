@@ -268,6 +268,26 @@ proc cases::make_out {} {
     write_par $here/out_lowmissing/stress.par [dict remove $st sink_margin_b0_v09]
 }
 
+# stress: two runs b0_vhi, b1_vhi; each quantity's worst in b0_vhi for the first half of the keys and
+# in b1_vhi for the rest, so a pick of the first or the last run misses half of them
+proc cases::make_stress {} {
+    variable here
+    set st {runs 2 vtune_b0_vhi 1.7712 vtune_b1_vhi 1.7705}
+    set k 0
+    foreach q {m1_vgs m1_vgd m1_vds sw_vgs sw_vgd var_vgx fol_vds fol_vgs fol_vgd m1_vdb} \
+            base {1.0 1.5 1.8 1.9 1.2 2.1 1.4 0.9 0.5 2.4} {
+        set hi [expr {$k < 5 ? "b0_vhi" : "b1_vhi"}]
+        set lo [expr {$k < 5 ? "b1_vhi" : "b0_vhi"}]
+        lappend st ${q}_$hi $base ${q}_$lo [expr {$base - 0.1}]
+        incr k
+    }
+    lappend st sink_vds_b0_vhi 0.31 sink_vds_b1_vhi 0.33 sink_margin_b0_vhi 0.19 sink_margin_b1_vhi 0.17 \
+        vx_b0_vhi -0.12 vx_b1_vhi -0.26
+    write_par $here/stress_ok/stress.par $st
+    # stress_novtune: stress_ok without b1_vhi's vtune level
+    write_par $here/stress_novtune/stress.par [dict remove $st vtune_b1_vhi]
+}
+
 # cm: |delta| peaks every quarter period of fr = 2 GHz, at t_after + 0.1 ns + m 0.25 ns; the peaks
 # the two windows pick (2.6 ns and 21.1 ns, 18.5 ns apart) differ by 30 dB (band 0) and 36 dB (band 1).
 namespace eval cases {
@@ -636,5 +656,5 @@ proc cases::post {script {case ""} {cwd ""}} {
 }
 
 if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
-    foreach p {make_bad make_sine make_main make_tune make_out make_cm make_pn make_gneg make_vtstep} { cases::$p }
+    foreach p {make_bad make_sine make_main make_tune make_out make_stress make_cm make_pn make_gneg make_vtstep} { cases::$p }
 }
