@@ -15,9 +15,8 @@
 * en = 0 pulls gt, vg and vbuf to vss and the pfet gate lines to vdd: only leakage remains
 * (iref still flows into the reference, about a quarter of it through the filter to the switch).
 *
-* Current from vdd at tt (en = 1): pfet master 25 uA, replica 100 uA, vbuf 100 uA, taps
-* 4 x 12.5 uA = 275 uA by design (270 uA simulated before the tails went to 27x); plus the two
-* tails (2 x 2.8 mA, from the core).
+* Current from vdd at tt (en = 1): pfet master 25 uA, replica 100 uA, vbuf 50 uA, taps
+* 4 x 12.5 uA = 225 uA by design; plus the two tails (2 x 2.8 mA, from the core).
 * MOS capacitors (filters only, no signal): nfet or pfet W=40 L=10 nf=4 (400 um2), gate on the
 * node. nfet in inversion to vss where the node sits at 0.8 V or more (gt, vg: about 2.9 pF each,
 * 7 fF/um2, 3.5 times the MIM's density); pfet in accumulation, gate on the tap and source, drain
@@ -169,13 +168,15 @@ xrs rsp vss vss sky130_fd_pr__res_high_po w=1.41 l=18.3
 xmvg vg enb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmvgr vgr enb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* ---- vbuf: 4 legs (100 uA) into one buffer sink unit, diode-connected (W=5 L=0.5 nf=1):
-* wt_buf's W=30 nf=6 sinks then carry 0.6 mA each.
+* ---- vbuf: 2 legs (50 uA) into a diode-connected nfet W=10 L=0.5 nf=2 (5 um fingers, 5 uA per um):
+* wt_buf's W=90 nf=18 sinks, nine times the diode, then carry 0.45 mA each. Was 4 legs (100 uA) into
+* W=5 nf=1 and W=30 sinks at 0.6 mA (20 uA per um): the sinks' Vdsat then exceeded their lowest
+* Vds (out, margin -0.026 V at ss_cold, -0.065 V at ss_hot), and the 1.2 mA of the two sinks plus
+* this leg took the power to 14.35 mW at tt with iref 110 uA (out110). Quarter the current density
+* gives a Vdsat about half, and 0.35 mA less from vdd: 13.75 mW at 110 uA (out110, tt).
 xpb1 vbuf pg vdd wt_bias_pleg
 xpb2 vbuf pg vdd wt_bias_pleg
-xpb3 vbuf pg vdd wt_bias_pleg
-xpb4 vbuf pg vdd wt_bias_pleg
-xmbd vbuf vbuf vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xmbd vbuf vbuf vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
 * 1 pF MIM holds vbuf against the sinks' drain-gate coupling at 1.8 GHz (1 ns with the diode).
 xcbf vbuf vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 xmbf vbuf enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
