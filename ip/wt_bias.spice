@@ -184,8 +184,18 @@ xmbf vbuf enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd
 * ---- varactor bias taps: one half leg (12.5 uA) into one res_high_po each, so each tap is set
 * by one resistor: V = 12.5 uA x R (moves +-14% with the res corner, as the plan allows).
 xp1 l1 pgt vdd wt_bias_phalf
-xr1 l1 vss vss sky130_fd_pr__res_high_po w=0.69 l=7.37
-* vb1 0.05 V: 4 kOhm
+xr1 l1 vss vss sky130_fd_pr__res_high_po w=0.69 l=32.85
+* vb1 0.20 V: 16 kOhm. Was 0.05 V (4 kOhm): the first section's vx sits at vb1 and swings up to
+* about 0.4 V about it, below ground by up to 0.36 V (out: -0.33 V at ss_cold, -0.36 V at tt with
+* iref 110 uA), past the 0.3 V of forward bias allowed on the varactor's n+ to p-well junction at
+* 105 C, and the gate-to-vx pair reached 2.0 V with vtune at vdd - 0.2 V (stress, ff_cold). vx's
+* swing grows as the section goes deeper into depletion, so the trough rises by only about 0.6 of
+* vb1's step: 0.15 V left -0.318 V at ff_cold (out) and 1.98 V (stress, ff_cold); 0.20 V gives a
+* lowest vx of -0.288 V at ff_cold, -0.22 to -0.23 V at tt, ss_cold and ff_hot, -0.15 V at ss_hot
+* (out), and 1.945 V from gate to vx with vtune at vdd - 0.2 V (stress, ff_cold; 1.90 V at ff_hot).
+* The section's step moves up by about 0.15 V of vtune: ranges grow, f_max rises and the Kvco ratio
+* grows (tune, tt: ranges 110.1 / 126.5 -> 117.3 / 134.5 MHz, f_max 1.8908 -> 1.9001 GHz, ratios
+* 1.57 / 1.55 -> 2.08 / 1.96; the worst over the corners in the design notes).
 xp2 l2 pgt vdd wt_bias_phalf
 xr2 l2 vss vss sky130_fd_pr__res_high_po w=0.69 l=66.73
 * vb2 0.40 V: 32 kOhm

@@ -77,7 +77,8 @@ xc1n4 dn sn sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6
 * Section: coupling MIM 2 units (0.99 pF) from the drain to vx; nfet_01v8 W = 100 um, L = 0.5 um,
 * 10 fingers (Cox W L = 0.42 pF in inversion, about 0.1 pF of overlap in depletion): the series C
 * swings 0.10 to 0.37 pF small-signal (.ac, build/core/cv.sp, tt). Step centre at
-* vtune = vb_i + Vth(vb_i): 0.55, 1.0, 1.4 V for vb_i = 0.05, 0.4, 0.75 V. Bias resistor
+* vtune = vb_i + Vth(vb_i): about 0.7, 1.0, 1.4 V for vb_i = 0.2, 0.4, 0.75 V (vb1 was 0.05 V,
+* centre 0.55 V, until its vx trough passed -0.3 V: wt_bias). Bias resistor
 * res_high_po 0.35 um x 4.9 um = 4.9 kOhm (5 to 20 kOhm planned, R5): its own thermal noise on vx
 * (1.4 pF there, so it passes whole at 1 MHz) is most of the vb FM term: 9.6 kOhm gave 10.7 to
 * 11.7 nV/rtHz on vx at ff_cold, 4.9 kOhm 8.7 to 9.7 (pn, ff_cold), for 0.25 dB of Leeson term
