@@ -8,7 +8,9 @@
 * Seed: the tank's thermal noise, as a seeded random differential current across dp, dn
 * (trrandom repeats run to run): 0.37 uA rms held 100 ps gives 2 sigma^2 ts = 2.7e-23 A^2/Hz,
 * which on the tank (330 Ohm differential, 1.85 pF) is v^2 = S R / 4C = (35 uV)^2, its kT/C.
-* Post: meas/main.tcl prints bands_ok and t90_us from main.dat and main.par.
+* Post: meas/main.tcl prints bands_ok and t90_us from main.dat and main.par; it judges a band steady
+* against the 20 periods that end t_steady = 200 ns before the band's end (a drift of 1 MHz per
+* 100 ns fails there).
 * times also in .control (tran, main.par): keep them in step
 .param t_en=10.05n t_band=1.50005u vt_v=1.4
 .include $ROOT/ip/wing_tune.spice
@@ -29,5 +31,6 @@ wrdata main.dat v(gp) v(gn)
 echo "t_en 10.05e-9" > main.par
 echo "t_band 1.50005e-6" >> main.par
 echo "t_stop 2.1e-6" >> main.par
+echo "t_steady 200e-9" >> main.par
 .endc
 .end

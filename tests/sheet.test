@@ -231,7 +231,7 @@ test envelope-known {per-cycle amplitude and t90 from main.dat} -body {
         lappend rows [format "%.6e %.9f %.9f" $t [expr {1.0 + $v / 2}] [expr {1.0 - $v / 2}]]
     }
     makeFile "time v(gp) v(gn)\n[join $rows \n]" m/main.dat
-    makeFile "t_en 10e-9\nt_band 200e-9\nt_stop 300e-9" m/main.par
+    makeFile "t_en 10e-9\nt_band 200e-9\nt_stop 300e-9\nt_steady 50e-9" m/main.par
     lassign [plots::envelope [file join [temporaryDirectory] m]] t90 a0 envl span
     set last [lindex $envl end]
     set mid [lsearch -inline -glob $envl "0.06*"]
@@ -242,7 +242,7 @@ test envelope-known {per-cycle amplitude and t90 from main.dat} -body {
 test envelope-truncated {a main.dat cut short fails} -body {
     makeDirectory m
     set fh [open [file join [temporaryDirectory] m main.dat] w]; puts -nonewline $fh "time v(gp) v(gn)\n0 1 1\n1e-9 1 1"; close $fh
-    makeFile "t_en 10e-9\nt_band 200e-9\nt_stop 300e-9" m/main.par
+    makeFile "t_en 10e-9\nt_band 200e-9\nt_stop 300e-9\nt_steady 50e-9" m/main.par
     err { plots::envelope [file join [temporaryDirectory] m] }
 } -match glob -result {*main.dat: truncated*} -cleanup { removeFile m/main.dat; removeFile m/main.par; removeDirectory m }
 

@@ -215,14 +215,14 @@ proc plots::envelope {dir} {
     set dat [file join $dir main.dat]
     set parf [file join $dir main.par]
     lassign [wave::read_dat $dat 3] t vgp vgn
-    set par [dict filter [wave::read_par $parf {t_en t_band t_stop}] key t_en t_band t_stop]
+    set par [dict filter [wave::read_par $parf {t_en t_band t_stop t_steady}] key t_en t_band t_stop t_steady]
     set m [main::measure $t $vgp $vgn $par $dat]
     if {[llength [dict get $m errors]]} { error "$dat: [join [dict get $m errors] {; }]" }
     set fig [dict get $m figures]
     if {![dict exists $fig t90_us]} { error "$dat: no t90" }
     dict with par {}
     set vd [lmap p $vgp n $vgn {expr {$p - $n}}]
-    set b0 [main::band $t $vd $t_en $t_band]
+    set b0 [main::band $t $vd $t_en $t_band $t_steady]
     set a0 [dict get $b0 amp]
     set cr [wave::crossings $t $vd 0.0 rise $t_en $t_band]
     if {[llength $cr] < 21} { error "$dat: [llength $cr] rising crossings after the enable edge" }

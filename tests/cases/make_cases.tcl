@@ -154,16 +154,26 @@ proc cases::write_text {file text} {
 # Known-answer cases; each proc writes one folder under tests/cases/.
 namespace eval cases {
     # main: band 0 at 1.80 GHz grows from 0.5 mV with tau = 1 ns to 0.5 V (t90 = 1 ns ln 900),
-    # band 1 at F1 with full amplitude (or growing by GROW per ns when given).
-    variable main_par {t_en 1e-9 t_band 21e-9 t_stop 34e-9}
+    # band 1 at F1 from 41 ns with full amplitude (or growing by GROW per ns when given); steadiness
+    # is judged 15 ns before each band's end (t_steady).
+    variable main_par {t_en 1e-9 t_band 41e-9 t_stop 75e-9 t_steady 15e-9}
 }
 
 proc cases::main_segs {f1 {a1 0.5} {grow 0}} {
     set s [list {1e-9 1.80e9 0.5 0.5e-3 1e-9}]
     if {$grow > 0} {
-        lappend s [list 21e-9 $f1 10.0 [expr {$a1}] [expr {1e-9 / log(1 + $grow)}]]
+        lappend s [list 41e-9 $f1 10.0 [expr {$a1}] [expr {1e-9 / log(1 + $grow)}]]
     } else {
-        lappend s [list 21e-9 $f1 $a1 $a1 0]
+        lappend s [list 41e-9 $f1 $a1 $a1 0]
+    }
+    return $s
+}
+
+# Band 1 drifting: from 41 ns, the frequency moves by DPCT per cent every 5 ns (a staircase).
+proc cases::main_drift {f1 dpct} {
+    set s [list {1e-9 1.80e9 0.5 0.5e-3 1e-9}]
+    for {set k 0} {$k < 7} {incr k} {
+        lappend s [list [expr {41e-9 + 5e-9 * $k}] [expr {$f1 * (1 + $dpct / 100.0 * $k)}] 0.5 0.5 0]
     }
     return $s
 }
@@ -171,16 +181,28 @@ proc cases::main_segs {f1 {a1 0.5} {grow 0}} {
 proc cases::make_main {} {
     variable here
     variable main_par
+    variable seed
+    # the main cases draw from a seed of their own; the shared sequence then advances as the first
+    # main cases (four runs to 34 ns) advanced it, so the cases written after these stay the same
+    set shared $seed
+    set seed 24680
     set names {time v(xdiv.gp) v(xdiv.gn)}
     dict with main_par {}
     foreach {dir segs} [list \
             main_ok     [main_segs 1.90e9] \
             main_b1low  [main_segs 1.74e9] \
             main_grow   [main_segs 1.90e9 0.3 0.03] \
-            main_dead   [list [list 21e-9 1.90e9 0.5 0.5 0]]] {
+            main_drift  [main_drift 1.90e9 0.04] \
+            main_dead   [list [list 41e-9 1.90e9 0.5 0.5 0]]] {
         write_dat $here/$dir/main.dat $names [main_wave $t_en $t_band $t_stop $segs 8]
         write_par $here/$dir/main.par $main_par
     }
+    # main.par without t_steady (written by the first main bench): refused
+    file mkdir $here/main_nosteady
+    file copy -force $here/main_ok/main.dat $here/main_nosteady/main.dat
+    write_par $here/main_nosteady/main.par [dict remove $main_par t_steady]
+    set seed $shared
+    for {set k 0} {$k < 4} {incr k} { times 0.0 34e-9 [expr {1.0 / (1.9e9 * 8)}] }
 }
 
 # tune: b0 falls with K = -40 ... -160 MHz/V (ratio 4) from 1.800 GHz, b1 with K = -60 ... -120 MHz/V
@@ -583,7 +605,7 @@ proc cases::make_bad {} {
     write_text $d/dupkey.par "t_en 3.5E-09\nt_en 4e-9\nt_band 2e-8\n"
     write_text $d/extra.par "t_en 3.5E-09 s\nt_band 2e-8\n"
     write_text $here/main_trunc/main.dat "time v(xdiv.gp) v(xdiv.gn)\n 0.0  0.9  0.9\n 1e-10  0.91  0.8"
-    write_par $here/main_trunc/main.par {t_en 1e-9 t_band 21e-9 t_stop 34e-9}
+    write_par $here/main_trunc/main.par {t_en 1e-9 t_band 41e-9 t_stop 75e-9 t_steady 15e-9}
 }
 
 # For the tests: run meas/SCRIPT on the case folder CASE (with CASE "", SIGNOFF_DIR is unset and the
