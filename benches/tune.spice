@@ -23,7 +23,9 @@ vvtx vtx 0 pwl(0 0.4 60n 0.4 61n 0.5 120n 0.5 121n 0.6 180n 0.6 181n 0.7 240n 0.
 * and the gates carry a differential step of -0.56 V that decays with their 21 ns RC into the
 * measuring window (seen in out at ss_hot: still -0.1 V at 40 ns).
 .ic v(gp)={1.115+0.28} v(gn)={1.115-0.28}
-.save v(gp) v(gn) v(xdut.vb1) v(xdut.vb2) v(xdut.vb3)
+.save v(gp) v(gn)
+* the taps, for the settled start's pre-runs (meas/model.tcl adds the outputs to the line above)
+.save v(xdut.vb1) v(xdut.vb2) v(xdut.vb3)
 .control
 set num_threads=1
 set wr_singlescale
@@ -84,7 +86,12 @@ foreach b 0 1
  alterparam ic_vb3=$c3
  reset
  tran 2.5p 660n 0 2.5p
- wrdata tune_b{$b}.dat v(gp) v(gn)
+* one wrdata line per band, at the line's start: meas/model.tcl finds them and adds the outputs
+ if $b = 0
+wrdata tune_b0.dat v(gp) v(gn)
+ else
+wrdata tune_b1.dat v(gp) v(gn)
+ end
  echo "taps band $b: DC $d1 $d2 $d3 V; start $c1 $c2 $c3 V"
  destroy all
 end
