@@ -1,7 +1,9 @@
 * out: steady oscillation into the divider load, both bands at vtune 0.4, 0.9 and 1.4 V
 *
 * Six runs in one deck (a mismatch sample costs one deck): each starts near steady state (.ic puts
-* 0.3 V of differential swing on the tank, bias from its operating point), settles 40 ns, and is
+* 0.3 V of differential swing on the tank, bias from its operating point, each varactor tap where the
+* swing's start-up charge leaves it at its DC level: benches/start.spice, an op and two 30 ns
+* pre-runs per run), settles 40 ns, and is
 * measured by meas/out.tcl over its last 20 cycles (swing at the divider's gates gp, gn, antiphase
 * of gn against gp) and over 40 to 55 ns (power from the supply and the iref pin).
 * Also printed here, for the design notes (R6, L4): the largest |Vgs|, |Vgd|, |Vds| of M1 and of the
@@ -16,6 +18,7 @@ venx enx 0 {vdd}
 vbandx bandx 0 {vdd*bsel}
 vvtx vtx 0 {vt_v}
 .include $ROOT/benches/fixture.spice
+.include $ROOT/benches/start.spice
 .ic v(xdut.dp)={vdd-0.1+0.3} v(xdut.dn)={vdd-0.1-0.3}
 * The divider's gates start with the same swing (0.3 V x the followers' 0.94), about its replica bias
 * (1.10 to 1.13 V over corners): otherwise its 1 pF coupling caps charge to the tank's .ic offset
@@ -25,6 +28,7 @@ vvtx vtx 0 {vt_v}
 .save v(gp) v(gn) i(vsup) i(vsiref) v(iref) v(xdut.dp) v(xdut.dn) v(xdut.vg) v(xdut.sp) v(xdut.sn)
 + v(xdut.bandb) v(xdut.xcore.xbp) v(xdut.xcore.xbn) v(vsx)
 + v(vtune) v(xdut.xcore.vxp1) v(xdut.xcore.vxp2) v(xdut.xcore.vxp3) v(outp) v(vdd)
++ v(xdut.vb1) v(xdut.vb2) v(xdut.vb3)
 .control
 set num_threads=1
 set wr_singlescale
@@ -42,6 +46,57 @@ foreach b 0 1
   let vv = $t / 10
   alterparam bsel=$b
   alterparam vt_v=$&vv
+  * settled start (benches/start.spice): the taps' DC levels, two 30 ns pre-runs, the secant's start
+  reset
+  op
+  set d1 = "$&v(xdut.vb1)"
+  set d2 = "$&v(xdut.vb2)"
+  set d3 = "$&v(xdut.vb3)"
+  destroy all
+  alterparam ic_vb1=$d1
+  alterparam ic_vb2=$d2
+  alterparam ic_vb3=$d3
+  reset
+  tran 5p 30n 0 5p
+  let n = length(time) - 1
+  let a1 = v(xdut.vb1)[n]
+  let a2 = v(xdut.vb2)[n]
+  let a3 = v(xdut.vb3)[n]
+  let i1 = 2 * $d1 - a1
+  let i2 = 2 * $d2 - a2
+  let i3 = 2 * $d3 - a3
+  set a1 = "$&a1"
+  set a2 = "$&a2"
+  set a3 = "$&a3"
+  set i1 = "$&i1"
+  set i2 = "$&i2"
+  set i3 = "$&i3"
+  destroy all
+  alterparam ic_vb1=$i1
+  alterparam ic_vb2=$i2
+  alterparam ic_vb3=$i3
+  reset
+  tran 5p 30n 0 5p
+  let n = length(time) - 1
+  let c1 = $i1
+  let c2 = $i2
+  let c3 = $i3
+  if abs(v(xdut.vb1)[n] - $a1) > 1e-6
+   let c1 = $i1 - (v(xdut.vb1)[n] - $d1) * ($i1 - $d1) / (v(xdut.vb1)[n] - $a1)
+  end
+  if abs(v(xdut.vb2)[n] - $a2) > 1e-6
+   let c2 = $i2 - (v(xdut.vb2)[n] - $d2) * ($i2 - $d2) / (v(xdut.vb2)[n] - $a2)
+  end
+  if abs(v(xdut.vb3)[n] - $a3) > 1e-6
+   let c3 = $i3 - (v(xdut.vb3)[n] - $d3) * ($i3 - $d3) / (v(xdut.vb3)[n] - $a3)
+  end
+  set c1 = "$&c1"
+  set c2 = "$&c2"
+  set c3 = "$&c3"
+  destroy all
+  alterparam ic_vb1=$c1
+  alterparam ic_vb2=$c2
+  alterparam ic_vb3=$c3
   reset
   tran 2.5p 55n 0 2.5p
   let ivdd = -i(vsup)
