@@ -13,10 +13,15 @@
 * Fix: the deck starts each tap lower by its jump, so the jump lands it on its DC level. Its
 * .control runs, per configuration (band, vtune): op (the taps' DC levels d_k); a 30 ns pre-run from
 * .ic with the taps at d_k (end level a_k); a second from d_k - (a_k - d_k) (end level b_k); then
-* the measured run from the secant's start d_k - (a_k - d_k) - (b_k - d_k) (d_k - (a_k - d_k) - d_k)
-* / (b_k - a_k), which puts the tap's level after the jump on d_k to about 1 mV (tt, band 1,
-* vtune 0.4 V: vb1 within +0.4 mV of d_1 over 30 to 150 ns). The pre-runs use a 5 ps step (the
-* charge, not the frequency, is what they read). The decks set the three parameters below before
-* every run; .ic holds them at t = 0 only, and vx follows its tap at the operating point.
+* the measured run from the secant's start, which lands each tap on d_k after the jump (tune, tt:
+* vb1 0.0497 and 0.0498 V 55 ns in against d_1 = 0.0488 V, vb2 and vb3 within 0.1 mV). The
+* pre-runs use a 5 ps step (the charge, not the frequency, is what they read). The decks set the
+* three parameters below before every run; .ic holds them at t = 0 only, and vx follows its tap
+* at the operating point.
+* Left over: the taps' level while oscillating is not quite their DC level. The same step (band 1,
+* vtune 0.4 V, tt) started as before and run 12.5 us (5 time constants of vb1, 2.3 of vb2, vb3)
+* ends with vb1 at 0.0375 V, vb2 -0.8 mV and vb3 +6.5 mV from DC, and reads 1.8861 GHz against
+* 1.8854 GHz from this start and 1.8904 GHz from the old one (all at 5 ps, a scratch deck with
+* the tune circuit and one vtune): this start takes out 85 % of the old error; -0.7 MHz remains.
 .param ic_vb1=0 ic_vb2=0 ic_vb3=0
 .ic v(xdut.vb1)={ic_vb1} v(xdut.vb2)={ic_vb2} v(xdut.vb3)={ic_vb3}
