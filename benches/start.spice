@@ -22,6 +22,6 @@
 * vtune 0.4 V, tt) started as before and run 12.5 us (5 time constants of vb1, 2.3 of vb2, vb3)
 * ends with vb1 at 0.0375 V, vb2 -0.8 mV and vb3 +6.5 mV from DC, and reads 1.8861 GHz against
 * 1.8854 GHz from this start and 1.8904 GHz from the old one (all at 5 ps, a scratch deck with
-* the tune circuit and one vtune): this start takes out 85 % of the old error; -0.7 MHz remains.
+* the tune circuit and one vtune): this start takes out 84 % of the old error (+4.3 MHz); -0.7 MHz remains.
 .param ic_vb1=0 ic_vb2=0 ic_vb3=0
 .ic v(xdut.vb1)={ic_vb1} v(xdut.vb2)={ic_vb2} v(xdut.vb3)={ic_vb3}
