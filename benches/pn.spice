@@ -2,7 +2,9 @@
 * from .noise and Leeson's model, R5)
 *
 * Per band at vtune 0.4, 0.9 and 1.4 V:
-*   - two short transients near steady state (.ic: 0.3 V differential on the tank): f0 and the
+*   - two short transients near steady state (.ic: 0.3 V differential on the tank; each varactor tap
+*     where the swing's start-up charge leaves it at its DC level: benches/start.spice, an op and
+*     two 30 ns pre-runs before each of the two, the first's start reused by the tails' run): f0 and the
 *     peak differential amplitude ad at the tank over 20 cycles after 30 ns; a second run 50 mV away
 *     gives |Kvco| at that point;
 *   - .ac with a 1 A differential current across dp, dn at f0 and f0 +- 0.5 %: the tank impedance
@@ -35,6 +37,7 @@ venx enx 0 {vdd}
 vbandx bandx 0 {vdd*bsel}
 vvtx vtx 0 {vt_v}
 .include $ROOT/benches/fixture.spice
+.include $ROOT/benches/start.spice
 * differential test current for .ac and .noise (0 in the transients): into dp, out of dn
 iac xdut.dn xdut.dp dc 0 ac 1
 * test sinks beside the tails: dc for df/dI (0 but in that run), ac 1 A into sp for |Z| at sp (0 but
@@ -45,6 +48,7 @@ itsn xdut.sn 0 dc 0
 itgt xdut.xbias.gt 0 dc 0
 .ic v(xdut.dp)={vdd-0.1+0.3} v(xdut.dn)={vdd-0.1-0.3}
 .save v(xdut.dp) v(xdut.dn) v(xdut.sp) @m.xdut.xbias.xmtp.msky130_fd_pr__nfet_01v8[id]
++ v(xdut.vb1) v(xdut.vb2) v(xdut.vb3)
 .control
 set num_threads=1
 set wr_singlescale
@@ -56,10 +60,64 @@ foreach b 0 1
   set par = pn_b{$b}_v{$t}
 * transients save the tank only; .noise needs every vector saved (save all, below)
   delete all
-  save v(xdut.dp) v(xdut.dn) v(xdut.sp) @m.xdut.xbias.xmtp.msky130_fd_pr__nfet_01v8[id]
+  save v(xdut.dp) v(xdut.dn) v(xdut.sp) @m.xdut.xbias.xmtp.msky130_fd_pr__nfet_01v8[id] v(xdut.vb1) v(xdut.vb2) v(xdut.vb3)
   alterparam bsel=$b
   alterparam vt_v=$&vv
+  * settled start (benches/start.spice): the taps' DC levels, two 30 ns pre-runs, the secant's start
   reset
+  op
+  set d1 = "$&v(xdut.vb1)"
+  set d2 = "$&v(xdut.vb2)"
+  set d3 = "$&v(xdut.vb3)"
+  destroy all
+  alterparam ic_vb1=$d1
+  alterparam ic_vb2=$d2
+  alterparam ic_vb3=$d3
+  reset
+  tran 5p 30n 0 5p
+  let n = length(time) - 1
+  let a1 = v(xdut.vb1)[n]
+  let a2 = v(xdut.vb2)[n]
+  let a3 = v(xdut.vb3)[n]
+  let i1 = 2 * $d1 - a1
+  let i2 = 2 * $d2 - a2
+  let i3 = 2 * $d3 - a3
+  set a1 = "$&a1"
+  set a2 = "$&a2"
+  set a3 = "$&a3"
+  set i1 = "$&i1"
+  set i2 = "$&i2"
+  set i3 = "$&i3"
+  destroy all
+  alterparam ic_vb1=$i1
+  alterparam ic_vb2=$i2
+  alterparam ic_vb3=$i3
+  reset
+  tran 5p 30n 0 5p
+  let n = length(time) - 1
+  let c1 = $i1
+  let c2 = $i2
+  let c3 = $i3
+  if abs(v(xdut.vb1)[n] - $a1) > 1e-6
+   let c1 = $i1 - (v(xdut.vb1)[n] - $d1) * ($i1 - $d1) / (v(xdut.vb1)[n] - $a1)
+  end
+  if abs(v(xdut.vb2)[n] - $a2) > 1e-6
+   let c2 = $i2 - (v(xdut.vb2)[n] - $d2) * ($i2 - $d2) / (v(xdut.vb2)[n] - $a2)
+  end
+  if abs(v(xdut.vb3)[n] - $a3) > 1e-6
+   let c3 = $i3 - (v(xdut.vb3)[n] - $d3) * ($i3 - $d3) / (v(xdut.vb3)[n] - $a3)
+  end
+  set c1 = "$&c1"
+  set c2 = "$&c2"
+  set c3 = "$&c3"
+  destroy all
+  alterparam ic_vb1=$c1
+  alterparam ic_vb2=$c2
+  alterparam ic_vb3=$c3
+  reset
+  set k1 = $c1
+  set k2 = $c2
+  set k3 = $c3
   tran 2.5p 45n 0 2.5p
   let vd = v(xdut.dp) - v(xdut.dn)
   meas tran tper trig vd val=0 rise=1 td=30n targ vd val=0 rise=21 td=30n
@@ -82,6 +140,57 @@ foreach b 0 1
    let vv2 = vv + 0.05
   end
   alterparam vt_v=$&vv2
+  * settled start (benches/start.spice): the taps' DC levels, two 30 ns pre-runs, the secant's start
+  reset
+  op
+  set d1 = "$&v(xdut.vb1)"
+  set d2 = "$&v(xdut.vb2)"
+  set d3 = "$&v(xdut.vb3)"
+  destroy all
+  alterparam ic_vb1=$d1
+  alterparam ic_vb2=$d2
+  alterparam ic_vb3=$d3
+  reset
+  tran 5p 30n 0 5p
+  let n = length(time) - 1
+  let a1 = v(xdut.vb1)[n]
+  let a2 = v(xdut.vb2)[n]
+  let a3 = v(xdut.vb3)[n]
+  let i1 = 2 * $d1 - a1
+  let i2 = 2 * $d2 - a2
+  let i3 = 2 * $d3 - a3
+  set a1 = "$&a1"
+  set a2 = "$&a2"
+  set a3 = "$&a3"
+  set i1 = "$&i1"
+  set i2 = "$&i2"
+  set i3 = "$&i3"
+  destroy all
+  alterparam ic_vb1=$i1
+  alterparam ic_vb2=$i2
+  alterparam ic_vb3=$i3
+  reset
+  tran 5p 30n 0 5p
+  let n = length(time) - 1
+  let c1 = $i1
+  let c2 = $i2
+  let c3 = $i3
+  if abs(v(xdut.vb1)[n] - $a1) > 1e-6
+   let c1 = $i1 - (v(xdut.vb1)[n] - $d1) * ($i1 - $d1) / (v(xdut.vb1)[n] - $a1)
+  end
+  if abs(v(xdut.vb2)[n] - $a2) > 1e-6
+   let c2 = $i2 - (v(xdut.vb2)[n] - $d2) * ($i2 - $d2) / (v(xdut.vb2)[n] - $a2)
+  end
+  if abs(v(xdut.vb3)[n] - $a3) > 1e-6
+   let c3 = $i3 - (v(xdut.vb3)[n] - $d3) * ($i3 - $d3) / (v(xdut.vb3)[n] - $a3)
+  end
+  set c1 = "$&c1"
+  set c2 = "$&c2"
+  set c3 = "$&c3"
+  destroy all
+  alterparam ic_vb1=$c1
+  alterparam ic_vb2=$c2
+  alterparam ic_vb3=$c3
   reset
   tran 2.5p 45n 0 2.5p
   let vd = v(xdut.dp) - v(xdut.dn)
@@ -90,6 +199,9 @@ foreach b 0 1
   echo "kv_hz_v $&kv" >> {$par}.par
   destroy all
   alterparam vt_v=$&vv
+  alterparam ic_vb1=$k1
+  alterparam ic_vb2=$k2
+  alterparam ic_vb3=$k3
   reset
 * the tails' df/dI: 5 % more current from each tail node (reset takes the sinks back to 0)
   let isk = $it0s * 0.05
