@@ -14,12 +14,15 @@
 #   make vtstep        the vtune step bench (0.1 V through the loop filter's 2 kOhm, frequency to 10 us):
 #                      the slow tail's size and time constant, at tt and ff_cold (both corners at once,
 #                      about 40 minutes; not in CI)
+#   make settle        the main bench's drive run on to 6 us (benches/settle.spice) at tt and ss_cold, both at
+#                      once (about 15 minutes): the time after en to come within 1 MHz of the final
+#                      frequency, the step at the one-shot's end, the drifts (meas/settle.tcl; not in CI)
 #   make crossings     each block's shortest bench (bias, gneg, out, tune, main) once at the
 #                      specification's range crossings, three runs at a time (about 45 minutes; not in CI)
-# vtstep and crossings run through `signoff sim` on benches/standalone.toml (outside signoff/, so that
+# vtstep, settle and crossings run through `signoff sim` on benches/standalone.toml (outside signoff/, so that
 # make signoff does not run them; with the drawn core, as the sign-off: they depend on make extract),
 # each run in its own folder: build/vtstep/CORNER/ and
-# build/crossings/BENCH.CORNER/ (spec/BENCH/CORNER/ inside), with its log beside it.
+# build/settle/CORNER/, build/crossings/BENCH.CORNER/ (spec/BENCH/CORNER/ inside), with its log beside it.
 # Standalone runs (noise-match, gneg) use the kit's combined models at tt, 1.8 V, 27 C, in build/NAME/.
 
 SHELL := /bin/bash
@@ -30,7 +33,7 @@ NGSPICE ?= ngspice
 LEAVES := ip/wt_core.spice ip/wt_bias.spice ip/wt_buf.spice ip/wt_ind.spice
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: test sim signoff noise-match gneg drain-cap pending layout extract picture vtstep crossings
+.PHONY: test sim signoff noise-match gneg drain-cap pending layout extract picture vtstep settle crossings
 
 test:
 	tclsh tests/all.tcl
@@ -99,6 +102,7 @@ picture: build/layout/wt_core.mag layout/picture.py
 	$(PYTHON_EXE) layout/picture.py build/layout/wt_core.gds doc/wt_core_layout.png
 STANDALONE := benches/standalone.toml
 VTSTEP_CORNERS := tt ff_cold
+SETTLE_CORNERS := tt ss_cold
 CROSS_CORNERS := x_ss_cold_hv x_ff_hot_lv x_ss_rclow x_ff_rchigh
 CROSS_BENCHES := bias gneg out tune main
 CROSS_JOBS ?= 3
@@ -110,6 +114,17 @@ vtstep: build/merged/wt_core.spice
 	   pids="$$pids $$!"; done; \
 	 rc=0; for p in $$pids; do wait $$p || rc=1; done; \
 	 for c in $(VTSTEP_CORNERS); do echo "== vtstep $$c (build/vtstep/$$c.log)"; cat build/vtstep/$$c.log; done; \
+	 exit $$rc
+
+# each corner in its own signoff sim (own --out folder), at once; the block list of each run is in
+# its log (meas/settle.tcl's stderr); fails when any of them fails
+settle: build/merged/wt_core.spice
+	@mkdir -p build/settle; pids=; for c in $(SETTLE_CORNERS); do \
+	   signoff sim $(STANDALONE) settle --corner $$c --samples 0 --out build/settle/$$c > build/settle/$$c.log 2>&1 & \
+	   pids="$$pids $$!"; done; \
+	 rc=0; for p in $$pids; do wait $$p || rc=1; done; \
+	 for c in $(SETTLE_CORNERS); do echo "== settle $$c (build/settle/$$c.log)"; \
+	   grep -E '^[A-Za-z0-9_]+ = [^ ]+$$' build/settle/$$c/spec/settle/$$c/post.log 2>/dev/null || tail -5 build/settle/$$c.log; done; \
 	 exit $$rc
 
 # every bench at every crossing, three runs at a time; each run's log in build/crossings/BENCH.CORNER.log;
