@@ -41,7 +41,7 @@ foreach b 0 1
  alterparam ic_vb2=$d2
  alterparam ic_vb3=$d3
  reset
- tran 5p 30n 0 5p
+ tran 10p 30n 0 10p
  let n = length(time) - 1
  let a1 = v(xdut.vb1)[n]
  let a2 = v(xdut.vb2)[n]
@@ -60,7 +60,7 @@ foreach b 0 1
  alterparam ic_vb2=$i2
  alterparam ic_vb3=$i3
  reset
- tran 5p 30n 0 5p
+ tran 10p 30n 0 10p
  let n = length(time) - 1
  let c1 = $i1
  let c2 = $i2

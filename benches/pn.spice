@@ -74,7 +74,7 @@ foreach b 0 1
   alterparam ic_vb2=$d2
   alterparam ic_vb3=$d3
   reset
-  tran 5p 30n 0 5p
+  tran 10p 30n 0 10p
   let n = length(time) - 1
   let a1 = v(xdut.vb1)[n]
   let a2 = v(xdut.vb2)[n]
@@ -93,7 +93,7 @@ foreach b 0 1
   alterparam ic_vb2=$i2
   alterparam ic_vb3=$i3
   reset
-  tran 5p 30n 0 5p
+  tran 10p 30n 0 10p
   let n = length(time) - 1
   let c1 = $i1
   let c2 = $i2
@@ -151,7 +151,7 @@ foreach b 0 1
   alterparam ic_vb2=$d2
   alterparam ic_vb3=$d3
   reset
-  tran 5p 30n 0 5p
+  tran 10p 30n 0 10p
   let n = length(time) - 1
   let a1 = v(xdut.vb1)[n]
   let a2 = v(xdut.vb2)[n]
@@ -170,7 +170,7 @@ foreach b 0 1
   alterparam ic_vb2=$i2
   alterparam ic_vb3=$i3
   reset
-  tran 5p 30n 0 5p
+  tran 10p 30n 0 10p
   let n = length(time) - 1
   let c1 = $i1
   let c2 = $i2

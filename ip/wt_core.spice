@@ -121,10 +121,12 @@ xct2 vtune vss sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6
 * 164 MHz and left a 23 MHz gap at tt; 0.44 pF left 10 MHz of overlap at ss_hot, where the ranges
 * shrink; 0.40 pF left 17.4 MHz there; 0.36 pF leaves about 37 MHz, against 30 wanted before
 * extraction moves the bands).
-* A fixed MIM across dp, dn (0.054 pF differential, 0.11 pF per half) places both bands: cut from
-* 0.12 pF when M1's longer gate put more into the divider's series C, so that f_min and f_max at
-* tt sit where they were (1.705 and 1.937 GHz).
-xcfx dp dn sky130_fd_pr__cap_mim_m3_1 w=5.05 l=5.05
+* A fixed MIM across dp, dn (5.85 um, about 0.07 pF differential) places both bands: set so that at
+* tt cover_low and cover_high keep 5 MHz or more both on the extraction with the MIM plate
+* correction (the sign-off's netlist) and on Magic's count as it stands (make tune-magic); with
+* 5.05 um, after the divider from the noise match and vb1 at 0.2 V, cover_low read 1.7215 GHz
+* (corrected) and cover_high 1.8966 GHz (Magic's count), tune tt with the settled start.
+xcfx dp dn sky130_fd_pr__cap_mim_m3_1 w=5.85 l=5.85
 * Switch nfet_01v8 W = 60 um, L = 0.15, 12 fingers: Ron about 10 Ohm at Vgs 1.8 V keeps the
 * bank's Q above 40; off, its 0.04 pF of junction per side sits in series with the MIMs.
 * Terminals biased from vbank through 20 kOhm res_high_po (0.35 x 21 um): RC far below f0.

@@ -828,9 +828,11 @@ on dp and dn (below) is not yet in the schematic's sizes.
    22.17 fF of wiring capacitance from top to bottom plate besides the device; a 10 um unit gives
    9.49 fF. That is the tech's metal 4 to metal 3 overlap, 84.03 aF/um2 times the plate's area,
    plus 27.6 aF/um of edge: the capm plate lies between the two metals at metal 4's potential, so
-   most of it is not physical, while the kit's model counts area only (w + dw)(l + dw). It adds
+   most of it is not physical (the kit's model holds the plate's own capacitance, area and
+   perimeter: camimc w l + cpmimc 2 (w + l), 0.19 fF/um at typical). It adds
    4.5% to every 15.6 um unit: about 180 fF of the extracted dp to sp capacitance (8 C1 units),
-   44 fF of each varactor section's dp to vx, and 18 fF on the bank's MIM. Kept as extracted
+   44 fF of each varactor section's dp to vx, and 18 fF on the bank's MIM. Kept as extracted at the
+   time; since the noise-match release removed by layout/merge.tcl (M2, below). Kept as extracted
    (merge.tcl keeps Magic's capacitance): the extracted figures below err high by that much.
 2. **The gain rows coupled dp to sn but not dn to sp.** The first drawing ran the row's metal-3
    lines as sp, sn | dp, dn in every row: sn and dp lie 0.5 um apart along the whole row, and the
@@ -1596,3 +1598,136 @@ worst point; 1.6 dB more needs F / Ps 1.6 dB lower: about 20 % more tail current
 specification's part), or the longer M1 of attempt 2 and more (L = 0.9 gives the Leeson term
 -115.0 in the sweep) with the start-up margin that core_start then lacks. The row stays printed as
 a stretch missed with its best figure.
+
+## The review of the extracted core repaired (M2 to M10)
+
+### MIM plate correction (M2; layout/merge.tcl, make mim-fit, make tune-magic)
+
+The kit's Magic tech orders the MIM plane after the metals, so capm does not shield: Magic counts
+metal 4 over metal 3 straight through each MIM's top plate. One cap_mim_m3_1 unit extracted alone,
+with the kit's tech and with a copy whose plane order puts capm between metal 3 and metal 4, at 7
+sizes (15.6, 10, 12.9, 5.05 um square, 15.6 x 10 both ways, 30 x 8; make mim-fit, Magic in batch):
+the difference is dC = 84.03 aF/um2 w l - 4.338 aF/um (w + l) - 9.39 aF, residual under 0.04 aF;
+20.30 of Magic's 22.17 fF at 15.6 um, 8.31 of 9.49 fF at 10 um. That field ends on the top plate,
+whose own capacitance the kit's model holds, so merge.tcl subtracts dC per MIM from Magic's
+capacitors on its plate pair (largest first, never below zero), prints what it took per pair and in
+total, and fails when a pair has less than its MIMs' dC, when more than half of Magic's wiring
+capacitance would go, or on a MIM without w or l or of another model. It keeps the fringe onto
+metal 3 beyond capm (1.87 fF a 15.6 um unit, about 30 aF/um of edge): that field is real (the
+generator's 0.2 um capm border, core.tcl's bottom-plate bars); whether the kit's perimeter term
+already holds it is not documented (removing it too would lift f_min about 1.4 MHz more). On the
+whole core extracted both ways the formula is within 0.7 fF of the difference on dp-sp, 0.5 fF on
+each varactor pair, 0.16 fF on the bank; on vg-vss it is 10.6 fF short (203.0 against 213.6 fF),
+not traced. On the core of this release: 678.8 of Magic's 2913.7 fF removed (77 % kept). Tests:
+tests/merge.test (a one-unit known answer that a factor of 2, w w for w l or a flipped sign
+fails; too little C; the half guard; garbled lines).
+
+The tune bench at tt on both counts (before the core's re-centring: Magic's count 1.7013 / 1.8908
+GHz, corrected 1.7161 / 1.9038: the correction lifts f_min 14.8 and f_max 13.0 MHz). The plan of
+this release is centred on both (below, "The frequency plan").
+
+### Benches start settled (M3; benches/start.spice)
+
+Benches that start the tank from .ic also started the varactor taps at their DC levels. Within
+20 ns the sections' charge lifted vb1 from 0.0488 to 0.0970 V (vb2 +9 mV, vb3 -1.7 mV; tt, band 1,
+vtune 0.4 V). Cause: at a fixed charge vx's mean rises with the swing, since the channel's
+capacitance is larger below it than above, and the 4.9 kOhm resistors return that charge into the
+tap, which then decays over 2.5 us, long after every bench has measured (moving vx's .ic by
++-0.2 V changed the jump by 3.6 mV only: the antisymmetric MIM charge cancels at the shared tap).
+Fix: benches/start.spice; each run takes an op, two 30 ns pre-runs at 5 ps and a secant step that
+starts each tap lower by its jump, so that it lands on its DC level (tune tt: vb1 0.0497 V, vb2,
+vb3 within 0.1 mV). In tune, out (and out90, out110), pn and cm. At tt, extracted core (before the
+core change of M1): tune cover_high 1.890777 -> 1.885764 GHz, cover_low 1.701275 -> 1.700770,
+ranges 110.12 / 126.52 -> 106.47 / 122.21 MHz, overlap 47.13 -> 43.69 MHz, Kvco ratios 1.567 /
+1.551 -> 1.428 / 1.430; out var_vgx_max 1.6225 -> 1.6582 V (the jump hid 36 mV of gate stress),
+swing 885.89 -> 885.13 mV, power 13.007 -> 12.992 mW; pn -113.26 -> -113.38 dBc/Hz (the worst
+point's Kvco had been read with vb1 48 mV high); cm 40.37 -> 40.43 dB. CPU a run: tune 276 -> 340 s,
+out 73 -> 110, pn 175 -> 262, cm 49 -> 61.
+
+Reference (tune only, its first step, band 1, vtune 0.4 V, all at 5 ps): started 12.5 us later
+(5 time constants of vb1, 2.3 of vb2, vb3) it reads 1.8861 GHz; the settled start 1.8854, the old
+start 1.8904: the error goes from +4.3 to -0.7 MHz, 84 % of it removed, not within the 1 MHz
+rounding: the taps settle, while oscillating, at a level that is not their DC one (vb1 0.0375 V at
+12.55 us against DC 0.0488). No reference runs for out, pn, cm (each over 30 minutes). The model
+bench's drives (meas/model.tcl writes their decks) still start unsettled: open.
+
+*Failure:* the first settled tune deck wrote its data as tune_b{$b}.dat and saved the taps on the
+.save v(gp) v(gn) line, which meas/model.tcl edits to build its staircase; fixed by one wrdata line
+per band and a .save line of its own.
+
+### Varactor junction and gate stress (M4, M5; out, make stress)
+
+The out bench prints the lowest of the six vx nodes. *Failure:* with vb1 at 0.05 V the trough
+reached -0.372 V (ff_cold), -0.332 V (ss_cold), -0.319 V (tt), and make stress (vtune = vdd - 0.2 V,
+both bands, benches/stress.spice) gave 2.056 V gate to vx at ff_cold, 1.988 V at ff_hot. Cause: the
+first section's vx swings about 0.4 V about vb1, more the deeper the section is in depletion. Fix:
+vb1 at 0.20 V (its tap resistor 4 -> 16 kOhm): trough -0.288 V worst (ff_cold), -0.225 V at ff_hot;
+gate to vx 1.945 V (ff_cold) and 1.900 V (ff_hot) with vtune at 1.78 V: vtune's absolute maximum in
+the datasheet is vdd - 0.2 V. vb1 = 0.15 V was tried: -0.318 V and 1.98 V; 0.12 V gave -0.263 V at
+ff_hot. Cost: the ranges grow at every corner; the first section's step moves up about 0.15 V, so
+Kvco near 0.4 V falls: the Kvco ratio at ss_cold is 2.85 / 2.59 (the limit of 4 holds; the stretch
+2.5, met at every corner before, is missed there). (Runs on branch circuits before the merge with
+M1's divider; the release's figures are the CI run's.)
+
+### Buffer sinks' headroom (M7) and power at 110 uA (M6)
+
+The out bench prints the sinks' lowest Vds and its margin over the BSIM4 Vdsat. With W = 30 sinks
+at 0.6 mA (20 uA/um) the margin was -0.026 V at ss_cold and -0.065 V at ss_hot: the sinks left
+saturation (the sink current dipped to 0.43 mA in band 1 at vtune 0.4 V). *Failure:* the buffer's
+own bench, driven at 0.37 V peak, hid it: the whole circuit swings further. Fix: W = 90 L = 0.5
+sinks at 0.45 mA, nine times a W = 10 diode fed 50 uA: margin 0.102 V (ss_cold), 0.107 (ss_hot),
+0.261 (tt), 0.417 (ff_cold), 0.422 (ff_hot); the swing falls about 2 % (805 against 825 mV at
+ss_cold). Tried at ss_cold: W = 45 at L = 0.5 left +0.039 V, W = 45 at L = 0.25 +0.085 V.
+
+benches/out110.spice is out90's twin (a second 10 uA source adds current into irx); the project's
+row power_iref110 (at most 14 mW at tt). *Failure:* 14.348 mW with the old bias. Fix: the buffer's
+0.35 mA above, the tails (and the swing) unchanged: 13.747 mW; power at 100 uA 12.44 mW at tt;
+swing_iref90 573.5 mV at ss_hot. The planted bias fault follows the diode (w = 1 for w = 10):
+26.39 mW at tt on a patched copy, caught by power.
+
+### The frequency after enable (M9; make settle, meas/main.tcl)
+
+make settle runs the main bench's drive on to 6 us at tt and ss_cold (benches/settle.spice, 5 ps):
+
+| figure | tt | ss_cold |
+|---|---|---|
+| frequency at 6 us | 1.75541 GHz | 1.717895 GHz |
+| within 1 MHz of it from (after en) | 4.86 us | 4.99 us |
+| the one-shot's end (after en) | 3.443 us | 3.994 us |
+| step at the one-shot's end | 0.077 MHz | 0.074 MHz |
+| band 1 drift, 2.0 to 2.5 us | 4.68 MHz | 6.31 MHz |
+| slope over the last us | 0.89 MHz/us | 1.02 MHz/us |
+| vb3 change after the one-shot | +24.4 mV | +20.0 mV |
+
+(circuit before the merge with M1's divider; the frequency at 6 us is itself still moving, so the
+time to 1 MHz is a lower bound.) Cause: vb2 and vb3 charge through the one-shot's bypass with
+R_i C_i (60 kOhm x 22 pF for vb3: 1.2 us at tt, 1.5 us at ss_cold), starting when pg comes up, 0.5 us
+after en at tt and 0.75 us at ss_cold. When the one-shot ends vb3 is still 90 mV short (0.637 V
+against 0.726 at tt), and the rest settles through 250 kOhm x 22 pF. vb1 is settled within 0.5 us.
+
+meas/main.tcl now judges a band steady against the 20 periods that end t_steady = 200 ns earlier
+(frequency within 0.05 %, amplitude 5 %); tests/main.test: 0.1 % drift up and down in either band
+fails, 0.025 % passes in both orders, a 0.12 % staircase that the old 10 + 10 rule passed fails,
+a missing t_steady and an over-long span are refused. *Failure:* with it, main at tt (2.1 us) gave
+band 0 +0.089 % and band 1 +0.112 %: bands_ok 0 (ss_cold +0.118 / +0.141 %).
+
+*Attempt (not kept):* 7 copies (vb3) and 3 (vb2) of each tap's half leg and resistor joined the tap
+while the one-shot lasted: band 1 became steady (+0.011 % at ss_cold, +0.004 % at tt), band 0 still
+drifted (+0.51 % at ss_cold, +0.071 % at tt), t90 grew 1.08 -> 1.19 us at ss_cold (ten more leg
+gates on pg), and a 0.9 to 1.1 MHz step appeared at the one-shot's end (the copies' resistors cut
+off before their legs). A working fix needs the taps settled about 1.2 us after en: more boost, a
+faster pg, the legs switched off before the resistors. Not done in this release: the drift stays.
+
+What the main bench does instead: it judges band 0 after the one-shot has ended (band rises at
+4.30005 us, the run stops at 5 us; after the one-shot the frequency moves under 1.1 MHz per us, 0.01 %
+per 200 ns), at 5 ps maximum step. 5 ps against 2.5 ps (tt, the 2.1 us run, h3's check): f_b0
+1.678485 -> 1.678223 GHz (-156 ppm), f_b1 1.743157 -> 1.742917, amplitudes 861.1 / 951.34 ->
+860.5 / 951.37 mV, t90 0.8690031 -> 0.8690147 us, steadiness +0.089 / +0.112 -> +0.091 / +0.113 %;
+514 -> 263 s CPU. @@MAINRUNS@@
+
+### Maximum step of the out bench
+
+out at tt, 2.5 ps against 5 ps (same deck, the release's circuit before the fixed MIM's last
+change): swing 911.60 / 911.55 mV, antiphase 0.14893 / 0.14889 deg, power 12.435 / 12.438 mW,
+every stress figure within 0.1 mV; 165 s against 123 s (the settled start's pre-runs already run at
+5 ps). Taken: 5 ps for out, out90, out110 (one deck).
