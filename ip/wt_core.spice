@@ -117,22 +117,23 @@ xct1 vtune vss sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6
 xct2 vtune vss sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6
 
 * ---- band bank -------------------------------------------------------------------------------
-* Two MIMs of 0.36 pF (w = l = 12.9 um) in series across dp, dn (tune: 0.66 pF MIMs stepped
-* 164 MHz and left a 23 MHz gap at tt; 0.44 pF left 10 MHz of overlap at ss_hot, where the ranges
-* shrink; 0.40 pF left 17.4 MHz there; 0.36 pF leaves about 37 MHz, against 30 wanted before
-* extraction moves the bands).
-* A fixed MIM across dp, dn (5.85 um, about 0.07 pF differential) places both bands: set so that at
-* tt cover_low and cover_high keep 5 MHz or more both on the extraction with the MIM plate
-* correction (the sign-off's netlist) and on Magic's count as it stands (make tune-magic); with
-* 5.05 um, after the divider from the noise match and vb1 at 0.2 V, cover_low read 1.7215 GHz
-* (corrected) and cover_high 1.8966 GHz (Magic's count), tune tt with the settled start.
-xcfx dp dn sky130_fd_pr__cap_mim_m3_1 w=5.85 l=5.85
+* Two MIMs of 13.85 um (about 0.41 pF) in series across dp, dn. The step sets the span that the two
+* bands cover together: at tt cover_low and cover_high must keep 5 MHz both on the extraction with the
+* MIM plate correction (the sign-off's netlist) and on Magic's count as it stands (make tune-magic),
+* which sits about 14 MHz lower, so Magic's f_max less the corrected f_min must be 170 MHz or more.
+* With 12.9 um (0.36 pF; schematic history: 0.66 pF left a 23 MHz gap at tt, 0.44 pF 10 MHz of
+* overlap at ss_hot) it was 175 MHz and the plan sat 1.5 MHz outside cover_low; 13.55 um gave 1.7147 /
+* 1.8962 GHz, 13.85 um 1.7115 (corrected) / 1.8960 GHz (Magic's count), overlap 41.0 MHz at tt
+* (tune tt, settled start).
+* A fixed MIM across dp, dn (5.05 um, 0.054 pF differential, 0.11 pF per half) places both bands
+* (5.85 um was tried first: it lowered both bands but shrank the span, 1.7144 / 1.8861 GHz).
+xcfx dp dn sky130_fd_pr__cap_mim_m3_1 w=5.05 l=5.05
 * Switch nfet_01v8 W = 60 um, L = 0.15, 12 fingers: Ron about 10 Ohm at Vgs 1.8 V keeps the
 * bank's Q above 40; off, its 0.04 pF of junction per side sits in series with the MIMs.
 * Terminals biased from vbank through 20 kOhm res_high_po (0.35 x 21 um): RC far below f0.
-xcbp dp xbp sky130_fd_pr__cap_mim_m3_1 w=12.9 l=12.9
+xcbp dp xbp sky130_fd_pr__cap_mim_m3_1 w=13.85 l=13.85
 xsw xbp bandb xbn vss sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=12 ad=8.7 as=10.15 pd=63.48 ps=74.06
-xcbn xbn dn sky130_fd_pr__cap_mim_m3_1 w=12.9 l=12.9
+xcbn xbn dn sky130_fd_pr__cap_mim_m3_1 w=13.85 l=13.85
 xrbp vbank xbp vss sky130_fd_pr__res_high_po_0p35 l=21
 xrbn vbank xbn vss sky130_fd_pr__res_high_po_0p35 l=21
 

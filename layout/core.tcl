@@ -24,8 +24,8 @@ set W_V   10.0   ;# xvp1..xvn3: w=100 nf=10, finger width
 set NF_V  10     ;# xvp1..xvn3: nf=10
 set L_V   0.5    ;# xvp1..xvn3: l=0.5
 set L_RV  4.9    ;# xrvp1..xrvn3: res_high_po_0p35 l=4.9
-set W_CB  12.9   ;# xcbp, xcbn: w=l=12.9
-set W_CF  5.85   ;# xcfx: w=l=5.85
+set W_CB  13.85  ;# xcbp, xcbn: w=l=13.85
+set W_CF  5.05   ;# xcfx: w=l=5.05
 set W_SW  5.0    ;# xsw: w=60 nf=12, finger width
 set NF_SW 12     ;# xsw: nf=12
 set L_SW  0.15   ;# xsw: l=0.15

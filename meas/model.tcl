@@ -42,7 +42,7 @@
 #    The parameters go to $SIGNOFF_DIR/model.par (model/wing_tune.sv's format).
 # 2. The model: modelsim::run (meas/model_sim.tcl) runs model/tb_wing_tune.sv in Icarus: its
 #    frequency and amplitude at vtune 0.4 to 1.4 V in 0.1 V steps in both bands, and its t90.
-# 3. The transistors: benches/tune.spice's staircase (its own run here, with the outputs saved as
+# 3. The transistors: benches/tune.spice's staircase (its own run here at 5 ps, with the outputs saved as
 #    well), each step's frequency over its last 20 periods as meas/tune.tcl takes it, and the
 #    output amplitude over the same periods; and the start-up from en of benches/main.spice's
 #    circuit (band 0, vtune 1.4 V, seeded), to 1.4 us at 10 ps steps: t90 as meas/main.tcl takes it.
@@ -375,6 +375,11 @@ proc model::staircase {} {
     incr n [regsub -all -line {^\.save v\(gp\) v\(gn\)$} $text {.save v(gp) v(gn) v(outp) v(outn)} text]
     incr n [regsub -all -line {^wrdata (tune_b[01]\.dat) v\(gp\) v\(gn\)$} $text {wrdata \1 v(gp) v(gn) v(outp) v(outn)} text]
     if {$n != 3} { fail "$src: expected one '.save v(gp) v(gn)' and two 'wrdata tune_bN.dat v(gp) v(gn)' lines, found $n" }
+    # 5 ps maximum step here (the tune bench keeps 2.5 ps for its cover rows): the frequencies read
+    # about 156 ppm low (main at tt, 2.5 against 5 ps), 0.016 % of f_err_pct's 1 %, at half the CPU
+    if {[regsub -all -line {^( *)tran 2\.5p 660n 0 2\.5p$} $text {\1tran 5p 660n 0 5p} text] != 1} {
+        fail "$src: expected one 'tran 2.5p 660n 0 2.5p' line"
+    }
     set tmp [file join $dir tune_src.spice]
     set fh [open $tmp w]
     puts -nonewline $fh $text
