@@ -223,4 +223,69 @@ each names the run that will cover it, none is built yet.
      - the amplitude set at start-up and then held: peak detector, clocked comparator, successive approximation on a binary-weighted trim of the tails; no analog loop in operation
      - pn with the trim at its codes; the amplitude search on the model (not built)
      - open: work after this release
-@@MROWS@@
+   * - M1
+     - The feedback ratio was set by frequency, not by noise: n = 0.31 with C1 cut to re-centre the band; the noise-match table was the first circuit's and varied C2 alone; on the drawn core (tt, band 0, 0.9 V) F = 10.2 at n = 0.31 and 6.4 with C1 doubled (n = 0.47), 171 MHz lower
+     - medium
+     - make noise-match: n swept at constant frequency on the extracted core (27 points: M1's width or length, C1 units, a C2 MIM found per point for point 1's resonance; F, start-up margin, flicker corner, amplitude, Q, Leeson's term printed); n chosen from it under core_start: 0.28, C2 a MIM again (10.27 um between the sources), C1 4 units of 15.1 um per half; drawn, DRC and LVS clean. The lower F at higher n does not pay: the swing falls as (1 - n) at the fixed tail current
+     - make noise-match (table in the design notes); tests/noise_match.test; gneg at ss_hot (core_start); pn at tt; the three stretch attempts in the design notes
+     - met (n from the sweep); the stretch row missed: n from the sweep (Leeson's term -114.21 dBc/Hz at n = 0.28 against -114.24 at 0.30, within 0.3 dB of every point that keeps core_start; L = 0.8 gave 0.909 mS at ss_hot). Stretch: three attempts recorded, best -113.71 dBc/Hz (L = 0.8, not taken), kept -113.29 dBc/Hz (CI run of 22cced8; -113.43 before vb1 went to 0.2 V) at tt: stretch missed
+   * - M2
+     - Magic counts metal 4 over metal 3 through each MIM's top plate (20.3 of 22.2 fF per 15.6 um unit, not physical): 89 fF of the dp-sp wiring, 44 fF on each dp-vx, 15 fF on each bank MIM; removed, band 0 at 1.4 V rises 16.5 MHz (cover_low 2.3 MHz inside 1.72 GHz)
+     - medium
+     - layout/merge.tcl removes, per MIM, dC = 84.03 aF/um2 wl - 4.338 aF/um (w + l) - 9.39 aF (fitted on lone units extracted with and without capm shielding, make mim-fit) from Magic's capacitance on its plate pair, prints it, and fails if a pair has less than its dC or more than half of Magic's total would go (678 of 2913 fF removed, 77 % kept); merge.tcl -magic keeps Magic's count; the plan centred on both
+     - tests/merge.test (one-unit known answer, too little C, half guard, garbled); make mim-fit; make tune-magic (tt, Magic's count) and tune at tt (corrected, in the sign-off)
+     - met: 682 of Magic's 2919 fF removed (77 % kept); plan at tt (tune, settled start): cover_low 1.7115 GHz corrected (8.5 MHz inside 1.72), cover_high 1.8960 GHz on Magic's count (11.0 MHz above 1.88); Magic's cover_low 1.6959, corrected cover_high 1.9099 GHz; the sign-off's figures: CI run of 22cced8: cover_low 1.7115, cover_high 1.9099 GHz at tt; overlap 26.4 MHz at ss_hot
+   * - M3
+     - The benches measured before the varactor taps settled: from the tank's .ic vb1 jumps 0.049 -> 0.099 V within 20 ns and decays over 2.5 us, while every tune step lies within 660 ns: band 1, 0.4 V, tt read 4.5 MHz high
+     - medium
+     - cause: at fixed charge vx's mean rises with the swing (the channel's C is larger below its mean), and the 4.9 kOhm resistors return that charge into the tap. benches/start.spice: per run an op and two 30 ns pre-runs and a secant step start each tap lower by its jump, so it lands on its DC level; in tune, out (out90, out110), pn and cm
+     - tune, out, pn, cm at tt before and after; reference: the first tune step started 12.5 us (5 vb1 time constants) later
+     - partly met: tune tt cover_high 1.8908 -> 1.8858 GHz (Magic's count, before the core change), the reference 1.8861 against 1.8854 settled and 1.8904 before (0.7 MHz left: the taps settle while oscillating 11 mV below DC); out, pn, cm moved within 0.1 dB or 1 mV at tt. Open: the model bench's drives (meas/model.tcl writes them) still start unsettled; reference runs only for tune
+   * - M4
+     - The varactors' junctions conducted at 105 C: ff_hot, band 1, 0.4 V: vx trough -0.368 V, 0.56 uA rectified into the tap
+     - medium
+     - vb1 0.05 -> 0.20 V (its tap resistor 4 -> 16 kOhm, wt_bias): the first section's vx trough above -0.3 V at every corner; the out bench prints vx's lowest level (all six nodes)
+     - out at every corner (vx_min_v); tests/out.test
+     - open at -40 C; met at 105 C: -0.294 V at ff_hot, -0.193 V at ss_hot (CI run of 22cced8, out); open at -40 C: -0.337 V at ff_cold (signoff/pending review:M4). Cost: Kvco ratio at ss_cold 2.74 / 2.43 (CI run of 22cced8; limit 4 met; the stretch 2.5 missed in band 0 there, met at the other corners)
+   * - M5
+     - vtune above about 1.6 V overstressed the varactor gates: ff_cold, band 1: gate to vx 1.67 V at vtune 1.4 V, 2.26 V at 1.98 V; the datasheet gave vtune no maximum
+     - medium
+     - vb1 at 0.20 V (M4) lowers the first section's gate-to-vx; benches/stress.spice (make stress): the out bench's stress print with vtune at vdd - 0.2 V, both bands, at ff_cold and ff_hot; vtune's absolute maximum in the datasheet: vdd - 0.25 V
+     - make stress (ff_cold, ff_hot); tests/stress.test
+     - met by the rating: at vtune = vdd - 0.2 V the release's circuit gives 1.968 V at ff_cold (1.916 V at ff_hot), above 1.95 V, so the datasheet states vtune's absolute maximum vdd - 0.25 V, where the same deck gives 1.917 V at ff_cold (the branch circuit before the merge gave 1.945 V at vdd - 0.2 V)
+   * - M6
+     - Power passed 14 mW inside the stated iref range: 14.33 mW at 109 uA, tt; no bench ran 110 uA
+     - medium
+     - buffer sinks at 0.45 mA (from 0.6) mirrored from a W = 10 diode fed 50 uA: 0.35 mA less from vdd, the tails unchanged; benches/out110.spice and the project's row power_iref110 (at most 14 mW at tt with 110 uA)
+     - out110 at tt, row power_iref110; out90 (swing_iref90) at every corner
+     - met: 13.74 mW at tt with 110 uA (CI run of 22cced8, out110); power 12.44 mW at 100 uA; swing_iref90 544 mV at ss_hot
+   * - M7
+     - The follower sinks left saturation at ss_cold: band 1, 0.4 V: outp's trough 0.146 V against Vdsat 0.171 V; the comment said 0.28 V
+     - medium
+     - sinks W = 90 L = 0.5 (from 30) at 0.45 mA: 5 uA/um instead of 20; the out bench prints the sinks' lowest Vds and its margin over Vdsat; wt_buf's comment from the run
+     - out at every corner (sink_margin_min_v); tests/out.test
+     - met: lowest margin over Vdsat 0.089 V (ss_cold), 0.094 V (ss_hot), 0.24 to 0.41 V elsewhere (CI run of 22cced8, out); swing 688 mV at ss_hot
+   * - M8
+     - The review table was not where the specification puts it (docs/review.md, not doc/design_review.rst)
+     - low
+     - docs/ moved to doc/ with every reference (Makefile, README, generators, tests); this table in doc/design_review.rst, the old docs/review.md removed
+     - the README's and the datasheet's links; make test (tests/sheet.test reads doc/)
+     - met
+   * - M9
+     - The frequency was still moving when the benches judged it: main at ss_cold climbed 1.6179 -> 1.6290 GHz between 1.0 and 1.4 us, still 1.1 MHz per 100 ns at the end; main.tcl called it steady from 10 + 10 periods
+     - high
+     - cause: the taps vb2, vb3 charge through the one-shot's bypass (60 kOhm x 22 pF, from pg's rise 0.5 to 0.75 us after en) and are still 90 mV short when it ends (3.4 us at tt, 4.0 at ss_cold), the rest through 250 kOhm x 22 pF. meas/main.tcl judges a band steady against the 20 periods 200 ns earlier (0.05 %, 5 % amplitude); make settle (en to 6 us at tt and ss_cold) prints the time to within 1 MHz and the step at the one-shot's end; main judges band 0 after the one-shot (band at 4.3 us, stop 5 us, 5 ps). Not fixed in the circuit: tap copies switched in by the one-shot settled band 1 but not band 0 and slowed start-up (attempt in the design notes)
+     - tests/main.test (drift both ways, twice and half the limit), tests/settle.test; make settle; main at every corner
+     - open: drift not made small; make settle: within 1 MHz 4.86 us after en at tt, 4.99 at ss_cold; step at the one-shot's end 0.077 / 0.074 MHz; main passes only by judging after the one-shot (CI run of 22cced8: bands_ok 2 at every corner, t90 1.05 us worst)
+   * - M10
+     - The README's main command failed on a fresh clone: make sim stopped at once (no build/merged/wt_core.spice)
+     - medium
+     - make sim depends on build/merged/wt_core.spice (draws and extracts first); the README says how long it runs; make test the other set-up command
+     - a fresh clone: make sim (the clean-clone CI run's make layout extract, then make sim)
+     - met: make sim builds build/layout and build/merged first (the CI run's make layout extract, seconds); main at tt runs about 10 to 15 minutes on one core (5 us at 5 ps)
+   * - M-CI
+     - CI time: 2056 s where the release was made and 3494 s on a machine of the same kind (make signoff about 25,000 core-seconds: main 26 %, out 24 %, model 19 %, tune 16 %)
+     - medium
+     - .ci/run prints make signoff's CPU seconds (bash time) and each bench's share (meas/cpu.tcl from /proc); main and out at 5 ps maximum step (checked against 2.5 ps at tt)
+     - .ci/run (clean clone); tests/cpu.test
+     - open: CI 2418 s (clean-clone .ci/run of 22cced8), over 25 minutes; make signoff 12717 CPU s in 2380 s elapsed, main 29.5 %, model 20.0 %, out 18.5 %, tune 13.7 %, pn 10.0 % (printed by .ci/run); signoff/pending review:ci_time

@@ -18,8 +18,8 @@ block runs of the transistors and judged against them; doc/datasheet.md is the d
  vdd ── Rcm 20 Ohm (wt_core) ── vt ──┬── wt_ind 2.1 nH ── dp ──┐
                                      └── wt_ind 2.1 nH ── dn ──┤
    ┌───────────────────────────────────────────────────────────┴──────────┐
-   │ wt_core: M1, M2 common gate (vg), C1 drain-source MIM, C2' = the      │
-   │ source node's own C (Cgs, Csb, tail drain; no C2 MIM),                │── dp, dn ──> wt_buf ──> outp, outn ──> divider
+   │ wt_core: M1, M2 common gate (vg), C1 drain-source MIM, C2 MIM source  │
+   │ to source (C2' = 2 C2 + Cgs + Csb + tail drain; n 0.28 by .noise),    │── dp, dn ──> wt_buf ──> outp, outn ──> divider
    │ 3 varactor sections per half (gate on vtune, vb1..vb3 bias),          │<── vtune (0.4 to 1.4 V)
    │ band bank dp-MIM-switch-MIM-dn (gate bandb, terminals from vbank)     │<── bandb, vbank, vb1..vb3
    └───────────┬──────────────────────────────────────────────┬──────────┘
@@ -39,7 +39,7 @@ outside the sign-off); meas/ (Tcl measurements, each bench's post step); tests/ 
 known-answer cases in tests/cases/, planted faults in tests/faults/); signoff/ (the two
 configurations, wing_tune.toml for the whole circuit and core.toml for the drawn core, the
 committed copies of the locked limits, the pending list); model/ (the real-number model and its
-testbench); doc/ (datasheet.md, design notes, review table, the layout picture; gen/, the
+testbench); doc/ (datasheet.md, design-notes.md, design_review.rst the review table, the layout picture; gen/, the
 generators of the datasheet's plots and table; plots/, the plots they made).
 
 ## Pins
@@ -47,56 +47,66 @@ generators of the datasheet's plots and table; plots/, the plots they made).
 | pin | meaning |
 |---|---|
 | vdd, vss | 1.62 to 1.98 V |
-| iref | 100 uA into the pin; the table is run at 100 uA, and the swing row is held at 90 uA too (row swing_iref90, out90 bench) |
+| iref | 100 uA into the pin; the table is run at 100 uA, the swing row is held at 90 uA too (row swing_iref90, out90 bench) and the power row at 110 uA (row power_iref110, out110 bench) |
 | en | 1 runs the VCO; 0 leaves leakage only |
 | band | 1 upper band (bank out), 0 lower band (bank in) |
-| vtune | 0.4 to 1.4 V; Kvco is negative (frequency falls as vtune rises) |
-| outp, outn | source-follower outputs, common mode vdd - 0.1 V - Vgs (0.64 to 1.08 V over the corners while oscillating: the model bench's drives, run d5b4529, extracted core; datasheet); the divider AC-couples them |
+| vtune | 0.4 to 1.4 V; Kvco is negative (frequency falls as vtune rises); absolute maximum vdd - 0.25 V (datasheet) |
+| outp, outn | source-follower outputs, common mode vdd - 0.1 V - Vgs (0.68 to 1.14 V over the corners while oscillating: the model bench's drives, run 22cced8, extracted core; datasheet); the divider AC-couples them |
 
 ## Results
 
 All figures: configuration signoff/wing_tune.toml (kind models), source: **extracted layout** for
 wt_core (layout/core.tcl drawn in Magic, capacitance-only extraction with the parallel fingers
-merged by layout/merge.tcl, with the top cell's route estimates and the straps' series 0.151 Ohm on
+merged and the metal 4 to metal 3 capacitance that Magic counts through each MIM's top plate
+removed by layout/merge.tcl, with the top cell's route estimates and the straps' series 0.151 Ohm on
 dp, dn) and schematic for wt_bias, wt_buf and wt_ind (not drawn; the sign-off's table therefore
-says "met on the schematic"). Run: the clean-clone CI run of commit d5b4529 (.ci/run, 2056 s,
-2026-12-25), build/signoff/wing_tune/spec/table.md and values.csv; the transistor rows' figures
-are the same as in the run of aab1bd0 (the circuit has not changed since). Worst is over the five corners
-(tt; ss_hot 1.62 V 105 C; ss_cold 1.62 V -40 C; ff_cold 1.98 V -40 C; ff_hot 1.98 V 105 C) unless
-the row is at tt only; mismatch rows are 30 fixed-seed samples at tt.
+says "met on the schematic"). Run: the clean-clone CI run of commit 22cced8 (.ci/run, 2418 s,
+2026-12-25; make signoff 12717 CPU s), build/signoff/wing_tune/spec/table.md and values.csv. Worst
+is over the five corners (tt; ss_hot 1.62 V 105 C; ss_cold 1.62 V -40 C; ff_cold 1.98 V -40 C;
+ff_hot 1.98 V 105 C) unless the row is at tt only; mismatch rows are 30 fixed-seed samples at tt.
 
 | row | bench | limit | result | at | state |
 |---|---|---|---|---|---|
-| main_typical, main_corners: bands that settle (at least 400 mV at the divider, 1.6 to 2.0 GHz, band 1 at least 40 MHz above band 0) | main | at least 2 | 2 | every corner | met |
-| startup (enable to 90 % amplitude) | main | at most 4 us | 1.08 us | ss_cold | met |
-| cm_stable (common-mode kick, fall in 20 ns) | cm | at least 20 dB | 37.4 dB | ss_cold | met |
-| cover_low | tune | at most 1.72 GHz | 1.701 GHz | tt | met |
-| cover_high | tune | at least 1.88 GHz | 1.891 GHz | tt | met (the thinnest margin: 10.8 MHz) |
-| range_band0 / range_band1 | tune | at least 80 MHz | 92.6 / 106.9 MHz | ss_hot | met |
-| overlap | tune | at least 15 MHz | 30.7 MHz | ss_hot | met |
-| kvco_flat_band0 / band1 (max abs K over min abs K) | tune | at most 4 (stretch 2.5) | 2.11 / 2.04 | ff_hot | met, stretch met |
-| phase_noise at 1 MHz (estimate from .noise and Leeson's model, with the FM of vtune, of the vb taps and of the tails' current) | pn | at most -108 dBc/Hz | -112.6 dBc/Hz | ff_cold | met |
-| phase_noise_stretch | pn | at most -115 dBc/Hz | -113.3 dBc/Hz | tt | stretch missed |
-| swing (peak differential at the divider's gates) | out | at least 400 mV | 709 mV | ss_hot | met |
-| swing_iref90 (the project's row: swing with iref at 90 uA) | out90 | at least 400 mV | 586 mV | ss_hot | met |
+| main_typical, main_corners: bands that settle (at least 400 mV at the divider, 1.6 to 2.0 GHz, band 1 at least 40 MHz above band 0; steady over the last 200 ns) | main | at least 2 | 2 | every corner | met |
+| startup (enable to 90 % amplitude) | main | at most 4 us | 1.05 us | ss_cold | met |
+| cm_stable (common-mode kick, fall in 20 ns) | cm | at least 20 dB | 38.3 dB | ss_cold | met |
+| cover_low | tune | at most 1.72 GHz | 1.7115 GHz (1.6959 on Magic's count, make tune-magic) | tt | met (8.5 MHz) |
+| cover_high | tune | at least 1.88 GHz | 1.9099 GHz (1.8960 on Magic's count) | tt | met (11.0 MHz on Magic's count) |
+| range_band0 / range_band1 | tune | at least 80 MHz | 95.6 / 110.5 MHz | ss_hot | met |
+| overlap | tune | at least 15 MHz | 26.4 MHz | ss_hot | met |
+| kvco_flat_band0 / band1 (max abs K over min abs K) | tune | at most 4 (stretch 2.5) | 2.74 / 2.43 | ss_cold | met; stretch missed in band 0 at ss_cold (met at the other corners, 2.20 at most) |
+| phase_noise at 1 MHz (estimate from .noise and Leeson's model, with the FM of vtune, of the vb taps and of the tails' current) | pn | at most -108 dBc/Hz | -112.86 dBc/Hz | ss_hot | met |
+| phase_noise_stretch | pn | at most -115 dBc/Hz | -113.29 dBc/Hz | tt | stretch missed (three attempts in the design notes) |
+| swing (peak differential at the divider's gates) | out | at least 400 mV | 688 mV | ss_hot | met |
+| swing_iref90 (the project's row: swing with iref at 90 uA) | out90 | at least 400 mV | 544 mV | ss_hot | met |
 | antiphase | out | at most 5 deg | 0.22 deg | ff_cold | met |
-| power | out | at most 14 mW | 13.01 mW | tt | met |
-| swing / antiphase / power under mismatch | out | as above | 846 mV / 0.27 deg / 13.44 mW | tt samples | met |
-| model_agreement (the real-number model's frequency against the transistors', 22 points: both bands, vtune 0.4 to 1.4 V by 0.1 V) | model | at most 1 % | 0.599 % (0.207 to 0.599 over the corners) | ff_hot | met |
+| power | out | at most 14 mW | 12.44 mW | tt | met |
+| power_iref110 (the project's row: power with iref at 110 uA) | out110 | at most 14 mW | 13.74 mW | tt | met |
+| swing / antiphase / power under mismatch | out | as above | 859 mV / 0.45 deg / 12.83 mW | tt samples | met |
+| model_agreement (the real-number model's frequency against the transistors', 22 points: both bands, vtune 0.4 to 1.4 V by 0.1 V) | model | at most 1 % | 0.131 % (0.110 to 0.131 over the corners) | ff_cold | met |
 
-At tt: band 0 1.701 to 1.811 GHz, band 1 1.764 to 1.891 GHz (tune), Kvco negative (frequency
-falls as vtune rises). Stress at 1.98 V (out, ff_cold): every gate, drain and source pair of M1,
-the band switch, the varactors and the followers at most 1.89 V (the switch, ff_hot); M1's drain-to-body junction 2.54 V
-reverse (design notes). The model (source: model/wing_tune.sv in Icarus with the parameters its
-bench fitted at each corner from the extracted core): amplitude within 2.2 % of the transistors',
-t90 3 to 12 % short (printed, not judged). Planted faults: the bias slip (the buffer's bias diode a
-tenth of its width) is caught by power, as is the tails' ratio; the Rcm slip is caught by no row (a listed miss
-in signoff/pending). The last line of that run is SIGNOFF OPEN: what failed is on signoff/pending.
-The datasheet, with these figures, the curves and the model's use: doc/datasheet.md.
+At tt: band 0 1.711 to 1.823 GHz, band 1 1.782 to 1.910 GHz (tune), Kvco negative (frequency
+falls as vtune rises). The feedback ratio n = 0.28 comes from the constant-frequency noise-match
+sweep on the extracted core (`make noise-match`; doc/design-notes.md), with C2 a MIM between the
+sources. Stress at 1.98 V (out, ff_cold and ff_hot): every gate, drain and source pair of M1, the
+band switch, the varactors and the followers at most 1.90 V (the switch, on, ff_hot, out90); with vtune
+at its absolute maximum vdd - 0.25 V the varactor gate to vx reaches 1.917 V at ff_cold (at
+vdd - 0.2 V 1.968 V: `make stress`); M1's drain-to-body junction 2.60 V reverse (ff_cold). The
+varactors' vx troughs: -0.294 V at ff_hot, -0.337 V at ff_cold (below -0.3 V at -40 C: open,
+signoff/pending). The model (source: model/wing_tune.sv in Icarus with the parameters its bench
+fitted at each corner from the extracted core): amplitude within 2.0 % of the transistors', t90 4
+to 15 % short (printed, not judged). The frequency after enable still drifts until the varactor
+taps settle (within 1 MHz of the 6 us value only 4.9 to 5.0 us after en, `make settle`): the main
+bench judges band 0 after the bias's one-shot has ended (open, signoff/pending). Planted faults: the
+bias slip (the buffer's bias diode a tenth of its width) is caught by power; the Rcm slip is caught
+by no row (a listed miss in signoff/pending). The last line of that run is SIGNOFF OPEN: what
+failed is on signoff/pending. CI took 2418 s, over the 25 minutes aimed at (main 29.5 %, model
+20.0 %, out 18.5 %, tune 13.7 %, pn 10.0 % of the CPU). The datasheet, with these figures, the
+curves and the model's use: doc/datasheet.md.
 
 The drawn core (signoff/core.toml, the same run): DRC clean (KLayout's deck and Magic's rules), LVS
 match, area **87906 um2** (302.2 x 290.9 um, wt_core.area_um2); core_start (gneg.g_start_ms at 10 mV
-drive, at least 1.0 mS) 1.32 mS worst at ss_hot on the extracted core; the planted layout fault (one
+drive, at least 1.0 mS) 1.06 mS worst at ss_hot on the extracted core; the planted layout fault (one
 C1 row strapped to the other half) is caught by LVS. Last line SIGNOFF OPEN: core_start shows as on
 the schematic because the inductor model, the bias and the buffer have no layout (a tool row in
 signoff/pending, with the extracted run that stands in). Picture: doc/wt_core_layout.png (made by
@@ -110,18 +120,23 @@ The project needs `signoff`, its sign-off tool, installed on the machine (with n
 SKY130 kit under $PDK_ROOT). Only the last line `SIGNOFF PASS` of `signoff run` is signed off;
 `SIGNOFF OPEN` means that what failed is all on signoff/pending.
 
-    make sim     # the main job: draws and extracts the core, then runs the whole circuit from cold,
-                 # both bands, at tt (signoff sim ... main); about 10 minutes on one core
+    make sim     # the main job: draws and extracts the core (seconds), then runs the whole circuit
+                 # from cold, both bands, at tt (signoff sim ... main, 5 us of transient); about
+                 # 10 to 15 minutes on one core
     make test    # the measurement scripts' tests (tclsh tests/all.tcl)
 
 Further targets: `make layout` (the core drawn in Magic: build/layout/), `make extract` (its
 extraction with the fingers merged: build/merged/wt_core.spice, which both configurations simulate),
 `make signoff` (signoff run, whole, on each configuration in signoff/), `make picture` (the layout
-picture), `make noise-match` (the feedback-ratio sweep), `make gneg` (conductance against
+picture), `make noise-match` (the feedback-ratio sweep at constant frequency on the extracted core),
+`make tune-magic` (the tune bench at tt on Magic's capacitance without the MIM plate correction),
+`make mim-fit` (that correction derived again from lone MIM units), `make stress` (device stress with
+vtune at vdd - 0.2 V), `make settle` (the frequency after enable to 6 us), `make gneg` (conductance against
 amplitude), `make drain-cap` (the tank's drain capacitance by device), `make vtstep` (the tuning
 path's slow tail after a vtune step), `make crossings` (each block's shortest bench at the supply
 and temperature crossings), `make model-lint` (the model through Verilator's lint), `make plots`
 and `make table` (the datasheet's plots and characteristics table from a sign-off run; plots
 installs Debian's gnuplot-nox when gnuplot is missing), `make pushing` (supply pushing at tt),
 `make pending`. CI (.ci/run) installs what it uses (Icarus Verilog and Verilator included), runs
-`make test`, `make layout extract` and `make signoff`, and prints signoff/pending and its own time.
+`make test`, `make layout extract` and `make signoff`, and prints signoff/pending, the sign-off's
+CPU seconds with each bench's share (meas/cpu.tcl) and its own elapsed time.

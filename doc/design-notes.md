@@ -1723,7 +1723,9 @@ What the main bench does instead: it judges band 0 after the one-shot has ended 
 per 200 ns), at 5 ps maximum step. 5 ps against 2.5 ps (tt, the 2.1 us run, h3's check): f_b0
 1.678485 -> 1.678223 GHz (-156 ppm), f_b1 1.743157 -> 1.742917, amplitudes 861.1 / 951.34 ->
 860.5 / 951.37 mV, t90 0.8690031 -> 0.8690147 us, steadiness +0.089 / +0.112 -> +0.091 / +0.113 %;
-514 -> 263 s CPU. @@MAINRUNS@@
+514 -> 263 s CPU. The 5 us run at 5 ps on the release's circuit (before the plan's last MIM change):
+tt bands_ok 2, band 0 +0.009 %, band 1 +0.010 % over the last 200 ns, t90 0.838 us; ss_cold bands_ok
+2, +0.011 / +0.011 %, t90 1.042 us (about 840 s of CPU each with the machine loaded).
 
 ### Maximum step of the out bench
 
@@ -1731,3 +1733,94 @@ out at tt, 2.5 ps against 5 ps (same deck, the release's circuit before the fixe
 change): swing 911.60 / 911.55 mV, antiphase 0.14893 / 0.14889 deg, power 12.435 / 12.438 mW,
 every stress figure within 0.1 mV; 165 s against 123 s (the settled start's pre-runs already run at
 5 ps). Taken: 5 ps for out, out90, out110 (one deck).
+
+### The frequency plan on both counts (M2)
+
+tune at tt with the settled start (M3), the noise-match divider (M1) and vb1 at 0.2 V (M4), on the
+extraction with the plate correction and on Magic's count as it stands (make tune-magic):
+
+| bank MIMs / fixed MIM (um) | corrected: cover_low / cover_high (GHz) | Magic's count: cover_low / cover_high (GHz) | overlap at tt (MHz) |
+|---|---|---|---|
+| 12.9 / 5.05 (before) | 1.7215 / 1.9105 | 1.7060 / 1.8966 | 52.9 |
+| 12.9 / 5.85 | 1.7144 / 1.9003 | 1.6988 / 1.8861 | 52.3 |
+| 13.55 / 5.05 | 1.7147 / 1.9101 | 1.6992 / 1.8962 | 44.8 |
+| 13.85 / 5.05 (kept) | 1.7115 / 1.9099 | 1.6959 / 1.8960 | 41.0 |
+
+The two counts sit about 14 MHz apart at both ends, so the condition is a span: Magic's cover_high
+less the corrected cover_low at least 170 MHz (1.885 - 1.715 GHz). A larger fixed MIM moves both
+bands down but compresses them (the span fell 175.1 -> 171.7 MHz); a larger bank step lowers band 0
+alone (184.7 MHz with 13.85 um). Kept: 8.5 MHz inside cover_low on the corrected netlist, 11.0 MHz
+above cover_high on Magic's count; overlap at ss_hot 26.4 MHz (tune ss_hot, 15 the limit), ranges
+95.6 / 110.5 MHz there. DRC and LVS clean (signoff run signoff/core.toml --only drawn).
+
+*Failure:* the fixed MIM was tried first (5.05 -> 5.85 um): cover_low came inside (1.7144 GHz) but
+Magic's cover_high fell to 1.8861 GHz, 1.1 MHz of margin. Cause: extra fixed capacitance shrinks the
+tuning ranges as it lowers the bands. Fix: the bank step instead.
+
+### Other steps checked against the runs they replace
+
+- The settled start's pre-runs at 10 ps (from 5): out at tt gives the same figures (swing 911.55 /
+  911.56 mV, power 12.438 mW, every stress figure within 0.1 mV), tune at tt the same cover figures
+  (1.7144 / 1.9003 GHz, Kvco ratio 1.9578 / 1.9581); out 123 -> 92 s.
+- out's measuring run shortened from 55 to 35 ns (measured 20 to 35 ns): swing 911.8 against
+  911.6 mV, but antiphase 0.126 against 0.149 deg, not within its rounding: not taken.
+- The model bench's staircase at 5 ps (from 2.5): model at tt f_err 0.127 -> 0.110 % (the 156 ppm
+  that 5 ps reads low), the fitted law and t90 unchanged: taken.
+- KLU (option klu) on the tune deck, 200 ns at tt: 53.7 s of CPU with it against 54.6 without
+  (under 2 %): not taken.
+- Seen in that model run (tt, the release's circuit): the tied fit put all three section centres at
+  0.9917 V with one width 0.571 V, one broad step instead of three (with vb1 at 0.05 V the centres
+  were 0.61, 0.95, 1.31 V); model_agreement still reads 0.110 %. With vb1 at 0.2 V the first step
+  moved up toward the second, and fit::tanh3 -tie 1 found the merged law closer; not looked into
+  further in this release.
+
+### Gate stress at the top of vtune on the release's circuit (M5)
+
+make stress on the release's circuit (commit 22cced8: the noise-match divider, vb1 at 0.2 V, the
+bank step, the settled start): with vtune at vdd - 0.2 V (1.78 V) the largest varactor gate to vx is
+1.968 V at ff_cold and 1.916 V at ff_hot, both bands; the branch run's 1.945 V (before the merge)
+rose with the settled start (the old start's vb1 jump had hidden 36 mV of it, M3) and the circuit's
+other changes. *Failure:* above 1.95 V at ff_cold. The design does not hold 1.95 V at vdd - 0.2 V
+without giving up vb1's trough margin (M4) or Kvco (a higher vb1 moves the first step further up):
+the datasheet states vtune's absolute maximum instead, vdd - 0.25 V, from the same deck run at
+vdd - 0.25 V (a copy of benches/stress.spice, ff_cold, signoff sim on benches/standalone.toml):
+1.917 V there, vx lowest -0.198 V, every other pair as at 1.4 V.
+
+### Failures met in this work, causes and fixes (besides those above)
+
+- **The CPU time was not in the runs' logs.** ngspice 45's rusage figures are wall-clock (8.68 s on a
+  run held 3 s by SIGSTOP, against 5.5 s of user and system time from /usr/bin/time), and the decks
+  quit without them. Fix: bash's time around make signoff for the total, and meas/cpu.tcl sampling
+  /proc by run folder for each bench's share (a lower bound: signoff's own work, Magic and netgen
+  outside spec/ and up to 0.5 s a process are not given to a bench).
+- **The noise-match test wrote into the project's root.** Its first cut made its case folders with
+  file mkdir under tcltest's temporaryDirectory, which is the working folder when the file is run
+  alone. Fix: makeDirectory (tcltest removes them; tests/all.tcl gives each file its own -tmpdir).
+- **The noise-match bench stopped at M1 wider than 1000 um.** The kit's nfet_01v8 bins end at
+  1000 um of total width ("could not find a valid modelname"), and once one point failed to parse
+  every later point had no circuit. Fix: C2' grows by M1's length instead of its width.
+
+### The release's figures (clean-clone CI run of 22cced8)
+
+.ci/run on a fresh clone, 2418 s (make signoff 12717 CPU s in 2380 s elapsed; main 29.5 %, model
+20.0 %, out 18.5 %, tune 13.7 %, pn 10.0 %, out90 3.0 %, cm 2.5 %); both configurations SIGNOFF
+OPEN with only listed rows failing (core_start's tool row; the Rcm fault's listed miss). Extracted
+core with the MIM plate correction, wt_bias, wt_buf, wt_ind as schematics: every row of the table
+met; worst figures: startup 1.05 us (ss_cold), cm_stable 38.3 dB (ss_cold), cover_low 1.7115 GHz and
+cover_high 1.9099 GHz (tt; Magic's count 1.6959 / 1.8960, make tune-magic before the run, same
+circuit), ranges 95.6 / 110.5 MHz and overlap 26.4 MHz (ss_hot), Kvco ratio 2.74 / 2.43 (ss_cold),
+phase noise -112.86 dBc/Hz (ss_hot; tt -113.29), swing 688 mV (ss_hot), swing_iref90 544 mV
+(ss_hot), antiphase 0.22 deg (ff_cold), power 12.44 mW (tt), power_iref110 13.74 mW (tt), under
+mismatch 859 mV / 0.45 deg / 12.83 mW, model_agreement 0.110 to 0.131 %; core_start 1.06 mS (ss_hot).
+Missed: the stretch rows phase_noise_stretch (-113.29 at tt) and kvco_flat_band0_stretch (2.74 at
+ss_cold). Open, in signoff/pending: the drift after enable (M9), the model bench's unsettled drives
+(M3), the vx trough at -40 C (M4: -0.337 V at ff_cold), CI's time. The plots in doc/plots/ are made
+from this run (make plots).
+
+The CI run's out bench shows where the M4 margin went: vx's lowest level per run at ff_cold is
+-0.309 / -0.224 / -0.187 V (band 0, vtune 0.4 / 0.9 / 1.4 V) and -0.337 / -0.253 / -0.214 V (band 1).
+vb1 = 0.2 V had been chosen on runs whose taps started unsettled (vb1 48 mV high, M3) and on the core
+before its divider change; the settled start shows the trough 50 mV lower. At -40 C the junction at
+0.34 V of forward bias passes orders of magnitude less than at 105 C (Is falls about 1e-10 from
+378 to 233 K), so the tap does not move, but the -0.3 V that this release keeps at every corner is
+passed there: open.
