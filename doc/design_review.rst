@@ -228,7 +228,7 @@ each names the run that will cover it, none is built yet.
      - medium
      - make noise-match: n swept at constant frequency on the extracted core (27 points: M1's width or length, C1 units, a C2 MIM found per point for point 1's resonance; F, start-up margin, flicker corner, amplitude, Q, Leeson's term printed); n chosen from it under core_start: 0.28, C2 a MIM again (10.27 um between the sources), C1 4 units of 15.1 um per half; drawn, DRC and LVS clean. The lower F at higher n does not pay: the swing falls as (1 - n) at the fixed tail current
      - make noise-match (table in the design notes); tests/noise_match.test; gneg at ss_hot (core_start); pn at tt; the three stretch attempts in the design notes
-     - met (n from the sweep); the stretch row missed: n from the sweep (Leeson's term -114.21 dBc/Hz at n = 0.28 against -114.24 at 0.30, within 0.3 dB of every point that keeps core_start; L = 0.8 gave 0.909 mS at ss_hot). Stretch: three attempts recorded, best -113.71 dBc/Hz (L = 0.8, not taken), kept -113.29 dBc/Hz (CI run of 22cced8; -113.43 before vb1 went to 0.2 V) at tt: stretch missed
+     - met: n from the sweep (Leeson's term -114.21 dBc/Hz at n = 0.28 against -114.24 at 0.30, within 0.3 dB of every point that keeps core_start; L = 0.8 gave 0.909 mS at ss_hot). Stretch: three attempts recorded, best -113.71 dBc/Hz (L = 0.8, not taken), kept -113.29 dBc/Hz (CI run of 22cced8; -113.43 before vb1 went to 0.2 V) at tt: stretch missed
    * - M2
      - Magic counts metal 4 over metal 3 through each MIM's top plate (20.3 of 22.2 fF per 15.6 um unit, not physical): 89 fF of the dp-sp wiring, 44 fF on each dp-vx, 15 fF on each bank MIM; removed, band 0 at 1.4 V rises 16.5 MHz (cover_low 2.3 MHz inside 1.72 GHz)
      - medium
