@@ -1,7 +1,7 @@
 # wing-tune: make targets
 #   make test          the measurement scripts' tests (tcltest)
 #   make sim           the main bench at tt through the sign-off: the IP's main job, its figures printed
-#   make signoff       signoff run, whole, on each configuration in signoff/
+#   make signoff       signoff run, whole, on each configuration in signoff/ (all at once)
 #   make noise-match   the feedback-ratio sweep by .noise at tt (table for doc/design-notes.md)
 #   make gneg          the core's conductance against drive amplitude, differential and common mode, at tt
 #                      (full sweep; the sign-off's gneg bench runs the 10 mV drives only)
@@ -55,9 +55,16 @@ test:
 sim: build/merged/wt_core.spice
 	signoff sim signoff/wing_tune.toml main --corner tt
 
+# every configuration at once (each run's own folder build/signoff/NAME/, its output in
+# build/signoff_NAME.log, printed when all have ended); fails when any of them fails
 signoff:
 	@test -n "$(CONFIGS)" || { echo "make signoff: no configuration in signoff/"; exit 1; }
-	@set -e; for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c; done
+	@mkdir -p build; pids=; for c in $(CONFIGS); do n=$$(basename $$c .toml); \
+	   echo "== signoff run $$c (started; output in build/signoff_$$n.log)"; \
+	   signoff run $$c > build/signoff_$$n.log 2>&1 & pids="$$pids $$!"; done; \
+	 rc=0; for p in $$pids; do wait $$p || rc=1; done; \
+	 for c in $(CONFIGS); do n=$$(basename $$c .toml); echo "== signoff run $$c"; cat build/signoff_$$n.log; done; \
+	 exit $$rc
 
 pending:
 	@cat signoff/pending

@@ -4,12 +4,11 @@
 * breakpoint stopped the run with "timestep too small" at the band edge (design notes).
 * vtune 1.4 V: band 0's lowest frequency and least tank resistance, the weakest point for start-up
 * and swing; band 1 is then compared with band 0 at the same vtune. en rises at 10.05 ns with a 100 ps
-* edge; band rises at 4.30005 us; the run stops at 5.0 us (within the 6 us the plan allows). Band 0
-* is judged after the bias's one-shot has ended (3.4 us after en at tt, 4.0 us at ss_cold, make
-* settle): while it lasts the taps vb2, vb3 still charge through its bypass and the frequency climbs
-* 4 to 9 MHz per us, which the 200 ns steadiness check fails (design notes, M9); after it, under
-* 1.1 MHz per us. Maximum step 5 ps: against 2.5 ps at tt (2.1 us run) bands_ok and t90 equal,
-* frequencies 156 ppm low, amplitudes within 0.1 %, half the CPU (design notes).
+* edge; band rises at 2.00005 us; the run stops at 2.6 us (within the 6 us the plan allows). The
+* bias's one-shot settles the taps with it (make settle: band 0 within 1 MHz of its final frequency
+* from 1.3 us after en at ss_cold), so band 0 is judged 0.7 us later. Maximum step 5 ps: against
+* 2.5 ps at tt (2.1 us run) bands_ok and t90 equal, frequencies 156 ppm low, amplitudes within
+* 0.1 %, half the CPU (design notes).
 * Seed: the tank's thermal noise, as a seeded random differential current across dp, dn
 * (trrandom repeats run to run): 0.37 uA rms held 100 ps gives 2 sigma^2 ts = 2.7e-23 A^2/Hz,
 * which on the tank (330 Ohm differential, 1.85 pF) is v^2 = S R / 4C = (35 uV)^2, its kT/C.
@@ -17,7 +16,7 @@
 * against the 20 periods that end t_steady = 200 ns before the band's end (a drift of 1 MHz per
 * 100 ns fails there).
 * times also in .control (tran, main.par): keep them in step
-.param t_en=10.05n t_band=4.30005u vt_v=1.4
+.param t_en=10.05n t_band=2.00005u vt_v=1.4
 .include $ROOT/ip/wing_tune.spice
 .include $ROOT/benches/divider_load.spice
 venx enx 0 pwl(0 0 {t_en} 0 {t_en+100p} {vdd})
@@ -28,14 +27,14 @@ iseed xdut.dp xdut.dn trrandom(1 100p 0 0.37u 0)
 .save v(gp) v(gn)
 .control
 set num_threads=1
-tran 5p 5u 0 5p
+tran 5p 2.6u 0 5p
 set wr_singlescale
 set wr_vecnames
 option numdgt=9
 wrdata main.dat v(gp) v(gn)
 echo "t_en 10.05e-9" > main.par
-echo "t_band 4.30005e-6" >> main.par
-echo "t_stop 5e-6" >> main.par
+echo "t_band 2.00005e-6" >> main.par
+echo "t_stop 2.6e-6" >> main.par
 echo "t_steady 200e-9" >> main.par
 .endc
 .end

@@ -7,8 +7,9 @@
 * four 12.5 uA legs on a filtered copy of the gate line (pgt), one per tap, each into its own
 * res_high_po (one resistor sets one tap), each varactor tap then filtered by 250 kOhm res_high_po
 * and MOS accumulation capacitors (10 to 22 pF).
-* A one-shot after en shorts the filter resistors (gt, vg, pgt, taps) for about 3 us, so the
-* bias starts as fast as the earlier 0.25 us gate filter allowed (R10) and the taps in about 2 us.
+* A one-shot after en shorts the filter resistors (gt, vg, pgt, taps) for 3.4 to 4 us, so the
+* bias starts as fast as the earlier 0.25 us gate filter allowed (R10); while it lasts, copies of the
+* tap legs (3, 3, 7, 3 per tap, on their own gate line pgc) join the taps, which settle in 1.5 us.
 * vbank switches between 0.15 V and the filtered 0.9 V tap; bandb = NOT band, CMOS from vdd.
 * Every logic gate here runs from vdd: at the top of the supply range (1.98 V) it holds the whole
 * supply across its devices, as every 1.8 V gate on the chip does.
@@ -141,11 +142,12 @@ xmpg pg en2 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4
 * Gate line of the tap legs, pgt: pg through 1 MOhm res_high_po (no DC current) with 2 MIMs
 * 29 x 29 um (3.4 pF) to vdd: a 47 kHz corner that keeps
 * the flicker of the master's nfet and of the reference off the taps; to vdd so supply noise stays
-* common to the legs' gate and source. Its own off switch, so the taps stop at once.
+* common to the legs' gate and source. Its own off switch, so the taps stop at once: L=1 at the
+* smallest W, since its leakage into the 1 MOhm lifted pgt 13.5 mV and the taps 10 % at ff_hot.
 xrg pg pgt vdd sky130_fd_pr__res_high_po w=0.35 l=1002.6
 xcg1 pgt vdd sky130_fd_pr__cap_mim_m3_1 w=29 l=29
 xcg2 pgt vdd sky130_fd_pr__cap_mim_m3_1 w=29 l=29
-xmpt pgt en2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmpt pgt en2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * ---- vg replica stack: 4 legs (100 uA) into a W/25 copy of M1 (W=40 L=0.75 nf=8, the same
 * 5 um fingers and L as M1), diode-connected, above 4.5 kOhm res_high_po: the replica source sits
@@ -184,18 +186,11 @@ xmbf vbuf enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd
 * ---- varactor bias taps: one half leg (12.5 uA) into one res_high_po each, so each tap is set
 * by one resistor: V = 12.5 uA x R (moves +-14% with the res corner, as the plan allows).
 xp1 l1 pgt vdd wt_bias_phalf
-xr1 l1 vss vss sky130_fd_pr__res_high_po w=0.69 l=32.85
-* vb1 0.20 V: 16 kOhm. Was 0.05 V (4 kOhm): the first section's vx sits at vb1 and swings up to
-* about 0.4 V about it, below ground by up to 0.36 V (out: -0.33 V at ss_cold, -0.36 V at tt with
-* iref 110 uA), past the 0.3 V of forward bias allowed on the varactor's n+ to p-well junction at
-* 105 C, and the gate-to-vx pair reached 2.0 V with vtune at vdd - 0.2 V (stress, ff_cold). vx's
-* swing grows as the section goes deeper into depletion, so the trough rises by only about 0.6 of
-* vb1's step: 0.15 V left -0.318 V at ff_cold (out) and 1.98 V (stress, ff_cold); 0.20 V gives a
-* lowest vx of -0.288 V at ff_cold, -0.22 to -0.23 V at tt, ss_cold and ff_hot, -0.15 V at ss_hot
-* (out), and 1.945 V from gate to vx with vtune at vdd - 0.2 V (stress, ff_cold; 1.90 V at ff_hot).
-* The section's step moves up by about 0.15 V of vtune: ranges grow, f_max rises and the Kvco ratio
-* grows (tune, tt: ranges 110.1 / 126.5 -> 117.3 / 134.5 MHz, f_max 1.8908 -> 1.9001 GHz, ratios
-* 1.57 / 1.55 -> 2.08 / 1.96; the worst over the corners in the design notes).
+xr1 l1 vss vss sky130_fd_pr__res_high_po w=0.69 l=44.76
+* vb1 0.27 V: 21.6 kOhm. The first section's vx swings about 0.4 V about vb1, rising only about
+* 0.6 of vb1's step; 0.27 V keeps its trough above -0.3 V (the n+ to p-well junction's limit) at
+* ff_cold, the worst corner (out: -0.293 V). Cost: the first section's step moves up, so Kvco near
+* vtune 0.4 V falls (Kvco ratio 3.52 at ss_cold against the limit 4; history in the design notes)
 xp2 l2 pgt vdd wt_bias_phalf
 xr2 l2 vss vss sky130_fd_pr__res_high_po w=0.69 l=66.73
 * vb2 0.40 V: 32 kOhm
@@ -258,6 +253,64 @@ xsb1 l1 fst vb1 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4
 xsb2 l2 fst vb2 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xsb3 l3 fst vb3 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xsb9 l9 fst v09 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* ---- tap boost, while fst is high: the taps' filters (250 kOhm, 10 to 22 pF) would take 5.5 us.
+* pgc: a gate line of its own (two more quarter units, copies of xmmc, into two diode legs), so
+* pg and its start-up keep their load; pulled to vdd (copies off) when fst falls.
+xmm2a pgcd gt smc2a vss sky130_fd_pr__nfet_01v8 w=5.1 l=0.8 nf=1 ad=1.479 as=1.479 pd=10.78 ps=10.78
+xrm2a smc2a vss sky130_fd_pr__res_generic_po w=0.5 l=51.87
+xmm2b pgcd gt smc2b vss sky130_fd_pr__nfet_01v8 w=5.1 l=0.8 nf=1 ad=1.479 as=1.479 pd=10.78 ps=10.78
+xrm2b smc2b vss sky130_fd_pr__res_generic_po w=0.5 l=51.87
+xsm2 pgc fst pgcd vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* 2 diode legs for 2 quarter units: 25 uA a leg, so pgc sits where pg does
+xpca pgc pgc vdd wt_bias_pleg
+xpcb pgc pgc vdd wt_bias_pleg
+xmpc pgc fst vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* copies: a tap's half leg and resistor each, n copies charging its filter about n+1 times faster
+* (vb1, vb2, v09: 3; vb3: 7, its 22 pF and 0.75 V the slowest); joined by transmission gates,
+* nfet 4 / pfet 8 um (the pfet for vb3 and v09, above what the nfet passes), n-well on the tap
+xc1a c1 pgc vdd wt_bias_phalf
+xc1b c1 pgc vdd wt_bias_phalf
+xc1c c1 pgc vdd wt_bias_phalf
+xk1a c1 vss vss sky130_fd_pr__res_high_po w=0.69 l=44.76
+xk1b c1 vss vss sky130_fd_pr__res_high_po w=0.69 l=44.76
+xk1c c1 vss vss sky130_fd_pr__res_high_po w=0.69 l=44.76
+xs1n c1 fst vb1 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xs1p c1 fstb vb1 vb1 sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.32
+xc2a c2 pgc vdd wt_bias_phalf
+xc2b c2 pgc vdd wt_bias_phalf
+xc2c c2 pgc vdd wt_bias_phalf
+xk2a c2 vss vss sky130_fd_pr__res_high_po w=0.69 l=66.73
+xk2b c2 vss vss sky130_fd_pr__res_high_po w=0.69 l=66.73
+xk2c c2 vss vss sky130_fd_pr__res_high_po w=0.69 l=66.73
+xs2n c2 fst vb2 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xs2p c2 fstb vb2 vb2 sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.32
+xc3a c3 pgc vdd wt_bias_phalf
+xc3b c3 pgc vdd wt_bias_phalf
+xc3c c3 pgc vdd wt_bias_phalf
+xc3d c3 pgc vdd wt_bias_phalf
+xc3e c3 pgc vdd wt_bias_phalf
+xc3f c3 pgc vdd wt_bias_phalf
+xc3g c3 pgc vdd wt_bias_phalf
+xk3a c3 vss vss sky130_fd_pr__res_high_po w=0.69 l=126.09
+xk3b c3 vss vss sky130_fd_pr__res_high_po w=0.69 l=126.09
+xk3c c3 vss vss sky130_fd_pr__res_high_po w=0.69 l=126.09
+xk3d c3 vss vss sky130_fd_pr__res_high_po w=0.69 l=126.09
+xk3e c3 vss vss sky130_fd_pr__res_high_po w=0.69 l=126.09
+xk3f c3 vss vss sky130_fd_pr__res_high_po w=0.69 l=126.09
+xk3g c3 vss vss sky130_fd_pr__res_high_po w=0.69 l=126.09
+xs3n c3 fst vb3 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xs3p c3 fstb vb3 vb3 sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.32
+xc9a c9 pgc vdd wt_bias_phalf
+xc9b c9 pgc vdd wt_bias_phalf
+xc9c c9 pgc vdd wt_bias_phalf
+xk9a c9 c015 vss sky130_fd_pr__res_high_po w=0.69 l=126.1
+xq9a c015 vss vss sky130_fd_pr__res_high_po w=0.69 l=24.2
+xk9b c9 c015 vss sky130_fd_pr__res_high_po w=0.69 l=126.1
+xq9b c015 vss vss sky130_fd_pr__res_high_po w=0.69 l=24.2
+xk9c c9 c015 vss sky130_fd_pr__res_high_po w=0.69 l=126.1
+xq9c c015 vss vss sky130_fd_pr__res_high_po w=0.69 l=24.2
+xs9n c9 fst v09 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xs9p c9 fstb v09 v09 sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.32
 
 * ---- band inverter: bandb = NOT band, CMOS from vdd; drives the core's band switch gate
 * (about 0.1 pF): W 4/2 um at L=0.15 gives edges of a few hundred ps.

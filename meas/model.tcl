@@ -8,8 +8,8 @@
 # Every simulation is a deck written here into SIGNOFF_DIR: a title, the sign-off's header (models,
 # temperature, supply) and netlist (the four leaf cells as the sign-off simulates them: the drawn
 # core's extraction, the others' schematics), then the circuit part of a bench deck with $ROOT set,
-# then a .control section. One thread each ngspice; the staircase of step 3 runs beside the fit
-# (two at a time: the sign-off starts this bench late, when the machine has cores to spare).
+# then a .control section. One thread each ngspice; the staircase and start-up of step 3 run beside
+# the fit (three at a time: the sign-off starts this bench last, when the machine has cores to spare).
 #
 # 1. Fit (benches/model_drive.spice), never reading the staircase of step 3:
 #    a. .ac: the small-signal resonance at each fit point, the drives' first frequency;
@@ -415,7 +415,7 @@ proc model::staircase_read {chan} {
 }
 
 # benches/main.spice's circuit, its own .control replaced: band 0 (band rises after the stop),
-# 1.4 us at 10 ps.
+# 1.4 us at 10 ps; started in the background, read by startup_read.
 proc model::startup {} {
     variable root
     set dir [env SIGNOFF_DIR]
@@ -423,7 +423,13 @@ proc model::startup {} {
     lappend body "tran 10p 1.4u 0 10p" "wrdata start.dat v(gp) v(gn)" .endc
     file delete [file join $dir start.dat]
     deck model_start "start-up from en, band 0, vtune 1.4 V" [file join $root benches main.spice] $body 1
-    spice model_start
+    spice_start model_start
+}
+
+# Its t90 from en, once it has run.
+proc model::startup_read {chan} {
+    set dir [env SIGNOFF_DIR]
+    spice_finish model_start $chan
     lassign [wave::read_dat [file join $dir start.dat] 3] t vgp vgn
     set vd [lmap p $vgp q $vgn {expr {$p - $q}}]
     set ten 10.05e-9
@@ -483,8 +489,9 @@ proc model::run {} {
     set corner [env SIGNOFF_CORNER]
     env SIGNOFF_HEADER
     env SIGNOFF_NETLIST
-    # 3 (started first). the transistors' staircase, in the background while the fit runs
+    # 3 (started first). the transistors' staircase and start-up, in the background while the fit runs
     set stair [staircase]
+    set start [startup]
     # 1. fit
     set pts {}
     foreach b {0 1} { foreach v $fitv { lappend pts [list $b $v] } }
@@ -528,7 +535,7 @@ proc model::run {} {
     # 2. the model in Icarus
     set ms [modelsim::run $pfile [file join $dir icarus]]
     # 3. the transistors
-    set t90tr [startup]
+    set t90tr [startup_read $start]
     set tr [staircase_read $stair]
     # compare
     lassign [compare [dict get $ms points] $tr] ferr aerr lines

@@ -8,6 +8,8 @@
 #   f_final_ghz      the last block's frequency (band 1 at t_stop)
 #   t_1mhz_us        time after en from which every block stays within 1 MHz of f_final
 #                    (band 1; its blocks start at t_band)
+#   f_b0_ghz         band 0's last block before t_band
+#   t0_1mhz_us       time after en from which every band-0 block stays within 1 MHz of f_b0
 #   b0_drift_mhz     band 0: last block before t_band minus the block ending 500 ns earlier
 #   b1_drift_mhz     band 1: the block at t_band + 500 ns minus the one 500 ns later (the same
 #                    span as band 0's, where the main bench stops)
@@ -60,6 +62,12 @@ proc settle::measure {t vd vb1 vb2 vb3 fst par {what settle.dat}} {
     foreach b $b1 { if {abs([lindex $b 1] - $fin) > 1e6} { set tl [lindex $b 0] } }
     if {$tl >= [lindex $b1 end 0]} { wave::fail $what "band 1 never within 1 MHz of its final frequency" }
     set fig [list f_final_ghz [expr {$fin / 1e9}] t_1mhz_us [expr {($tl - $t_en) * 1e6}]]
+    # band 0 alike, against its last block before t_band
+    set fin0 [lindex $b0 end 1]
+    set tl0 $t_en
+    foreach b $b0 { if {abs([lindex $b 1] - $fin0) > 1e6} { set tl0 [lindex $b 0] } }
+    if {$tl0 >= [lindex $b0 end 0]} { wave::fail $what "band 0 never within 1 MHz of its last frequency" }
+    lappend fig f_b0_ghz [expr {$fin0 / 1e9}] t0_1mhz_us [expr {($tl0 - $t_en) * 1e6}]
     set e0 [lindex $b0 end 0]
     lappend fig b0_drift_mhz [expr {([lindex $b0 end 1] - [near $b0 [expr {$e0 - 500e-9}]]) / 1e6}]
     set s1 [expr {$t_band + 500e-9}]

@@ -10,9 +10,10 @@ proc near {x want tol} { expr {$x ne "" && abs($x - $want) <= $tol ? "ok" : "got
 # A run of en at 10 ns, band change at 1.5 us, stop at 6 us, 16 samples a period (1.7 GHz): band 0 at
 # 1.60 GHz; band 1 from the segments in B1 ({t f}: frequency f from t on); fst high from 20 ns to
 # TF; the taps constant but vb3, which moves by DVB3 in a straight line over the microsecond after TF.
-proc run {b1 tf dvb3} {
+proc run {b1 tf dvb3 {b0 {{10e-9 1.60e9}}}} {
     set cases::seed 777
-    set segs [list {10e-9 1.60e9 0.5 0.5 0}]
+    set segs {}
+    foreach s $b0 { lassign $s ts f; lappend segs [list $ts $f 0.5 0.5 0] }
     foreach s $b1 { lassign $s ts f; lappend segs [list $ts $f 0.5 0.5 0] }
     set t [cases::times 0.0 6e-6 [expr {1.0 / (1.7e9 * 16)}] 0.05]
     set vd [cases::tone $t $segs]
@@ -46,6 +47,16 @@ test settle-drift {a climb of 12 MHz in 1 us: b1_drift 6 MHz, t_1mhz at its last
     set r [run $b1 3.0e-6 0.0]
     list [near [fig $r b1_drift_mhz] 6.0 1.25] [near [fig $r t_1mhz_us] 2.49 0.015] [near [fig $r fst_step_mhz] 0.0 0.05]
 } -result {ok ok ok}
+
+# band 0 starting 10 MHz low, on its final 1.60 GHz from 0.8 us; and 3 MHz high, down at 1.1 us
+test settle-band0-up {band 0 within 1 MHz from its step at 0.8 us, not before} -body {
+    set r [run {{1.50005e-6 1.700e9}} 3.0e-6 0.0 {{10e-9 1.590e9} {0.8e-6 1.600e9}}]
+    list [near [fig $r t0_1mhz_us] 0.795 0.015] [near [fig $r f_b0_ghz] 1.600 5e-5] [near [fig $r t_1mhz_us] 1.49 0.015]
+} -result {ok ok ok}
+test settle-band0-down {band 0 from above: 3 MHz high until 1.1 us} -body {
+    set r [run {{1.50005e-6 1.700e9}} 3.0e-6 0.0 {{10e-9 1.603e9} {1.1e-6 1.600e9}}]
+    list [near [fig $r t0_1mhz_us] 1.095 0.015] [near [fig $r f_b0_ghz] 1.600 5e-5]
+} -result {ok ok}
 
 test settle-no-fall {fst never falls inside the run: refused} -body {
     list [catch {run {{1.50005e-6 1.700e9}} 7e-6 0.0} msg] [string match "*one-shot's end is not in the run*" $msg]

@@ -1669,6 +1669,18 @@ Kvco near 0.4 V falls: the Kvco ratio at ss_cold is 2.85 / 2.59 (the limit of 4 
 2.5, met at every corner before, is missed there). (Runs on branch circuits before the merge with
 M1's divider; the release's figures are the CI run's.)
 
+**vb1 to 0.27 V (M4 at -40 C).** On the release's circuit, with the benches started settled, the
+trough was -0.337 V at ff_cold (band 1, vtune 0.4 V; CI run of 22cced8): the settled start showed
+it 50 mV lower than the runs that had chosen 0.20 V. From the 0.6 slope, 0.27 V is the least vb1
+that clears -0.3 V there: xr1 (and the boost copies) 32.85 -> 44.76 um, 21.6 kOhm. signoff sim on
+the circuit with the tap boost and pgt's switch fixed: out vx_min_v -0.293 V (ff_cold), -0.233
+(ss_cold), -0.219 (ff_hot), -0.206 (tt), -0.129 V (ss_hot); swing 691 mV at ss_hot. Gate stress
+with vtune at vdd - 0.2 V (make stress): 1.914 V at ff_cold, 1.848 V at ff_hot, under 1.95 V: the
+datasheet's vtune maximum goes back to vdd - 0.2 V. Cost (tune): Kvco ratio 3.52 / 2.94 at ss_cold
+(from 2.74 / 2.43; the limit 4 holds, the stretch 2.5 is missed there in both bands), 2.28 / 2.08 at
+tt; cover_low 1.7125 GHz, cover_high 1.9147 GHz at tt; overlap 28.7 MHz and ranges 98.4 / 113.6 MHz
+at ss_hot. Isolated p-wells (the plan's other way) were not drawn.
+
 ### Buffer sinks' headroom (M7) and power at 110 uA (M6)
 
 The out bench prints the sinks' lowest Vds and its margin over the BSIM4 Vdsat. With W = 30 sinks
@@ -1718,14 +1730,56 @@ gates on pg), and a 0.9 to 1.1 MHz step appeared at the one-shot's end (the copi
 off before their legs). A working fix needs the taps settled about 1.2 us after en: more boost, a
 faster pg, the legs switched off before the resistors. Not done in this release: the drift stays.
 
-What the main bench does instead: it judges band 0 after the one-shot has ended (band rises at
-4.30005 us, the run stops at 5 us; after the one-shot the frequency moves under 1.1 MHz per us, 0.01 %
-per 200 ns), at 5 ps maximum step. 5 ps against 2.5 ps (tt, the 2.1 us run, h3's check): f_b0
-1.678485 -> 1.678223 GHz (-156 ppm), f_b1 1.743157 -> 1.742917, amplitudes 861.1 / 951.34 ->
-860.5 / 951.37 mV, t90 0.8690031 -> 0.8690147 us, steadiness +0.089 / +0.112 -> +0.091 / +0.113 %;
-514 -> 263 s CPU. The 5 us run at 5 ps on the release's circuit (before the plan's last MIM change):
-tt bands_ok 2, band 0 +0.009 %, band 1 +0.010 % over the last 200 ns, t90 0.838 us; ss_cold bands_ok
-2, +0.011 / +0.011 %, t90 1.042 us (about 840 s of CPU each with the machine loaded).
+That was the release's stop-gap: main judged band 0 after the one-shot had ended (band at
+4.30005 us, stop 5 us, 5 ps; tt bands_ok 2, band 0 +0.009 %, band 1 +0.010 % over the last 200 ns,
+t90 0.838 us; ss_cold +0.011 / +0.011 %, t90 1.042 us; about 840 s of CPU each).
+
+**The fix: the taps boosted while the one-shot lasts (ip/wt_bias.spice, "tap boost").** Copies of
+each tap's half leg and resistor (3 for vb1, vb2 and v09, 7 for vb3, the slowest with 22 pF at
+0.75 V) join their taps through transmission gates (nfet 4, pfet 8 um, n-well on the tap) while fst
+is high, so each filter charges about n + 1 times faster. The copies' legs sit on a gate line of
+their own, pgc, made by two more quarter units on gt into two diode legs; pg keeps its load, so the
+mirror's start-up is unchanged (the first attempt hung ten leg gates on pg: t90 1.08 -> 1.19 us at
+ss_cold). When fst falls a pfet pulls pgc to vdd and the gates open together, and the copies'
+resistors stay on their own nodes, so no tap sees a copy's resistor without its leg. A bias-only
+bench (wt_bias with the core's tap loads, en at 10 ns, not committed) gave the time for each tap to
+come within 0.5 % of its final level: before, vb3 10.8 us (tt) / 10.9 us (ss_cold), vb2 6.6 / 7.1,
+vb1 2.1 / 2.7, v09 2.5 / 9.9 us; with the boost vb1 1.21 / 1.50, vb2 1.11 / 1.28, vb3 1.07 / 1.64,
+v09 1.23 / 1.51 us (ff_hot 1.14 us at most); pg itself settles at 0.92 us (tt) and 1.22 us
+(ss_cold), the floor. Supply current after the one-shot unchanged (6.87 mA at 40 us, tt).
+
+*Failure met on the way:* at ff_hot the taps fell about 10 % after the one-shot (vb3 0.683 ->
+0.616 V, v09 0.818 -> 0.736 V) and came back only 20 to 27 us later. Cause: pgt's off switch
+(pfet W = 1 L = 0.15, on vdd) leaks, when off, into the 1 MOhm pgt filter: at 105 C enough to lift
+pgt 13.5 mV above pg and cut every tap leg's current. Fix: that switch at W = 0.42 L = 1 (a few
+percent of the leakage); pgt then equals pg and the taps hold at ff_hot (vb3 0.683 V). gt against
+iref and vg against vgr differ by under 0.2 mV: no other filter leaks. This moved the hot corners'
+tap levels up by about 10 % from the release's (tune and out at ss_hot, ff_hot re-run in CI).
+
+make settle on this circuit (vb1 at 0.20 V; band 0 to 2.5 us, then band 1 to 6 us; the band-0 time
+is against band 0's last block, the band-1 figures against the frequency at 6 us):
+
+| figure | tt | ss_cold |
+|---|---|---|
+| band 0 at 2.5 us | 1.709297 GHz | 1.663641 GHz |
+| band 0 within 1 MHz of it from (after en) | 1.01 us | 1.32 us |
+| band 0 drift, 2.0 to 2.5 us | 0.001 MHz | 0.083 MHz |
+| band 1 at 6 us | 1.778995 GHz | 1.737722 GHz |
+| band 1 within 1 MHz of it | from the band change | from the band change |
+| band 1 drift, 3.0 to 3.5 us | -0.058 MHz | 0.040 MHz |
+| the one-shot's end (after en) | 3.444 us | 3.994 us |
+| step at the one-shot's end | -0.059 MHz | -0.073 MHz |
+| slope over the last us | 0.093 MHz/us | 0.046 MHz/us |
+| vb3 change after the one-shot | -1.19 mV | -0.84 mV |
+
+The main bench now judges band 0 at 2.00005 us and band 1 to 2.6 us (from 4.30005 and 5 us), before
+the one-shot ends; its step there is under 0.1 MHz. Against the 5 us run on the same circuit
+(signoff sim main, the 5 us deck on a scratch copy): tt f_b0 1.709295 / 1.709288 GHz, f_b1 1.778823 /
+1.778917 GHz (the 5 us run reads band 1 after the one-shot's step), amplitudes 887.0 / 886.7 and
+981.9 / 984.6 mV, t90 0.8350971 / 0.8350968 us, bands_ok 2 / 2; ss_cold f_b0 1.663559 / 1.663644,
+f_b1 1.737634 / 1.737695 GHz, amplitudes 834.5 / 832.9 and 917.3 / 917.3 mV, t90 1.038307 /
+1.038306 us, bands_ok 2 / 2; steadiness over the last 200 ns +0.005 / +0.002 % (ss_cold, 2.6 us).
+The judged figures (bands_ok, t90) are equal; frequencies within 0.1 MHz: taken.
 
 ### Maximum step of the out bench
 
