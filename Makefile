@@ -31,9 +31,12 @@
 #   make settle        the main bench's drive run on to 6 us (benches/settle.spice) at tt and ss_cold, both at
 #                      once (about 15 minutes): the time after en to come within 1 MHz of the final
 #                      frequency, the step at the one-shot's end, the drifts (meas/settle.tcl; not in CI)
+#   make late          M3's reference (benches/late.spice): band 1, vtune 0.4 V at tt, started settled as the
+#                      benches start, and 12.5 us later from the taps' DC levels; meas/late.tcl prints both
+#                      and their difference (about 20 minutes; not in CI)
 #   make crossings     each block's shortest bench (bias, gneg, out, tune, main) once at the
 #                      specification's range crossings, three runs at a time (about 45 minutes; not in CI)
-# vtstep, settle and crossings run through `signoff sim` on benches/standalone.toml (outside signoff/, so that
+# vtstep, settle, late and crossings run through `signoff sim` on benches/standalone.toml (outside signoff/, so that
 # make signoff does not run them; with the drawn core, as the sign-off: they depend on make extract),
 # each run in its own folder: build/vtstep/CORNER/ and
 # build/settle/CORNER/, build/crossings/BENCH.CORNER/ (spec/BENCH/CORNER/ inside), with its log beside it.
@@ -47,7 +50,7 @@ NGSPICE ?= ngspice
 LEAVES := ip/wt_core.spice ip/wt_bias.spice ip/wt_buf.spice ip/wt_ind.spice
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: test sim signoff noise-match gneg drain-cap pending layout extract tune-magic mim-fit picture vtstep settle crossings stress
+.PHONY: late test sim signoff noise-match gneg drain-cap pending layout extract tune-magic mim-fit picture vtstep settle crossings stress
 
 test:
 	tclsh tests/all.tcl
@@ -187,6 +190,12 @@ vtstep: build/merged/wt_core.spice
 	 rc=0; for p in $$pids; do wait $$p || rc=1; done; \
 	 for c in $(VTSTEP_CORNERS); do echo "== vtstep $$c (build/vtstep/$$c.log)"; cat build/vtstep/$$c.log; done; \
 	 exit $$rc
+
+late: build/merged/wt_core.spice
+	@mkdir -p build/late
+	signoff sim $(STANDALONE) late --corner tt --samples 0 --out build/late/tt > build/late/tt.log 2>&1 \
+	  || { tail -20 build/late/tt.log; exit 1; }
+	@grep -E '^[A-Za-z0-9_]+ = [^ ]+$$' build/late/tt/spec/late/tt/post.log
 
 # device stress with vtune at vdd - 0.2 V (benches/stress.spice), ff_cold and ff_hot at once, each in
 # build/stress/CORNER/ with its log beside it; fails when either run fails

@@ -4,9 +4,9 @@
 * breakpoint stopped the run with "timestep too small" at the band edge (design notes).
 * vtune 1.4 V: band 0's lowest frequency and least tank resistance, the weakest point for start-up
 * and swing; band 1 is then compared with band 0 at the same vtune. en rises at 10.05 ns with a 100 ps
-* edge; band rises at 2.00005 us; the run stops at 2.6 us (within the 6 us the plan allows). The
+* edge; band rises at 1.70005 us; the run stops at 2.2 us (within the 6 us the plan allows). The
 * bias's one-shot settles the taps with it (make settle: band 0 within 1 MHz of its final frequency
-* from 1.3 us after en at ss_cold), so band 0 is judged 0.7 us later. Maximum step 5 ps: against
+* from 1.3 us after en at ss_cold), so band 0 is judged 0.4 us later. Maximum step 5 ps: against
 * 2.5 ps at tt (2.1 us run) bands_ok and t90 equal, frequencies 156 ppm low, amplitudes within
 * 0.1 %, half the CPU (design notes).
 * Seed: the tank's thermal noise, as a seeded random differential current across dp, dn
@@ -16,7 +16,7 @@
 * against the 20 periods that end t_steady = 200 ns before the band's end (a drift of 1 MHz per
 * 100 ns fails there).
 * times also in .control (tran, main.par): keep them in step
-.param t_en=10.05n t_band=2.00005u vt_v=1.4
+.param t_en=10.05n t_band=1.70005u vt_v=1.4
 .include $ROOT/ip/wing_tune.spice
 .include $ROOT/benches/divider_load.spice
 venx enx 0 pwl(0 0 {t_en} 0 {t_en+100p} {vdd})
@@ -27,14 +27,14 @@ iseed xdut.dp xdut.dn trrandom(1 100p 0 0.37u 0)
 .save v(gp) v(gn)
 .control
 set num_threads=1
-tran 5p 2.6u 0 5p
+tran 5p 2.2u 0 5p
 set wr_singlescale
 set wr_vecnames
 option numdgt=9
 wrdata main.dat v(gp) v(gn)
 echo "t_en 10.05e-9" > main.par
-echo "t_band 2.00005e-6" >> main.par
-echo "t_stop 2.6e-6" >> main.par
+echo "t_band 1.70005e-6" >> main.par
+echo "t_stop 2.2e-6" >> main.par
 echo "t_steady 200e-9" >> main.par
 .endc
 .end

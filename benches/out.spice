@@ -3,8 +3,8 @@
 * Six runs in one deck (a mismatch sample costs one deck): each starts near steady state (.ic puts
 * 0.3 V of differential swing on the tank, bias from its operating point, each varactor tap where the
 * swing's start-up charge leaves it at its DC level: benches/start.spice, an op and two 30 ns
-* pre-runs per run), settles 40 ns (5 ps maximum step: against 2.5 ps at tt the swing 911.60 / 911.55 mV,
-* antiphase 0.14893 / 0.14889 deg, power 12.435 / 12.438 mW, stress within 0.1 mV), and is
+* pre-runs per run), settles 40 ns (10 ps maximum step, checked against 5 ps at tt in the design
+* notes), and is
 * measured by meas/out.tcl over its last 20 cycles (swing at the divider's gates gp, gn, antiphase
 * of gn against gp) and over 40 to 55 ns (power from the supply and the iref pin).
 * Also printed here, for the design notes (R6, L4): the largest |Vgs|, |Vgd|, |Vds| of M1 and of the
@@ -64,7 +64,7 @@ foreach b 0 1
   alterparam ic_vb2=$d2
   alterparam ic_vb3=$d3
   reset
-  tran 10p 30n 0 10p
+  tran 20p 30n 0 20p
   let n = length(time) - 1
   let a1 = v(xdut.vb1)[n]
   let a2 = v(xdut.vb2)[n]
@@ -83,7 +83,7 @@ foreach b 0 1
   alterparam ic_vb2=$i2
   alterparam ic_vb3=$i3
   reset
-  tran 10p 30n 0 10p
+  tran 20p 30n 0 20p
   let n = length(time) - 1
   let c1 = $i1
   let c2 = $i2
@@ -105,7 +105,7 @@ foreach b 0 1
   alterparam ic_vb2=$c2
   alterparam ic_vb3=$c3
   reset
-  tran 5p 55n 0 5p
+  tran 10p 55n 0 10p
   let ivdd = -i(vsup)
   let iiref = i(vsiref)
   wrdata out_b{$b}_v{$t}.dat v(gp) v(gn) ivdd iiref v(iref)

@@ -5,8 +5,9 @@
 *   - two short transients near steady state (.ic: 0.3 V differential on the tank; each varactor tap
 *     where the swing's start-up charge leaves it at its DC level: benches/start.spice, an op and
 *     two 30 ns pre-runs before each of the two, the first's start reused by the tails' run): f0 and the
-*     peak differential amplitude ad at the tank over 20 cycles after 30 ns; a second run 50 mV away
-*     gives |Kvco| at that point;
+*     peak differential amplitude ad at the tank over 20 cycles after 30 ns (5 ps maximum step,
+*     checked against 2.5 ps at tt in the design notes); a second run 50 mV away gives |Kvco| at
+*     that point;
 *   - .ac with a 1 A differential current across dp, dn at f0 and f0 +- 0.5 %: the tank impedance
 *     Z = v(dp) - v(dn) and the slope of its susceptance dB/domega;
 *   - .noise of v(dp, dn) at f0 with every generator's contribution (file _f0.txt): meas/pn.tcl takes
@@ -74,7 +75,7 @@ foreach b 0 1
   alterparam ic_vb2=$d2
   alterparam ic_vb3=$d3
   reset
-  tran 10p 30n 0 10p
+  tran 20p 30n 0 20p
   let n = length(time) - 1
   let a1 = v(xdut.vb1)[n]
   let a2 = v(xdut.vb2)[n]
@@ -93,7 +94,7 @@ foreach b 0 1
   alterparam ic_vb2=$i2
   alterparam ic_vb3=$i3
   reset
-  tran 10p 30n 0 10p
+  tran 20p 30n 0 20p
   let n = length(time) - 1
   let c1 = $i1
   let c2 = $i2
@@ -118,7 +119,7 @@ foreach b 0 1
   set k1 = $c1
   set k2 = $c2
   set k3 = $c3
-  tran 2.5p 45n 0 2.5p
+  tran 5p 45n 0 5p
   let vd = v(xdut.dp) - v(xdut.dn)
   meas tran tper trig vd val=0 rise=1 td=30n targ vd val=0 rise=21 td=30n
   meas tran vmax max vd from=30n to=45n
@@ -151,7 +152,7 @@ foreach b 0 1
   alterparam ic_vb2=$d2
   alterparam ic_vb3=$d3
   reset
-  tran 10p 30n 0 10p
+  tran 20p 30n 0 20p
   let n = length(time) - 1
   let a1 = v(xdut.vb1)[n]
   let a2 = v(xdut.vb2)[n]
@@ -170,7 +171,7 @@ foreach b 0 1
   alterparam ic_vb2=$i2
   alterparam ic_vb3=$i3
   reset
-  tran 10p 30n 0 10p
+  tran 20p 30n 0 20p
   let n = length(time) - 1
   let c1 = $i1
   let c2 = $i2
@@ -192,7 +193,7 @@ foreach b 0 1
   alterparam ic_vb2=$c2
   alterparam ic_vb3=$c3
   reset
-  tran 2.5p 45n 0 2.5p
+  tran 5p 45n 0 5p
   let vd = v(xdut.dp) - v(xdut.dn)
   meas tran tper trig vd val=0 rise=1 td=30n targ vd val=0 rise=21 td=30n
   let kv = abs(20 / tper - $f0s) / 0.05
@@ -207,7 +208,7 @@ foreach b 0 1
   let isk = $it0s * 0.05
   alter @itsp[dc] = $&isk
   alter @itsn[dc] = $&isk
-  tran 2.5p 45n 0 2.5p
+  tran 5p 45n 0 5p
   let vd = v(xdut.dp) - v(xdut.dn)
   let tper = -1
   let it1 = -1

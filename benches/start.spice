@@ -15,9 +15,9 @@
 * .ic with the taps at d_k (end level a_k); a second from d_k - (a_k - d_k) (end level b_k); then
 * the measured run from the secant's start, which lands each tap on d_k after the jump (tune, tt:
 * vb1 0.0497 and 0.0498 V 55 ns in against d_1 = 0.0488 V, vb2 and vb3 within 0.1 mV). The
-* pre-runs use a 10 ps step (the charge, not the frequency, is what they read: out at tt with 5 ps
-* pre-runs and with 10 ps gives the same figures, swing 911.55 / 911.56 mV, power 12.438 mW, every
-* stress figure within 0.1 mV, in 123 against 92 s). The decks set the
+* pre-runs use a 20 ps step in out, pn and tune (the charge, not the frequency, is what they read:
+* out at tt gives the same figures as with 10 ps, within 0.03 mV; design notes) and 10 ps in cm
+* (20 ps moved its damping 0.24 dB). The decks set the
 * three parameters below before every run; .ic holds them at t = 0 only, and vx follows its tap
 * at the operating point.
 * Left over: the taps' level while oscillating is not quite their DC level. The same step (band 1,

@@ -25,12 +25,22 @@ vvtx vtx 0 pwl(0 0.4 60n 0.4 61n 0.5 120n 0.5 121n 0.6 180n 0.6 181n 0.7 240n 0.
 .ic v(gp)={1.115+0.28} v(gn)={1.115-0.28}
 .save v(gp) v(gn)
 * the taps, for the settled start's pre-runs (meas/model.tcl adds the outputs to the line above)
-.save v(xdut.vb1) v(xdut.vb2) v(xdut.vb3)
+.save v(xdut.vb1) v(xdut.vb2) v(xdut.vb3) v(vsx)
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=9
+* maximum step: 2.5 ps at tt's 1.8 V, where cover_low and cover_high judge the absolute frequency;
+* 5 ps elsewhere, whose rows are differences (ranges, overlap, Kvco: 5 ps reads every step about
+* 180 ppm low, design notes)
+op
+let vddv = v(vsx)
+set tmax = 5p
+if abs(vddv - 1.8) < 0.01
+ set tmax = 2.5p
+end
+destroy all
 foreach b 0 1
  alterparam bsel=$b
 * settled start (benches/start.spice): the taps' DC levels, two pre-runs, the secant's start
@@ -44,7 +54,7 @@ foreach b 0 1
  alterparam ic_vb2=$d2
  alterparam ic_vb3=$d3
  reset
- tran 10p 30n 0 10p
+ tran 20p 30n 0 20p
  let n = length(time) - 1
  let a1 = v(xdut.vb1)[n]
  let a2 = v(xdut.vb2)[n]
@@ -63,7 +73,7 @@ foreach b 0 1
  alterparam ic_vb2=$i2
  alterparam ic_vb3=$i3
  reset
- tran 10p 30n 0 10p
+ tran 20p 30n 0 20p
  let n = length(time) - 1
  let c1 = $i1
  let c2 = $i2
@@ -85,7 +95,7 @@ foreach b 0 1
  alterparam ic_vb2=$c2
  alterparam ic_vb3=$c3
  reset
- tran 2.5p 660n 0 2.5p
+ tran $tmax 660n 0 $tmax
 * one wrdata line per band, at the line's start: meas/model.tcl finds them and adds the outputs
  if $b = 0
 wrdata tune_b0.dat v(gp) v(gn)

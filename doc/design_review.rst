@@ -244,15 +244,15 @@ each names the run that will cover it, none is built yet.
    * - M4
      - The varactors' junctions conducted at 105 C: ff_hot, band 1, 0.4 V: vx trough -0.368 V, 0.56 uA rectified into the tap
      - medium
-     - vb1 0.05 -> 0.20 V (its tap resistor 4 -> 16 kOhm, wt_bias): the first section's vx trough above -0.3 V at every corner; the out bench prints vx's lowest level (all six nodes)
+     - vb1 0.05 -> 0.20 V (its tap resistor 4 -> 16 kOhm, wt_bias), then 0.27 V (21.6 kOhm) once the settled start showed the trough 50 mV lower at ff_cold (-0.337 V, CI run of 22cced8): the first section's vx trough above -0.3 V at every corner; the out bench prints vx's lowest level (all six nodes). Isolated p-wells not drawn
      - out at every corner (vx_min_v); tests/out.test
-     - open at -40 C; met at 105 C: -0.294 V at ff_hot, -0.193 V at ss_hot (CI run of 22cced8, out); open at -40 C: -0.337 V at ff_cold (signoff/pending review:M4). Cost: Kvco ratio at ss_cold 2.74 / 2.43 (CI run of 22cced8; limit 4 met; the stretch 2.5 missed in band 0 there, met at the other corners)
+     - met: lowest vx -0.293 V at ff_cold, -0.233 V at ff_hot, -0.219 V at tt, -0.206 V at ss_cold, -0.129 V at ss_hot (clean-clone CI run of eb0db48, out). Cost: Kvco ratio at ss_cold 3.52 / 2.94 in bands 0 / 1 (same run; limit 4 met; the stretch 2.5 missed there in both bands, met at the other corners: 2.33 at most)
    * - M5
      - vtune above about 1.6 V overstressed the varactor gates: ff_cold, band 1: gate to vx 1.67 V at vtune 1.4 V, 2.26 V at 1.98 V; the datasheet gave vtune no maximum
      - medium
-     - vb1 at 0.20 V (M4) lowers the first section's gate-to-vx; benches/stress.spice (make stress): the out bench's stress print with vtune at vdd - 0.2 V, both bands, at ff_cold and ff_hot; vtune's absolute maximum in the datasheet: vdd - 0.25 V
+     - vb1 at 0.27 V (M4) lowers the first section's gate-to-vx; benches/stress.spice (make stress): the out bench's stress print with vtune at vdd - 0.2 V, both bands, at ff_cold and ff_hot; vtune's absolute maximum in the datasheet: vdd - 0.25 V
      - make stress (ff_cold, ff_hot); tests/stress.test
-     - met by the rating: at vtune = vdd - 0.2 V the release's circuit gives 1.968 V at ff_cold (1.916 V at ff_hot), above 1.95 V, so the datasheet states vtune's absolute maximum vdd - 0.25 V, where the same deck gives 1.917 V at ff_cold (the branch circuit before the merge gave 1.945 V at vdd - 0.2 V)
+     - met in the design: with vb1 at 0.27 V (M4) the largest gate to vx at vtune = vdd - 0.2 V is 1.914 V at ff_cold and 1.848 V at ff_hot (make stress, circuit of eb0db48), under 1.95 V: vtune's absolute maximum in the datasheet is vdd - 0.2 V again (the release 22cced8 gave 1.968 V there and rated vtune at vdd - 0.25 V)
    * - M6
      - Power passed 14 mW inside the stated iref range: 14.33 mW at 109 uA, tt; no bench ran 110 uA
      - medium

@@ -8,8 +8,8 @@
 # Every simulation is a deck written here into SIGNOFF_DIR: a title, the sign-off's header (models,
 # temperature, supply) and netlist (the four leaf cells as the sign-off simulates them: the drawn
 # core's extraction, the others' schematics), then the circuit part of a bench deck with $ROOT set,
-# then a .control section. One thread each ngspice; the staircase and start-up of step 3 run beside
-# the fit (three at a time: the sign-off starts this bench last, when the machine has cores to spare).
+# then a .control section. One thread each ngspice; the staircase of step 3 runs beside the fit
+# (two at a time: the sign-off starts this bench last).
 #
 # 1. Fit (benches/model_drive.spice), never reading the staircase of step 3:
 #    a. .ac: the small-signal resonance at each fit point, the drives' first frequency;
@@ -29,6 +29,9 @@
 #       step is under 3 %; C and the output amplitude are then taken at the secant's amplitude, between the
 #       last two drives. Not converged within 6 drives: a failure.
 #       Fit points: vtune 0.35 to 1.45 V in 0.1 V steps (off the judged grid), both bands.
+#       Settled start (benches/start.spice's .ic on the taps): a point's first drive starts the taps
+#       at their DC levels (an op in the .ac deck), each later one lower by how far the last drive
+#       left them above it, so that the drive's charge lands them on DC (M3's jump).
 #    c. the small drive: 10 mV at band 0, vtune 1.4 V (the start-up row's point), two runs at the
 #       resonance: G_small, which must be negative (the loop starts); tau = C / (-G_small), the
 #       envelope's time constant (dA/dt = -G A / (2 Cd) with Cd = C / 2 across the two halves);
@@ -44,13 +47,16 @@
 #    frequency and amplitude at vtune 0.4 to 1.4 V in 0.1 V steps in both bands, and its t90.
 # 3. The transistors: benches/tune.spice's staircase (its own run here at 5 ps, with the outputs saved as
 #    well), each step's frequency over its last 20 periods as meas/tune.tcl takes it, and the
-#    output amplitude over the same periods; and the start-up from en of benches/main.spice's
-#    circuit (band 0, vtune 1.4 V, seeded), to 1.4 us at 10 ps steps: t90 as meas/main.tcl takes it.
+#    output amplitude over the same periods. (The transistors' start-up is the main bench's: its
+#    t90_us, same circuit, drive and seed; this bench no longer runs a copy of it.)
 # Prints, in this order:
 #   f_err_pct      largest |f_model - f_transistors| / f_transistors x 100 over the 22 points (the row)
 #   amp_err_pct    the same for the output amplitude (printed, not judged)
-#   t90_model_us, t90_tr_us   start-up to 90 % from en, model and transistors (printed, not judged)
+#   t90_model_us   the model's start-up to 90 % from en (printed, not judged; the transistors' is
+#                  the main bench's t90_us at the same corner, the same circuit and drive)
 #   v1_v v2_v v3_v w1_v w2_v w3_v c0_pf cb_pf   the fitted law (printed, not judged)
+#   drive_taps_mv  the taps' largest distance from their DC levels at the end of the drives that
+#                  gave the fit (printed, not judged: how settled the drives started)
 # and the tables (fit points, parameters, the 22 points) on stderr. Exit 1 on any failure: a
 # simulation that fails or leaves no data, a measure that fails, a fit or a point that does not
 # converge, an Icarus run that fails.
@@ -58,7 +64,6 @@
 set here [file dirname [file normalize [info script]]]
 source [file join $here wave.tcl]
 source [file join $here tune.tcl]
-source [file join $here main.tcl]
 source [file join $here model_fit.tcl]
 source [file join $here model_sim.tcl]
 
@@ -165,7 +170,9 @@ proc model::ctl_head {} {
 proc model::ac_guess {pts} {
     set dir [env SIGNOFF_DIR]
     set body [ctl_head]
-    lappend body "alterparam dmac=1"
+    lappend body "alterparam dmac=1" op \
+        "echo \"d1 \$&v(xdut.vb1)\" > taps_dc.txt" "echo \"d2 \$&v(xdut.vb2)\" >> taps_dc.txt" \
+        "echo \"d3 \$&v(xdut.vb3)\" >> taps_dc.txt" "destroy all"
     set k 0
     foreach p $pts {
         lassign $p b v
@@ -175,15 +182,19 @@ proc model::ac_guess {pts} {
         incr k
     }
     lappend body .endc
-    file delete [file join $dir ac.txt]
+    file delete [file join $dir ac.txt] [file join $dir taps_dc.txt]
     deck model_ac "small-signal resonances at the fit points" [file join $::model::root benches model_drive.spice] $body
     spice model_ac
     set d [wave::read_par [file join $dir ac.txt] [lmap i [lsearch -all $pts *] {set i}]]
-    lmap i [lsearch -all $pts *] {
+    set fs [lmap i [lsearch -all $pts *] {
         set f [dict get $d $i]
         if {!($f > 0.8e9 && $f < 3.2e9)} { fail "ac.txt: resonance of point $i out of the sweep: $f" }
         set f
-    }
+    }]
+    set dc [wave::read_par [file join $dir taps_dc.txt] {d1 d2 d3}]
+    set taps [list [dict get $dc d1] [dict get $dc d2] [dict get $dc d3]]
+    foreach v $taps { if {!($v > 0.0 && $v < 1.8)} { fail "taps_dc.txt: a tap's DC level out of 0 to 1.8 V: $taps" } }
+    list $fs $taps
 }
 
 # ---- 1b. drives -------------------------------------------------------------------------------
@@ -226,7 +237,8 @@ proc model::drive_measure {file fd} {
         vcm [wave::mean $t $vc $ta $tb] r $zr l $lx
 }
 
-# One round: run each {key band vtune a fd} in one ngspice; returns dict key -> measure dict.
+# One round: run each {key band vtune a fd ic} in one ngspice (ic: the taps' start levels, vb1 vb2
+# vb3); returns dict key -> measure dict, with taps: the taps' levels at the drive's end.
 proc model::drive_round {name runs} {
     variable ncyc
     variable ppp
@@ -234,47 +246,64 @@ proc model::drive_round {name runs} {
     set body [ctl_head]
     lappend body "alterparam rdm=1e-3"
     foreach r $runs {
-        lassign $r key b v a fd
+        lassign $r key b v a fd ic
+        if {[llength $ic] != 3} { fail "drive $key: three tap start levels needed, got '$ic'" }
         set tstop [format %.6e [expr {$ncyc / $fd}]]
         set tmax [format %.6e [expr {1.0 / ($ppp * $fd)}]]
         lappend body "alterparam bsel=$b" "alterparam vtv=$v" "alterparam adm=[format %.6g $a]" \
-            "alterparam fdm=[format %.9e $fd]" reset "tran $tmax $tstop 0 $tmax" \
+            "alterparam fdm=[format %.9e $fd]"
+        foreach k {1 2 3} x $ic { lappend body "alterparam ic_vb$k=[format %.9g $x]" }
+        lappend body reset "tran $tmax $tstop 0 $tmax" \
             "wrdata ${name}_$key.dat v(xdut.dp) v(xdut.dn) v(xdut.vt) i(vdm) v(outp) v(outn) l.xdut.xlp.l1#branch l.xdut.xln.l1#branch" \
+            "wrdata ${name}_${key}_taps.dat v(xdut.vb1) v(xdut.vb2) v(xdut.vb3)" \
             "destroy all"
     }
     lappend body .endc
-    foreach r $runs { file delete [file join $dir ${name}_[lindex $r 0].dat] }
+    foreach r $runs { file delete [file join $dir ${name}_[lindex $r 0].dat] [file join $dir ${name}_[lindex $r 0]_taps.dat] }
     deck $name "drives $name" [file join $::model::root benches model_drive.spice] $body
     spice $name
     set res {}
     foreach r $runs {
         lassign $r key b v a fd
-        dict set res $key [drive_measure [file join $dir ${name}_$key.dat] $fd]
+        set m [drive_measure [file join $dir ${name}_$key.dat] $fd]
+        set tf [file join $dir ${name}_${key}_taps.dat]
+        lassign [wave::read_dat $tf 4] t v1 v2 v3
+        if {[llength $t] < 2} { wave::fail $tf "fewer than two samples" }
+        dict set m taps [list [lindex $v1 end] [lindex $v2 end] [lindex $v3 end]]
+        dict set res $key $m
     }
     return $res
 }
 
-# Solve every fit point: returns dict key -> {band vtune c aout vcm a f0 drives}.
-proc model::solve {pts f_ac} {
+# Solve every fit point: returns dict key -> {band vtune c aout vcm a f0 ...; tapres: the largest
+# |tap - DC level| at the end of its last two drives}. TAPS: the taps' DC levels {vb1 vb2 vb3}. Each
+# point's first drive starts its taps at TAPS; every later one lower by the last drive's rise above
+# them (the settled start of benches/start.spice, one step a round), so that the drives' charge
+# lands each tap on its DC level.
+proc model::solve {pts f_ac taps} {
     variable a_first
     variable maxdrives
     set state {}
     set k 0
     foreach p $pts f $f_ac {
-        dict set state p$k [dict create band [lindex $p 0] vtune [lindex $p 1] a $a_first fd $f hist {} done 0]
+        dict set state p$k [dict create band [lindex $p 0] vtune [lindex $p 1] a $a_first fd $f hist {} done 0 \
+            ic $taps res {}]
         incr k
     }
     for {set round 1} {$round <= $maxdrives} {incr round} {
         set runs {}
         dict for {key s} $state {
             if {![dict get $s done]} {
-                lappend runs [list $key [dict get $s band] [dict get $s vtune] [dict get $s a] [dict get $s fd]]
+                lappend runs [list $key [dict get $s band] [dict get $s vtune] [dict get $s a] [dict get $s fd] [dict get $s ic]]
             }
         }
         if {[llength $runs] == 0} break
         set res [drive_round drive_r$round $runs]
         dict for {key m} $res {
             set s [dict get $state $key]
+            set e [dict get $m taps]
+            dict set s ic [lmap x [dict get $s ic] y $e d $taps {expr {$x - ($y - $d)}}]
+            dict lappend s res [tcl::mathfunc::max {*}[lmap y $e d $taps {expr {abs($y - $d)}}]]
             set hist [dict get $s hist]
             lappend hist [list [dict get $s a] [dict get $s fd] $m]
             set a [dict get $s a]
@@ -303,6 +332,7 @@ proc model::solve {pts f_ac} {
                 }
                 dict set s a $anext
                 dict set s done 1
+                dict set s tapres [tcl::mathfunc::max {*}[lrange [dict get $s res] end-1 end]]
             } else {
                 dict set s a $anext
                 dict set s fd $f0
@@ -319,10 +349,10 @@ proc model::solve {pts f_ac} {
 }
 
 # ---- 1c. small drive ---------------------------------------------------------------------------
-proc model::small {f_ac} {
+proc model::small {f_ac taps} {
     set fd $f_ac
     foreach r {1 2} {
-        set m [dict get [drive_round small_r$r [list [list s 0 1.4 0.01 $fd]]] s]
+        set m [dict get [drive_round small_r$r [list [list s 0 1.4 0.01 $fd $taps]]] s]
         set fprev $fd
         set fd [dict get $m f0]
     }
@@ -375,10 +405,11 @@ proc model::staircase {} {
     incr n [regsub -all -line {^\.save v\(gp\) v\(gn\)$} $text {.save v(gp) v(gn) v(outp) v(outn)} text]
     incr n [regsub -all -line {^wrdata (tune_b[01]\.dat) v\(gp\) v\(gn\)$} $text {wrdata \1 v(gp) v(gn) v(outp) v(outn)} text]
     if {$n != 3} { fail "$src: expected one '.save v(gp) v(gn)' and two 'wrdata tune_bN.dat v(gp) v(gn)' lines, found $n" }
-    # 5 ps maximum step here (the tune bench keeps 2.5 ps for its cover rows): the frequencies read
-    # about 156 ppm low (main at tt, 2.5 against 5 ps), 0.016 % of f_err_pct's 1 %, at half the CPU
-    if {[regsub -all -line {^( *)tran 2\.5p 660n 0 2\.5p$} $text {\1tran 5p 660n 0 5p} text] != 1} {
-        fail "$src: expected one 'tran 2.5p 660n 0 2.5p' line"
+    # 5 ps maximum step here at every corner (the tune bench keeps 2.5 ps at tt for its cover rows):
+    # the frequencies read about 156 ppm low (main at tt, 2.5 against 5 ps), 0.016 % of f_err_pct's
+    # 1 %, at half the CPU
+    if {[regsub -all -line {^( *)tran \$tmax 660n 0 \$tmax$} $text {\1tran 5p 660n 0 5p} text] != 1} {
+        fail "$src: expected one 'tran \$tmax 660n 0 \$tmax' line"
     }
     set tmp [file join $dir tune_src.spice]
     set fh [open $tmp w]
@@ -412,31 +443,6 @@ proc model::staircase_read {chan} {
         }
     }
     return $pts
-}
-
-# benches/main.spice's circuit, its own .control replaced: band 0 (band rises after the stop),
-# 1.4 us at 10 ps; started in the background, read by startup_read.
-proc model::startup {} {
-    variable root
-    set dir [env SIGNOFF_DIR]
-    set body [ctl_head]
-    lappend body "tran 10p 1.4u 0 10p" "wrdata start.dat v(gp) v(gn)" .endc
-    file delete [file join $dir start.dat]
-    deck model_start "start-up from en, band 0, vtune 1.4 V" [file join $root benches main.spice] $body 1
-    spice_start model_start
-}
-
-# Its t90 from en, once it has run.
-proc model::startup_read {chan} {
-    set dir [env SIGNOFF_DIR]
-    spice_finish model_start $chan
-    lassign [wave::read_dat [file join $dir start.dat] 3] t vgp vgn
-    set vd [lmap p $vgp q $vgn {expr {$p - $q}}]
-    set ten 10.05e-9
-    set b [main::band $t $vd $ten [lindex $t end]]
-    if {![dict get $b osc] || ![dict get $b steady]} { fail "start.dat: band 0 not in steady oscillation by 1.4 us" }
-    set t90 [wave::first_reach $t $vd $ten [lindex $t end] [expr {0.9 * [dict get $b amp]}]]
-    expr {$t90 - $ten}
 }
 
 # ---- the comparison ----------------------------------------------------------------------------
@@ -489,24 +495,26 @@ proc model::run {} {
     set corner [env SIGNOFF_CORNER]
     env SIGNOFF_HEADER
     env SIGNOFF_NETLIST
-    # 3 (started first). the transistors' staircase and start-up, in the background while the fit runs
+    # 3 (started first). the transistors' staircase, in the background while the fit runs
     set stair [staircase]
-    set start [startup]
     # 1. fit
     set pts {}
     foreach b {0 1} { foreach v $fitv { lappend pts [list $b $v] } }
-    set f_ac [ac_guess [concat $pts {{0 1.4}}]]
-    set sol [solve $pts [lrange $f_ac 0 end-1]]
+    lassign [ac_guess [concat $pts {{0 1.4}}]] f_ac taps
+    set sol [solve $pts [lrange $f_ac 0 end-1] $taps]
     set cpts {}
     set apts {{} {}}
     set vcms {}
-    puts stderr "model: fit points (band, vtune/V, drive amplitude/V, f0/GHz, C/pF, output amplitude/V)"
+    puts stderr [format "model: the taps' DC levels %.4f %.4f %.4f V" {*}$taps]
+    puts stderr "model: fit points (band, vtune/V, drive amplitude/V, f0/GHz, C/pF, output amplitude/V, taps' largest offset from DC at the last two drives' end/mV)"
+    set tapworst 0.0
     dict for {key s} $sol {
         dict with s {}
+        set tapworst [expr {max($tapworst, $tapres)}]
         lappend cpts [list $band $vtune $c]
         lset apts $band [concat [lindex $apts $band] [list [list $vtune $aout]]]
         lappend vcms $vcm
-        puts stderr [format "model:   b%d %.2f %.4f %.6f %.5f %.4f" $band $vtune $a [expr {$f0 / 1e9}] [expr {$c * 1e12}] $aout]
+        puts stderr [format "model:   b%d %.2f %.4f %.6f %.5f %.4f %.2f" $band $vtune $a [expr {$f0 / 1e9}] [expr {$c * 1e12}] $aout [expr {$tapres * 1e3}]]
     }
     set fr [fit::tanh3 $cpts -tie 1]
     set p [dict get $fr params]
@@ -520,7 +528,7 @@ proc model::run {} {
         dict set par a2_b${b}_v $a2
     }
     dict set par vcm_v [expr {[tcl::mathop::+ {*}$vcms] / [llength $vcms]}]
-    set sm [small [lindex $f_ac end]]
+    set sm [small [lindex $f_ac end] $taps]
     set c14 [fit::cap $p 0 1.4]
     dict set par tau_s [expr {$c14 / (-[dict get $sm g])}]
     set en [enable]
@@ -535,7 +543,6 @@ proc model::run {} {
     # 2. the model in Icarus
     set ms [modelsim::run $pfile [file join $dir icarus]]
     # 3. the transistors
-    set t90tr [startup_read $start]
     set tr [staircase_read $stair]
     # compare
     lassign [compare [dict get $ms points] $tr] ferr aerr lines
@@ -543,10 +550,10 @@ proc model::run {} {
     puts "f_err_pct = [wave::fmt $ferr]"
     puts "amp_err_pct = [wave::fmt $aerr]"
     puts "t90_model_us = [wave::fmt [expr {[dict get $ms t90] * 1e6}]]"
-    puts "t90_tr_us = [wave::fmt [expr {$t90tr * 1e6}]]"
     foreach k {v1 v2 v3 w1 w2 w3} { puts "${k}_v = [wave::fmt [dict get $p $k]]" }
     puts "c0_pf = [wave::fmt [expr {[dict get $p c0] * 1e12}]]"
     puts "cb_pf = [wave::fmt [expr {[dict get $p cb] * 1e12}]]"
+    puts "drive_taps_mv = [wave::fmt [expr {$tapworst * 1e3}]]"
     return 0
 }
 

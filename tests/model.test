@@ -103,27 +103,31 @@ test model-drive-garbled {a drive file with a column short or a word in it fails
 
 # ---- rounds on a stand-in for the drive runs ------------------------------------------------------
 # G(a) = g0 + k a (zero at -g0/k), f0 = fr + 0.07 (fd - fr) (the rest's reactance moves a little with
-# the drive frequency), C and the output amplitude linear in a.
+# the drive frequency), C and the output amplitude linear in a; each tap ends its drive where it
+# started plus a jump of 50, 10 and -2 mV per volt of drive (vb1, vb2, vb3).
 proc standin {g0 k fr} {
     proc model::drive_round {name runs} [string map [list G0 $g0 K $k FR $fr] {
         set res {}
         foreach r $runs {
-            lassign $r key b v a fd
+            lassign $r key b v a fd ic
             set fr [expr {FR * (1.0 - 0.04 * $v)}]
+            set e [lmap x $ic j {0.05 0.01 -0.002} {expr {$x + $j * $a}}]
             dict set res $key [dict create a $a g [expr {G0 + K * $a}] f0 [expr {$fr + 0.07 * ($fd - $fr)}] \
-                c [expr {3.7e-12 * (1.0 + 0.02 * $a)}] aout [expr {0.94 * $a}] vcm 0.86 r 3.12 l 2.1e-9]
+                c [expr {3.7e-12 * (1.0 + 0.02 * $a)}] aout [expr {0.94 * $a}] vcm 0.86 r 3.12 l 2.1e-9 taps $e]
             lappend ::calls $key
+            lappend ::ics [list $key $a $ic]
         }
         return $res
     }]
 }
+set dc {0.27 0.40 0.75}
 
 test model-solve-converges {every point converges near G's zero and the resonance} -setup {
     rename model::drive_round saved_drive_round
     set ::calls {}
 } -body {
     standin -2.0e-3 2.0e-3 1.80e9
-    set s [model::solve {{0 0.35} {1 1.45}} {1.86e9 1.90e9}]
+    set s [model::solve {{0 0.35} {1 1.45}} {1.86e9 1.90e9} $dc]
     set out {}
     foreach key {p0 p1} v {0.35 1.45} {
         set fr [expr {1.80e9 * (1.0 - 0.04 * $v)}]
@@ -136,12 +140,41 @@ test model-solve-converges {every point converges near G's zero and the resonanc
     rename saved_drive_round model::drive_round
 } -result {ok ok ok ok ok ok ok ok 1}
 
+test model-solve-taps {first drive from the DC levels, the next lower by the last jump, the last two near DC} -setup {
+    rename model::drive_round saved_drive_round
+    set ::calls {}
+    set ::ics {}
+} -body {
+    standin -2.0e-3 2.0e-3 1.80e9
+    set s [model::solve {{0 0.35}} {1.86e9} $dc]
+    lassign [lindex $::ics 0] - a1 ic1
+    lassign [lindex $::ics 1] - - ic2
+    set want2 [lmap d $dc j {0.05 0.01 -0.002} {expr {$d - $j * $a1}}]
+    list [expr {$ic1 eq $dc}] {*}[lmap x $ic2 w $want2 {rel $x $w 1e-9}] \
+        [expr {[dict get $s p0 tapres] < 0.3 * 0.05 * $a1}] [expr {[dict get $s p0 tapres] > 0}]
+} -cleanup {
+    rename model::drive_round {}
+    rename saved_drive_round model::drive_round
+} -result {1 ok ok ok 1 1}
+
+test model-drive-noic {a drive without three tap start levels fails before any run} -setup {
+    set saved [array get ::env SIGNOFF_DIR]
+    set ::env(SIGNOFF_DIR) [makeDirectory noic]
+} -body {
+    list [catch {model::drive_round dx {{p0 0 0.9 0.9 1.8e9 {0.27 0.4}}}} msg] [string match "*three tap start levels*" $msg] \
+        [glob -nocomplain -directory $::env(SIGNOFF_DIR) *]
+} -cleanup {
+    unset ::env(SIGNOFF_DIR)
+    array set ::env $saved
+    removeDirectory noic
+} -result {1 1 {}}
+
 test model-solve-never {a G that never crosses zero does not converge: a failure} -setup {
     rename model::drive_round saved_drive_round
     set ::calls {}
 } -body {
     standin -2.0e-3 1.0e-4 1.80e9
-    list [catch {model::solve {{0 0.35}} {1.86e9}} msg] [string match "*out of 0.05 to 2 V*" $msg]
+    list [catch {model::solve {{0 0.35}} {1.86e9} $::dc} msg] [string match "*out of 0.05 to 2 V*" $msg]
 } -cleanup {
     rename model::drive_round {}
     rename saved_drive_round model::drive_round
@@ -151,7 +184,7 @@ test model-solve-flat {a G that does not move with the drive is a failure, not a
     rename model::drive_round saved_drive_round
 } -body {
     standin -2.0e-3 0.0 1.80e9
-    list [catch {model::solve {{0 0.35}} {1.86e9}} msg] [string match "*did not change*" $msg]
+    list [catch {model::solve {{0 0.35}} {1.86e9} $::dc} msg] [string match "*did not change*" $msg]
 } -cleanup {
     rename model::drive_round {}
     rename saved_drive_round model::drive_round

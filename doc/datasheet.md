@@ -57,7 +57,7 @@ says otherwise.
 | iref | input | 100 uA into the pin (90 to 110 uA) | bias reference; sets the tails (28 x 100 uA per half) |
 | en | input | 1.8 V CMOS | 1 runs the VCO; 0 stops tails, ladder and buffers (leakage only) |
 | band | input | 1.8 V CMOS | 1: upper band (bank out); 0: lower band (bank in) |
-| vtune | input | 0.4 to 1.4 V (absolute maximum vdd - 0.25 V) | tuning voltage; Kvco negative (frequency falls as vtune rises) |
+| vtune | input | 0.4 to 1.4 V (absolute maximum vdd - 0.2 V) | tuning voltage; Kvco negative (frequency falls as vtune rises) |
 | outp, outn | output | level vdd - 0.1 V - Vgs, 0.68 to 1.14 V over the corners (row below) | source-follower outputs, about 0.45 mA each; to be AC-coupled |
 
 ## Absolute ratings
@@ -71,7 +71,7 @@ range is their rating, so there is no margin above it.
 | device stress at vdd = 1.98 V | every gate-source, gate-drain and drain-source pair at most 1.90 V with vtune in 0.4 to 1.4 V (the band switch, on, ff_hot); M1 Vds 1.85 V, Vgd 1.40 V; varactor gate to vx 1.59 V; followers Vds 1.50 V | out, out90, out110 benches, ff_cold and ff_hot, extracted core, run 22cced8 |
 | varactor channel to substrate (vx trough) | -0.294 V at ff_hot (105 C), -0.337 V at ff_cold (-40 C): the plan allows 0.3 V of forward bias at 105 C; at -40 C the limit of 0.3 V is passed (open; the junction's current there is far below that at 105 C) | out bench (vx_min_v), run 22cced8 |
 | M1, M2 drain to body | 2.60 V reverse (ff_cold), 2.53 V (ff_hot): the drains swing above vdd by design; a reverse-biased junction, recorded in doc/design-notes.md (Ratings at 1.98 V) | out bench, extracted core, run 22cced8 |
-| vtune | at most vdd - 0.25 V (1.73 V at vdd = 1.98 V): there the largest varactor gate to vx is 1.917 V at ff_cold, both bands, against the devices' 1.95 V; at vdd - 0.2 V (a charge pump's reach) it is 1.968 V at ff_cold and 1.916 V at ff_hot, above the rating at ff_cold; 0.4 to 1.4 V characterised | `make stress` (vtune = vdd - 0.2 V, ff_cold and ff_hot) and the same deck at vdd - 0.25 V (ff_cold), extracted core, commit 22cced8's circuit |
+| vtune | at most vdd - 0.2 V (1.78 V at vdd = 1.98 V, a charge pump's reach): there the largest varactor gate to vx is 1.914 V at ff_cold and 1.848 V at ff_hot, both bands, against the devices' 1.95 V; 0.4 to 1.4 V characterised | `make stress` (vtune = vdd - 0.2 V, ff_cold and ff_hot), extracted core, the circuit of commit eb0db48 (vb1 at 0.27 V) |
 | en, band | vss to vdd | CMOS inputs of wt_bias |
 | iref | 90 to 110 uA characterised (the tails scale with it; power at most 14 mW at tt up to 110 uA, row power_iref110) | out90 and out110 benches, every bench at 100 uA |
 | temperature | -40 to 105 C characterised | corners |
@@ -239,12 +239,13 @@ are not drawn in this release (their wire loads are estimates in ip/wing_tune.sp
 - **vtune.** The benches drive vtune through 2 kOhm (the loop filter's resistor); its thermal noise
   is in the phase-noise estimate. After a vtune step, most of the frequency change follows within
   tens of ns, and a small tail follows the varactor bias taps' filters (row above). Keep vtune at or
-  below vdd - 0.25 V (the absolute rating): a charge pump whose output reaches within 0.2 V of vdd
-  while out of lock overstresses the varactor gates at ff_cold (1.968 V, make stress).
-- **Enable and band.** From en rising, the one-shot fast start brings the bias up; 90 % of the swing
-  comes 0.75 to 1.05 us after en, but the frequency keeps climbing until the varactor taps settle
-  after the bias's one-shot (within 1 MHz of its 6 us value 4.9 to 5.0 us after en, `make settle`):
-  a frequency search must wait for it. A band change is steady within 0.7 us (an upper bound from the
-  main bench). en low stops everything but leakage.
+  below vdd - 0.2 V (the absolute rating, a charge pump's reach while out of lock): there the
+  varactor gates see at most 1.914 V (ff_cold, make stress).
+- **Enable and band.** From en rising, the one-shot fast start brings the bias up and boosts the
+  varactor taps; 90 % of the swing comes 0.8 to 1.05 us after en, and the frequency is within 1 MHz
+  of its settled value 1.0 us after en at tt and 1.3 us at ss_cold (`make settle`, band 0, vb1 at
+  0.20 V); when the one-shot ends (3.4 to 4.0 us after en) it steps by under 0.1 MHz. A frequency
+  search can count from about 1.5 us after en. A band change is within 1 MHz at once (band 1's
+  first 20-period block after the change, make settle). en low stops everything but leakage.
 - **Inductors.** Two 2.1 nH inductors of Q 8 or better at 1.8 GHz, supply ends joined (vt), each
   with 20 fF or less to the substrate per end; their series loss is in every figure here.
