@@ -282,7 +282,7 @@ each names the run that will cover it, none is built yet.
      - medium
      - make sim depends on build/merged/wt_core.spice (draws and extracts first); the README says how long it runs; make test the other set-up command
      - a fresh clone: make sim (the clean-clone CI run's make layout extract, then make sim)
-     - met: make sim builds build/layout and build/merged first (the CI run's make layout extract, seconds); main at tt runs about 10 to 15 minutes on one core (5 us at 5 ps)
+     - met: make sim builds build/layout and build/merged first (the CI run's make layout extract, seconds); main at tt runs about 7 minutes on one core (2.2 us at 5 ps; 400 s of CPU, signoff sim main at tt on 27408b9's bench)
    * - M-CI
      - CI time: 2056 s where the release was made and 3494 s on a machine of the same kind (make signoff about 25,000 core-seconds: main 26 %, out 24 %, model 19 %, tune 16 %)
      - medium

@@ -121,8 +121,8 @@ SKY130 kit under $PDK_ROOT). Only the last line `SIGNOFF PASS` of `signoff run` 
 `SIGNOFF OPEN` means that what failed is all on signoff/pending.
 
     make sim     # the main job: draws and extracts the core (seconds), then runs the whole circuit
-                 # from cold, both bands, at tt (signoff sim ... main, 5 us of transient); about
-                 # 10 to 15 minutes on one core
+                 # from cold, both bands, at tt (signoff sim ... main, 2.2 us of transient); about
+                 # 7 minutes on one core
     make test    # the measurement scripts' tests (tclsh tests/all.tcl)
 
 Further targets: `make layout` (the core drawn in Magic: build/layout/), `make extract` (its
@@ -131,7 +131,8 @@ extraction with the fingers merged: build/merged/wt_core.spice, which both confi
 picture), `make noise-match` (the feedback-ratio sweep at constant frequency on the extracted core),
 `make tune-magic` (the tune bench at tt on Magic's capacitance without the MIM plate correction),
 `make mim-fit` (that correction derived again from lone MIM units), `make stress` (device stress with
-vtune at vdd - 0.2 V), `make settle` (the frequency after enable to 6 us), `make gneg` (conductance against
+vtune at vdd - 0.2 V), `make settle` (the frequency after enable to 6 us), `make late` (the settled
+start against a start 12.5 us later), `make gneg` (conductance against
 amplitude), `make drain-cap` (the tank's drain capacitance by device), `make vtstep` (the tuning
 path's slow tail after a vtune step), `make crossings` (each block's shortest bench at the supply
 and temperature crossings), `make model-lint` (the model through Verilator's lint), `make plots`

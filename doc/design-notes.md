@@ -1854,6 +1854,56 @@ vdd - 0.25 V (a copy of benches/stress.spice, ff_cold, signoff sim on benches/st
   1000 um of total width ("could not find a valid modelname"), and once one point failed to parse
   every later point had no circuit. Fix: C2' grows by M1's length instead of its width.
 
+### CI time: steps and windows checked against the runs they replace
+
+The clean-clone CI run of eb0db48 (the tap boost, vb1 at 0.27 V, main to 2.6 us, the model's
+start-up run beside its fit, the two configurations at once) took 1917 s: make signoff 13959 CPU s
+in 1886 s elapsed (model 24.2 %, out 22.1 %, main 17.0 %, tune 15.6 %, pn 11.9 %, out90 3.5 %, cm
+2.8 %). The model benches, last in the queue, ended it; the planted faults then took 92 s. Every
+row met. Taken after it, each against that run's figure at tt (signoff sim, the same circuit,
+CPU from bash's time around one run on a machine running 6 to 9 other runs):
+
+- out: the measured run at 10 ps (from 5 ps) and the settled start's pre-runs at 20 ps (from
+  10 ps). Swing 894.250 / 894.244 / 894.245 mV (5 ps / 10 ps / 10 ps with 20 ps pre-runs),
+  antiphase 0.15994 / 0.15997 / 0.15996 deg, power 12.4287 / 12.4308 / 12.4308 mW, every stress
+  figure, the sinks' margin and vx's lowest level within 0.4 mV; 88 / 68 / 53.5 s a run (35 out
+  runs in CI, 5 out90, 1 out110 and the two power faults').
+- pn: the three measured transients at 5 ps (from 2.5 ps), the pre-runs at 20 ps. l1m -113.2115 /
+  -113.2176 / -113.2167 dBc/Hz (2.5 ps / 5 ps / 5 ps with 20 ps pre-runs); 332 / 210 / 179 s.
+- tune: 2.5 ps kept at tt, where cover_low and cover_high judge the absolute frequency; 5 ps at the
+  other corners (the deck reads the supply after an op: 2.5 ps at 1.8 V). At tt, 5 ps reads f_min
+  0.31 MHz and f_max 0.44 MHz low (178 and 229 ppm); ranges 114.13 / 114.07 and 131.72 / 131.63 MHz,
+  overlap 43.66 / 43.64 MHz, Kvco ratios 2.2842 / 2.2836 and 2.0784 / 2.0767. At ss_cold: ranges
+  108.64 / 108.59 and 128.93 / 128.86 MHz, overlap 33.47 / 33.46 MHz, Kvco ratios 3.5221 / 3.5193 and
+  2.9367 / 2.9342 (0.1 % at most); 437 / 234 s. The pre-runs at 20 ps: the tt figures within
+  0.01 MHz and 0.0007 in the Kvco ratios (cover 1.712478 / 1.914661 GHz against 1.712479 /
+  1.914671), no CPU saved.
+- cm: pre-runs at 20 ps moved band 1's damping 45.18 -> 45.42 dB (band 0 47.26 -> 47.28): not taken,
+  10 ps kept.
+- model: its own start-up run (main's circuit to 1.4 us at 10 ps) dropped. In the eb0db48 run it
+  gave t90 0.8351 / 0.9901 / 1.0383 / 0.7535 / 0.7792 us (tt, ss_hot, ss_cold, ff_cold, ff_hot)
+  against the main bench's 0.8345 / 0.9900 / 1.0383 / 0.7535 / 0.7800 us: the same run; the main
+  bench's t90 stands for the transistors' beside the model's t90_model_us. About 130 s a corner.
+  Drives of 25 periods (from 35) were tried: f_err 0.1044 against 0.1206 %, the fitted centre v1
+  9 mV and the widths 7 mV apart: not taken.
+- main: band at 1.70005 us and stop at 2.2 us (from 2.00005 and 2.6 us). tt: bands_ok 2, t90
+  0.8344873 us (equal), f_b0 1.71023 / 1.710232 GHz, f_b1 1.78003 / 1.780027 GHz; ss_cold: bands_ok 2,
+  t90 1.038273 us (equal), f_b0 1.66444 / 1.664588 GHz (band 0 0.15 MHz short of its 2 us value,
+  steady +0.013 % over its last 200 ns against the 0.05 % rule), f_b1 1.73899 / 1.739043 GHz,
+  amplitudes within 0.3 mV; 405 / 473 s.
+- .ci/run runs make test beside make layout extract and make signoff (one core for about 30 s).
+
+**The model's drives started settled (M3).** meas/model.tcl reads the taps' DC levels from an op in
+its .ac deck (tt: 0.2634, 0.3890, 0.7263 V), starts each point's first drive there and every later
+one lower by how far the last drive left each tap above it (benches/start.spice's .ic, one secant
+step a round, no extra run), and prints drive_taps_mv, the largest distance of a tap from DC at the
+end of the two drives that give each point's fit. model at tt: drive_taps_mv 1.95 mV (the
+unsettled drives left vb1 about 48 mV high), four rounds as before; f_err 0.1093 -> 0.1206 %,
+amp_err 1.410 -> 1.422 %; the tied fit moved from v1 = -0.15 V (its lower bound), v2 0.874,
+v3 1.191 V, c0 2.964 pF to v1 0.712, v2 = v3 = 1.131 V, c0 3.241 pF (cb 0.3229 -> 0.3227 pF):
+the law is not unique over the fit points, the frequency it gives is (502 s of CPU, without the
+start-up run).
+
 ### The release's figures (clean-clone CI run of 22cced8)
 
 .ci/run on a fresh clone, 2418 s (make signoff 12717 CPU s in 2380 s elapsed; main 29.5 %, model
