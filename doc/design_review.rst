@@ -228,13 +228,13 @@ each names the run that will cover it, none is built yet.
      - medium
      - make noise-match: n swept at constant frequency on the extracted core (27 points: M1's width or length, C1 units, a C2 MIM found per point for point 1's resonance; F, start-up margin, flicker corner, amplitude, Q, Leeson's term printed); n chosen from it under core_start: 0.28, C2 a MIM again (10.27 um between the sources), C1 4 units of 15.1 um per half; drawn, DRC and LVS clean. The lower F at higher n does not pay: the swing falls as (1 - n) at the fixed tail current
      - make noise-match (table in the design notes); tests/noise_match.test; gneg at ss_hot (core_start); pn at tt; the three stretch attempts in the design notes
-     - met: n from the sweep (Leeson's term -114.21 dBc/Hz at n = 0.28 against -114.24 at 0.30, within 0.3 dB of every point that keeps core_start; L = 0.8 gave 0.909 mS at ss_hot). Stretch: three attempts recorded, best -113.71 dBc/Hz (L = 0.8, not taken), kept -113.29 dBc/Hz (CI run of 22cced8; -113.43 before vb1 went to 0.2 V) at tt: stretch missed
+     - met: n from the sweep (Leeson's term -114.21 dBc/Hz at n = 0.28 against -114.24 at 0.30, within 0.3 dB of every point that keeps core_start; L = 0.8 gave 0.909 mS at ss_hot). Stretch: three attempts recorded, best -113.71 dBc/Hz (L = 0.8, not taken), kept -113.22 dBc/Hz at tt (clean-clone CI run of 2eb9ea8, vb1 at 0.27 V; -113.29 with vb1 at 0.20 V in the run of 22cced8, -113.43 before vb1 went to 0.2 V): stretch missed
    * - M2
      - Magic counts metal 4 over metal 3 through each MIM's top plate (20.3 of 22.2 fF per 15.6 um unit, not physical): 89 fF of the dp-sp wiring, 44 fF on each dp-vx, 15 fF on each bank MIM; removed, band 0 at 1.4 V rises 16.5 MHz (cover_low 2.3 MHz inside 1.72 GHz)
      - medium
      - layout/merge.tcl removes, per MIM, dC = 84.03 aF/um2 wl - 4.338 aF/um (w + l) - 9.39 aF (fitted on lone units extracted with and without capm shielding, make mim-fit) from Magic's capacitance on its plate pair, prints it, and fails if a pair has less than its dC or more than half of Magic's total would go (678 of 2913 fF removed, 77 % kept); merge.tcl -magic keeps Magic's count; the plan centred on both
      - tests/merge.test (one-unit known answer, too little C, half guard, garbled); make mim-fit; make tune-magic (tt, Magic's count) and tune at tt (corrected, in the sign-off)
-     - met: 682 of Magic's 2919 fF removed (77 % kept); plan at tt (tune, settled start): cover_low 1.7115 GHz corrected (8.5 MHz inside 1.72), cover_high 1.8960 GHz on Magic's count (11.0 MHz above 1.88); Magic's cover_low 1.6959, corrected cover_high 1.9099 GHz; the sign-off's figures: CI run of 22cced8: cover_low 1.7115, cover_high 1.9099 GHz at tt; overlap 26.4 MHz at ss_hot
+     - met: 682 of Magic's 2919 fF removed (77 % kept); plan at tt (tune, settled start): cover_low 1.7115 GHz corrected (8.5 MHz inside 1.72), cover_high 1.8960 GHz on Magic's count (11.0 MHz above 1.88); Magic's cover_low 1.6959, corrected cover_high 1.9099 GHz; the sign-off's figures: CI run of 22cced8: cover_low 1.7115, cover_high 1.9099 GHz at tt; overlap 26.4 MHz at ss_hot. With vb1 at 0.27 V (M4): clean-clone CI run of 2eb9ea8 cover_low 1.7125 GHz (7.5 MHz inside), cover_high 1.9147 GHz at tt, overlap 28.7 MHz at ss_hot; make tune-magic on the same commit: 1.6969 / 1.9007 GHz on Magic's count (20.7 MHz above 1.88)
    * - M3
      - The benches measured before the varactor taps settled: from the tank's .ic vb1 jumps 0.049 -> 0.099 V within 20 ns and decays over 2.5 us, while every tune step lies within 660 ns: band 1, 0.4 V, tt read 4.5 MHz high
      - medium
@@ -246,7 +246,7 @@ each names the run that will cover it, none is built yet.
      - medium
      - vb1 0.05 -> 0.20 V (its tap resistor 4 -> 16 kOhm, wt_bias), then 0.27 V (21.6 kOhm) once the settled start showed the trough 50 mV lower at ff_cold (-0.337 V, CI run of 22cced8): the first section's vx trough above -0.3 V at every corner; the out bench prints vx's lowest level (all six nodes). Isolated p-wells not drawn
      - out at every corner (vx_min_v); tests/out.test
-     - met: lowest vx -0.293 V at ff_cold, -0.233 V at ff_hot, -0.219 V at tt, -0.206 V at ss_cold, -0.129 V at ss_hot (clean-clone CI run of eb0db48, out). Cost: Kvco ratio at ss_cold 3.52 / 2.94 in bands 0 / 1 (same run; limit 4 met; the stretch 2.5 missed there in both bands, met at the other corners: 2.33 at most)
+     - met: lowest vx -0.293 V at ff_cold, -0.234 V at ff_hot, -0.219 V at tt, -0.206 V at ss_cold, -0.129 V at ss_hot (clean-clone CI run of 2eb9ea8, out). Cost: Kvco ratio at ss_cold 3.52 / 2.93 in bands 0 / 1 (same run; limit 4 met; the stretch 2.5 missed there in both bands, met at the other corners: 2.33 at most)
    * - M5
      - vtune above about 1.6 V overstressed the varactor gates: ff_cold, band 1: gate to vx 1.67 V at vtune 1.4 V, 2.26 V at 1.98 V; the datasheet gave vtune no maximum
      - medium
@@ -258,13 +258,13 @@ each names the run that will cover it, none is built yet.
      - medium
      - buffer sinks at 0.45 mA (from 0.6) mirrored from a W = 10 diode fed 50 uA: 0.35 mA less from vdd, the tails unchanged; benches/out110.spice and the project's row power_iref110 (at most 14 mW at tt with 110 uA)
      - out110 at tt, row power_iref110; out90 (swing_iref90) at every corner
-     - met: 13.74 mW at tt with 110 uA (CI run of 22cced8, out110); power 12.44 mW at 100 uA; swing_iref90 544 mV at ss_hot
+     - met: 13.75 mW at tt with 110 uA (clean-clone CI run of 2eb9ea8, out110); power 12.43 mW at 100 uA; swing_iref90 547 mV at ss_hot
    * - M7
      - The follower sinks left saturation at ss_cold: band 1, 0.4 V: outp's trough 0.146 V against Vdsat 0.171 V; the comment said 0.28 V
      - medium
      - sinks W = 90 L = 0.5 (from 30) at 0.45 mA: 5 uA/um instead of 20; the out bench prints the sinks' lowest Vds and its margin over Vdsat; wt_buf's comment from the run
      - out at every corner (sink_margin_min_v); tests/out.test
-     - met: lowest margin over Vdsat 0.089 V (ss_cold), 0.094 V (ss_hot), 0.24 to 0.41 V elsewhere (CI run of 22cced8, out); swing 688 mV at ss_hot
+     - met: lowest margin over Vdsat 0.089 V (ss_cold), 0.093 V (ss_hot), 0.24 to 0.40 V elsewhere (clean-clone CI run of 2eb9ea8, out); swing 691 mV at ss_hot
    * - M8
      - The review table was not where the specification puts it (docs/review.md, not doc/design_review.rst)
      - low
@@ -274,9 +274,9 @@ each names the run that will cover it, none is built yet.
    * - M9
      - The frequency was still moving when the benches judged it: main at ss_cold climbed 1.6179 -> 1.6290 GHz between 1.0 and 1.4 us, still 1.1 MHz per 100 ns at the end; main.tcl called it steady from 10 + 10 periods
      - high
-     - cause: the taps vb2, vb3 charge through the one-shot's bypass (60 kOhm x 22 pF, from pg's rise 0.5 to 0.75 us after en) and are still 90 mV short when it ends (3.4 us at tt, 4.0 at ss_cold), the rest through 250 kOhm x 22 pF. meas/main.tcl judges a band steady against the 20 periods 200 ns earlier (0.05 %, 5 % amplitude); make settle (en to 6 us at tt and ss_cold) prints the time to within 1 MHz and the step at the one-shot's end; main judges band 0 after the one-shot (band at 4.3 us, stop 5 us, 5 ps). Not fixed in the circuit: tap copies switched in by the one-shot settled band 1 but not band 0 and slowed start-up (attempt in the design notes)
-     - tests/main.test (drift both ways, twice and half the limit), tests/settle.test; make settle; main at every corner
-     - open: drift not made small; make settle: within 1 MHz 4.86 us after en at tt, 4.99 at ss_cold; step at the one-shot's end 0.077 / 0.074 MHz; main passes only by judging after the one-shot (CI run of 22cced8: bands_ok 2 at every corner, t90 1.05 us worst)
+     - cause: the taps vb2, vb3 charged through the one-shot's bypass (60 kOhm x 22 pF, from pg's rise) and were still 90 mV short when it ended, the rest through 250 kOhm x 22 pF; and pgt's off switch leaked at 105 C (taps 10 % low after the one-shot). Fix in wt_bias: copies of each tap's leg and resistor (3, 3, 7, 3) on their own gate line pgc join the taps through transmission gates while the one-shot lasts; pgt's switch W = 0.42 L = 1. meas/main.tcl judges a band steady against the 20 periods 200 ns earlier (0.05 %, 5 % amplitude); make settle (en to 6 us at tt and ss_cold) prints band 0's and band 1's time to within 1 MHz and the step at the one-shot's end; main judges band 0 at 1.7 us and band 1 to 2.2 us
+     - tests/main.test (drift both ways, twice and half the limit), tests/settle.test (band 0 from below and above, steps both ways); make settle; main at every corner
+     - met: make settle on 27408b9's circuit: band 0 within 1 MHz of its 2.5 us value 1.01 us after en at tt, 1.32 us at ss_cold (4.86 / 4.99 us before), band 1 at once; step at the one-shot's end -0.064 / -0.084 MHz; main at every corner (clean-clone CI run of 2eb9ea8, band 0 judged at 1.7 us): bands_ok 2, drift over the last 200 ns +0.013 % at most (ss_cold, ss_hot; the rule 0.05 %), t90 1.04 us worst (ss_cold)
    * - M10
      - The README's main command failed on a fresh clone: make sim stopped at once (no build/merged/wt_core.spice)
      - medium
@@ -286,6 +286,6 @@ each names the run that will cover it, none is built yet.
    * - M-CI
      - CI time: 2056 s where the release was made and 3494 s on a machine of the same kind (make signoff about 25,000 core-seconds: main 26 %, out 24 %, model 19 %, tune 16 %)
      - medium
-     - .ci/run prints make signoff's CPU seconds (bash time) and each bench's share (meas/cpu.tcl from /proc); main and out at 5 ps maximum step (checked against 2.5 ps at tt)
+     - .ci/run prints make signoff's CPU seconds (bash time) and each bench's share (meas/cpu.tcl from /proc). Work cut, each step checked against the run it replaces (design notes, CI time): main to 2.2 us once the tap boost settles the frequency (M9); out at 10 ps with 20 ps pre-runs; pn at 5 ps with 20 ps pre-runs; tune at 5 ps away from tt (2.5 ps kept where the cover rows judge); the model bench without its copy of main's start-up; make signoff runs both configurations at once; make test beside the sign-off
      - .ci/run (clean clone); tests/cpu.test
-     - open: CI 2418 s (clean-clone .ci/run of 22cced8), over 25 minutes; make signoff 12717 CPU s in 2380 s elapsed, main 29.5 %, model 20.0 %, out 18.5 %, tune 13.7 %, pn 10.0 % (printed by .ci/run); signoff/pending review:ci_time
+     - met here: CI 1365 s on 8 cores (clean-clone .ci/run of 2eb9ea8; 1917 s for eb0db48, 2418 s for 22cced8), 9 % under 25 minutes, less than the spread seen between machines of the same kind (the earlier release ran 1.7 times longer on another); make signoff 9855 CPU s in 1357 s elapsed: model 27.1 %, main 21.1 %, out 17.9 %, tune 14.0 %, pn 9.4 %, cm 4.1 %, out90 2.7 %

@@ -1,15 +1,12 @@
-# late.tcl -- post script of the late bench (make late): the settled start against a start 12.5 us later.
-#
-# Reads $SIGNOFF_DIR/settled.dat and late.dat (time, vd = vgp - vgn, isup: current from vdd, vxl: the
-# lowest of the six varactor nodes, vb1, vb2, vb3, vdp, vdn), settled_kick.dat and late_kick.dat
-# (time, vdp, vdn: the same starts with cm's common-mode kick) and late.par (t_s0 t_s1: the settled
-# run's window, the out bench's; t_l0 t_l1: the late run's; t_kick_s, t_kick_l: the kicks; dc1..dc3:
-# the taps' DC levels). Over each window: f (the last 20 periods of vd), amp (half of vd's peak to
-# peak over them), isup's mean, vxl's lowest, and the taps at the window's end; and the kick's
-# damping over 20 ns as meas/cm.tcl takes it (cm::band, t_after 0.3 ns after the kick). Prints
-# NAME_settled, NAME_late and NAME_diff (late minus settled) for f_mhz, amp_mv, isup_ma, vxl_mv,
-# vb1_mv, vb2_mv, vb3_mv, cm_db; and each tap's DC level (dc1_mv ..). Exit 1 on a missing or garbled
-# file, a window outside its data, too few periods, or a kick that cm::band refuses.
+# late.tcl -- make late's post script: the settled start against a start 12.5 us later (M3)
+# prints NAME_settled, NAME_late, NAME_diff for f, amp, isup, vxl, taps and cm's damping; fails on bad input
+
+# Inputs in $SIGNOFF_DIR: settled.dat and late.dat (time, vd = vgp - vgn, isup from vdd, vxl the
+# lowest varactor node, vb1, vb2, vb3, vdp, vdn), settled_kick.dat and late_kick.dat (time, vdp,
+# vdn: the same starts with cm's kick), late.par (t_s0 t_s1, t_l0 t_l1: the windows, the out
+# bench's; t_kick_s, t_kick_l; dc1..dc3: the taps' DC levels). Over each window: f over the last 20
+# periods of vd, amp half of vd's peak to peak over them, isup's mean, vxl's lowest, the taps at the
+# window's end; cm_db as meas/cm.tcl takes it (cm::band, t_after 0.3 ns after the kick, 20 ns).
 
 source [file join [file dirname [file normalize [info script]]] wave.tcl]
 source [file join [file dirname [file normalize [info script]]] cm.tcl]

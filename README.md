@@ -50,8 +50,8 @@ generators of the datasheet's plots and table; plots/, the plots they made).
 | iref | 100 uA into the pin; the table is run at 100 uA, the swing row is held at 90 uA too (row swing_iref90, out90 bench) and the power row at 110 uA (row power_iref110, out110 bench) |
 | en | 1 runs the VCO; 0 leaves leakage only |
 | band | 1 upper band (bank out), 0 lower band (bank in) |
-| vtune | 0.4 to 1.4 V; Kvco is negative (frequency falls as vtune rises); absolute maximum vdd - 0.25 V (datasheet) |
-| outp, outn | source-follower outputs, common mode vdd - 0.1 V - Vgs (0.68 to 1.14 V over the corners while oscillating: the model bench's drives, run 22cced8, extracted core; datasheet); the divider AC-couples them |
+| vtune | 0.4 to 1.4 V; Kvco is negative (frequency falls as vtune rises); absolute maximum vdd - 0.2 V (datasheet) |
+| outp, outn | source-follower outputs, common mode vdd - 0.1 V - Vgs (0.69 to 1.14 V over the corners while oscillating: the model bench's drives, run 2eb9ea8, extracted core; datasheet); the divider AC-couples them |
 
 ## Results
 
@@ -60,53 +60,54 @@ wt_core (layout/core.tcl drawn in Magic, capacitance-only extraction with the pa
 merged and the metal 4 to metal 3 capacitance that Magic counts through each MIM's top plate
 removed by layout/merge.tcl, with the top cell's route estimates and the straps' series 0.151 Ohm on
 dp, dn) and schematic for wt_bias, wt_buf and wt_ind (not drawn; the sign-off's table therefore
-says "met on the schematic"). Run: the clean-clone CI run of commit 22cced8 (.ci/run, 2418 s,
-2026-12-25; make signoff 12717 CPU s), build/signoff/wing_tune/spec/table.md and values.csv. Worst
+says "met on the schematic"). Run: the clean-clone CI run of commit 2eb9ea8 (.ci/run, 1365 s,
+2026-12-25; make signoff 9855 CPU s), build/signoff/wing_tune/spec/table.md and values.csv. Worst
 is over the five corners (tt; ss_hot 1.62 V 105 C; ss_cold 1.62 V -40 C; ff_cold 1.98 V -40 C;
 ff_hot 1.98 V 105 C) unless the row is at tt only; mismatch rows are 30 fixed-seed samples at tt.
 
 | row | bench | limit | result | at | state |
 |---|---|---|---|---|---|
 | main_typical, main_corners: bands that settle (at least 400 mV at the divider, 1.6 to 2.0 GHz, band 1 at least 40 MHz above band 0; steady over the last 200 ns) | main | at least 2 | 2 | every corner | met |
-| startup (enable to 90 % amplitude) | main | at most 4 us | 1.05 us | ss_cold | met |
-| cm_stable (common-mode kick, fall in 20 ns) | cm | at least 20 dB | 38.3 dB | ss_cold | met |
-| cover_low | tune | at most 1.72 GHz | 1.7115 GHz (1.6959 on Magic's count, make tune-magic) | tt | met (8.5 MHz) |
-| cover_high | tune | at least 1.88 GHz | 1.9099 GHz (1.8960 on Magic's count) | tt | met (11.0 MHz on Magic's count) |
-| range_band0 / range_band1 | tune | at least 80 MHz | 95.6 / 110.5 MHz | ss_hot | met |
-| overlap | tune | at least 15 MHz | 26.4 MHz | ss_hot | met |
-| kvco_flat_band0 / band1 (max abs K over min abs K) | tune | at most 4 (stretch 2.5) | 2.74 / 2.43 | ss_cold | met; stretch missed in band 0 at ss_cold (met at the other corners, 2.20 at most) |
-| phase_noise at 1 MHz (estimate from .noise and Leeson's model, with the FM of vtune, of the vb taps and of the tails' current) | pn | at most -108 dBc/Hz | -112.86 dBc/Hz | ss_hot | met |
-| phase_noise_stretch | pn | at most -115 dBc/Hz | -113.29 dBc/Hz | tt | stretch missed (three attempts in the design notes) |
-| swing (peak differential at the divider's gates) | out | at least 400 mV | 688 mV | ss_hot | met |
-| swing_iref90 (the project's row: swing with iref at 90 uA) | out90 | at least 400 mV | 544 mV | ss_hot | met |
-| antiphase | out | at most 5 deg | 0.22 deg | ff_cold | met |
-| power | out | at most 14 mW | 12.44 mW | tt | met |
-| power_iref110 (the project's row: power with iref at 110 uA) | out110 | at most 14 mW | 13.74 mW | tt | met |
-| swing / antiphase / power under mismatch | out | as above | 859 mV / 0.45 deg / 12.83 mW | tt samples | met |
-| model_agreement (the real-number model's frequency against the transistors', 22 points: both bands, vtune 0.4 to 1.4 V by 0.1 V) | model | at most 1 % | 0.131 % (0.110 to 0.131 over the corners) | ff_cold | met |
+| startup (enable to 90 % amplitude) | main | at most 4 us | 1.04 us | ss_cold | met |
+| cm_stable (common-mode kick, fall in 20 ns) | cm | at least 20 dB | 37.5 dB | ff_cold | met |
+| cover_low | tune | at most 1.72 GHz | 1.7125 GHz (1.6969 on Magic's count, make tune-magic) | tt | met (7.5 MHz) |
+| cover_high | tune | at least 1.88 GHz | 1.9147 GHz (1.9007 on Magic's count) | tt | met (20.7 MHz on Magic's count) |
+| range_band0 / range_band1 | tune | at least 80 MHz | 98.3 / 113.6 MHz | ss_hot | met |
+| overlap | tune | at least 15 MHz | 28.7 MHz | ss_hot | met |
+| kvco_flat_band0 / band1 (max abs K over min abs K) | tune | at most 4 (stretch 2.5) | 3.52 / 2.93 | ss_cold | met; stretch missed in both bands at ss_cold (met at the other corners, 2.33 at most) |
+| phase_noise at 1 MHz (estimate from .noise and Leeson's model, with the FM of vtune, of the vb taps and of the tails' current) | pn | at most -108 dBc/Hz | -112.77 dBc/Hz | ss_hot | met |
+| phase_noise_stretch | pn | at most -115 dBc/Hz | -113.22 dBc/Hz | tt | stretch missed (three attempts in the design notes) |
+| swing (peak differential at the divider's gates) | out | at least 400 mV | 691 mV | ss_hot | met |
+| swing_iref90 (the project's row: swing with iref at 90 uA) | out90 | at least 400 mV | 547 mV | ss_hot | met |
+| antiphase | out | at most 5 deg | 0.23 deg | ff_cold | met |
+| power | out | at most 14 mW | 12.43 mW | tt | met |
+| power_iref110 (the project's row: power with iref at 110 uA) | out110 | at most 14 mW | 13.75 mW | tt | met |
+| swing / antiphase / power under mismatch | out | as above | 859 mV / 0.41 deg / 12.85 mW | tt samples | met |
+| model_agreement (the real-number model's frequency against the transistors', 22 points: both bands, vtune 0.4 to 1.4 V by 0.1 V) | model | at most 1 % | 0.155 % (0.118 to 0.155 over the corners) | ff_cold | met |
 
-At tt: band 0 1.711 to 1.823 GHz, band 1 1.782 to 1.910 GHz (tune), Kvco negative (frequency
+At tt: band 0 1.712 to 1.827 GHz, band 1 1.783 to 1.915 GHz (tune), Kvco negative (frequency
 falls as vtune rises). The feedback ratio n = 0.28 comes from the constant-frequency noise-match
 sweep on the extracted core (`make noise-match`; doc/design-notes.md), with C2 a MIM between the
-sources. Stress at 1.98 V (out, ff_cold and ff_hot): every gate, drain and source pair of M1, the
-band switch, the varactors and the followers at most 1.90 V (the switch, on, ff_hot, out90); with vtune
-at its absolute maximum vdd - 0.25 V the varactor gate to vx reaches 1.917 V at ff_cold (at
-vdd - 0.2 V 1.968 V: `make stress`); M1's drain-to-body junction 2.60 V reverse (ff_cold). The
-varactors' vx troughs: -0.294 V at ff_hot, -0.337 V at ff_cold (below -0.3 V at -40 C: open,
-signoff/pending). The model (source: model/wing_tune.sv in Icarus with the parameters its bench
-fitted at each corner from the extracted core): amplitude within 2.0 % of the transistors', t90 4
-to 15 % short (printed, not judged). The frequency after enable still drifts until the varactor
-taps settle (within 1 MHz of the 6 us value only 4.9 to 5.0 us after en, `make settle`): the main
-bench judges band 0 after the bias's one-shot has ended (open, signoff/pending). Planted faults: the
-bias slip (the buffer's bias diode a tenth of its width) is caught by power; the Rcm slip is caught
-by no row (a listed miss in signoff/pending). The last line of that run is SIGNOFF OPEN: what
-failed is on signoff/pending. CI took 2418 s, over the 25 minutes aimed at (main 29.5 %, model
-20.0 %, out 18.5 %, tune 13.7 %, pn 10.0 % of the CPU). The datasheet, with these figures, the
-curves and the model's use: doc/datasheet.md.
+sources. Stress at 1.98 V (out, out90, out110 at ff_cold and ff_hot): every gate, drain and source
+pair of M1, the band switch, the varactors and the followers at most 1.89 V (the switch, on,
+ff_cold, out90); with vtune at its absolute maximum vdd - 0.2 V the varactor gate to vx reaches
+1.914 V at ff_cold (`make stress`); M1's drain-to-body junction 2.60 V reverse (ff_cold). The
+varactors' vx troughs stay above -0.3 V at every corner: -0.293 V at ff_cold, the lowest (vb1 at
+0.27 V). The model (source: model/wing_tune.sv in Icarus with the parameters its bench fitted at
+each corner from the extracted core, its drives started with the varactor taps settled): amplitude
+within 2.0 % of the transistors', t90 5 to 14 % short of the main bench's (printed, not judged).
+After enable the bias's one-shot boosts the varactor taps: the frequency is within 1 MHz of its
+settled value 1.0 us after en at tt and 1.3 us at ss_cold (`make settle`), and the main bench judges
+band 0 at 1.7 us and band 1 to 2.2 us. Planted faults: the bias slip (the buffer's bias diode a
+tenth of its width) is caught by power; the Rcm slip is caught by no row (a listed miss in
+signoff/pending). The last line of that run is SIGNOFF OPEN: what failed is on signoff/pending. CI
+took 1365 s, under the 25 minutes aimed at (make signoff 9855 CPU s: model 27.1 %, main 21.1 %, out
+17.9 %, tune 14.0 %, pn 9.4 %). The datasheet, with these figures, the curves and the model's use:
+doc/datasheet.md.
 
 The drawn core (signoff/core.toml, the same run): DRC clean (KLayout's deck and Magic's rules), LVS
 match, area **87906 um2** (302.2 x 290.9 um, wt_core.area_um2); core_start (gneg.g_start_ms at 10 mV
-drive, at least 1.0 mS) 1.06 mS worst at ss_hot on the extracted core; the planted layout fault (one
+drive, at least 1.0 mS) 1.09 mS worst at ss_hot on the extracted core; the planted layout fault (one
 C1 row strapped to the other half) is caught by LVS. Last line SIGNOFF OPEN: core_start shows as on
 the schematic because the inductor model, the bias and the buffer have no layout (a tool row in
 signoff/pending, with the extracted run that stands in). Picture: doc/wt_core_layout.png (made by

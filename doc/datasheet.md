@@ -1,7 +1,7 @@
 # wing-tune datasheet
 
 Dual-band 1.8 GHz differential common-gate Colpitts LC VCO, SKY130 (sky130A), 1.62 to 1.98 V,
--40 to 105 C. Release figures from one clean-clone CI run (`.ci/run`) of commit 22cced8, unless a row
+-40 to 105 C. Release figures from one clean-clone CI run (`.ci/run`) of commit 2eb9ea8, unless a row
 says otherwise.
 
 **Sources.** Every figure names where it comes from:
@@ -12,23 +12,24 @@ says otherwise.
   three of the four leaf cells have no layout; the core in every run is the extraction.
 - *schematic*: the circuit files alone (named where used).
 - *model*: model/wing_tune.sv in Icarus, with the parameters its command bench fitted at that corner.
-- *run*: `signoff run signoff/wing_tune.toml` in CI of commit 22cced8 (build/signoff/wing_tune/spec/,
+- *run*: `signoff run signoff/wing_tune.toml` in CI of commit 2eb9ea8 (build/signoff/wing_tune/spec/,
   values.csv and each bench's logs), or a make target named in the row.
 
 ## Features
 
-- Two bands selected by one pin: band 1 1.782 to 1.910 GHz, band 0 1.711 to 1.823 GHz at typical
-  (41 MHz of overlap), each tuned 0.4 to 1.4 V.
-- Flat, negative Kvco: -71 to -158 MHz/V at typical, largest over smallest 2.74 or less at every
+- Two bands selected by one pin: band 1 1.783 to 1.915 GHz, band 0 1.712 to 1.827 GHz at typical
+  (44 MHz of overlap), each tuned 0.4 to 1.4 V.
+- Flat, negative Kvco: -64 to -166 MHz/V at typical, largest over smallest 3.52 or less at every
   corner (three staggered varactor sections per half).
-- Phase noise -112.9 dBc/Hz or better at 1 MHz offset at every corner (estimate from .noise and
+- Phase noise -112.8 dBc/Hz or better at 1 MHz offset at every corner (estimate from .noise and
   Leeson's model, with the FM of vtune, of the varactor bias taps and of the tails' current);
   feedback ratio chosen by a constant-frequency .noise sweep of the extracted core.
-- 688 mV or more peak differential into the divider's input, halves within 0.23 degrees of antiphase.
-- 12.4 mW at 1.8 V, 27 C (13.7 mW with iref at 110 uA); start-up 1.05 us or less from enable.
+- 691 mV or more peak differential into the divider's input, halves within 0.23 degrees of antiphase.
+- 12.4 mW at 1.8 V, 27 C (13.8 mW with iref at 110 uA); start-up 1.04 us or less from enable, the
+  frequency within 1 MHz of its settled value 1.3 us or less from enable.
 - Drawn core 0.088 mm2 (302.2 x 290.9 um), DRC and LVS clean; the inductors stay outside it.
 - A real-number SystemVerilog model (frequency, amplitude, start-up), fitted per corner from the
-  transistors, within 0.14 % of their frequency at every corner (limit 1 %).
+  transistors, within 0.16 % of their frequency at every corner (limit 1 %).
 
 ## Block diagram
 
@@ -68,9 +69,9 @@ range is their rating, so there is no margin above it.
 | parameter | rating | source |
 |---|---|---|
 | vdd | 1.98 V at most (the range's top); not characterised above | specification |
-| device stress at vdd = 1.98 V | every gate-source, gate-drain and drain-source pair at most 1.90 V with vtune in 0.4 to 1.4 V (the band switch, on, ff_hot); M1 Vds 1.85 V, Vgd 1.40 V; varactor gate to vx 1.59 V; followers Vds 1.50 V | out, out90, out110 benches, ff_cold and ff_hot, extracted core, run 22cced8 |
-| varactor channel to substrate (vx trough) | -0.294 V at ff_hot (105 C), -0.337 V at ff_cold (-40 C): the plan allows 0.3 V of forward bias at 105 C; at -40 C the limit of 0.3 V is passed (open; the junction's current there is far below that at 105 C) | out bench (vx_min_v), run 22cced8 |
-| M1, M2 drain to body | 2.60 V reverse (ff_cold), 2.53 V (ff_hot): the drains swing above vdd by design; a reverse-biased junction, recorded in doc/design-notes.md (Ratings at 1.98 V) | out bench, extracted core, run 22cced8 |
+| device stress at vdd = 1.98 V | every gate-source, gate-drain and drain-source pair at most 1.89 V with vtune in 0.4 to 1.4 V (the band switch, on, ff_cold, iref 90 uA); M1 Vds 1.85 V, Vgd 1.40 V; varactor gate to vx 1.54 V; followers Vds 1.48 V | out, out90, out110 benches, ff_cold and ff_hot, extracted core, run 2eb9ea8 |
+| varactor channel to substrate (vx trough) | -0.293 V at ff_cold (-40 C), -0.234 V at ff_hot (105 C), -0.206 to -0.129 V at the others: above the -0.3 V (forward bias on the n+ to p-well junction) that the design keeps at every corner | out bench (vx_min_v), run 2eb9ea8 |
+| M1, M2 drain to body | 2.60 V reverse (ff_cold), 2.54 V (ff_hot): the drains swing above vdd by design; a reverse-biased junction, recorded in doc/design-notes.md (Ratings at 1.98 V) | out bench, extracted core, run 2eb9ea8 |
 | vtune | at most vdd - 0.2 V (1.78 V at vdd = 1.98 V, a charge pump's reach): there the largest varactor gate to vx is 1.914 V at ff_cold and 1.848 V at ff_hot, both bands, against the devices' 1.95 V; 0.4 to 1.4 V characterised | `make stress` (vtune = vdd - 0.2 V, ff_cold and ff_hot), extracted core, the circuit of commit eb0db48 (vb1 at 0.27 V) |
 | en, band | vss to vdd | CMOS inputs of wt_bias |
 | iref | 90 to 110 uA characterised (the tails scale with it; power at most 14 mW at tt up to 110 uA, row power_iref110) | out90 and out110 benches, every bench at 100 uA |
@@ -93,55 +94,55 @@ high; ss_cold 1.62 V -40 C, res and cap high; ff_cold 1.98 V -40 C, res and cap 
 105 C, res and cap low); mismatch rows are 30 fixed-seed samples at tt. Min and max are over the
 corners (or samples); typ is tt. Source of every row: extracted core (model_agreement: the model
 against the extracted core). Generated by `make table SHEET_RUN=build/signoff/wing_tune
-SHEET_COMMIT=22cced8` (doc/gen/table.tcl) from the run's values.csv:
+SHEET_COMMIT=2eb9ea8` (doc/gen/table.tcl) from the run's values.csv:
 
-Run: build/signoff/wing_tune, commit 22cced8 (spec/values.csv; limits: signoff/wing_tune.limits.toml, signoff/wing_tune.toml). Generated by doc/gen/table.tcl.
+Run: build/signoff/wing_tune, commit 2eb9ea8 (spec/values.csv; limits: signoff/wing_tune.limits.toml, signoff/wing_tune.toml). Generated by doc/gen/table.tcl.
 
 | Parameter | Row | Min | Typ | Max | Unit | Limit | Over | Source |
 |---|---|---|---|---|---|---|---|---|
 | whole circuit at typical: bands that settle to a steady oscillation of at least 400 mV peak differential at the divider load, between 1.6 and 2.0 GHz, after enable and after a band change | main_typical | 2 | 2 | 2 | bands | at least 2 | tt | extracted wt_core, schematic wt_bias, wt_buf, wt_ind |
 | the same whole-circuit run at every corner | main_corners | 2 | 2 | 2 | bands | at least 2 | 5 corners | extracted wt_core, schematic wt_bias, wt_buf, wt_ind |
-| fall of the common-mode envelope at the drains over the 20 ns after a common-mode current kick into both drains, both bands at vtune 0.9 V: the common-mode loop is stable | cm_stable | 38.337 | 45.051 | 46.922 | dB | at least 20 | 5 corners | extracted wt_core, schematic wt_bias, wt_buf, wt_ind |
-| from the enable edge to 90% of the final peak differential amplitude at the divider load | startup | 0.75194 | 0.84292 | 1.0465 | us | at most 4 | 5 corners | extracted wt_core, schematic wt_bias, wt_buf, wt_ind |
-| lowest frequency of the two bands together | cover_low | 1.7115 | 1.7115 | 1.7115 | GHz | at most 1.72 | tt | extracted wt_core, schematic wt_bias, wt_buf, wt_ind |
-| highest frequency of the two bands together | cover_high | 1.9099 | 1.9099 | 1.9099 | GHz | at least 1.88 | tt | extracted wt_core, schematic wt_bias, wt_buf, wt_ind |
-| tuning span of band 0 over 0.4 to 1.4 V | range_band0 | 95.624 | 111.17 | 129.52 | MHz | at least 80 | 5 corners | extracted wt_core, schematic wt_bias, wt_buf, wt_ind |
-| tuning span of band 1 over 0.4 to 1.4 V | range_band1 | 110.45 | 128.28 | 148.04 | MHz | at least 80 | 5 corners | extracted wt_core, schematic wt_bias, wt_buf, wt_ind |
-| frequency span that both bands reach | overlap | 26.364 | 41.004 | 58.542 | MHz | at least 15 | 5 corners | extracted wt_core, schematic wt_bias, wt_buf, wt_ind |
-| largest over smallest Kvco across 0.4 to 1.4 V in band 0 | kvco_flat_band0 | 1.8782 | 1.9694 | 2.7419 |  | at most 4 | 5 corners | extracted wt_core, schematic wt_bias, wt_buf, wt_ind |
-| largest over smallest Kvco across 0.4 to 1.4 V in band 1 | kvco_flat_band1 | 1.7867 | 1.8436 | 2.4298 |  | at most 4 | 5 corners | extracted wt_core, schematic wt_bias, wt_buf, wt_ind |
-| stretch: Kvco ratio in band 0 | kvco_flat_band0_stretch | 1.8782 | 1.9694 | 2.7419 |  | stretch: at most 2.5 | 5 corners | extracted wt_core, schematic wt_bias, wt_buf, wt_ind |
-| stretch: Kvco ratio in band 1 | kvco_flat_band1_stretch | 1.7867 | 1.8436 | 2.4298 |  | stretch: at most 2.5 | 5 corners | extracted wt_core, schematic wt_bias, wt_buf, wt_ind |
-| worst phase noise at 1 MHz offset over both bands and vtune 0.4, 0.9 and 1.4 V; estimate from .noise and Leeson's model | phase_noise | -113.29 | -113.29 | -112.86 | dBc/Hz | at most -108 | 5 corners | extracted wt_core, schematic wt_bias, wt_buf, wt_ind |
-| stretch: phase noise at 1 MHz offset at typical | phase_noise_stretch | -113.29 | -113.29 | -113.29 | dBc/Hz | stretch: at most -115 | tt | extracted wt_core, schematic wt_bias, wt_buf, wt_ind |
-| smallest peak differential amplitude at the divider load over both bands | swing | 688.37 | 892.83 | 1058.6 | mV | at least 400 | 5 corners | extracted wt_core, schematic wt_bias, wt_buf, wt_ind |
-| largest departure of the two halves from 180 degrees over both bands | antiphase | 0.10672 | 0.15948 | 0.22491 | deg | at most 5 | 5 corners | extracted wt_core, schematic wt_bias, wt_buf, wt_ind |
-| swing under mismatch of the tail mirror and of the two halves | swing_mismatch | 859.24 | 895.8 (mean) | 929.47 | mV | at least 400 | 30 samples at tt | extracted wt_core, schematic wt_bias, wt_buf, wt_ind |
-| antiphase under mismatch of the tail mirror and of the two halves | antiphase_mismatch | 0.0652 | 0.2157 (mean) | 0.45223 | deg | at most 5 | 30 samples at tt | extracted wt_core, schematic wt_bias, wt_buf, wt_ind |
-| total power from the supply and the reference input, both bands, at 1.8 V and 27 C | power | 12.44 | 12.44 | 12.44 | mW | at most 14 | tt | extracted wt_core, schematic wt_bias, wt_buf, wt_ind |
-| total power under mismatch of the tail mirror | power_mismatch | 12.101 | 12.476 (mean) | 12.834 | mW | at most 14 | 30 samples at tt | extracted wt_core, schematic wt_bias, wt_buf, wt_ind |
-| largest error of the model's frequency against the transistors' over both bands and every vtune step of 0.1 V | model_agreement | 0.10962 | 0.10962 | 0.13133 | % | at most 1 | 5 corners | extracted wt_core, schematic wt_bias, wt_buf, wt_ind |
-| smallest peak differential amplitude at the divider load over both bands and vtune 0.4, 0.9, 1.4 V, with iref 10 % low (90 uA) | swing_iref90 | 544.2 | 765.99 | 932.66 | mV | at least 400 | 5 corners | extracted wt_core, schematic wt_bias, wt_buf, wt_ind |
-| total power from the supply and the reference input, both bands, at 1.8 V and 27 C, with iref 10 % high (110 uA) | power_iref110 | 13.744 | 13.744 | 13.744 | mW | at most 14 | tt | extracted wt_core, schematic wt_bias, wt_buf, wt_ind |
+| fall of the common-mode envelope at the drains over the 20 ns after a common-mode current kick into both drains, both bands at vtune 0.9 V: the common-mode loop is stable | cm_stable | 37.487 | 45.178 | 48.536 | dB | at least 20 | 5 corners | extracted wt_core, schematic wt_bias, wt_buf, wt_ind |
+| from the enable edge to 90% of the final peak differential amplitude at the divider load | startup | 0.75345 | 0.83449 | 1.0383 | us | at most 4 | 5 corners | extracted wt_core, schematic wt_bias, wt_buf, wt_ind |
+| lowest frequency of the two bands together | cover_low | 1.7125 | 1.7125 | 1.7125 | GHz | at most 1.72 | tt | extracted wt_core, schematic wt_bias, wt_buf, wt_ind |
+| highest frequency of the two bands together | cover_high | 1.9147 | 1.9147 | 1.9147 | GHz | at least 1.88 | tt | extracted wt_core, schematic wt_bias, wt_buf, wt_ind |
+| tuning span of band 0 over 0.4 to 1.4 V | range_band0 | 98.255 | 114.14 | 132.44 | MHz | at least 80 | 5 corners | extracted wt_core, schematic wt_bias, wt_buf, wt_ind |
+| tuning span of band 1 over 0.4 to 1.4 V | range_band1 | 113.57 | 131.72 | 151.31 | MHz | at least 80 | 5 corners | extracted wt_core, schematic wt_bias, wt_buf, wt_ind |
+| frequency span that both bands reach | overlap | 28.692 | 43.676 | 61.2 | MHz | at least 15 | 5 corners | extracted wt_core, schematic wt_bias, wt_buf, wt_ind |
+| largest over smallest Kvco across 0.4 to 1.4 V in band 0 | kvco_flat_band0 | 1.8622 | 2.2841 | 3.5188 |  | at most 4 | 5 corners | extracted wt_core, schematic wt_bias, wt_buf, wt_ind |
+| largest over smallest Kvco across 0.4 to 1.4 V in band 1 | kvco_flat_band1 | 1.7801 | 2.0777 | 2.9332 |  | at most 4 | 5 corners | extracted wt_core, schematic wt_bias, wt_buf, wt_ind |
+| stretch: Kvco ratio in band 0 | kvco_flat_band0_stretch | 1.8622 | 2.2841 | 3.5188 |  | stretch: at most 2.5 | 5 corners | extracted wt_core, schematic wt_bias, wt_buf, wt_ind |
+| stretch: Kvco ratio in band 1 | kvco_flat_band1_stretch | 1.7801 | 2.0777 | 2.9332 |  | stretch: at most 2.5 | 5 corners | extracted wt_core, schematic wt_bias, wt_buf, wt_ind |
+| worst phase noise at 1 MHz offset over both bands and vtune 0.4, 0.9 and 1.4 V; estimate from .noise and Leeson's model | phase_noise | -113.22 | -113.22 | -112.77 | dBc/Hz | at most -108 | 5 corners | extracted wt_core, schematic wt_bias, wt_buf, wt_ind |
+| stretch: phase noise at 1 MHz offset at typical | phase_noise_stretch | -113.22 | -113.22 | -113.22 | dBc/Hz | stretch: at most -115 | tt | extracted wt_core, schematic wt_bias, wt_buf, wt_ind |
+| smallest peak differential amplitude at the divider load over both bands | swing | 691.21 | 894.25 | 1059.6 | mV | at least 400 | 5 corners | extracted wt_core, schematic wt_bias, wt_buf, wt_ind |
+| largest departure of the two halves from 180 degrees over both bands | antiphase | 0.10562 | 0.15996 | 0.22575 | deg | at most 5 | 5 corners | extracted wt_core, schematic wt_bias, wt_buf, wt_ind |
+| swing under mismatch of the tail mirror and of the two halves | swing_mismatch | 859.42 | 897.36 (mean) | 931.59 | mV | at least 400 | 30 samples at tt | extracted wt_core, schematic wt_bias, wt_buf, wt_ind |
+| antiphase under mismatch of the tail mirror and of the two halves | antiphase_mismatch | 0.075281 | 0.1875 (mean) | 0.40748 | deg | at most 5 | 30 samples at tt | extracted wt_core, schematic wt_bias, wt_buf, wt_ind |
+| total power from the supply and the reference input, both bands, at 1.8 V and 27 C | power | 12.431 | 12.431 | 12.431 | mW | at most 14 | tt | extracted wt_core, schematic wt_bias, wt_buf, wt_ind |
+| total power under mismatch of the tail mirror | power_mismatch | 12.095 | 12.473 (mean) | 12.847 | mW | at most 14 | 30 samples at tt | extracted wt_core, schematic wt_bias, wt_buf, wt_ind |
+| largest error of the model's frequency against the transistors' over both bands and every vtune step of 0.1 V | model_agreement | 0.11795 | 0.12053 | 0.15463 | % | at most 1 | 5 corners | extracted wt_core, schematic wt_bias, wt_buf, wt_ind |
+| smallest peak differential amplitude at the divider load over both bands and vtune 0.4, 0.9, 1.4 V, with iref 10 % low (90 uA) | swing_iref90 | 547.1 | 767.28 | 933.5 | mV | at least 400 | 5 corners | extracted wt_core, schematic wt_bias, wt_buf, wt_ind |
+| total power from the supply and the reference input, both bands, at 1.8 V and 27 C, with iref 10 % high (110 uA) | power_iref110 | 13.753 | 13.753 | 13.753 | mW | at most 14 | tt | extracted wt_core, schematic wt_bias, wt_buf, wt_ind |
 
 Further characteristics (not rows of the specification):
 
 | parameter | min | typ | max | unit | conditions | source and run |
 |---|---|---|---|---|---|---|
-| band 0 frequency at vtune 0.4 / 1.4 V | 1.658 (1.4 V, ss_hot) | 1.823 / 1.711 | 1.902 (0.4 V, ff_cold) | GHz | | tune, extracted core, run 22cced8 |
-| band 1 frequency at vtune 0.4 / 1.4 V | 1.727 (1.4 V, ss_hot) | 1.910 / 1.782 | 1.992 (0.4 V, ff_cold) | GHz | | tune, extracted core, run 22cced8 |
-| Kvco (each 0.1 V step, both bands) | -183.2 (ff_cold, band 1, 0.9 to 1.0 V) | -70.7 to -157.9 | -50.8 (ss_cold, band 0, 0.4 to 0.5 V) | MHz/V | 0.4 to 1.4 V | tune, extracted core, run 22cced8 |
+| band 0 frequency at vtune 0.4 / 1.4 V | 1.659 (1.4 V, ss_hot) | 1.827 / 1.712 | 1.906 (0.4 V, ff_cold) | GHz | 2.5 ps step at tt, 5 ps elsewhere (reads about 0.02 % low) | tune, extracted core, run 2eb9ea8 |
+| band 1 frequency at vtune 0.4 / 1.4 V | 1.729 (1.4 V, ss_hot) | 1.915 / 1.783 | 1.996 (0.4 V, ff_cold) | GHz | as above | tune, extracted core, run 2eb9ea8 |
+| Kvco (each 0.1 V step, both bands) | -187.3 (ff_cold, band 1, 1.0 to 1.1 V) | -64.3 to -165.6 | -42.2 (ss_cold, band 0, 0.4 to 0.5 V) | MHz/V | 0.4 to 1.4 V | tune, extracted core, run 2eb9ea8 |
 | supply pushing | +17.3 (band 0, 1.4 V) | | +29.6 (band 1, 0.4 V) | MHz/V | tt, vdd 1.7 and 1.9 V, vtune 0.4 / 0.9 / 1.4 V | `make pushing` (tune bench at tt), extracted core, commit 534a046: the circuit before this release's divider, bias and bank changes, not run again |
 | tuning path's slow tail after a 0.1 V vtune step | the frequency overshoots its settled change (-13.9 MHz at tt) by 3.2 % and creeps back with tau 2.55 us (tt); 5.5 % and 4.64 us (ff_cold, -16.8 MHz) | | | | 0.1 V step through 2 kOhm, frequency to 10 us | `make vtstep`, extracted core, the circuit of commit 534a046 (before this release's changes), 51 min; not run again |
-| power over the corners | 11.27 (ss_cold) | 12.44 | 13.60 (ff_cold) | mW | both bands; the specification holds power at tt only | out, extracted core, run 22cced8 |
-| supply current | | 6.9 | | mA | tt, 1.8 V (power / vdd, iref's share included) | out, run 22cced8 |
-| output level (mean of outp, outn while oscillating) | 0.685 (ss_cold) | 0.912 | 1.135 (ff_hot) | V | band 0 and 1, vtune 0.35 to 1.45 V, mean over the fit's drives | model bench (its drives at the steady amplitude, vcm_v of model.par), extracted core, run 22cced8 |
-| frequency after enable to within 1 MHz of its value at 6 us | | 4.86 | 4.99 (ss_cold) | us | band 0 then band 1 at 1.5 us, vtune 1.4 V; the varactor taps settle after the bias's one-shot (3.4 to 4.0 us) | `make settle`, tt and ss_cold, extracted core, the circuit before this release's divider and bank changes (branch run) |
-| band change to settled | | | 0.7 | us | band 0 to 1 at vtune 1.4 V; an upper bound: the main bench changes band at 4.3 us and finds band 1 steady (amplitude within 5 %, frequency within 0.05 % over its last 200 ns) by 5.0 us | main, run 22cced8 |
+| power over the corners | 11.27 (ss_cold) | 12.43 | 13.60 (ff_cold) | mW | both bands; the specification holds power at tt only | out, extracted core, run 2eb9ea8 |
+| supply current | | 6.9 | | mA | tt, 1.8 V (power / vdd, iref's share included) | out, run 2eb9ea8 |
+| output level (mean of outp, outn while oscillating) | 0.685 (ss_cold) | 0.913 | 1.136 (ff_hot) | V | band 0 and 1, vtune 0.35 to 1.45 V, mean over the fit's drives | model bench (its drives at the steady amplitude, vcm_v of model.par), extracted core, run 2eb9ea8 |
+| frequency after enable to within 1 MHz of its settled value | | 1.01 | 1.32 (ss_cold) | us | band 0, vtune 1.4 V, against its value at 2.5 us; the bias's one-shot boosts the varactor taps; its end (3.4 to 4.0 us) steps the frequency by under 0.1 MHz | `make settle`, tt and ss_cold, extracted core, commit 27408b9 |
+| band change to within 1 MHz | | at once | | | band 0 to 1 at vtune 1.4 V: band 1's first 20-period block after the change is within 1 MHz of its value at 6 us; the main bench finds it steady (frequency within 0.05 % over its last 200 ns) 0.5 us after the change | `make settle` (27408b9); main, run 2eb9ea8 |
 
 ## Typical curves
 
-All from run 22cced8 (extracted core), made by `make plots` (doc/gen/plots.tcl, gnuplot).
+All from run 2eb9ea8 (extracted core), made by `make plots` (doc/gen/plots.tcl, gnuplot).
 
 Frequency against vtune, both bands, every corner (tune bench):
 
@@ -151,7 +152,7 @@ Kvco against vtune (the slope between neighbouring 0.1 V steps, at their midpoin
 
 ![Kvco against vtune](plots/tune_kvco.png)
 
-Phase-noise estimate against offset at the pn row's worst point (ff_cold, band 1, vtune 0.9 V),
+Phase-noise estimate against offset at the pn row's worst point (ss_hot, band 0, vtune 0.9 V),
 with its terms: Leeson's (Q, Ps, F and the flicker corner from the pn bench) and the FM of vtune's
 2 kOhm, of the varactor bias taps and of the tails' current, each scaled as 1/fm^2 from its 1 MHz
 value (white noise beyond the tap filters' 30 to 60 kHz corners assumed):
@@ -187,26 +188,26 @@ that corner: the tank driven at its steady amplitude gives the large-signal capa
 0.35 to 1.45 V (off the judged grid), both bands, and the output amplitude; a 10 mV drive gives the
 build-up's time constant tau = C / (-G); an enable edge gives td (the tails reaching 90 %).
 
-Agreement (run 22cced8, model bench; the model in Icarus against the transistors' tune staircase at
-the same 22 points, at 5 ps):
+Agreement (run 2eb9ea8, model bench; the model in Icarus against the transistors' tune staircase at
+the same 22 points, at 5 ps; the drives start the varactor taps settled, within 2 mV of DC at their
+end; the transistors' t90 is the main bench's at that corner):
 
 | corner | f_err_pct (limit 1 %) | amplitude error | t90 model / transistors | fitted law: c0, cb, dc (pF); v1, v2, v3 (V); w (V) | td, tau |
 |---|---|---|---|---|---|
-| tt | 0.110 % | 1.39 % | 0.771 / 0.842 us | 3.229, 0.322, 0.238; 0.992, 0.992, 0.992; 0.571 | 0.764 us, 2.94 ns |
-| ss_hot | 0.124 % | 0.70 % | 0.852 / 1.003 us | 3.502, 0.351, 0.236; 0.865, 0.865, 1.352; 0.515 | 0.840 us, 5.08 ns |
-| ss_cold | 0.115 % | 1.11 % | 0.985 / 1.046 us | 3.405, 0.373, 0.253; 1.073, 1.073, 1.073; 0.554 | 0.979 us, 2.48 ns |
-| ff_cold | 0.131 % | 1.95 % | 0.718 / 0.752 us | 2.975, 0.290, 0.223; 0.665, 1.083, 1.083; 0.420 | 0.713 us, 2.10 ns |
-| ff_hot | 0.123 % | 1.29 % | 0.696 / 0.782 us | 3.065, 0.275, 0.218; 0.650, 0.945, 0.945; 0.524 | 0.687 us, 3.67 ns |
+| tt | 0.121 % | 1.42 % | 0.771 / 0.834 us | 3.241, 0.323, 0.221; 0.712, 1.131, 1.131; 0.412 | 0.765 us, 2.93 ns |
+| ss_hot | 0.124 % | 0.73 % | 0.852 / 0.990 us | 3.493, 0.351, 0.232; 0.928, 0.928, 1.250; 0.517 | 0.841 us, 5.02 ns |
+| ss_cold | 0.129 % | 1.14 % | 0.986 / 1.038 us | 3.420, 0.373, 0.228; 0.779, 1.203, 1.203; 0.364 | 0.980 us, 2.47 ns |
+| ff_cold | 0.155 % | 1.98 % | 0.718 / 0.753 us | 2.974, 0.290, 0.221; 0.669, 1.105, 1.105; 0.383 | 0.714 us, 2.09 ns |
+| ff_hot | 0.118 % | 1.30 % | 0.696 / 0.780 us | 3.058, 0.276, 0.216; 0.655, 1.029, 1.029; 0.489 | 0.687 us, 3.58 ns |
 
-The tied fit (one dc and one w for the three identical sections, free centres) often merges
-centres: at tt and ss_cold all three sit at one voltage, one broad step; the frequency still agrees
-within 0.14 %.
+The tied fit (one dc and one w for the three identical sections, free centres) often merges two
+centres into one broad step; the frequency still agrees within 0.16 %.
 
 What the model leaves out: phase noise, supply and iref dependence (pushing), the tuning path's slow
-tail and the band change's transient, harmonics. Its frequency runs within 0.14 % of the
-transistors' at every point (run 22cced8; 0.06 to 0.60 % below them in the release before) (the driven tank resonates slightly below the free-running one;
-doc/design-notes.md, The model's command bench), its amplitude within 2.0 %, and its t90 4 to
-15 % short of theirs.
+tail and the band change's transient, harmonics. Its frequency runs within 0.16 % of the
+transistors' at every point (run 2eb9ea8; the driven tank resonates slightly below the free-running
+one: doc/design-notes.md, The model's command bench), its amplitude within 2.0 %, and its t90 5 to
+14 % short of the main bench's.
 
 ## Layout
 
@@ -215,7 +216,7 @@ doc/design-notes.md, The model's command bench), its amplitude within 2.0 %, and
 The core, wt_core, drawn in Magic by layout/core.tcl from the kit's device generators (`make
 layout`): M1 and M2 (200 fingers each) in common centroid, the C1 MIM array, the varactors and the
 band bank, metal-5 trunks for dp and dn (0.093 Ohm per side). Area 87906 um2 (302.2 x 290.9 um,
-signoff/core.toml, run 22cced8); DRC clean (KLayout's deck and Magic's rules), LVS match. The
+signoff/core.toml, run 2eb9ea8); DRC clean (KLayout's deck and Magic's rules), LVS match. The
 inductors (2.1 nH, Q 8, lumped model) stay outside the core; the bias, buffer and top-cell routes
 are not drawn in this release (their wire loads are estimates in ip/wing_tune.spice).
 
@@ -227,13 +228,13 @@ are not drawn in this release (their wire loads are estimates in ip/wing_tune.sp
   swing is taken at those gates (0.94 of the tank's swing at tt). A DC-coupled divider would see the
   followers' spread of common mode.
 - **iref.** 100 uA into the pin from a current source of 1 MOhm or more (the benches use 1 MOhm and
-  1 pF beside an ideal source). Every tail carries 28 x iref: at 90 uA the swing falls to 544 mV
-  worst (ss_hot, row swing_iref90), at 100 uA 688 mV; at 110 uA the power is 13.74 mW at tt (row
+  1 pF beside an ideal source). Every tail carries 28 x iref: at 90 uA the swing falls to 547 mV
+  worst (ss_hot, row swing_iref90), at 100 uA 691 mV; at 110 uA the power is 13.75 mW at tt (row
   power_iref110). The reference's noise reaches the tails through
   their 1 MOhm gate filter.
 - **Decoupling.** The top cell holds 9.9 pF of MIM from vdd to vss beside the core for the 2 f0
   ripple; the benches feed vdd through 0.1 Ohm. Supply pushing is +17 to +30 MHz/V at tt, so supply
-  noise vn at offset fm adds (K vn)^2 / (2 fm^2) of phase noise: to stay 10 dB under -112.9 dBc/Hz
+  noise vn at offset fm adds (K vn)^2 / (2 fm^2) of phase noise: to stay 10 dB under -112.8 dBc/Hz
   at 1 MHz, keep it under about 35 nV/rtHz there (K = 30 MHz/V). The pn bench's estimate holds the
   supply quiet.
 - **vtune.** The benches drive vtune through 2 kOhm (the loop filter's resistor); its thermal noise
@@ -243,9 +244,9 @@ are not drawn in this release (their wire loads are estimates in ip/wing_tune.sp
   varactor gates see at most 1.914 V (ff_cold, make stress).
 - **Enable and band.** From en rising, the one-shot fast start brings the bias up and boosts the
   varactor taps; 90 % of the swing comes 0.8 to 1.05 us after en, and the frequency is within 1 MHz
-  of its settled value 1.0 us after en at tt and 1.3 us at ss_cold (`make settle`, band 0, vb1 at
-  0.20 V); when the one-shot ends (3.4 to 4.0 us after en) it steps by under 0.1 MHz. A frequency
-  search can count from about 1.5 us after en. A band change is within 1 MHz at once (band 1's
+  of its settled value 1.0 us after en at tt and 1.3 us at ss_cold (`make settle`, band 0,
+  extracted core, commit 27408b9); when the one-shot ends (3.4 to 4.0 us after en) it steps by
+  under 0.1 MHz. A frequency search can count from about 1.5 us after en. A band change is within 1 MHz at once (band 1's
   first 20-period block after the change, make settle). en low stops everything but leakage.
 - **Inductors.** Two 2.1 nH inductors of Q 8 or better at 1.8 GHz, supply ends joined (vt), each
   with 20 fF or less to the substrate per end; their series loss is in every figure here.

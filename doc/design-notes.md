@@ -1756,24 +1756,28 @@ percent of the leakage); pgt then equals pg and the taps hold at ff_hot (vb3 0.6
 iref and vg against vgr differ by under 0.2 mV: no other filter leaks. This moved the hot corners'
 tap levels up by about 10 % from the release's (tune and out at ss_hot, ff_hot re-run in CI).
 
-make settle on this circuit (vb1 at 0.20 V; band 0 to 2.5 us, then band 1 to 6 us; the band-0 time
-is against band 0's last block, the band-1 figures against the frequency at 6 us):
+make settle on the circuit as it stands (commit 27408b9: the boost, pgt's switch, vb1 at 0.27 V;
+band 0 to 2.5 us, then band 1 to 6 us; the band-0 time is against band 0's last block, the band-1
+figures against the frequency at 6 us):
 
 | figure | tt | ss_cold |
 |---|---|---|
-| band 0 at 2.5 us | 1.709297 GHz | 1.663641 GHz |
+| band 0 at 2.5 us | 1.710233 GHz | 1.664672 GHz |
 | band 0 within 1 MHz of it from (after en) | 1.01 us | 1.32 us |
-| band 0 drift, 2.0 to 2.5 us | 0.001 MHz | 0.083 MHz |
-| band 1 at 6 us | 1.778995 GHz | 1.737722 GHz |
+| band 0 drift, 2.0 to 2.5 us | -0.001 MHz | 0.088 MHz |
+| band 1 at 6 us | 1.780203 GHz | 1.739132 GHz |
 | band 1 within 1 MHz of it | from the band change | from the band change |
-| band 1 drift, 3.0 to 3.5 us | -0.058 MHz | 0.040 MHz |
+| band 1 drift, 3.0 to 3.5 us | -0.061 MHz | 0.045 MHz |
 | the one-shot's end (after en) | 3.444 us | 3.994 us |
-| step at the one-shot's end | -0.059 MHz | -0.073 MHz |
-| slope over the last us | 0.093 MHz/us | 0.046 MHz/us |
-| vb3 change after the one-shot | -1.19 mV | -0.84 mV |
+| step at the one-shot's end | -0.064 MHz | -0.084 MHz |
+| slope over the last us | 0.095 MHz/us | 0.048 MHz/us |
+| vb3 change after the one-shot | -1.30 mV | -0.80 mV |
 
-The main bench now judges band 0 at 2.00005 us and band 1 to 2.6 us (from 4.30005 and 5 us), before
-the one-shot ends; its step there is under 0.1 MHz. Against the 5 us run on the same circuit
+(The same run with vb1 at 0.20 V gave 1.01 / 1.32 us and steps of -0.059 / -0.073 MHz.)
+
+The main bench judged band 0 at 2.00005 us and band 1 to 2.6 us (from 4.30005 and 5 us), before
+the one-shot ends (its step there is under 0.1 MHz), and then at 1.70005 and 2.2 us (the CI-time
+section below). Against the 5 us run on the same circuit
 (signoff sim main, the 5 us deck on a scratch copy): tt f_b0 1.709295 / 1.709288 GHz, f_b1 1.778823 /
 1.778917 GHz (the 5 us run reads band 1 after the one-shot's step), amplitudes 887.0 / 886.7 and
 981.9 / 984.6 mV, t90 0.8350971 / 0.8350968 us, bands_ok 2 / 2; ss_cold f_b0 1.663559 / 1.663644,
@@ -1928,3 +1932,20 @@ before its divider change; the settled start shows the trough 50 mV lower. At -4
 0.34 V of forward bias passes orders of magnitude less than at 105 C (Is falls about 1e-10 from
 378 to 233 K), so the tap does not move, but the -0.3 V that this release keeps at every corner is
 passed there: open.
+(Closed after: vb1 at 0.27 V, below.)
+
+### The figures after the repairs (clean-clone CI run of 2eb9ea8)
+
+.ci/run on a fresh clone, 1365 s (make signoff 9855 CPU s in 1357 s elapsed; model 27.1 %, main
+21.1 %, out 17.9 %, tune 14.0 %, pn 9.4 %, cm 4.1 %, out90 2.7 %); both configurations SIGNOFF OPEN
+with only listed rows failing (core_start's tool row; the Rcm fault's listed miss); make test 317
+passed. The circuit: the tap boost and pgt's switch (M9), vb1 at 0.27 V (M4); extracted core with
+the MIM plate correction, wt_bias, wt_buf, wt_ind as schematics. Every row of the table met; worst
+figures: startup 1.04 us (ss_cold), cm_stable 37.5 dB (ff_cold), cover_low 1.7125 GHz and
+cover_high 1.9147 GHz (tt; Magic's count 1.6969 / 1.9007 GHz, make tune-magic on the same commit),
+ranges 98.3 / 113.6 MHz and overlap 28.7 MHz (ss_hot), Kvco ratio 3.52 / 2.93 (ss_cold), phase noise -112.77 dBc/Hz (ss_hot; tt -113.22), swing 691 mV (ss_hot),
+swing_iref90 547 mV (ss_hot), antiphase 0.23 deg (ff_cold), power 12.43 mW (tt), power_iref110
+13.75 mW (tt), under mismatch 859 mV / 0.41 deg / 12.85 mW, model_agreement 0.118 to 0.155 %;
+core_start 1.09 mS (ss_hot); vx's lowest level -0.293 V (ff_cold). Missed: the stretch rows
+phase_noise_stretch (-113.22 at tt) and kvco_flat_band0_stretch, kvco_flat_band1_stretch (3.52 /
+2.93 at ss_cold). The plots in doc/plots/ are made from this run (make plots SHEET_RUN=its folder).
