@@ -238,15 +238,15 @@ each names the run that will cover it, none is built yet.
    * - M3
      - The benches measured before the varactor taps settled: from the tank's .ic vb1 jumps 0.049 -> 0.099 V within 20 ns and decays over 2.5 us, while every tune step lies within 660 ns: band 1, 0.4 V, tt read 4.5 MHz high
      - medium
-     - cause: at fixed charge vx's mean rises with the swing (the channel's C is larger below its mean), and the 4.9 kOhm resistors return that charge into the tap. benches/start.spice: per run an op and two 30 ns pre-runs and a secant step start each tap lower by its jump, so it lands on its DC level; in tune, out (out90, out110), pn and cm
-     - tune, out, pn, cm at tt before and after; reference: the first tune step started 12.5 us (5 vb1 time constants) later
-     - partly met: tune tt cover_high 1.8908 -> 1.8858 GHz (Magic's count, before the core change), the reference 1.8861 against 1.8854 settled and 1.8904 before (0.7 MHz left: the taps settle while oscillating 11 mV below DC); out, pn, cm moved within 0.1 dB or 1 mV at tt. Open: the model bench's drives (meas/model.tcl writes them) still start unsettled; reference runs only for tune
+     - cause: at fixed charge vx's mean rises with the swing (the channel's C is larger below its mean), and the 4.9 kOhm resistors return that charge into the tap. benches/start.spice: per run an op and two 30 ns pre-runs and a secant step start each tap lower by its jump, so it lands on its DC level; in tune, out (out90, out110), pn and cm; the model's drives: the same landing, one secant step a round (meas/model.tcl, drive_taps_mv printed); make late: the reference for out, pn and cm (band 1, 0.4 V, tt), settled against 12.5 us later
+     - tune, out, pn, cm at tt before and after; references: the first tune step started 12.5 us (5 vb1 time constants) later; make late (tests/late.test); model at every corner (drive_taps_mv)
+     - open: the settled start does what it was built for (taps within 0.1 mV of DC in the benches, within 2 mV at the model's drives: 1.0 to 2.0 mV over the corners, CI run of 2eb9ea8), but make late shows the circuit leaving that state: 12.5 us into the oscillation vb1, vb2 sit 27, 17 mV below DC, the current from vdd is 1.9 % higher, the swing 1.7 %, vx's trough 30 mV lower, cm's damping 11.6 dB lower (43.1 -> 31.5 dB) and the frequency 0.57 MHz higher (tt, 27408b9). The drifting node is not found (gt, 1 MOhm x 30 pF, the first suspect); signoff/pending review:M3
    * - M4
      - The varactors' junctions conducted at 105 C: ff_hot, band 1, 0.4 V: vx trough -0.368 V, 0.56 uA rectified into the tap
      - medium
      - vb1 0.05 -> 0.20 V (its tap resistor 4 -> 16 kOhm, wt_bias), then 0.27 V (21.6 kOhm) once the settled start showed the trough 50 mV lower at ff_cold (-0.337 V, CI run of 22cced8): the first section's vx trough above -0.3 V at every corner; the out bench prints vx's lowest level (all six nodes). Isolated p-wells not drawn
      - out at every corner (vx_min_v); tests/out.test
-     - met: lowest vx -0.293 V at ff_cold, -0.234 V at ff_hot, -0.219 V at tt, -0.206 V at ss_cold, -0.129 V at ss_hot (clean-clone CI run of 2eb9ea8, out). Cost: Kvco ratio at ss_cold 3.52 / 2.93 in bands 0 / 1 (same run; limit 4 met; the stretch 2.5 missed there in both bands, met at the other corners: 2.33 at most)
+     - open again: the benches read the lowest vx -0.293 V at ff_cold, -0.234 V at ff_hot, -0.219 V at tt, -0.206 V at ss_cold, -0.129 V at ss_hot (clean-clone CI run of 2eb9ea8, out). Cost: Kvco ratio at ss_cold 3.52 / 2.93 in bands 0 / 1 (same run; limit 4 met; the stretch 2.5 missed there in both bands, met at the other corners: 2.33 at most). make late (M3) reads the trough 30 mV lower 12.5 us into the oscillation at tt: the long-run trough at ff_cold is likely below -0.3 V; signoff/pending review:M4
    * - M5
      - vtune above about 1.6 V overstressed the varactor gates: ff_cold, band 1: gate to vx 1.67 V at vtune 1.4 V, 2.26 V at 1.98 V; the datasheet gave vtune no maximum
      - medium

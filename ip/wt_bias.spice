@@ -260,10 +260,12 @@ xmm2a pgcd gt smc2a vss sky130_fd_pr__nfet_01v8 w=5.1 l=0.8 nf=1 ad=1.479 as=1.4
 xrm2a smc2a vss sky130_fd_pr__res_generic_po w=0.5 l=51.87
 xmm2b pgcd gt smc2b vss sky130_fd_pr__nfet_01v8 w=5.1 l=0.8 nf=1 ad=1.479 as=1.479 pd=10.78 ps=10.78
 xrm2b smc2b vss sky130_fd_pr__res_generic_po w=0.5 l=51.87
+* opens the copy master when fst falls: W=4, a few tens of mV at its 50 uA
 xsm2 pgc fst pgcd vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * 2 diode legs for 2 quarter units: 25 uA a leg, so pgc sits where pg does
 xpca pgc pgc vdd wt_bias_pleg
 xpcb pgc pgc vdd wt_bias_pleg
+* pulls pgc to vdd when fst falls (copies off): W=2, as pg's off switch
 xmpc pgc fst vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * copies: a tap's half leg and resistor each, n copies charging its filter about n+1 times faster
 * (vb1, vb2, v09: 3; vb3: 7, its 22 pF and 0.75 V the slowest); joined by transmission gates,

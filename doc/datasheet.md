@@ -70,7 +70,7 @@ range is their rating, so there is no margin above it.
 |---|---|---|
 | vdd | 1.98 V at most (the range's top); not characterised above | specification |
 | device stress at vdd = 1.98 V | every gate-source, gate-drain and drain-source pair at most 1.89 V with vtune in 0.4 to 1.4 V (the band switch, on, ff_cold, iref 90 uA); M1 Vds 1.85 V, Vgd 1.40 V; varactor gate to vx 1.54 V; followers Vds 1.48 V | out, out90, out110 benches, ff_cold and ff_hot, extracted core, run 2eb9ea8 |
-| varactor channel to substrate (vx trough) | -0.293 V at ff_cold (-40 C), -0.234 V at ff_hot (105 C), -0.206 to -0.129 V at the others: above the -0.3 V (forward bias on the n+ to p-well junction) that the design keeps at every corner | out bench (vx_min_v), run 2eb9ea8 |
+| varactor channel to substrate (vx trough) | -0.293 V at ff_cold (-40 C), -0.234 V at ff_hot (105 C), -0.206 to -0.129 V at the others, as the out bench reads it, above the -0.3 V (forward bias on the n+ to p-well junction) kept at every corner; 12.5 us into the oscillation the trough is 30 mV lower (tt, `make late`): at ff_cold likely past -0.3 V (open) | out bench (vx_min_v), run 2eb9ea8; make late, commit 27408b9 |
 | M1, M2 drain to body | 2.60 V reverse (ff_cold), 2.54 V (ff_hot): the drains swing above vdd by design; a reverse-biased junction, recorded in doc/design-notes.md (Ratings at 1.98 V) | out bench, extracted core, run 2eb9ea8 |
 | vtune | at most vdd - 0.2 V (1.78 V at vdd = 1.98 V, a charge pump's reach): there the largest varactor gate to vx is 1.914 V at ff_cold and 1.848 V at ff_hot, both bands, against the devices' 1.95 V; 0.4 to 1.4 V characterised | `make stress` (vtune = vdd - 0.2 V, ff_cold and ff_hot), extracted core, the circuit of commit eb0db48 (vb1 at 0.27 V) |
 | en, band | vss to vdd | CMOS inputs of wt_bias |

@@ -1858,6 +1858,35 @@ vdd - 0.25 V (a copy of benches/stress.spice, ff_cold, signoff sim on benches/st
   1000 um of total width ("could not find a valid modelname"), and once one point failed to parse
   every later point had no circuit. Fix: C2' grows by M1's length instead of its width.
 
+### M3's reference for out, pn and cm: make late (benches/late.spice)
+
+Band 1, vtune 0.4 V (the largest tap jump), tt, circuit of 27408b9, all at 10 ps: the settled start
+as the benches take it (op, two 20 ps pre-runs, the secant), measured over out's window 40 to 55 ns,
+and a start from the taps' DC levels run to 12.5 us (5 time constants of vb1), measured over
+12.54 to 12.555 us; each start again with cm's common-mode kick (30 ns after its start, damping
+over 20 ns as meas/cm.tcl takes it). make late, meas/late.tcl:
+
+| figure | settled start | 12.5 us later | difference |
+|---|---|---|---|
+| frequency | 1912.488 MHz | 1913.054 MHz | +0.57 MHz |
+| amplitude at the divider's gates | 1051.6 mV | 1069.3 mV | +17.7 mV (+1.7 %) |
+| current from vdd | 6.855 mA | 6.984 mA | +0.13 mA (+1.9 %) |
+| lowest vx | -219.4 mV | -249.2 mV | -29.8 mV |
+| vb1 / vb2 / vb3 (DC 263.4 / 389.0 / 726.3 mV) | 263.4 / 388.9 / 726.3 mV | 236.2 / 372.3 / 731.4 mV | -27.2 / -16.7 / +5.1 mV |
+| cm damping over 20 ns | 43.07 dB | 31.50 dB | -11.6 dB |
+
+*Failure:* the figures move. The settled start lands the taps on their DC levels, but 12.5 us into
+the oscillation vb1 and vb2 sit 27 and 17 mV below them (about 0.1 uA drawn from each tap through
+its 250 kOhm filter), and the supply current, the swing and vx's trough have moved with them: the
+benches (and main, judged 1.7 to 2.2 us after en) see a state that the circuit leaves within
+microseconds. Not found yet: which node drifts (the taps alone cannot raise the supply current;
+the tails' gate line gt, filtered by 1 MOhm and 30 pF, is the first suspect, and 12.5 us is under
+half its time constant, so the state at 12.5 us may still be moving). Consequences, open: M3 (every
+bench's start), M4 (at tt the trough is 30 mV lower than the out bench reads; ff_cold reads
+-0.293 V against the -0.3 V kept), cm_stable (43 dB falls to 31.5 dB at tt, the limit 20 dB).
+The tune reference of the release before (first step, 12.5 us later, -0.7 MHz left) is the same
+effect on the frequency.
+
 ### CI time: steps and windows checked against the runs they replace
 
 The clean-clone CI run of eb0db48 (the tap boost, vb1 at 0.27 V, main to 2.6 us, the model's
