@@ -288,4 +288,4 @@ each names the run that will cover it, none is built yet.
      - medium
      - .ci/run prints make signoff's CPU seconds (bash time) and each bench's share (meas/cpu.tcl from /proc). Work cut, each step checked against the run it replaces (design notes, CI time): main to 2.2 us once the tap boost settles the frequency (M9); out at 10 ps with 20 ps pre-runs; pn at 5 ps with 20 ps pre-runs; tune at 5 ps away from tt (2.5 ps kept where the cover rows judge); the model bench without its copy of main's start-up; make signoff runs both configurations at once; make test beside the sign-off
      - .ci/run (clean clone); tests/cpu.test
-     - met here: CI 1365 s on 8 cores (clean-clone .ci/run of 2eb9ea8; 1917 s for eb0db48, 2418 s for 22cced8), 9 % under 25 minutes, less than the spread seen between machines of the same kind (the earlier release ran 1.7 times longer on another); make signoff 9855 CPU s in 1357 s elapsed: model 27.1 %, main 21.1 %, out 17.9 %, tune 14.0 %, pn 9.4 %, cm 4.1 %, out90 2.7 %
+     - met here: CI 1365 s on 8 cores (clean-clone .ci/run of 2eb9ea8; 1335 s for 8406221, the same circuit and benches; 1917 s for eb0db48, 2418 s for 22cced8), 9 % under 25 minutes, less than the spread seen between machines of the same kind (the earlier release ran 1.7 times longer on another); make signoff 9855 CPU s in 1357 s elapsed: model 27.1 %, main 21.1 %, out 17.9 %, tune 14.0 %, pn 9.4 %, cm 4.1 %, out90 2.7 %

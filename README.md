@@ -104,7 +104,7 @@ settled value 1.0 us after en at tt and 1.3 us at ss_cold (`make settle`), and t
 band 0 at 1.7 us and band 1 to 2.2 us. Planted faults: the bias slip (the buffer's bias diode a
 tenth of its width) is caught by power; the Rcm slip is caught by no row (a listed miss in
 signoff/pending). The last line of that run is SIGNOFF OPEN: what failed is on signoff/pending. CI
-took 1365 s, under the 25 minutes aimed at (make signoff 9855 CPU s: model 27.1 %, main 21.1 %, out
+took 1365 s (1335 s on 8406221, the same circuit and benches), under the 25 minutes aimed at (make signoff 9855 CPU s: model 27.1 %, main 21.1 %, out
 17.9 %, tune 14.0 %, pn 9.4 %). The datasheet, with these figures, the curves and the model's use:
 doc/datasheet.md.
 

@@ -1965,7 +1965,8 @@ passed there: open.
 
 ### The figures after the repairs (clean-clone CI run of 2eb9ea8)
 
-.ci/run on a fresh clone, 1365 s (make signoff 9855 CPU s in 1357 s elapsed; model 27.1 %, main
+.ci/run on a fresh clone, 1365 s (1335 s for 8406221, the same circuit and benches, every row as
+here; make signoff 9855 CPU s in 1357 s elapsed; model 27.1 %, main
 21.1 %, out 17.9 %, tune 14.0 %, pn 9.4 %, cm 4.1 %, out90 2.7 %); both configurations SIGNOFF OPEN
 with only listed rows failing (core_start's tool row; the Rcm fault's listed miss); make test 317
 passed. The circuit: the tap boost and pgt's switch (M9), vb1 at 0.27 V (M4); extracted core with
