@@ -240,7 +240,7 @@ each names the run that will cover it, none is built yet.
      - medium
      - cause: at fixed charge vx's mean rises with the swing (the channel's C is larger below its mean), and the 4.9 kOhm resistors return that charge into the tap. benches/start.spice: per run an op and two 30 ns pre-runs and a secant step start each tap lower by its jump, so it lands on its DC level; in tune, out (out90, out110), pn and cm; the model's drives: the same landing, one secant step a round (meas/model.tcl, drive_taps_mv printed); make late: the reference for out, pn and cm (band 1, 0.4 V, tt), settled against 12.5 us later
      - tune, out, pn, cm at tt before and after; references: the first tune step started 12.5 us (5 vb1 time constants) later; make late (tests/late.test); model at every corner (drive_taps_mv)
-     - open: the settled start does what it was built for (taps within 0.1 mV of DC in the benches, within 2 mV at the model's drives: 1.0 to 2.0 mV over the corners, CI run of 2eb9ea8), but make late shows the circuit leaving that state: 12.5 us into the oscillation vb1, vb2 sit 27, 17 mV below DC, the current from vdd is 1.9 % higher, the swing 1.7 %, vx's trough 30 mV lower, cm's damping 11.6 dB lower (43.1 -> 31.5 dB) and the frequency 0.57 MHz higher (tt, 27408b9). The drifting node is not found (gt, 1 MOhm x 30 pF, the first suspect); signoff/pending review:M3
+     - open: the settled start does what it was built for (taps within 0.1 mV of DC in the benches, within 2 mV at the model's drives: 1.0 to 2.0 mV over the corners, CI run of 2eb9ea8), but make late shows the circuit leaving that state: 12.5 us into the oscillation vb1, vb2 sit 27, 17 mV below DC, the current from vdd is 1.9 % higher, the swing 1.7 %, vx's trough 30 mV lower, cm's damping 11.6 dB lower (43.1 -> 31.5 dB) and the frequency 0.57 MHz higher (tt, 27408b9). The drifting node is vg, M1's gate line: +163 mV in 12 us at tt and still rising (a diagnostic run, design notes); its cause and final level are not found; signoff/pending review:M3
    * - M4
      - The varactors' junctions conducted at 105 C: ff_hot, band 1, 0.4 V: vx trough -0.368 V, 0.56 uA rectified into the tap
      - medium

@@ -95,8 +95,8 @@ ff_cold, out90); with vtune at its absolute maximum vdd - 0.2 V the varactor gat
 varactors' vx troughs stay above -0.3 V at every corner as the benches read them: -0.293 V at
 ff_cold, the lowest (vb1 at 0.27 V). The benches start settled, but a start 12.5 us later (`make
 late`, tt) reads the trough 30 mV lower, the swing 1.7 % and the supply current 1.9 % higher and
-cm's damping 43 -> 31.5 dB: a slow drift after start-up whose node is not found yet (open,
-signoff/pending review:M3, review:M4). The model (source: model/wing_tune.sv in Icarus with the parameters its bench fitted at
+cm's damping 43 -> 31.5 dB: M1's gate line vg drifts up after start-up (+163 mV in 12 us at
+tt, still moving; cause not found yet: open, signoff/pending review:M3, review:M4). The model (source: model/wing_tune.sv in Icarus with the parameters its bench fitted at
 each corner from the extracted core, its drives started with the varactor taps settled): amplitude
 within 2.0 % of the transistors', t90 5 to 14 % short of the main bench's (printed, not judged).
 After enable the bias's one-shot boosts the varactor taps: the frequency is within 1 MHz of its

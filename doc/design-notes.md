@@ -1879,9 +1879,15 @@ over 20 ns as meas/cm.tcl takes it). make late, meas/late.tcl:
 the oscillation vb1 and vb2 sit 27 and 17 mV below them (about 0.1 uA drawn from each tap through
 its 250 kOhm filter), and the supply current, the swing and vx's trough have moved with them: the
 benches (and main, judged 1.7 to 2.2 us after en) see a state that the circuit leaves within
-microseconds. Not found yet: which node drifts (the taps alone cannot raise the supply current;
-the tails' gate line gt, filtered by 1 MOhm and 30 pF, is the first suspect, and 12.5 us is under
-half its time constant, so the state at 12.5 us may still be moving). Consequences, open: M3 (every
+microseconds. Which node drifts: a diagnostic run (the late deck's circuit and start from the taps' DC levels,
+12.5 us at 20 ps, bias nodes saved and sampled every 10 ns; a scratch deck, not committed) shows
+vg, the gate line of M1 and M2, rising from its DC level 1.2251 V to 1.272 V at 1 us, 1.323 V at
+4 us, 1.364 V at 8 us and 1.388 V at 12 us, still about 6 mV per us; gt (0.930 -> 0.935 V), pg and
+pgt (within 2 mV) and vbuf (within 3 mV) hold; vb1 falls 0.2634 -> 0.2353 V and vb2 0.3890 ->
+0.3827 V, vb3 rises 0.7263 -> 0.7314 V. A higher vg gives M1 more headroom: more swing, more
+current, a deeper vx trough. The mechanism (the 2 f0 common mode of the sources coupled into vg
+through M1's Cgs and rectified, or the replica's own level moving) and vg's final level are not
+found; the state at 12.5 us is still moving. Consequences, open: M3 (every
 bench's start), M4 (at tt the trough is 30 mV lower than the out bench reads; ff_cold reads
 -0.293 V against the -0.3 V kept), cm_stable (43 dB falls to 31.5 dB at tt, the limit 20 dB).
 The tune reference of the release before (first step, 12.5 us later, -0.7 MHz left) is the same
