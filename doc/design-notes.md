@@ -1887,7 +1887,12 @@ pgt (within 2 mV) and vbuf (within 3 mV) hold; vb1 falls 0.2634 -> 0.2353 V and 
 0.3827 V, vb3 rises 0.7263 -> 0.7314 V. A higher vg gives M1 more headroom: more swing, more
 current, a deeper vx trough. The mechanism (the 2 f0 common mode of the sources coupled into vg
 through M1's Cgs and rectified, or the replica's own level moving) and vg's final level are not
-found; the state at 12.5 us is still moving. Consequences, open: M3 (every
+found; the state at 12.5 us is still moving. Read beside it, the settle run from enable
+(27408b9, tt, vtune 1.4 V) keeps vb1, vb2, vb3 within 0.2, 0.3 and 1.3 mV of DC from the
+one-shot's end (3.44 us) to 6 us: there the one-shot holds vg on its replica while the swing builds.
+The drift may therefore belong to the benches' start (en high from an op, the tank kicked by .ic,
+no one-shot) more than to the chip's start from enable; vg was not saved in the settle run, so this
+is not shown yet. Consequences, open: M3 (every
 bench's start), M4 (at tt the trough is 30 mV lower than the out bench reads; ff_cold reads
 -0.293 V against the -0.3 V kept), cm_stable (43 dB falls to 31.5 dB at tt, the limit 20 dB).
 The tune reference of the release before (first step, 12.5 us later, -0.7 MHz left) is the same
