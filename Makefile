@@ -10,8 +10,11 @@
 #   make layout        the core drawn in Magic (layout/core.tcl): build/layout/wt_core.mag and .gds
 #   make extract       the drawn core extracted (signoff extract), its fingers merged and the metal 4 to
 #                      metal 3 capacitance that Magic counts through each MIM's top plate removed
-#                      (layout/merge.tcl, M2): build/merged/wt_core.spice, the netlist both configurations
-#                      simulate; merge.tcl prints what it removed per net pair and in total
+#                      (layout/merge.tcl, M2), the varactors' drain-on-source junctions counted once (N2), and
+#                      the isolated p-wells' junctions to their deep n-well added from build/layout/pwell.txt
+#                      (Cpw_<vx> <vx> vdd: Magic extracts none): build/merged/wt_core.spice, the netlist both
+#                      configurations simulate; merge.tcl prints what it removed per net pair and in total,
+#                      each drain-on-source device and each p-well capacitor
 #   make tune-magic    the tune bench at tt on Magic's capacitances as they stand (layout/merge.tcl -magic:
 #                      fingers merged, no MIM plate correction; build/merged_magic/wt_core.spice), through
 #                      signoff sim on a copy of signoff/wing_tune.toml that names that netlist
@@ -34,7 +37,7 @@
 #   make late          M3's reference (benches/late.spice): band 1, vtune 0.4 V at tt, started settled as the
 #                      benches start, and 12.5 us later from the taps' DC levels; meas/late.tcl prints both
 #                      and their difference (about 20 minutes; not in CI)
-#   make crossings     each block's shortest bench (bias, gneg, out, tune, main) once at the
+#   make crossings     each block's shortest bench (bias, gneg, gneg14, out, tune, main) once at the
 #                      specification's range crossings, three runs at a time (about 45 minutes; not in CI)
 # vtstep, settle, late and crossings run through `signoff sim` on benches/standalone.toml (outside signoff/, so that
 # make signoff does not run them; with the drawn core, as the sign-off: they depend on make extract),
@@ -133,6 +136,7 @@ build/layout/wt_core.mag: layout/core.tcl layout/run.tcl
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/run.tcl </dev/null > magic.log 2>&1 \
 	  || { tail -20 build/layout/magic.log; exit 1; }
 	@test -s build/layout/wt_core.gds || { echo "layout: no GDS written"; exit 1; }
+	@test -s build/layout/pwell.txt || { echo "layout: no pwell.txt written"; exit 1; }
 	@grep -E '^(STRAP|AREA)' build/layout/magic.log
 
 # The drawn core extracted by the sign-off's own extraction (capacitance only, the schematic's net
@@ -146,14 +150,14 @@ build/merged/wt_core.spice: build/layout/wt_core.mag ip/wt_core.spice signoff/co
 	grep -v '^extracted = ' signoff/core.toml > build/merged/core_magic.toml
 	signoff extract build/merged/core_magic.toml wt_core > build/merged/extract.log 2>&1 || { tail -20 build/merged/extract.log; exit 1; }
 	rm -f $@
-	tclsh layout/merge.tcl build/extracted/wt_core.spice $@ > build/merged/merge.log 2>&1 || { cat build/merged/merge.log; exit 1; }
+	tclsh layout/merge.tcl -pwell build/layout/pwell.txt build/extracted/wt_core.spice $@ > build/merged/merge.log 2>&1 || { cat build/merged/merge.log; exit 1; }
 	@cat build/merged/merge.log
 
 # The same extraction with Magic's capacitances as they stand (no MIM plate correction), and the tune
 # bench at tt on it: the frequency plan held on both counts (M2).
 build/merged_magic/wt_core.spice: build/merged/wt_core.spice layout/merge.tcl
 	@mkdir -p build/merged_magic; rm -f $@
-	tclsh layout/merge.tcl -magic build/extracted/wt_core.spice $@
+	tclsh layout/merge.tcl -magic -pwell build/layout/pwell.txt build/extracted/wt_core.spice $@
 build/merged_magic/wing_tune_magic.toml: signoff/wing_tune.toml
 	@mkdir -p build/merged_magic
 	sed 's#^extracted = "build/merged/wt_core.spice"$$#extracted = "build/merged_magic/wt_core.spice"#' $< > $@
@@ -179,7 +183,7 @@ STANDALONE := benches/standalone.toml
 VTSTEP_CORNERS := tt ff_cold
 SETTLE_CORNERS := tt ss_cold
 CROSS_CORNERS := x_ss_cold_hv x_ff_hot_lv x_ss_rclow x_ff_rchigh
-CROSS_BENCHES := bias gneg out tune main
+CROSS_BENCHES := bias gneg gneg14 out tune main
 CROSS_JOBS ?= 3
 
 # each corner in its own signoff sim (own --out folder), at once; fails when any of them fails

@@ -1,7 +1,8 @@
 * gneg: the core's conductance against drive amplitude, differential and common mode (Hitko,
 * section 4.2.4): the start-up margin shown in transient
 *
-* The whole circuit at its bias (en high, band 0, vtune 0.9 V). Differential: a sine source across
+* The whole circuit at its bias (en high, band 0, vtune from .param vtune_v: 0.9 V here; the gneg14
+* deck includes this one and sets 1.4 V, the last .param winning). Differential: a sine source across
 * dp, dn at the small-signal resonance; the current it drives into dp against its voltage gives
 * G = Re(I1 / V1) of tank and core together: negative at small amplitude (the loop starts), crossing
 * zero near the steady amplitude. Common mode: dp and dn tied to one source at their DC level plus a
@@ -24,13 +25,15 @@
 * gfull = 0 (the sign-off's run, five corners): 10 mV differential and 10 mV common mode only.
 * gfull = 1 (`make gneg`): differential 10 mV to 1 V in 8 levels, common mode 10 to 300 mV in 5.
 .param gfull=0
+* vtune of the run: 0.9 V, the locked row's point (core_start)
+.param vtune_v=0.9
 .csparam gfull={gfull}
 .param adm=0 fdm=1.8e9 rdm=1e12 acm=0 fcm=3e9 vdc=1.7 rcm=1e12 dmac=0 cmac=0
 .include $ROOT/ip/wing_tune.spice
 .include $ROOT/benches/divider_load.spice
 venx enx 0 {vdd}
 vbandx bandx 0 0
-vvtx vtx 0 0.9
+vvtx vtx 0 {vtune_v}
 .include $ROOT/benches/fixture.spice
 * ac-only test currents that find the resonances (dmac, cmac select; 0 in the transients)
 iacd xdut.dn xdut.dp dc 0 ac {dmac}

@@ -32,4 +32,4 @@ rdm2 dmy xdut.dn {rdm}
 rqd xdut.dp xdut.dn {rq}
 * the taps start where meas/model.tcl puts them (0 V, their level with en low, in the enable run)
 .include $ROOT/benches/start.spice
-.save v(xdut.dp) v(xdut.dn) v(xdut.vt) i(vdm) v(outp) v(outn) l.xdut.xlp.l1#branch l.xdut.xln.l1#branch v(xdut.vb1) v(xdut.vb2) v(xdut.vb3)
+.save v(xdut.dp) v(xdut.dn) v(xdut.vt) i(vdm) v(outp) v(outn) l.xdut.xlp.l1#branch l.xdut.xln.l1#branch v(xdut.vb1) v(xdut.vb2) v(xdut.vb3) v(xdut.vg)

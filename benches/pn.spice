@@ -61,7 +61,7 @@ foreach b 0 1
   set par = pn_b{$b}_v{$t}
 * transients save the tank only; .noise needs every vector saved (save all, below)
   delete all
-  save v(xdut.dp) v(xdut.dn) v(xdut.sp) @m.xdut.xbias.xmtp.msky130_fd_pr__nfet_01v8[id] v(xdut.vb1) v(xdut.vb2) v(xdut.vb3)
+  save v(xdut.dp) v(xdut.dn) v(xdut.sp) @m.xdut.xbias.xmtp.msky130_fd_pr__nfet_01v8[id] v(xdut.vb1) v(xdut.vb2) v(xdut.vb3) v(xdut.vg)
   alterparam bsel=$b
   alterparam vt_v=$&vv
   * settled start (benches/start.spice): the taps' DC levels, two 30 ns pre-runs, the secant's start
@@ -70,35 +70,43 @@ foreach b 0 1
   set d1 = "$&v(xdut.vb1)"
   set d2 = "$&v(xdut.vb2)"
   set d3 = "$&v(xdut.vb3)"
+  set d4 = "$&v(xdut.vg)"
   destroy all
   alterparam ic_vb1=$d1
   alterparam ic_vb2=$d2
   alterparam ic_vb3=$d3
+  alterparam ic_vg=$d4
   reset
   tran 20p 30n 0 20p
   let n = length(time) - 1
   let a1 = v(xdut.vb1)[n]
   let a2 = v(xdut.vb2)[n]
   let a3 = v(xdut.vb3)[n]
+  let a4 = v(xdut.vg)[n]
   let i1 = 2 * $d1 - a1
   let i2 = 2 * $d2 - a2
   let i3 = 2 * $d3 - a3
+  let i4 = 2 * $d4 - a4
   set a1 = "$&a1"
   set a2 = "$&a2"
   set a3 = "$&a3"
+  set a4 = "$&a4"
   set i1 = "$&i1"
   set i2 = "$&i2"
   set i3 = "$&i3"
+  set i4 = "$&i4"
   destroy all
   alterparam ic_vb1=$i1
   alterparam ic_vb2=$i2
   alterparam ic_vb3=$i3
+  alterparam ic_vg=$i4
   reset
   tran 20p 30n 0 20p
   let n = length(time) - 1
   let c1 = $i1
   let c2 = $i2
   let c3 = $i3
+  let c4 = $i4
   if abs(v(xdut.vb1)[n] - $a1) > 1e-6
    let c1 = $i1 - (v(xdut.vb1)[n] - $d1) * ($i1 - $d1) / (v(xdut.vb1)[n] - $a1)
   end
@@ -108,13 +116,18 @@ foreach b 0 1
   if abs(v(xdut.vb3)[n] - $a3) > 1e-6
    let c3 = $i3 - (v(xdut.vb3)[n] - $d3) * ($i3 - $d3) / (v(xdut.vb3)[n] - $a3)
   end
+  if abs(v(xdut.vg)[n] - $a4) > 1e-6
+   let c4 = $i4 - (v(xdut.vg)[n] - $d4) * ($i4 - $d4) / (v(xdut.vg)[n] - $a4)
+  end
   set c1 = "$&c1"
   set c2 = "$&c2"
   set c3 = "$&c3"
+  set c4 = "$&c4"
   destroy all
   alterparam ic_vb1=$c1
   alterparam ic_vb2=$c2
   alterparam ic_vb3=$c3
+  alterparam ic_vg=$c4
   reset
   set k1 = $c1
   set k2 = $c2
@@ -147,35 +160,43 @@ foreach b 0 1
   set d1 = "$&v(xdut.vb1)"
   set d2 = "$&v(xdut.vb2)"
   set d3 = "$&v(xdut.vb3)"
+  set d4 = "$&v(xdut.vg)"
   destroy all
   alterparam ic_vb1=$d1
   alterparam ic_vb2=$d2
   alterparam ic_vb3=$d3
+  alterparam ic_vg=$d4
   reset
   tran 20p 30n 0 20p
   let n = length(time) - 1
   let a1 = v(xdut.vb1)[n]
   let a2 = v(xdut.vb2)[n]
   let a3 = v(xdut.vb3)[n]
+  let a4 = v(xdut.vg)[n]
   let i1 = 2 * $d1 - a1
   let i2 = 2 * $d2 - a2
   let i3 = 2 * $d3 - a3
+  let i4 = 2 * $d4 - a4
   set a1 = "$&a1"
   set a2 = "$&a2"
   set a3 = "$&a3"
+  set a4 = "$&a4"
   set i1 = "$&i1"
   set i2 = "$&i2"
   set i3 = "$&i3"
+  set i4 = "$&i4"
   destroy all
   alterparam ic_vb1=$i1
   alterparam ic_vb2=$i2
   alterparam ic_vb3=$i3
+  alterparam ic_vg=$i4
   reset
   tran 20p 30n 0 20p
   let n = length(time) - 1
   let c1 = $i1
   let c2 = $i2
   let c3 = $i3
+  let c4 = $i4
   if abs(v(xdut.vb1)[n] - $a1) > 1e-6
    let c1 = $i1 - (v(xdut.vb1)[n] - $d1) * ($i1 - $d1) / (v(xdut.vb1)[n] - $a1)
   end
@@ -185,13 +206,18 @@ foreach b 0 1
   if abs(v(xdut.vb3)[n] - $a3) > 1e-6
    let c3 = $i3 - (v(xdut.vb3)[n] - $d3) * ($i3 - $d3) / (v(xdut.vb3)[n] - $a3)
   end
+  if abs(v(xdut.vg)[n] - $a4) > 1e-6
+   let c4 = $i4 - (v(xdut.vg)[n] - $d4) * ($i4 - $d4) / (v(xdut.vg)[n] - $a4)
+  end
   set c1 = "$&c1"
   set c2 = "$&c2"
   set c3 = "$&c3"
+  set c4 = "$&c4"
   destroy all
   alterparam ic_vb1=$c1
   alterparam ic_vb2=$c2
   alterparam ic_vb3=$c3
+  alterparam ic_vg=$c4
   reset
   tran 5p 45n 0 5p
   let vd = v(xdut.dp) - v(xdut.dn)

@@ -25,5 +25,7 @@
 * ends with vb1 at 0.0375 V, vb2 -0.8 mV and vb3 +6.5 mV from DC, and reads 1.8861 GHz against
 * 1.8854 GHz from this start and 1.8904 GHz from the old one (all at 5 ps, a scratch deck with
 * the tune circuit and one vtune): this start takes out 84 % of the old error (+4.3 MHz); -0.7 MHz remains.
-.param ic_vb1=0 ic_vb2=0 ic_vb3=0
-.ic v(xdut.vb1)={ic_vb1} v(xdut.vb2)={ic_vb2} v(xdut.vb3)={ic_vb3}
+* vg, M1's gate line (500 kOhm from its replica, 17 pF), takes a real step of about +19 mV as
+* the swing builds and returns with about 9 us: the same secant starts it lower by that step.
+.param ic_vb1=0 ic_vb2=0 ic_vb3=0 ic_vg=0
+.ic v(xdut.vb1)={ic_vb1} v(xdut.vb2)={ic_vb2} v(xdut.vb3)={ic_vb3} v(xdut.vg)={ic_vg}

@@ -25,7 +25,7 @@ vvtx vtx 0 pwl(0 0.4 60n 0.4 61n 0.5 120n 0.5 121n 0.6 180n 0.6 181n 0.7 240n 0.
 .ic v(gp)={1.115+0.28} v(gn)={1.115-0.28}
 .save v(gp) v(gn)
 * the taps, for the settled start's pre-runs (meas/model.tcl adds the outputs to the line above)
-.save v(xdut.vb1) v(xdut.vb2) v(xdut.vb3) v(vsx)
+.save v(xdut.vb1) v(xdut.vb2) v(xdut.vb3) v(xdut.vg) v(vsx)
 .control
 set num_threads=1
 set wr_singlescale
@@ -49,35 +49,43 @@ foreach b 0 1
  set d1 = "$&v(xdut.vb1)"
  set d2 = "$&v(xdut.vb2)"
  set d3 = "$&v(xdut.vb3)"
+ set d4 = "$&v(xdut.vg)"
  destroy all
  alterparam ic_vb1=$d1
  alterparam ic_vb2=$d2
  alterparam ic_vb3=$d3
+ alterparam ic_vg=$d4
  reset
  tran 20p 30n 0 20p
  let n = length(time) - 1
  let a1 = v(xdut.vb1)[n]
  let a2 = v(xdut.vb2)[n]
  let a3 = v(xdut.vb3)[n]
+ let a4 = v(xdut.vg)[n]
  let i1 = 2 * $d1 - a1
  let i2 = 2 * $d2 - a2
  let i3 = 2 * $d3 - a3
+ let i4 = 2 * $d4 - a4
  set a1 = "$&a1"
  set a2 = "$&a2"
  set a3 = "$&a3"
+ set a4 = "$&a4"
  set i1 = "$&i1"
  set i2 = "$&i2"
  set i3 = "$&i3"
+ set i4 = "$&i4"
  destroy all
  alterparam ic_vb1=$i1
  alterparam ic_vb2=$i2
  alterparam ic_vb3=$i3
+ alterparam ic_vg=$i4
  reset
  tran 20p 30n 0 20p
  let n = length(time) - 1
  let c1 = $i1
  let c2 = $i2
  let c3 = $i3
+ let c4 = $i4
  if abs(v(xdut.vb1)[n] - $a1) > 1e-6
   let c1 = $i1 - (v(xdut.vb1)[n] - $d1) * ($i1 - $d1) / (v(xdut.vb1)[n] - $a1)
  end
@@ -87,13 +95,18 @@ foreach b 0 1
  if abs(v(xdut.vb3)[n] - $a3) > 1e-6
   let c3 = $i3 - (v(xdut.vb3)[n] - $d3) * ($i3 - $d3) / (v(xdut.vb3)[n] - $a3)
  end
+ if abs(v(xdut.vg)[n] - $a4) > 1e-6
+  let c4 = $i4 - (v(xdut.vg)[n] - $d4) * ($i4 - $d4) / (v(xdut.vg)[n] - $a4)
+ end
  set c1 = "$&c1"
  set c2 = "$&c2"
  set c3 = "$&c3"
+ set c4 = "$&c4"
  destroy all
  alterparam ic_vb1=$c1
  alterparam ic_vb2=$c2
  alterparam ic_vb3=$c3
+ alterparam ic_vg=$c4
  reset
  tran $tmax 660n 0 $tmax
 * one wrdata line per band, at the line's start: meas/model.tcl finds them and adds the outputs

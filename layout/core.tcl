@@ -39,6 +39,9 @@ set UPY 20.0     ;# MIM unit pitch in y (4 um gaps carry the bottom-plate bars)
 set RS5 0.029    ;# metal5 sheet resistance, Ohm/sq (the kit's Magic extraction table)
 set I_PK 20e-3   ;# tank current the dp/dn straps are sized for, peak (S1)
 set R_MAX 0.1    ;# strap resistance allowed per side, Ohm (S1)
+set PWG 0.02     ;# n-well hole beyond a varactor's cell box (its p-tap + 0.18 um): psd to nwell 0.13
+set DNW_IN 1.1   ;# deep n-well beyond the holes (nwell.6: 1.03)
+set DNW_OUT 0.5  ;# n-well beyond the deep n-well (nwell.5a: 0.4)
 
 proc rect {l x1 y1 x2 y2} {
     box values [expr {min($x1,$x2)}] [expr {min($y1,$y2)}] [expr {max($x1,$x2)}] [expr {max($y1,$y2)}]
@@ -110,16 +113,19 @@ proc pin {name layer x y} {
 }
 # a p-tap bar (ground) from x1 to x2 at y (horizontal) or from y1 to y2 at x (vertical): tap,
 # local interconnect, metal 1
-proc tapbar {x1 y1 x2 y2} {
-    rect psd $x1 $y1 $x2 $y2
+proc tapbar {x1 y1 x2 y2 {diff psd} {cont psc}} {
+    rect $diff $x1 $y1 $x2 $y2
     set hx [expr {abs($x2-$x1) > abs($y2-$y1)}]
     if {$hx} { set cy [expr {($y1+$y2)/2.0}]; set a [list [expr {$x1+0.2}] [expr {$cy-0.085}] [expr {$x2-0.2}] [expr {$cy+0.085}]]
     } else   { set cx [expr {($x1+$x2)/2.0}]; set a [list [expr {$cx-0.085}] [expr {$y1+0.2}] [expr {$cx+0.085}] [expr {$y2-0.2}]] }
     rect li {*}[lmap v $a d {-0.08 -0.08 0.08 0.08} {expr {$v+$d}}]
-    rect psc {*}$a
+    rect $cont {*}$a
     rect m1 {*}[lmap v $a d {-0.1 -0.1 0.1 0.1} {expr {$v+$d}}]
     rect mcon {*}$a
 }
+
+# an n-tap bar (vdd, in an n-well), drawn as tapbar draws a p-tap
+proc ntapbar {x1 y1 x2 y2} { tapbar $x1 $y1 $x2 $y2 nsd nsc }
 
 units microns
 snap internal
@@ -247,7 +253,10 @@ foreach s {-1 1} h {p n} {
         rect m4 [expr {$s*($XV1 + $U/2 - 0.5)}] [expr {$yv-0.8}] [expr {$xo + $s*3.8}] [expr {$yv+0.8}]
         stack $xo [expr {$yv-0.8}] 2 4 $s
         set cxv [expr {$s*($XT1 + 11.0)}]
-        gen xv$h$j sky130_fd_pr__nfet_01v8 $cxv $yv w $W_V l $L_V nf $NF_V topc 1 botc 0 guard 1
+        # guard ring with metal 1 on its sides (viagl, viagr): the p-tap of the section's own p-well
+        gen xv$h$j sky130_fd_pr__nfet_01v8 $cxv $yv w $W_V l $L_V nf $NF_V topc 1 botc 0 guard 1 viagl 100 viagr 100
+        select cell xv$h$j; lassign [select bbox] bx1 by1 bx2 by2; select clear
+        set hole($h$j) [list [expr {$bx1-$PWG}] [expr {$by1-$PWG}] [expr {$bx2+$PWG}] [expr {$by2+$PWG}]]
         set p [expr {$L_V + 0.29}]
         set yd0 [expr {$yv - $W_V/2 - 0.155}]
         for {set i 0} {$i <= $NF_V} {incr i} {
@@ -273,6 +282,10 @@ foreach s {-1 1} h {p n} {
         set yt [expr {$cyr + $L_RV/2.0 + 1.0}]
         via 1 [expr {$cxr-0.15}] [expr {$yt-0.6}] [expr {$cxr+0.15}] [expr {$yt+0.6}]
         rect m2 [expr {$cxr+$s*0.3}] [expr {$yv-0.8}] [expr {$s < 0 ? $xL : $xR}] [expr {$yv+0.8}]
+        # the p-tap ring (the body) to vx: via 1 where the two m2 bars cross its sides
+        foreach xt [list [expr {$bx1+0.265}] [expr {$bx2-0.265}]] {
+            via 1 [expr {$xt-0.13}] [expr {$yv-0.5}] [expr {$xt+0.13}] [expr {$yv+0.5}]
+        }
         set ybt [expr {$cyr - $L_RV/2.0 - 1.0}]
         via 1 [expr {$cxr-0.15}] [expr {$ybt-0.6}] [expr {$cxr+0.15}] [expr {$ybt+0.6}]
         set xl [expr {$s*($XCH + 2.5*$j)}]
@@ -280,6 +293,36 @@ foreach s {-1 1} h {p n} {
         via 2 [expr {$xl-0.5}] [expr {$ybt-0.3}] [expr {$xl+0.5}] [expr {$ybt+0.3}]
     }
 }
+# isolated p-wells: each half's three sections over one deep n-well on vdd; an n-well frame on its
+# edge and a strip between sections (n-tap and metal 1 along each) leave each section's nfet and
+# p-tap ring alone in a hole of the n-well, its own p-well, whose area and perimeter go to pwell.txt
+# (layout/merge.tcl adds the p-well to deep n-well junction from them: Magic extracts none)
+set pwf [open pwell.txt w]
+foreach s {-1 1} h {p n} {
+    lassign $hole(${h}1) x1 - x2 yt
+    set yb [lindex $hole(${h}$NSEC) 1]
+    set d [list [expr {$x1-$DNW_IN}] [expr {$yb-$DNW_IN}] [expr {$x2+$DNW_IN}] [expr {$yt+$DNW_IN}]]
+    rect dnwell {*}$d
+    lassign $d dx1 dy1 dx2 dy2
+    rect nwell [expr {$dx1-$DNW_OUT}] [expr {$dy1-$DNW_OUT}] [expr {$dx2+$DNW_OUT}] [expr {$dy2+$DNW_OUT}]
+    for {set j 1} {$j <= $NSEC} {incr j} {
+        lassign $hole($h$j) a b c e
+        box values $a $b $c $e
+        erase nwell
+        puts $pwf [format "vx%s%d %.4f %.4f" $h $j [expr {($c-$a)*($e-$b)}] [expr {2*($c-$a+$e-$b)}]]
+        # n-tap along the strip below this section (the frame's bottom side after the last)
+        set yn [expr {$j < $NSEC ? ($b + [lindex $hole($h[expr {$j+1}]) 3])/2.0 : $dy1+0.4}]
+        ntapbar [expr {$dx1+0.1}] [expr {$yn-0.3}] [expr {$dx2-0.1}] [expr {$yn+0.3}]
+    }
+    ntapbar [expr {$dx1+0.1}] [expr {$dy2-0.7}] [expr {$dx2-0.1}] [expr {$dy2-0.1}]
+    ntapbar [expr {$dx1+0.1}] [expr {$dy1+0.1}] [expr {$dx1+0.7}] [expr {$dy2-0.1}]
+    ntapbar [expr {$dx2-0.7}] [expr {$dy1+0.1}] [expr {$dx2-0.1}] [expr {$dy2-0.1}]
+    # vdd comes down on metal 2 to the frame's top side
+    set xw($s) [expr {($dx1+$dx2)/2.0}]
+    set yw($s) [expr {$dy2-0.7}]
+    via 1 [expr {$xw($s)-0.4}] [expr {$dy2-0.6}] [expr {$xw($s)+0.4}] [expr {$dy2-0.2}] 0.06 0.1
+}
+close $pwf
 # the bias channel lines, down to their buses at the bottom (metal 3)
 foreach s {-1 1} {
     set ytop [expr {[yk 1] - $UPY/2 + $W_V/2 + 1.0}]
@@ -353,6 +396,10 @@ rect m2 [expr {-$cxb-$L_RB/2.0-1.3}] [expr {$yRb+2.7}] [expr {$cxb+$L_RB/2.0+1.3
 # ---- Rcm, on the axis at the vt end ------------------------------------------------------------------
 gen xrcm sky130_fd_pr__res_generic_po 0 $yR w $W_RCM l $L_RCM guard 1
 set yVdd [expr {$yR + $L_RCM/2 + 1.1}]
+# vdd to the varactors' n-wells: metal 2 out from Rcm's vdd end and down each side
+via 1 -0.4 [expr {$yVdd-0.13}] 0.4 [expr {$yVdd+0.13}]
+rect m2 [expr {$xw(-1)-0.5}] [expr {$yVdd-0.4}] [expr {$xw(1)+0.5}] [expr {$yVdd+0.4}]
+foreach s {-1 1} { rect m2 [expr {$xw($s)-0.5}] $yw($s) [expr {$xw($s)+0.5}] [expr {$yVdd+0.4}] }
 set yVt  [expr {$yR - $L_RCM/2 - 1.1}]
 
 # ---- gain devices: groups of fingers in common centroid, dummies at the row ends, one guard ring ----

@@ -2,10 +2,12 @@
 # the schematic writes it (w = the fingers' total, nf = their count, junction areas and perimeters
 # summed), and take out of Magic's wiring capacitance the part it counts through each MIM's top
 # plate; every other line (MIMs, resistors, the other wiring capacitances) is kept as extracted.
-#   tclsh layout/merge.tcl ?-magic? build/extracted/wt_core.spice build/merged/wt_core.spice
-# -magic keeps Magic's capacitances as they stand (fingers merged only).
+#   tclsh layout/merge.tcl ?-magic? ?-pwell build/layout/pwell.txt? build/extracted/wt_core.spice build/merged/wt_core.spice
+# -magic keeps Magic's capacitances as they stand (fingers merged only). -pwell adds the isolated
+# p-wells' junctions that Magic does not extract (pwell_caps below), with or without -magic.
 # Fingers are parallel when they share model, l, gate, bulk and the pair of source/drain nets (in
-# either order); a finger drawn the other way round adds its source area to the drain and back.
+# either order); a finger drawn the other way round adds its source area to the drain and back. A
+# device with drain on source has its node's junction counted once (one_node below).
 # The merged netlist has a tenth of the devices, so the transient benches run in time (S4).
 # Every line must be one that Magic writes: a comment, .subckt/.ends, a capacitor (C name n1 n2
 # value), a MOS (4 nets, model *fet*, w l ad as pd ps [nf]), a MIM (2 nets) or a poly resistor
@@ -68,6 +70,42 @@ proc parse_line {l n} {
     error "line $n: unknown device or net count: $l"
 }
 
+# A device with drain on source (a varactor, a dummy): its junction on that one net, counted once.
+# Magic writes each finger's drain from the extractor's own share of the diffusion beside it, and
+# its source from the node as a whole: the node's whole diffusion on the first finger that meets
+# it, nothing on the rest. Summing both columns, as for any other device, counts the node once in
+# full and once more in shares (the varactors: 15.95 + 31.9 um2 of 31.9 drawn). So the column that
+# holds the whole node (the larger; at most one finger non-zero in it) is the node's junction, the
+# other is dropped, whichever order ext2spice wrote them in. Any other pattern (the node's count on
+# two fingers, or spread as shares only, when another device met the node first) stops the merge:
+# the junction cannot be told from it. The node is then split as N fingers in one row split it:
+# N+1 equal strips, the outer two on the source, floor((N+1)/2) strips to the drain (N = 10:
+# 5 and 6, ad=14.5 as=17.4 of 31.9 um2, as the schematic writes the varactors).
+# fingers: {name ad as pd ps} each; returns {ad as pd ps}.
+proc one_node {fingers N what} {
+    foreach c {0 1} {
+        set A($c) 0.0; set P($c) 0.0; set nz($c) 0
+        foreach f $fingers {
+            set a [lindex $f [expr {1+$c}]]; set p [lindex $f [expr {3+$c}]]
+            set A($c) [expr {$A($c) + $a}]; set P($c) [expr {$P($c) + $p}]
+            if {$a != 0 || $p != 0} { incr nz($c) }
+        }
+    }
+    set x [expr {$A(1) >= $A(0) ? 1 : 0}]
+    if {$nz($x) > 1} {
+        error [format "drain on source, %s: the larger junction column (%s, %.6g um2) is non-zero on %d fingers, not the node's whole count on one: its junction cannot be told" \
+            $what [expr {$x ? "as" : "ad"}] $A($x) $nz($x)]
+    }
+    if {$A($x) <= 0 && $A([expr {1-$x}]) > 0} { error "drain on source, $what: no whole-node count" }
+    if {$P($x) < $P([expr {1-$x}])} {
+        error [format "drain on source, %s: the whole node's perimeter (%.6g um) is less than the shares' (%.6g um)" \
+            $what $P($x) $P([expr {1-$x}])]
+    }
+    set nd [expr {($N + 1) / 2}]
+    set k [expr {double($nd) / ($N + 1)}]
+    list [expr {$A($x)*$k}] [expr {$A($x)*(1-$k)}] [expr {$P($x)*$k}] [expr {$P($x)*(1-$k)}]
+}
+
 # Merge the text of an extracted netlist; returns {merged_text nfingers ndevices}.
 proc merge_netlist {text src} {
     # join continuation lines
@@ -98,9 +136,17 @@ proc merge_netlist {text src} {
         }
         set dev($key) [list $d0 $s0 [expr {$W + [dict get $p w]}] [expr {$N + $nf}] \
             [expr {$AD + $ad}] [expr {$AS + $as}] [expr {$PD + $pd}] [expr {$PS + $ps}]]
+        lappend fin($key) [list $name $ad $as $pd $ps]
         incr nmos
     }
     if {$nmos == 0} { error "no MOS in $src" }
+    # drain on source: the node's diffusion counted once, split as a row of N fingers splits it
+    foreach key $order {
+        lassign $dev($key) d s W N
+        if {$d ne $s} continue
+        lassign [one_node $fin($key) $N "$d (fingers [lindex $fin($key) 0 0] ...)"] AD AS PD PS
+        set dev($key) [list $d $s $W $N $AD $AS $PD $PS]
+    }
     set res {}
     lappend res "* wt_core: Magic's extraction with the parallel fingers merged by layout/merge.tcl (generated)"
     lappend res "* from $src: $nmos MOS fingers into [llength $order] devices"
@@ -209,10 +255,93 @@ proc mim_correct {text} {
     list [join $lines \n] $report $removed $total
 }
 
+# The isolated p-wells' junctions. Each varactor section sits in its own p-well (body on its vx)
+# over a deep n-well on vdd. Magic's sky130A tech extracts no p-well to deep n-well diode, and
+# the sign-off's LVS refuses a device that the schematic lacks, so the junction stands in as one
+# plain capacitor per p-well net, Cpw_<net> <net> vdd, at the kit's pw2dn junction biased 1.2 V in
+# reverse (vx near 0.6 V, vdd 1.8 V), from the area and perimeter that layout/core.tcl drew
+# (build/layout/pwell.txt: net, area um2, perimeter um, a line each). The kit's pw2dn, as the
+# sign-off loads it (libs.tech/combined/continuous/models_diodes.spice, subckt
+# sky130_fd_pr__model__parasitic__diode_pw2dn; cj = sw_pw_dnw_cj, 3.824e-4 F/m2 at tt in
+# parameters_fet_tt.spice):
+set PW_CJ 3.824e-4     ;# F/m2, bottom (p-well over deep n-well)
+set PW_MJ 0.33982
+set PW_PB 0.58758      ;# V
+set PW_CJSW 3.743e-10  ;# F/m, side (p-well against the n-well frame)
+set PW_MJSW 0.23357
+set PW_PHP 0.5348      ;# V
+set PW_VR 1.2          ;# V reverse: vdd 1.8 V less vx's 0.6 V
+set PW_NWELL vdd       ;# the deep n-well's net
+set SUBSTRATE vss      ;# the substrate's net: an nfet body elsewhere is an isolated p-well
+# The junction capacitance (F) of a p-well of area a (um2) and perimeter p (um), at PW_VR.
+proc pw_cap {a p} {
+    expr {$::PW_CJ*$a*1e-12 * pow(1.0 + $::PW_VR/$::PW_PB, -$::PW_MJ)
+        + $::PW_CJSW*$p*1e-6 * pow(1.0 + $::PW_VR/$::PW_PHP, -$::PW_MJSW)}
+}
+
+# Add a Cpw line per p-well (pwtext: the lines of pwell.txt; "" when there is none) to a merged
+# netlist. Every p-well must name the body of an nfet in the netlist, and every nfet body off the
+# substrate must have its p-well: the merge stops otherwise. Returns {text report}, report a list of
+# {net area perimeter C}.
+proc pwell_caps {text pwtext src} {
+    set lines [split $text \n]
+    set bodies [dict create]; set nets [dict create]
+    foreach l $lines {
+        set w [regexp -inline -all {\S+} $l]
+        if {[regexp -nocase {^\.subckt$} [lindex $w 0]]} { foreach n [lrange $w 2 end] { dict set nets $n 1 } }
+        if {[regexp {^XM} [lindex $w 0]]} {
+            foreach n [lrange $w 1 4] { dict set nets $n 1 }
+            if {[string match "*nfet*" [lindex $w 5]] && [lindex $w 4] ne $::SUBSTRATE} { dict set bodies [lindex $w 4] 1 }
+        }
+    }
+    set pw [dict create]; set n 0
+    foreach l [split $pwtext \n] {
+        incr n
+        if {[string trim $l] eq ""} continue
+        set w [regexp -inline -all {\S+} $l]
+        lassign $w net a p
+        if {[llength $w] != 3 || ![regexp {^[A-Za-z_][A-Za-z0-9_]*$} $net]
+            || ![string is double -strict $a] || ![string is double -strict $p] || $a <= 0 || $p <= 0} {
+            error "$src line $n: not 'net area_um2 perimeter_um': $l"
+        }
+        if {[dict exists $pw $net]} { error "$src line $n: $net twice" }
+        if {![dict exists $bodies $net]} {
+            error "$src line $n: $net is no nfet's body in the netlist ([expr {[dict exists $nets $net] ? "a net, not a body" : "no such net"}])"
+        }
+        dict set pw $net [list $a $p]
+    }
+    foreach b [dict keys $bodies] {
+        if {![dict exists $pw $b]} { error "nfet body $b is off the substrate ($::SUBSTRATE), an isolated p-well, and has no line in $src" }
+    }
+    if {![dict size $pw]} { return [list $text {}] }
+    if {![dict exists $nets $::PW_NWELL]} { error "no net $::PW_NWELL (the deep n-wells) in the netlist" }
+    set add {}; set report {}
+    foreach net [lsort [dict keys $pw]] {
+        lassign [dict get $pw $net] a p
+        set c [pw_cap $a $p]
+        lappend add [format "Cpw_%s %s %s %.6g" $net $net $::PW_NWELL $c]
+        lappend report [list $net $a $p $c]
+    }
+    set e [lsearch -regexp $lines {^\.(ends|ENDS)}]
+    if {$e < 0} { error "no .ends in the netlist" }
+    set lines [linsert $lines $e {*}$add]
+    set note [format "* p-well to deep n-well junctions (Magic extracts none): %d capacitors Cpw_<net> <net> %s, the kit's pw2dn at tt, %.1f V reverse, at the drawn area and perimeter (%s)" \
+        [llength $add] $::PW_NWELL $::PW_VR $src]
+    set lines [linsert $lines 2 $note]
+    list [join $lines \n] $report
+}
+
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
-    set magic 0
-    if {[lindex $argv 0] eq "-magic"} { set magic 1; set argv [lrange $argv 1 end] }
-    if {[llength $argv] != 2} { puts stderr "usage: tclsh merge.tcl ?-magic? EXTRACTED MERGED"; exit 2 }
+    set magic 0; set pwfile ""
+    while {[string match -* [lindex $argv 0]]} {
+        switch -- [lindex $argv 0] {
+            -magic { set magic 1; set argv [lrange $argv 1 end] }
+            -pwell { set pwfile [lindex $argv 1]; set argv [lrange $argv 2 end]
+                     if {$pwfile eq ""} { puts stderr "merge: -pwell needs a file"; exit 2 } }
+            default { puts stderr "merge: unknown option [lindex $argv 0]"; exit 2 }
+        }
+    }
+    if {[llength $argv] != 2} { puts stderr "usage: tclsh merge.tcl ?-magic? ?-pwell PWELL.txt? EXTRACTED MERGED"; exit 2 }
     lassign $argv src dst
     if {[catch {
         set f [open $src]; set text [read $f]; close $f
@@ -223,10 +352,25 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
         } else {
             lassign [mim_correct $merged] merged report removed total
         }
+        set pwtext ""
+        if {$pwfile ne ""} { set f [open $pwfile]; set pwtext [read $f]; close $f
+            if {[string trim $pwtext] eq ""} { error "$pwfile is empty" } }
+        lassign [pwell_caps $merged $pwtext [expr {$pwfile eq "" ? "(no -pwell file)" : $pwfile}]] merged pwreport
     } e]} { puts stderr "merge: $e"; exit 1 }
     file mkdir [file dirname $dst]
     set f [open $dst w]; puts -nonewline $f $merged; close $f
     puts "merge: $nmos MOS fingers into $ndev devices, written to $dst"
+    foreach l [split $merged \n] {
+        set w [regexp -inline -all {\S+} $l]
+        if {[regexp {^XM} [lindex $w 0]] && [lindex $w 1] eq [lindex $w 3]} {
+            puts "merge: drain on source, [lindex $w 0] on [lindex $w 1]: its diffusion counted once, [join [lrange $w 8 end]]"
+        }
+    }
+    foreach r $pwreport {
+        lassign $r net a p c
+        puts [format "merge: p-well %-6s %9.3f um2 %8.3f um: Cpw_%s %s %s %.3f fF (pw2dn at tt, %.1f V reverse)" \
+            $net $a $p $net $net $::PW_NWELL [expr {$c*1e15}] $::PW_VR]
+    }
     if {$magic} {
         puts "merge: -magic: Magic's capacitances kept as extracted"
     } else {

@@ -29,7 +29,7 @@
 #       step is under 3 %; C and the output amplitude are then taken at the secant's amplitude, between the
 #       last two drives. Not converged within 6 drives: a failure.
 #       Fit points: vtune 0.35 to 1.45 V in 0.1 V steps (off the judged grid), both bands.
-#       Settled start (benches/start.spice's .ic on the taps): a point's first drive starts the taps
+#       Settled start (benches/start.spice's .ic on the taps and vg): a point's first drive starts the taps
 #       at their DC levels (an op in the .ac deck), each later one lower by how far the last drive
 #       left them above it, so that the drive's charge lands them on DC (M3's jump).
 #    c. the small drive: 10 mV at band 0, vtune 1.4 V (the start-up row's point), two runs at the
@@ -55,7 +55,7 @@
 #   t90_model_us   the model's start-up to 90 % from en (printed, not judged; the transistors' is
 #                  the main bench's t90_us at the same corner, the same circuit and drive)
 #   v1_v v2_v v3_v w1_v w2_v w3_v c0_pf cb_pf   the fitted law (printed, not judged)
-#   drive_taps_mv  the taps' largest distance from their DC levels at the end of the drives that
+#   drive_taps_mv  the largest distance of the taps and vg from their DC levels at the end of the drives that
 #                  gave the fit (printed, not judged: how settled the drives started)
 # and the tables (fit points, parameters, the 22 points) on stderr. Exit 1 on any failure: a
 # simulation that fails or leaves no data, a measure that fails, a fit or a point that does not
@@ -172,7 +172,7 @@ proc model::ac_guess {pts} {
     set body [ctl_head]
     lappend body "alterparam dmac=1" op \
         "echo \"d1 \$&v(xdut.vb1)\" > taps_dc.txt" "echo \"d2 \$&v(xdut.vb2)\" >> taps_dc.txt" \
-        "echo \"d3 \$&v(xdut.vb3)\" >> taps_dc.txt" "destroy all"
+        "echo \"d3 \$&v(xdut.vb3)\" >> taps_dc.txt" "echo \"d4 \$&v(xdut.vg)\" >> taps_dc.txt" "destroy all"
     set k 0
     foreach p $pts {
         lassign $p b v
@@ -191,9 +191,9 @@ proc model::ac_guess {pts} {
         if {!($f > 0.8e9 && $f < 3.2e9)} { fail "ac.txt: resonance of point $i out of the sweep: $f" }
         set f
     }]
-    set dc [wave::read_par [file join $dir taps_dc.txt] {d1 d2 d3}]
-    set taps [list [dict get $dc d1] [dict get $dc d2] [dict get $dc d3]]
-    foreach v $taps { if {!($v > 0.0 && $v < 1.8)} { fail "taps_dc.txt: a tap's DC level out of 0 to 1.8 V: $taps" } }
+    set dc [wave::read_par [file join $dir taps_dc.txt] {d1 d2 d3 d4}]
+    set taps [list [dict get $dc d1] [dict get $dc d2] [dict get $dc d3] [dict get $dc d4]]
+    foreach v $taps { if {!($v > 0.0 && $v < 1.8)} { fail "taps_dc.txt: a DC level of the taps or vg out of 0 to 1.8 V: $taps" } }
     list $fs $taps
 }
 
@@ -237,8 +237,8 @@ proc model::drive_measure {file fd} {
         vcm [wave::mean $t $vc $ta $tb] r $zr l $lx
 }
 
-# One round: run each {key band vtune a fd ic} in one ngspice (ic: the taps' start levels, vb1 vb2
-# vb3); returns dict key -> measure dict, with taps: the taps' levels at the drive's end.
+# One round: run each {key band vtune a fd ic} in one ngspice (ic: the start levels of vb1 vb2 vb3
+# and vg); returns dict key -> measure dict, with taps: their levels at the drive's end.
 proc model::drive_round {name runs} {
     variable ncyc
     variable ppp
@@ -247,15 +247,15 @@ proc model::drive_round {name runs} {
     lappend body "alterparam rdm=1e-3"
     foreach r $runs {
         lassign $r key b v a fd ic
-        if {[llength $ic] != 3} { fail "drive $key: three tap start levels needed, got '$ic'" }
+        if {[llength $ic] != 4} { fail "drive $key: four start levels (three taps and vg) needed, got '$ic'" }
         set tstop [format %.6e [expr {$ncyc / $fd}]]
         set tmax [format %.6e [expr {1.0 / ($ppp * $fd)}]]
         lappend body "alterparam bsel=$b" "alterparam vtv=$v" "alterparam adm=[format %.6g $a]" \
             "alterparam fdm=[format %.9e $fd]"
-        foreach k {1 2 3} x $ic { lappend body "alterparam ic_vb$k=[format %.9g $x]" }
+        foreach p {ic_vb1 ic_vb2 ic_vb3 ic_vg} x $ic { lappend body "alterparam $p=[format %.9g $x]" }
         lappend body reset "tran $tmax $tstop 0 $tmax" \
             "wrdata ${name}_$key.dat v(xdut.dp) v(xdut.dn) v(xdut.vt) i(vdm) v(outp) v(outn) l.xdut.xlp.l1#branch l.xdut.xln.l1#branch" \
-            "wrdata ${name}_${key}_taps.dat v(xdut.vb1) v(xdut.vb2) v(xdut.vb3)" \
+            "wrdata ${name}_${key}_taps.dat v(xdut.vb1) v(xdut.vb2) v(xdut.vb3) v(xdut.vg)" \
             "destroy all"
     }
     lappend body .endc
@@ -267,16 +267,16 @@ proc model::drive_round {name runs} {
         lassign $r key b v a fd
         set m [drive_measure [file join $dir ${name}_$key.dat] $fd]
         set tf [file join $dir ${name}_${key}_taps.dat]
-        lassign [wave::read_dat $tf 4] t v1 v2 v3
+        lassign [wave::read_dat $tf 5] t v1 v2 v3 v4
         if {[llength $t] < 2} { wave::fail $tf "fewer than two samples" }
-        dict set m taps [list [lindex $v1 end] [lindex $v2 end] [lindex $v3 end]]
+        dict set m taps [list [lindex $v1 end] [lindex $v2 end] [lindex $v3 end] [lindex $v4 end]]
         dict set res $key $m
     }
     return $res
 }
 
 # Solve every fit point: returns dict key -> {band vtune c aout vcm a f0 ...; tapres: the largest
-# |tap - DC level| at the end of its last two drives}. TAPS: the taps' DC levels {vb1 vb2 vb3}. Each
+# |tap - DC level| at the end of its last two drives}. TAPS: the DC levels {vb1 vb2 vb3 vg}. Each
 # point's first drive starts its taps at TAPS; every later one lower by the last drive's rise above
 # them (the settled start of benches/start.spice, one step a round), so that the drives' charge
 # lands each tap on its DC level.
@@ -505,7 +505,7 @@ proc model::run {} {
     set cpts {}
     set apts {{} {}}
     set vcms {}
-    puts stderr [format "model: the taps' DC levels %.4f %.4f %.4f V" {*}$taps]
+    puts stderr [format "model: the DC levels of vb1, vb2, vb3 and vg %.4f %.4f %.4f %.4f V" {*}$taps]
     puts stderr "model: fit points (band, vtune/V, drive amplitude/V, f0/GHz, C/pF, output amplitude/V, taps' largest offset from DC at the last two drives' end/mV)"
     set tapworst 0.0
     dict for {key s} $sol {

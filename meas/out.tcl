@@ -49,9 +49,10 @@ proc out::measure {cols par what} {
 }
 
 # Also reads stress.par (per run: m1_vgs_C, m1_vgd_C, m1_vds_C, sw_vgs_C, sw_vgd_C, var_vgx_C, fol_vds_C,
-# fol_vgs_C, fol_vgd_C, m1_vdb_C, volts) and prints each as NAME_max_v, the largest over the runs;
-# and sink_vds_C, sink_margin_C, vx_C (lowest levels in the run, volts, may be negative), printed
-# as NAME_min_v, the smallest over the runs.
+# fol_vgs_C, fol_vgd_C, m1_vdb_C, volts) and prints each as NAME_max_v, the largest over the runs,
+# and pair_max_v, the largest of them all but m1_vdb (a junction); and sink_vds_C, sink_margin_C,
+# vx_C (lowest levels in the run, volts, may be negative), printed as NAME_min_v, the smallest over
+# the runs.
 proc out::run {} {
     variable cases
     set dir [wave::dir]
@@ -112,9 +113,15 @@ proc out::stress {sfile cases} {
         set sp [wave::read_par $sfile $keys]
         foreach q $qs {
             set v [lmap c $cases {dict get $sp ${q}_$c}]
-            puts "${q}_${suffix}_v = [wave::fmt [tcl::mathfunc::$pick {*}$v]]"
+            set worst($q) [tcl::mathfunc::$pick {*}$v]
+            puts "${q}_${suffix}_v = [wave::fmt $worst($q)]"
         }
     }
+    # the largest gate, drain and source pair of any device, the figure held to the plan's 1.95 V
+    # (M1's drain to body is a reverse junction, not a pair, and stays out)
+    set pairs {}
+    foreach q $stress_keys { if {$q ne "m1_vdb"} { lappend pairs $worst($q) } }
+    puts "pair_max_v = [wave::fmt [tcl::mathfunc::max {*}$pairs]]"
 }
 
 if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {

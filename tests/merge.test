@@ -1,5 +1,6 @@
 # merge.test -- layout/merge.tcl: Magic's parallel fingers merged into one MOS per device, and the
-# metal 4 to metal 3 capacitance that Magic counts through each MIM's top plate taken out (M2).
+# metal 4 to metal 3 capacitance that Magic counts through each MIM's top plate taken out (M2); a
+# drain-on-source device's junction counted once (N2); the isolated p-wells' junctions added.
 package require tcltest 2.5
 namespace import ::tcltest::*
 set here [file dirname [file normalize [info script]]]
@@ -75,6 +76,28 @@ test merge-script {as a script: writes the merged file, exit 0; a garbled input 
     set r
 } -result {0 1 1 1 1 0}
 
+test merge-dos {drain on source: the node's 7.25 um2, 52.9 um counted once (not the sum 11.6, nor it over 1.5 or 2), split 2 of 5 strips to the drain; the ordinary device's sums unchanged} -body {
+    set m [moslines [merged dos]]
+    set r {}
+    foreach x $m {
+        lassign $x d g s b model p
+        if {$d eq "vx"} {
+            lappend r [list $d $g $s $b [sizes $p {w 20 l 0.5 nf 4 ad 2.9 as 4.35 pd 21.16 ps 31.74}]]
+        } else {
+            lappend r [list $d $g $s $b [sizes $p {w 10 l 0.5 nf 2 ad 2.175 as 1.45 pd 15.87 ps 10.58}]]
+        }
+    }
+    list [llength $m] {*}$r
+} -result {2 {vx vt vx vx {ok ok ok ok ok ok ok}} {dp vg sp vss {ok ok ok ok ok ok ok}}}
+
+test merge-dos-split {drain on source, one finger: the node split in two halves; nf odd splits evenly, nf even gives the outer strip to the source} -body {
+    list [one_node {{X0 1.45 2.9 5.29 10.58}} 1 t] [one_node {{X0 0.5 3.0 1 6.0} {X1 0.5 0 1 0}} 2 t]
+} -result {{1.45 1.45 5.29 5.29} {1.0 2.0 2.0 4.0}}
+
+test merge-dos-spread {drain on source with the whole-node count on two fingers fails and names the net} -body {
+    list [catch {merged dos_spread} e] [string match "drain on source, vx (fingers X0 ...): the larger junction column (as, 14.5 um2) is non-zero on 2 fingers*" $e]
+} -result {1 1}
+
 # the MIM plate correction on a merged case: {text report removed total}
 proc corrected {name} { mim_correct [merged $name] }
 # a capacitor's value in fF from a netlist's text
@@ -135,5 +158,43 @@ test merge-mim-script {as a script: corrects by default and prints per pair and 
     file delete $c $m
     set r
 } -result {0 1 1 ok 0 1 ok 1 1 1 1 1 0}
+
+# the p-well junctions on the merged dos case (the drain-on-source device's body is vx)
+proc pwcase {name} { set f [open [file join $::cases $name]]; set t [read $f]; close $f; return $t }
+test merge-pwell {one p-well of 100 um2, 40 um: Cpw_vx vx vdd 37.575 fF (kit pw2dn at tt, 1.2 V reverse) before .ends} -body {
+    set t [string map {".subckt t dp" ".subckt t vdd dp"} [merged dos]]
+    lassign [pwell_caps $t [pwcase pwell_ok.txt] pwell_ok.txt] t2 report
+    set lines [split $t2 \n]
+    set i [lsearch -regexp $lines {^Cpw_vx }]
+    list [near_ff [expr {[pw_cap 100 40]*1e15}] 37.57494] [lrange [lindex $lines $i] 0 2] \
+        [near_ff [cap_ff $t2 Cpw_vx] 37.57494] [string match .ends* [lindex $lines [expr {$i+1}]]] \
+        [list [lindex $report 0 0] {*}[lmap x [lrange [lindex $report 0] 1 end] {format %.6g $x}]]
+} -result {ok {Cpw_vx vx vdd} ok 1 {vx 100 40 3.75749e-14}}
+
+test merge-pwell-bad {p-wells: a garbled line, a net that is no body, a body with no p-well, no vdd: each fails} -body {
+    set t [string map {".subckt t dp" ".subckt t vdd dp"} [merged dos]]
+    list [catch {pwell_caps $t [pwcase pwell_garbled.txt] g.txt} e1] [string match "g.txt line 1: not 'net area_um2 perimeter_um': vx 100" $e1] \
+        [catch {pwell_caps $t [pwcase pwell_nonet.txt] n.txt} e2] [string match "n.txt line 2: vq is no nfet's body in the netlist (no such net)" $e2] \
+        [catch {pwell_caps $t "" none} e3] [string match "nfet body vx is off the substrate (vss), an isolated p-well, and has no line in none" $e3] \
+        [catch {pwell_caps [merged dos] [pwcase pwell_ok.txt] ok.txt} e4] [string match "no net vdd *" $e4] \
+        [catch {pwell_caps $t "vx 100 40\nvx 100 40\n" d.txt} e5] [string match "d.txt line 2: vx twice" $e5]
+} -result {1 1 1 1 1 1 1 1 1 1}
+
+test merge-pwell-script {as a script: -pwell adds and prints the p-well capacitors; a missing or garbled p-well file exits 1 and writes nothing} -body {
+    set dir [temporaryDirectory]
+    set in [file join $dir dos_vdd.spice]; set out [file join $dir pw.spice]; set bad [file join $dir pwbad.spice]
+    set f [open $in w]; puts -nonewline $f [string map {".subckt t dp" ".subckt t vdd dp"} [pwcase dos.spice]]; close $f
+    set rc1 [catch {exec [info nameofexecutable] $script -magic -pwell [file join $cases pwell_ok.txt] $in $out} out1]
+    set t [viewFile $out]
+    set rc2 [catch {exec [info nameofexecutable] $script -magic -pwell [file join $cases nosuch.txt] $in $bad} out2]
+    set rc3 [catch {exec [info nameofexecutable] $script -magic -pwell [file join $cases pwell_garbled.txt] $in $bad} out3]
+    set rc4 [catch {exec [info nameofexecutable] $script -magic $in $bad} out4]
+    set r [list $rc1 [regexp -line {^merge: p-well vx +100.000 um2 +40.000 um: Cpw_vx vx vdd 37.575 fF} $out1] \
+        [regexp -line {^merge: drain on source, XM\d+ on vx: .* ad=2.9 as=4.35 pd=21.16 ps=31.74$} $out1] \
+        [near_ff [cap_ff $t Cpw_vx] 37.57494] $rc2 [string match "merge: *nosuch.txt*" $out2] \
+        $rc3 [string match "merge: *line 1: not 'net area_um2*" $out3] $rc4 [string match "merge: nfet body vx *" $out4] [file exists $bad]]
+    file delete $in $out
+    set r
+} -result {0 1 1 ok 1 1 1 1 1 1 0}
 
 cleanupTests

@@ -104,14 +104,14 @@ test model-drive-garbled {a drive file with a column short or a word in it fails
 # ---- rounds on a stand-in for the drive runs ------------------------------------------------------
 # G(a) = g0 + k a (zero at -g0/k), f0 = fr + 0.07 (fd - fr) (the rest's reactance moves a little with
 # the drive frequency), C and the output amplitude linear in a; each tap ends its drive where it
-# started plus a jump of 50, 10 and -2 mV per volt of drive (vb1, vb2, vb3).
+# started plus a jump of 50, 10, -2 and 19 mV per volt of drive (vb1, vb2, vb3, vg).
 proc standin {g0 k fr} {
     proc model::drive_round {name runs} [string map [list G0 $g0 K $k FR $fr] {
         set res {}
         foreach r $runs {
             lassign $r key b v a fd ic
             set fr [expr {FR * (1.0 - 0.04 * $v)}]
-            set e [lmap x $ic j {0.05 0.01 -0.002} {expr {$x + $j * $a}}]
+            set e [lmap x $ic j {0.05 0.01 -0.002 0.019} {expr {$x + $j * $a}}]
             dict set res $key [dict create a $a g [expr {G0 + K * $a}] f0 [expr {$fr + 0.07 * ($fd - $fr)}] \
                 c [expr {3.7e-12 * (1.0 + 0.02 * $a)}] aout [expr {0.94 * $a}] vcm 0.86 r 3.12 l 2.1e-9 taps $e]
             lappend ::calls $key
@@ -120,7 +120,7 @@ proc standin {g0 k fr} {
         return $res
     }]
 }
-set dc {0.27 0.40 0.75}
+set dc {0.27 0.40 0.75 1.225}
 
 test model-solve-converges {every point converges near G's zero and the resonance} -setup {
     rename model::drive_round saved_drive_round
@@ -149,19 +149,19 @@ test model-solve-taps {first drive from the DC levels, the next lower by the las
     set s [model::solve {{0 0.35}} {1.86e9} $dc]
     lassign [lindex $::ics 0] - a1 ic1
     lassign [lindex $::ics 1] - - ic2
-    set want2 [lmap d $dc j {0.05 0.01 -0.002} {expr {$d - $j * $a1}}]
+    set want2 [lmap d $dc j {0.05 0.01 -0.002 0.019} {expr {$d - $j * $a1}}]
     list [expr {$ic1 eq $dc}] {*}[lmap x $ic2 w $want2 {rel $x $w 1e-9}] \
         [expr {[dict get $s p0 tapres] < 0.3 * 0.05 * $a1}] [expr {[dict get $s p0 tapres] > 0}]
 } -cleanup {
     rename model::drive_round {}
     rename saved_drive_round model::drive_round
-} -result {1 ok ok ok 1 1}
+} -result {1 ok ok ok ok 1 1}
 
-test model-drive-noic {a drive without three tap start levels fails before any run} -setup {
+test model-drive-noic {a drive without four start levels (taps and vg) fails before any run} -setup {
     set saved [array get ::env SIGNOFF_DIR]
     set ::env(SIGNOFF_DIR) [makeDirectory noic]
 } -body {
-    list [catch {model::drive_round dx {{p0 0 0.9 0.9 1.8e9 {0.27 0.4}}}} msg] [string match "*three tap start levels*" $msg] \
+    list [catch {model::drive_round dx {{p0 0 0.9 0.9 1.8e9 {0.27 0.4}}}} msg] [string match "*four start levels*" $msg] \
         [glob -nocomplain -directory $::env(SIGNOFF_DIR) *]
 } -cleanup {
     unset ::env(SIGNOFF_DIR)

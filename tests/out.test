@@ -59,6 +59,12 @@ test out-stress {the largest stress of each kind, wherever it sits (last run, or
         [fig $r var_vgx_max_v] [fig $r fol_vds_max_v] [fig $r fol_vgs_max_v] [fig $r fol_vgd_max_v] [fig $r m1_vdb_max_v]
 } -result {1.05 1.55 1.85 1.95 1.5 1.65 1.45 0.95 0.55 2.45}
 
+test out-pair-max {the largest pair over every device but M1's drain to body, wherever it sits} -body {
+    set a [cases::post out.tcl out_ok]
+    set b [cases::post out.tcl out_pairfol]
+    list [fig $a pair_max_v] [fig $b pair_max_v] [fig $b fol_vgd_max_v] [fig $b m1_vdb_max_v]
+} -result {1.95 1.97 1.97 2.45}
+
 test out-stress-low {the smallest of each lowest level, wherever it sits (last run, first run, a middle run; vx negative)} -body {
     set r [cases::post out.tcl out_ok]
     list [fig $r sink_vds_min_v] [fig $r sink_margin_min_v] [fig $r vx_min_v]
@@ -66,9 +72,9 @@ test out-stress-low {the smallest of each lowest level, wherever it sits (last r
 
 test out-stress-low-garbled {a garbled lowest level fails the run and prints no lowest level} -body {
     set r [cases::post out.tcl out_lowgarbled]
-    list [dict get $r rc] [fig $r vx_min_v] [fig $r sink_vds_min_v] \
+    list [dict get $r rc] [fig $r vx_min_v] [fig $r sink_vds_min_v] [fig $r pair_max_v] \
         [string match "*out_lowgarbled/stress.par: line * value of vx_b1_v04 is not a number: '-0.35x'*" [dict get $r err]]
-} -result {1 {} {} 1}
+} -result {1 {} {} {} 1}
 
 test out-stress-low-missing {a missing lowest level fails the run and prints no lowest level} -body {
     set r [cases::post out.tcl out_lowmissing]

@@ -288,6 +288,11 @@ proc cases::make_out {} {
     write_par $here/out_lowgarbled/stress.par [dict replace $st vx_b1_v04 -0.35x]
     write_par $here/out_lowmissing/out.par $out_par
     write_par $here/out_lowmissing/stress.par [dict remove $st sink_margin_b0_v09]
+    # out_pairfol: out_ok's stress.par with the followers' Vgd at 1.97 V in the first run, so the
+    # largest pair is a late key in the first run (out_ok: sw_vgs, an early key, in the last run,
+    # 1.95 V; m1_vdb at 2.45 V is no pair in either); no .dat files
+    write_par $here/out_pairfol/out.par $out_par
+    write_par $here/out_pairfol/stress.par [dict replace $st fol_vgd_b0_v04 1.97]
 }
 
 # stress: two runs b0_vhi, b1_vhi; each quantity's worst in b0_vhi for the first half of the keys and
