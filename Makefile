@@ -6,6 +6,7 @@
 #   make gneg          the core's conductance against drive amplitude, differential and common mode, at tt
 #                      (full sweep; the sign-off's gneg bench runs the 10 mV drives only)
 #   make drain-cap     the tank drain capacitance listed by device at tt (R3)
+#   make varactor-cv   a varactor section's C-V with its body on vx and on vss, tt
 #   make pending       the list of what is not met or not built yet
 #   make layout        the core drawn in Magic (layout/core.tcl): build/layout/wt_core.mag and .gds
 #   make extract       the drawn core extracted (signoff extract), its fingers merged and the metal 4 to
@@ -29,7 +30,7 @@
 #   make vtstep        the vtune step bench (0.1 V through the loop filter's 2 kOhm, frequency to 10 us):
 #                      the slow tail's size and time constant, at tt and ff_cold (both corners at once,
 #                      about 40 minutes; not in CI)
-#   make stress        device stress with vtune at vdd - 0.2 V (a charge pump's reach), both bands, at ff_cold
+#   make stress        device stress with vtune at 1.55 V (its absolute maximum), both bands, at ff_cold
 #                      and ff_hot (both at once, about 1 minute; not in CI): vtune's absolute maximum
 #   make settle        the main bench's drive run on to 6 us (benches/settle.spice) at tt and ss_cold, both at
 #                      once (about 15 minutes): the time after en to come within 1 MHz of the final
@@ -53,7 +54,7 @@ NGSPICE ?= ngspice
 LEAVES := ip/wt_core.spice ip/wt_bias.spice ip/wt_buf.spice ip/wt_ind.spice
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: late test sim signoff noise-match gneg drain-cap pending layout extract tune-magic mim-fit picture vtstep settle crossings stress
+.PHONY: late test sim signoff noise-match gneg drain-cap varactor-cv pending layout extract tune-magic mim-fit picture vtstep settle crossings stress
 
 test:
 	tclsh tests/all.tcl
@@ -122,6 +123,10 @@ gneg: build/gneg/run.sp
 	grep -q '^\.param gfull=1$$' build/gneg/full.sp
 	cd build/gneg && $(NGSPICE) -b full.sp > run.log 2>&1 || { tail -20 run.log; exit 1; }
 	SIGNOFF_DIR=build/gneg tclsh meas/gneg.tcl
+
+varactor-cv: build/varactor_cv/run.sp
+	cd build/varactor_cv && $(NGSPICE) -b run.sp > run.log 2>&1 || { tail -20 run.log; exit 1; }
+	@grep -E '^(varactor_cv: |c[a-z_]+_ff = )' build/varactor_cv/run.log
 
 drain-cap: build/drain_cap/run.sp
 	cd build/drain_cap && $(NGSPICE) -b run.sp > run.log 2>&1 || { tail -20 run.log; exit 1; }
@@ -201,7 +206,7 @@ late: build/merged/wt_core.spice
 	  || { tail -20 build/late/tt.log; exit 1; }
 	@grep -E '^[A-Za-z0-9_]+ = [^ ]+$$' build/late/tt/spec/late/tt/post.log
 
-# device stress with vtune at vdd - 0.2 V (benches/stress.spice), ff_cold and ff_hot at once, each in
+# device stress with vtune at 1.55 V (benches/stress.spice), ff_cold and ff_hot at once, each in
 # build/stress/CORNER/ with its log beside it; fails when either run fails
 STRESS_CORNERS := ff_cold ff_hot
 stress: build/merged/wt_core.spice

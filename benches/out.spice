@@ -13,8 +13,9 @@
 * drain to body (dp to vss, a reverse-biased junction), per run, into stress.par (meas/out.tcl
 * prints the largest). Per run too, for the lowest levels (meas/out.tcl prints the smallest): the
 * buffer sinks' drain-source voltage and its margin over the sink's own saturation voltage (BSIM4
-* vdsat, both sinks, M7), and the lowest level of the six varactor nodes vx (both halves, all three
-* sections: a level below ground forward-biases the varactor's source-drain junction, M4).
+* vdsat, both sinks, M7), and the lowest level of the varactor nodes that carry a junction to the
+* substrate (vx of sections 2 and 3, both halves: a level below ground forward-biases their
+* source-drain junction, M4); section 1 sits in its own p-well on vx and has none.
 .param bsel=0 vt_v=0.9
 .include $ROOT/ip/wing_tune.spice
 .include $ROOT/benches/divider_load.spice
@@ -158,7 +159,7 @@ foreach b 0 1
   let sdn = @m.xdut.xbuf.xmsn.msky130_fd_pr__nfet_01v8[vds]
   let smp = sdp - @m.xdut.xbuf.xmsp.msky130_fd_pr__nfet_01v8[vdsat]
   let smn = sdn - @m.xdut.xbuf.xmsn.msky130_fd_pr__nfet_01v8[vdsat]
-  let vxl = min(min(min(v(xdut.xcore.vxp1), v(xdut.xcore.vxp2)), min(v(xdut.xcore.vxp3), v(xdut.xcore.vxn1))), min(v(xdut.xcore.vxn2), v(xdut.xcore.vxn3)))
+  let vxl = min(min(v(xdut.xcore.vxp2), v(xdut.xcore.vxp3)), min(v(xdut.xcore.vxn2), v(xdut.xcore.vxn3)))
   meas tran y1 min sdp from=40n to=55n
   meas tran y2 min sdn from=40n to=55n
   meas tran y3 min smp from=40n to=55n

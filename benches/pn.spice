@@ -49,7 +49,7 @@ itsn xdut.sn 0 dc 0
 itgt xdut.xbias.gt 0 dc 0
 .ic v(xdut.dp)={vdd-0.1+0.3} v(xdut.dn)={vdd-0.1-0.3}
 .save v(xdut.dp) v(xdut.dn) v(xdut.sp) @m.xdut.xbias.xmtp.msky130_fd_pr__nfet_01v8[id]
-+ v(xdut.vb1) v(xdut.vb2) v(xdut.vb3)
++ v(xdut.vb1) v(xdut.vb2) v(xdut.vb3) v(xdut.vg)
 .control
 set num_threads=1
 set wr_singlescale

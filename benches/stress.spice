@@ -1,13 +1,13 @@
-* stress: device stress with vtune at vdd - 0.2 V (a charge pump at its reach while out of lock)
+* stress: device stress with vtune at 1.55 V, the datasheet's absolute maximum of vtune
 *
 * The out bench's stress print (benches/out.spice, meas/out.tcl's NAME_max_v and NAME_min_v: M1, the
 * band switch, the six varactor sections' gate to vx, the followers, M1's drain to body; the sinks'
 * lowest Vds and margin, vx's lowest level) at one tuning voltage above the tuning range: vtune's
-* source at vdd - 0.2 V through the loop filter's 2 kOhm, band 0 and band 1, each started near steady
+* source at 1.55 V through the loop filter's 2 kOhm, band 0 and band 1, each started near steady
 * state as out is and taken over 40 to 55 ns. Not a row: run by `make stress` at ff_cold and ff_hot
 * (benches/standalone.toml), where the supply and so vtune's reach are highest, for the datasheet's
 * absolute maximum of vtune. Post: meas/stress.tcl (also prints vtune_v, the level at the pin).
-.param bsel=0 vt_v={vdd-0.2}
+.param bsel=0 vt_v=1.55
 .include $ROOT/ip/wing_tune.spice
 .include $ROOT/benches/divider_load.spice
 venx enx 0 {vdd}
@@ -68,7 +68,7 @@ foreach b 0 1
   let sdn = @m.xdut.xbuf.xmsn.msky130_fd_pr__nfet_01v8[vds]
   let smp = sdp - @m.xdut.xbuf.xmsp.msky130_fd_pr__nfet_01v8[vdsat]
   let smn = sdn - @m.xdut.xbuf.xmsn.msky130_fd_pr__nfet_01v8[vdsat]
-  let vxl = min(min(min(v(xdut.xcore.vxp1), v(xdut.xcore.vxp2)), min(v(xdut.xcore.vxp3), v(xdut.xcore.vxn1))), min(v(xdut.xcore.vxn2), v(xdut.xcore.vxn3)))
+  let vxl = min(min(v(xdut.xcore.vxp2), v(xdut.xcore.vxp3)), min(v(xdut.xcore.vxn2), v(xdut.xcore.vxn3)))
   meas tran y1 min sdp from=40n to=55n
   meas tran y2 min sdn from=40n to=55n
   meas tran y3 min smp from=40n to=55n

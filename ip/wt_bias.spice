@@ -186,7 +186,7 @@ xmbf vbuf enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd
 * ---- varactor bias taps: one half leg (12.5 uA) into one res_high_po each, so each tap is set
 * by one resistor: V = 12.5 uA x R (moves +-14% with the res corner, as the plan allows).
 xp1 l1 pgt vdd wt_bias_phalf
-xr1 l1 vss vss sky130_fd_pr__res_high_po w=0.69 l=44.76
+xr1 l1 vss vss sky130_fd_pr__res_high_po w=0.69 l=7.37
 * vb1 0.27 V: 21.6 kOhm. The first section's vx swings about 0.4 V about vb1, rising only about
 * 0.6 of vb1's step; 0.27 V keeps its trough above -0.3 V (the n+ to p-well junction's limit) at
 * ff_cold, the worst corner (out: -0.293 V). Cost: the first section's step moves up, so Kvco near
@@ -195,7 +195,7 @@ xp2 l2 pgt vdd wt_bias_phalf
 xr2 l2 vss vss sky130_fd_pr__res_high_po w=0.69 l=66.73
 * vb2 0.40 V: 32 kOhm
 xp3 l3 pgt vdd wt_bias_phalf
-xr3 l3 vss vss sky130_fd_pr__res_high_po w=0.69 l=126.09
+xr3 l3 vss vss sky130_fd_pr__res_high_po w=0.69 l=113.0
 * vb3 0.75 V: 60 kOhm
 xp9 l9 pgt vdd wt_bias_phalf
 xr9 l9 v015 vss sky130_fd_pr__res_high_po w=0.69 l=126.1
@@ -273,9 +273,9 @@ xmpc pgc fst vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=
 xc1a c1 pgc vdd wt_bias_phalf
 xc1b c1 pgc vdd wt_bias_phalf
 xc1c c1 pgc vdd wt_bias_phalf
-xk1a c1 vss vss sky130_fd_pr__res_high_po w=0.69 l=44.76
-xk1b c1 vss vss sky130_fd_pr__res_high_po w=0.69 l=44.76
-xk1c c1 vss vss sky130_fd_pr__res_high_po w=0.69 l=44.76
+xk1a c1 vss vss sky130_fd_pr__res_high_po w=0.69 l=7.37
+xk1b c1 vss vss sky130_fd_pr__res_high_po w=0.69 l=7.37
+xk1c c1 vss vss sky130_fd_pr__res_high_po w=0.69 l=7.37
 xs1n c1 fst vb1 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xs1p c1 fstb vb1 vb1 sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.32
 xc2a c2 pgc vdd wt_bias_phalf
@@ -293,13 +293,13 @@ xc3d c3 pgc vdd wt_bias_phalf
 xc3e c3 pgc vdd wt_bias_phalf
 xc3f c3 pgc vdd wt_bias_phalf
 xc3g c3 pgc vdd wt_bias_phalf
-xk3a c3 vss vss sky130_fd_pr__res_high_po w=0.69 l=126.09
-xk3b c3 vss vss sky130_fd_pr__res_high_po w=0.69 l=126.09
-xk3c c3 vss vss sky130_fd_pr__res_high_po w=0.69 l=126.09
-xk3d c3 vss vss sky130_fd_pr__res_high_po w=0.69 l=126.09
-xk3e c3 vss vss sky130_fd_pr__res_high_po w=0.69 l=126.09
-xk3f c3 vss vss sky130_fd_pr__res_high_po w=0.69 l=126.09
-xk3g c3 vss vss sky130_fd_pr__res_high_po w=0.69 l=126.09
+xk3a c3 vss vss sky130_fd_pr__res_high_po w=0.69 l=113.0
+xk3b c3 vss vss sky130_fd_pr__res_high_po w=0.69 l=113.0
+xk3c c3 vss vss sky130_fd_pr__res_high_po w=0.69 l=113.0
+xk3d c3 vss vss sky130_fd_pr__res_high_po w=0.69 l=113.0
+xk3e c3 vss vss sky130_fd_pr__res_high_po w=0.69 l=113.0
+xk3f c3 vss vss sky130_fd_pr__res_high_po w=0.69 l=113.0
+xk3g c3 vss vss sky130_fd_pr__res_high_po w=0.69 l=113.0
 xs3n c3 fst vb3 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xs3p c3 fstb vb3 vb3 sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.32
 xc9a c9 pgc vdd wt_bias_phalf

@@ -63,17 +63,16 @@ xcg10 vg vss sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6
 * 0.909), Leeson's term -114.21 dBc/Hz (-114.24 with no C2 at n = 0.30).
 * C1 = 4 units of 15.1 um per half (3.75 of the 15.6 um units' area, 1.86 pF): the units keep the
 * array's pitch and its 15.6 um dummies.
-xc1p1 dp sp sky130_fd_pr__cap_mim_m3_1 w=15.1 l=15.1
-xc1p2 dp sp sky130_fd_pr__cap_mim_m3_1 w=15.1 l=15.1
-xc1p3 dp sp sky130_fd_pr__cap_mim_m3_1 w=15.1 l=15.1
-xc1p4 dp sp sky130_fd_pr__cap_mim_m3_1 w=15.1 l=15.1
-xc1n1 dn sn sky130_fd_pr__cap_mim_m3_1 w=15.1 l=15.1
-xc1n2 dn sn sky130_fd_pr__cap_mim_m3_1 w=15.1 l=15.1
-xc1n3 dn sn sky130_fd_pr__cap_mim_m3_1 w=15.1 l=15.1
-xc1n4 dn sn sky130_fd_pr__cap_mim_m3_1 w=15.1 l=15.1
+xc1p1 dp sp sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6
+xc1p2 dp sp sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6
+xc1p3 dp sp sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6
+xc1p4 dp sp sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6
+xc1n1 dn sn sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6
+xc1n2 dn sn sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6
+xc1n3 dn sn sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6
+xc1n4 dn sn sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6
 * C2: one MIM of 10.27 um between the sources (0.22 pF differential, 0.43 pF per half, in the middle
 * of the C1 array's row C): with M1's Cgs and Csb and the tail's drain, C2' about 5.3 pF per half.
-xc21 sp sn sky130_fd_pr__cap_mim_m3_1 w=10.27 l=10.27
 
 * ---- varactors: 3 sections per half --------------------------------------------------------
 * Section: coupling MIM 2 units (0.99 pF) from the drain to vx; nfet_01v8 W = 100 um, L = 0.5 um,
@@ -93,11 +92,11 @@ xvp1 vxp1 vtune vxp1 vxp1 sky130_fd_pr__nfet_01v8 w=100 l=0.5 nf=10 ad=14.5 as=1
 xrvp1 vb1 vxp1 vss sky130_fd_pr__res_high_po_0p35 l=4.9
 xcvp2a dp vxp2 sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6
 xcvp2b dp vxp2 sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6
-xvp2 vxp2 vtune vxp2 vxp2 sky130_fd_pr__nfet_01v8 w=100 l=0.5 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.48
+xvp2 vxp2 vtune vxp2 vss sky130_fd_pr__nfet_01v8 w=100 l=0.5 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.48
 xrvp2 vb2 vxp2 vss sky130_fd_pr__res_high_po_0p35 l=4.9
 xcvp3a dp vxp3 sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6
 xcvp3b dp vxp3 sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6
-xvp3 vxp3 vtune vxp3 vxp3 sky130_fd_pr__nfet_01v8 w=100 l=0.5 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.48
+xvp3 vxp3 vtune vxp3 vss sky130_fd_pr__nfet_01v8 w=100 l=0.5 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.48
 xrvp3 vb3 vxp3 vss sky130_fd_pr__res_high_po_0p35 l=4.9
 xcvn1a dn vxn1 sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6
 xcvn1b dn vxn1 sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6
@@ -105,11 +104,11 @@ xvn1 vxn1 vtune vxn1 vxn1 sky130_fd_pr__nfet_01v8 w=100 l=0.5 nf=10 ad=14.5 as=1
 xrvn1 vb1 vxn1 vss sky130_fd_pr__res_high_po_0p35 l=4.9
 xcvn2a dn vxn2 sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6
 xcvn2b dn vxn2 sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6
-xvn2 vxn2 vtune vxn2 vxn2 sky130_fd_pr__nfet_01v8 w=100 l=0.5 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.48
+xvn2 vxn2 vtune vxn2 vss sky130_fd_pr__nfet_01v8 w=100 l=0.5 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.48
 xrvn2 vb2 vxn2 vss sky130_fd_pr__res_high_po_0p35 l=4.9
 xcvn3a dn vxn3 sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6
 xcvn3b dn vxn3 sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6
-xvn3 vxn3 vtune vxn3 vxn3 sky130_fd_pr__nfet_01v8 w=100 l=0.5 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.48
+xvn3 vxn3 vtune vxn3 vss sky130_fd_pr__nfet_01v8 w=100 l=0.5 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.48
 xrvn3 vb3 vxn3 vss sky130_fd_pr__res_high_po_0p35 l=4.9
 * vtune: 2 units (0.99 pF) to vss inside the core; the varactor gates' differential currents
 * cancel on vtune, this takes their common-mode (2 f0) part.

@@ -15,8 +15,8 @@ set NF_M  200    ;# xm1, xm2: nf=200
 set NF_G  20     ;# fingers per group (layout: 10 groups a device, 4 rows)
 set U     15.6   ;# MIM unit w = l: xc1p*, xc1n*, xcv*, xcg*, xct*
 set N_C1  4      ;# xc1p1..xc1p4 (and xc1n1..xc1n4): C1 units per half
-set U_C1  15.1   ;# xc1p1..4, xc1n1..4: w=l=15.1, a C1 unit (placed at the array's pitch like the U units)
-set W_C2  10.27  ;# xc21: w=l=10.27, between sp and sn in the middle of row C (dummies beside it)
+set U_C1  15.6   ;# xc1p1..4, xc1n1..4: w=l=15.6
+set W_C2  0      ;# no C2 MIM (xc21 absent): row C holds dummies
 set N_CG  10     ;# xcg1..xcg10: vg decoupling units
 set N_CT  2      ;# xct1, xct2: vtune units
 set N_CV  2      ;# xcvp1a, xcvp1b: coupling units per varactor section
@@ -141,6 +141,7 @@ set XS0  [expr {$XA + 1.8}]                   ;# sp/sn trunk (metal 4), inner ed
 set XS1  [expr {$XS0 + 3.0}]
 set XT0  [expr {$XS1 + 2.0}]                  ;# dp/dn trunk (metal 5), inner edge
 set NSEC 3                                    ;# varactor sections per half (xvp1..3)
+set NISO 1                                    ;# of them in an isolated p-well, body on vx (xvp1, xvn1)
 set XV1  [expr {$XT0 + 0.8 + $U/2 + 0.93}]    ;# varactor coupling units: inner column
 set XV2  [expr {$XV1 + $UPX}]
 set PF   [expr {$L_M + 0.29}]                 ;# finger pitch of the gain devices (contact limited)
@@ -253,8 +254,14 @@ foreach s {-1 1} h {p n} {
         rect m4 [expr {$s*($XV1 + $U/2 - 0.5)}] [expr {$yv-0.8}] [expr {$xo + $s*3.8}] [expr {$yv+0.8}]
         stack $xo [expr {$yv-0.8}] 2 4 $s
         set cxv [expr {$s*($XT1 + 11.0)}]
-        # guard ring with metal 1 on its sides (viagl, viagr): the p-tap of the section's own p-well
-        gen xv$h$j sky130_fd_pr__nfet_01v8 $cxv $yv w $W_V l $L_V nf $NF_V topc 1 botc 0 guard 1 viagl 100 viagr 100
+        set iso [expr {$j <= $NISO}]
+        if {$iso} {
+            # guard ring with metal 1 on its sides (viagl, viagr): the p-tap of the section's own p-well
+            gen xv$h$j sky130_fd_pr__nfet_01v8 $cxv $yv w $W_V l $L_V nf $NF_V topc 1 botc 0 guard 1 viagl 100 viagr 100
+        } else {
+            # body on the substrate (vss) through its guard ring
+            gen xv$h$j sky130_fd_pr__nfet_01v8 $cxv $yv w $W_V l $L_V nf $NF_V topc 1 botc 0 guard 1
+        }
         select cell xv$h$j; lassign [select bbox] bx1 by1 bx2 by2; select clear
         set hole($h$j) [list [expr {$bx1-$PWG}] [expr {$by1-$PWG}] [expr {$bx2+$PWG}] [expr {$by2+$PWG}]]
         set p [expr {$L_V + 0.29}]
@@ -283,8 +290,10 @@ foreach s {-1 1} h {p n} {
         via 1 [expr {$cxr-0.15}] [expr {$yt-0.6}] [expr {$cxr+0.15}] [expr {$yt+0.6}]
         rect m2 [expr {$cxr+$s*0.3}] [expr {$yv-0.8}] [expr {$s < 0 ? $xL : $xR}] [expr {$yv+0.8}]
         # the p-tap ring (the body) to vx: via 1 where the two m2 bars cross its sides
-        foreach xt [list [expr {$bx1+0.265}] [expr {$bx2-0.265}]] {
-            via 1 [expr {$xt-0.13}] [expr {$yv-0.5}] [expr {$xt+0.13}] [expr {$yv+0.5}]
+        if {$iso} {
+            foreach xt [list [expr {$bx1+0.265}] [expr {$bx2-0.265}]] {
+                via 1 [expr {$xt-0.13}] [expr {$yv-0.5}] [expr {$xt+0.13}] [expr {$yv+0.5}]
+            }
         }
         set ybt [expr {$cyr - $L_RV/2.0 - 1.0}]
         via 1 [expr {$cxr-0.15}] [expr {$ybt-0.6}] [expr {$cxr+0.15}] [expr {$ybt+0.6}]
@@ -293,25 +302,25 @@ foreach s {-1 1} h {p n} {
         via 2 [expr {$xl-0.5}] [expr {$ybt-0.3}] [expr {$xl+0.5}] [expr {$ybt+0.3}]
     }
 }
-# isolated p-wells: each half's three sections over one deep n-well on vdd; an n-well frame on its
-# edge and a strip between sections (n-tap and metal 1 along each) leave each section's nfet and
-# p-tap ring alone in a hole of the n-well, its own p-well, whose area and perimeter go to pwell.txt
-# (layout/merge.tcl adds the p-well to deep n-well junction from them: Magic extracts none)
+# isolated p-wells: each half's first NISO sections over one deep n-well on vdd; an n-well frame on
+# its edge and a strip between sections (n-tap and metal 1 along each) leave each such section's
+# nfet and p-tap ring alone in a hole of the n-well, its own p-well, whose area and perimeter go to
+# pwell.txt (layout/merge.tcl adds the p-well to deep n-well junction from them: Magic extracts none)
 set pwf [open pwell.txt w]
 foreach s {-1 1} h {p n} {
     lassign $hole(${h}1) x1 - x2 yt
-    set yb [lindex $hole(${h}$NSEC) 1]
+    set yb [lindex $hole(${h}$NISO) 1]
     set d [list [expr {$x1-$DNW_IN}] [expr {$yb-$DNW_IN}] [expr {$x2+$DNW_IN}] [expr {$yt+$DNW_IN}]]
     rect dnwell {*}$d
     lassign $d dx1 dy1 dx2 dy2
     rect nwell [expr {$dx1-$DNW_OUT}] [expr {$dy1-$DNW_OUT}] [expr {$dx2+$DNW_OUT}] [expr {$dy2+$DNW_OUT}]
-    for {set j 1} {$j <= $NSEC} {incr j} {
+    for {set j 1} {$j <= $NISO} {incr j} {
         lassign $hole($h$j) a b c e
         box values $a $b $c $e
         erase nwell
         puts $pwf [format "vx%s%d %.4f %.4f" $h $j [expr {($c-$a)*($e-$b)}] [expr {2*($c-$a+$e-$b)}]]
         # n-tap along the strip below this section (the frame's bottom side after the last)
-        set yn [expr {$j < $NSEC ? ($b + [lindex $hole($h[expr {$j+1}]) 3])/2.0 : $dy1+0.4}]
+        set yn [expr {$j < $NISO ? ($b + [lindex $hole($h[expr {$j+1}]) 3])/2.0 : $dy1+0.4}]
         ntapbar [expr {$dx1+0.1}] [expr {$yn-0.3}] [expr {$dx2-0.1}] [expr {$yn+0.3}]
     }
     ntapbar [expr {$dx1+0.1}] [expr {$dy2-0.7}] [expr {$dx2-0.1}] [expr {$dy2-0.1}]

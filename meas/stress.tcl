@@ -1,5 +1,5 @@
 # stress.tcl -- post script of the stress bench (benches/stress.spice): the out bench's stress print
-# with vtune at vdd - 0.2 V, a charge pump's reach, both bands.
+# with vtune at 1.55 V, the datasheet's absolute maximum of vtune, both bands.
 #
 # Reads $SIGNOFF_DIR/stress.par (per run b0_vhi, b1_vhi: the keys of meas/out.tcl's stress print, and
 # vtune_vhi, the level vtune reached at the pin) and prints, as meas/out.tcl does, each NAME_max_v
