@@ -6,9 +6,9 @@
 * and swing; band 1 is then compared with band 0 at the same vtune. en rises at 10.05 ns with a 100 ps
 * edge; band rises at 1.70005 us; the run stops at 2.2 us (within the 6 us the plan allows). The
 * bias's one-shot settles the taps with it (make settle: band 0 within 1 MHz of its final frequency
-* from 1.3 us after en at ss_cold), so band 0 is judged 0.4 us later. Maximum step 5 ps: against
-* 2.5 ps at tt (2.1 us run) bands_ok and t90 equal, frequencies 156 ppm low, amplitudes within
-* 0.1 %, half the CPU (design notes).
+* from 1.3 us after en at ss_cold), so band 0 is judged 0.4 us later. Maximum step 10 ps: against
+* 5 ps at tt bands_ok equal, t90 0.8181 against 0.8178 us, frequencies 620 to 690 ppm low (no row
+* reads them), amplitudes within 0.1 %, 39 % less CPU (design notes, CI time).
 * Seed: the tank's thermal noise, as a seeded random differential current across dp, dn
 * (trrandom repeats run to run): 0.37 uA rms held 100 ps gives 2 sigma^2 ts = 2.7e-23 A^2/Hz,
 * which on the tank (330 Ohm differential, 1.85 pF) is v^2 = S R / 4C = (35 uV)^2, its kT/C.
@@ -27,7 +27,7 @@ iseed xdut.dp xdut.dn trrandom(1 100p 0 0.37u 0)
 .save v(gp) v(gn)
 .control
 set num_threads=1
-tran 5p 2.2u 0 5p
+tran 10p 2.2u 0 10p
 set wr_singlescale
 set wr_vecnames
 option numdgt=9

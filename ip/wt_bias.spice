@@ -21,7 +21,7 @@
 * MOS capacitors (filters only, no signal): nfet or pfet W=40 L=10 nf=4 (400 um2), gate on the
 * node. nfet in inversion to vss where the node sits at 0.8 V or more (gt, vg: about 2.9 pF each,
 * 7 fF/um2, 3.5 times the MIM's density); pfet in accumulation, gate on the tap and source, drain
-* and n-well on vss, for the varactor taps at 0.05 to 0.75 V (1.5 pF each at 0.05 V, 2.9 at
+* and n-well on vss, for the varactor taps at 0.05 to 0.65 V (1.5 pF each at 0.05 V, 2.9 at
 * 0.4 V, 3.1 at 0.75 V, .op cgg at tt); 4 pfet capacitors on pgt
 * slowed the mirror's start at ss_cold and were taken out.
 *
@@ -187,16 +187,13 @@ xmbf vbuf enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd
 * by one resistor: V = 12.5 uA x R (moves +-14% with the res corner, as the plan allows).
 xp1 l1 pgt vdd wt_bias_phalf
 xr1 l1 vss vss sky130_fd_pr__res_high_po w=0.69 l=7.37
-* vb1 0.27 V: 21.6 kOhm. The first section's vx swings about 0.4 V about vb1, rising only about
-* 0.6 of vb1's step; 0.27 V keeps its trough above -0.3 V (the n+ to p-well junction's limit) at
-* ff_cold, the worst corner (out: -0.293 V). Cost: the first section's step moves up, so Kvco near
-* vtune 0.4 V falls (Kvco ratio 3.52 at ss_cold against the limit 4; history in the design notes)
+* vb1 0.05 V: 4 kOhm; section 1 sits in its own p-well on vx, so its trough has no junction to hold
 xp2 l2 pgt vdd wt_bias_phalf
 xr2 l2 vss vss sky130_fd_pr__res_high_po w=0.69 l=66.73
 * vb2 0.40 V: 32 kOhm
 xp3 l3 pgt vdd wt_bias_phalf
 xr3 l3 vss vss sky130_fd_pr__res_high_po w=0.69 l=113.0
-* vb3 0.75 V: 60 kOhm
+* vb3 0.65 V: 54 kOhm; vb1..vb3 set Kvco's flatness (tune: ratio 2.31 at most, every corner)
 xp9 l9 pgt vdd wt_bias_phalf
 xr9 l9 v015 vss sky130_fd_pr__res_high_po w=0.69 l=126.1
 xr9b v015 vss vss sky130_fd_pr__res_high_po w=0.69 l=24.2
@@ -268,7 +265,7 @@ xpcb pgc pgc vdd wt_bias_pleg
 * pulls pgc to vdd when fst falls (copies off): W=2, as pg's off switch
 xmpc pgc fst vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * copies: a tap's half leg and resistor each, n copies charging its filter about n+1 times faster
-* (vb1, vb2, v09: 3; vb3: 7, its 22 pF and 0.75 V the slowest); joined by transmission gates,
+* (vb1, vb2, v09: 3; vb3: 7, its 22 pF and 0.65 V the slowest); joined by transmission gates,
 * nfet 4 / pfet 8 um (the pfet for vb3 and v09, above what the nfet passes), n-well on the tap
 xc1a c1 pgc vdd wt_bias_phalf
 xc1b c1 pgc vdd wt_bias_phalf

@@ -2,11 +2,12 @@
 *
 * Per half: M1 (M2) common gate, gate on vg (MIM-decoupled here), source on sp (sn) fed by the
 * tail in wt_bias, drain on the tank (dp, dn) through the off-core inductors wt_ind from vt.
-* Feedback divider: C1 drain to source in each half; C2 a MIM between the sources, C2' = 2 C2 + Cgs +
-* Csb of M1 + the tail's drain at each source; n = C1 / (C1 + C2') chosen by the constant-frequency
-* noise-match sweep on the extracted core (make noise-match, table in the design notes).
+* Feedback divider: C1 drain to source in each half; C2' = Cgs + Csb of M1 + the tail's drain at
+* each source (no C2 MIM); n = C1 / (C1 + C2') = 0.30 (make noise-match, table in the design notes).
 * Tuning: k = 3 MOS varactor sections per half, gate on vtune, source and drain tied and coupled
-* to the drain by a MIM, biased from vb1..vb3 through res_high_po (R2, R5). Kvco is negative.
+* to the drain by a MIM, biased from vb1..vb3 through res_high_po (R2, R5). Section 1 sits in its
+* own p-well (deep n-well on vdd), body on vx; sections 2 and 3 have their body on the substrate.
+* Kvco is negative.
 * Band bank: dp - MIM - nfet switch - MIM - dn; switch gate on bandb (band = 1: bandb = 0, bank
 * out, upper band); switch terminals biased from vbank (0.15 V on, about 0.9 V off, R6, L4).
 * Rcm from vdd to vt, the inductors' joined supply end, with no decoupling on vt: it damps the
@@ -53,16 +54,10 @@ xcg9 vg vss sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6
 xcg10 vg vss sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6
 
 * ---- feedback divider --------------------------------------------------------------------
-* Chosen by the constant-frequency noise-match sweep on the extracted core (make noise-match, tt,
-* band 0, vtune 0.9 V; table in the design notes): C1 and C2' traded with the resonance held; F,
-* swing, flicker corner and start-up margin printed per point. F falls as n rises (11.0 at n = 0.30,
-* 6.3 at 0.46), but at a fixed tail current the swing falls as (1 - n) and Leeson's term with it:
-* flat within 0.3 dB from n = 0.25 to 0.30, 1 to 6 dB worse above 0.34; the start-up margin falls
-* below n = 0.30 (1.70 at 0.30, 1.62 at 0.28, 1.52 at 0.25). Taken: n = 0.28 with a C2 MIM, the
-* least C1 whose margin holds core_start at ss_hot (1.095 mS, gneg, against 1.0; n = 0.26 gave
-* 0.909), Leeson's term -114.21 dBc/Hz (-114.24 with no C2 at n = 0.30).
-* C1 = 4 units of 15.1 um per half (3.75 of the 15.6 um units' area, 1.86 pF): the units keep the
-* array's pitch and its 15.6 um dummies.
+* n = 0.30 from the constant-frequency noise-match sweep (make noise-match, tt, band 0, vtune 0.9 V):
+* Leeson's term flat within 0.3 dB from n = 0.25 to 0.30, worse above 0.34; the start-up margin
+* falls below 0.30, and the weak end of vtune (1.4 V, ss_hot) needs it (gneg14 1.13 mS, limit 1.0).
+* C1 = 4 units of 15.6 um per half (1.99 pF); C2' is M1's and the tail's own capacitance.
 xc1p1 dp sp sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6
 xc1p2 dp sp sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6
 xc1p3 dp sp sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6
@@ -71,21 +66,17 @@ xc1n1 dn sn sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6
 xc1n2 dn sn sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6
 xc1n3 dn sn sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6
 xc1n4 dn sn sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6
-* C2: one MIM of 10.27 um between the sources (0.22 pF differential, 0.43 pF per half, in the middle
-* of the C1 array's row C): with M1's Cgs and Csb and the tail's drain, C2' about 5.3 pF per half.
 
 * ---- varactors: 3 sections per half --------------------------------------------------------
 * Section: coupling MIM 2 units (0.99 pF) from the drain to vx; nfet_01v8 W = 100 um, L = 0.5 um,
-* 10 fingers (Cox W L = 0.42 pF in inversion, about 0.1 pF of overlap in depletion): the series C
-* swings 0.10 to 0.37 pF small-signal (.ac, build/core/cv.sp, tt). Step centre at
-* vtune = vb_i + Vth(vb_i): about 0.7, 1.0, 1.4 V for vb_i = 0.2, 0.4, 0.75 V (vb1 was 0.05 V,
-* centre 0.55 V, until its vx trough passed -0.3 V: wt_bias). Bias resistor
-* res_high_po 0.35 um x 4.9 um = 4.9 kOhm (5 to 20 kOhm planned, R5): its own thermal noise on vx
-* (1.4 pF there, so it passes whole at 1 MHz) is most of the vb FM term: 9.6 kOhm gave 10.7 to
-* 11.7 nV/rtHz on vx at ff_cold, 4.9 kOhm 8.7 to 9.7 (pn, ff_cold), for 0.25 dB of Leeson term
-* (a section's Q about 7 in depletion, half the 9.6 kOhm figure); 2.5 kOhm would cost more Q than
-* it saves. Its RC corner is about 25 MHz, far above the loop; the varactor's channel charge
-* comes back through it in about 7 ns.
+* 10 fingers (Cox W L = 0.42 pF in inversion). Section 1, vb1 = 0.05 V: in an isolated p-well with
+* its body on vx, so no junction on vx forward-biases however low its trough (-0.48 V, ff_cold,
+* iref 110 uA); its C-V is the tied-body one, 0.15 pF at its least and rising again in
+* accumulation (make varactor-cv). Sections 2 and 3 stay on the substrate, where the depletion
+* charge returns to ground, to keep the tuning range (design notes). vb2 = 0.39 V, vb3 = 0.65 V: centres
+* near vb_i + Vth(vb_i), their troughs above -0.21 V (out110, ff_cold). Bias resistor
+* res_high_po 0.35 um x 4.9 um = 4.9 kOhm (5 to 20 kOhm planned, R5): its thermal noise on vx is
+* most of the vb FM term; its RC corner is about 25 MHz, far above the loop.
 xcvp1a dp vxp1 sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6
 xcvp1b dp vxp1 sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6
 xvp1 vxp1 vtune vxp1 vxp1 sky130_fd_pr__nfet_01v8 w=100 l=0.5 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.48

@@ -255,11 +255,11 @@ proc mim_correct {text} {
     list [join $lines \n] $report $removed $total
 }
 
-# The isolated p-wells' junctions. Each varactor section sits in its own p-well (body on its vx)
+# The isolated p-wells' junctions. A varactor section in an isolated p-well (body on its vx) sits
 # over a deep n-well on vdd. Magic's sky130A tech extracts no p-well to deep n-well diode, and
 # the sign-off's LVS refuses a device that the schematic lacks, so the junction stands in as one
-# plain capacitor per p-well net, Cpw_<net> <net> vdd, at the kit's pw2dn junction biased 1.2 V in
-# reverse (vx near 0.6 V, vdd 1.8 V), from the area and perimeter that layout/core.tcl drew
+# plain capacitor per p-well net, Cpw_<net> <net> vdd, at the kit's pw2dn junction biased 1.75 V in
+# reverse (vx at 0.05 V, vdd 1.8 V), from the area and perimeter that layout/core.tcl drew
 # (build/layout/pwell.txt: net, area um2, perimeter um, a line each). The kit's pw2dn, as the
 # sign-off loads it (libs.tech/combined/continuous/models_diodes.spice, subckt
 # sky130_fd_pr__model__parasitic__diode_pw2dn; cj = sw_pw_dnw_cj, 3.824e-4 F/m2 at tt in
@@ -270,7 +270,7 @@ set PW_PB 0.58758      ;# V
 set PW_CJSW 3.743e-10  ;# F/m, side (p-well against the n-well frame)
 set PW_MJSW 0.23357
 set PW_PHP 0.5348      ;# V
-set PW_VR 1.2          ;# V reverse: vdd 1.8 V less vx's 0.6 V
+set PW_VR 1.75         ;# V reverse: vdd 1.8 V less vb1's 0.05 V (section 1's vx)
 set PW_NWELL vdd       ;# the deep n-well's net
 set SUBSTRATE vss      ;# the substrate's net: an nfet body elsewhere is an isolated p-well
 # The junction capacitance (F) of a p-well of area a (um2) and perimeter p (um), at PW_VR.
@@ -325,7 +325,7 @@ proc pwell_caps {text pwtext src} {
     set e [lsearch -regexp $lines {^\.(ends|ENDS)}]
     if {$e < 0} { error "no .ends in the netlist" }
     set lines [linsert $lines $e {*}$add]
-    set note [format "* p-well to deep n-well junctions (Magic extracts none): %d capacitors Cpw_<net> <net> %s, the kit's pw2dn at tt, %.1f V reverse, at the drawn area and perimeter (%s)" \
+    set note [format "* p-well to deep n-well junctions (Magic extracts none): %d capacitors Cpw_<net> <net> %s, the kit's pw2dn at tt, %.2f V reverse, at the drawn area and perimeter (%s)" \
         [llength $add] $::PW_NWELL $::PW_VR $src]
     set lines [linsert $lines 2 $note]
     list [join $lines \n] $report
@@ -368,7 +368,7 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
     }
     foreach r $pwreport {
         lassign $r net a p c
-        puts [format "merge: p-well %-6s %9.3f um2 %8.3f um: Cpw_%s %s %s %.3f fF (pw2dn at tt, %.1f V reverse)" \
+        puts [format "merge: p-well %-6s %9.3f um2 %8.3f um: Cpw_%s %s %s %.3f fF (pw2dn at tt, %.2f V reverse)" \
             $net $a $p $net $net $::PW_NWELL [expr {$c*1e15}] $::PW_VR]
     }
     if {$magic} {

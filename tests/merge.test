@@ -161,15 +161,15 @@ test merge-mim-script {as a script: corrects by default and prints per pair and 
 
 # the p-well junctions on the merged dos case (the drain-on-source device's body is vx)
 proc pwcase {name} { set f [open [file join $::cases $name]]; set t [read $f]; close $f; return $t }
-test merge-pwell {one p-well of 100 um2, 40 um: Cpw_vx vx vdd 37.575 fF (kit pw2dn at tt, 1.2 V reverse) before .ends} -body {
+test merge-pwell {one p-well of 100 um2, 40 um: Cpw_vx vx vdd 34.584 fF (kit pw2dn at tt, 1.75 V reverse) before .ends} -body {
     set t [string map {".subckt t dp" ".subckt t vdd dp"} [merged dos]]
     lassign [pwell_caps $t [pwcase pwell_ok.txt] pwell_ok.txt] t2 report
     set lines [split $t2 \n]
     set i [lsearch -regexp $lines {^Cpw_vx }]
-    list [near_ff [expr {[pw_cap 100 40]*1e15}] 37.57494] [lrange [lindex $lines $i] 0 2] \
-        [near_ff [cap_ff $t2 Cpw_vx] 37.57494] [string match .ends* [lindex $lines [expr {$i+1}]]] \
+    list [near_ff [expr {[pw_cap 100 40]*1e15}] 34.58358] [lrange [lindex $lines $i] 0 2] \
+        [near_ff [cap_ff $t2 Cpw_vx] 34.58358] [string match .ends* [lindex $lines [expr {$i+1}]]] \
         [list [lindex $report 0 0] {*}[lmap x [lrange [lindex $report 0] 1 end] {format %.6g $x}]]
-} -result {ok {Cpw_vx vx vdd} ok 1 {vx 100 40 3.75749e-14}}
+} -result {ok {Cpw_vx vx vdd} ok 1 {vx 100 40 3.45836e-14}}
 
 test merge-pwell-bad {p-wells: a garbled line, a net that is no body, a body with no p-well, no vdd: each fails} -body {
     set t [string map {".subckt t dp" ".subckt t vdd dp"} [merged dos]]
@@ -189,9 +189,9 @@ test merge-pwell-script {as a script: -pwell adds and prints the p-well capacito
     set rc2 [catch {exec [info nameofexecutable] $script -magic -pwell [file join $cases nosuch.txt] $in $bad} out2]
     set rc3 [catch {exec [info nameofexecutable] $script -magic -pwell [file join $cases pwell_garbled.txt] $in $bad} out3]
     set rc4 [catch {exec [info nameofexecutable] $script -magic $in $bad} out4]
-    set r [list $rc1 [regexp -line {^merge: p-well vx +100.000 um2 +40.000 um: Cpw_vx vx vdd 37.575 fF} $out1] \
+    set r [list $rc1 [regexp -line {^merge: p-well vx +100.000 um2 +40.000 um: Cpw_vx vx vdd 34.584 fF} $out1] \
         [regexp -line {^merge: drain on source, XM\d+ on vx: .* ad=2.9 as=4.35 pd=21.16 ps=31.74$} $out1] \
-        [near_ff [cap_ff $t Cpw_vx] 37.57494] $rc2 [string match "merge: *nosuch.txt*" $out2] \
+        [near_ff [cap_ff $t Cpw_vx] 34.58358] $rc2 [string match "merge: *nosuch.txt*" $out2] \
         $rc3 [string match "merge: *line 1: not 'net area_um2*" $out3] $rc4 [string match "merge: nfet body vx *" $out4] [file exists $bad]]
     file delete $in $out
     set r

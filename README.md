@@ -18,9 +18,10 @@ block runs of the transistors and judged against them; doc/datasheet.md is the d
  vdd ── Rcm 20 Ohm (wt_core) ── vt ──┬── wt_ind 2.1 nH ── dp ──┐
                                      └── wt_ind 2.1 nH ── dn ──┤
    ┌───────────────────────────────────────────────────────────┴──────────┐
-   │ wt_core: M1, M2 common gate (vg), C1 drain-source MIM, C2 MIM source  │
-   │ to source (C2' = 2 C2 + Cgs + Csb + tail drain; n 0.28 by .noise),    │── dp, dn ──> wt_buf ──> outp, outn ──> divider
-   │ 3 varactor sections per half (gate on vtune, vb1..vb3 bias),          │<── vtune (0.4 to 1.4 V)
+   │ wt_core: M1, M2 common gate (vg), C1 drain-source MIM (C2' = Cgs +    │
+   │ Csb + tail drain, no C2 MIM; n 0.30 by .noise),                       │── dp, dn ──> wt_buf ──> outp, outn ──> divider
+   │ 3 varactor sections per half (gate on vtune, vb1..vb3 bias; section 1 │<── vtune (0.4 to 1.4 V)
+   │ in its own p-well),                                                   │
    │ band bank dp-MIM-switch-MIM-dn (gate bandb, terminals from vbank)     │<── bandb, vbank, vb1..vb3
    └───────────┬──────────────────────────────────────────────┬──────────┘
                sp                                             sn
@@ -50,7 +51,7 @@ generators of the datasheet's plots and table; plots/, the plots they made).
 | iref | 100 uA into the pin; the table is run at 100 uA, the swing row is held at 90 uA too (row swing_iref90, out90 bench) and the power row at 110 uA (row power_iref110, out110 bench) |
 | en | 1 runs the VCO; 0 leaves leakage only |
 | band | 1 upper band (bank out), 0 lower band (bank in) |
-| vtune | 0.4 to 1.4 V; Kvco is negative (frequency falls as vtune rises); absolute maximum vdd - 0.2 V (datasheet) |
+| vtune | 0.4 to 1.4 V; Kvco is negative (frequency falls as vtune rises); absolute maximum 1.55 V (datasheet) |
 | outp, outn | source-follower outputs, common mode vdd - 0.1 V - Vgs (0.69 to 1.14 V over the corners while oscillating: the model bench's drives, run 2eb9ea8, extracted core; datasheet); the divider AC-couples them |
 
 ## Results
@@ -68,52 +69,57 @@ ff_hot 1.98 V 105 C) unless the row is at tt only; mismatch rows are 30 fixed-se
 | row | bench | limit | result | at | state |
 |---|---|---|---|---|---|
 | main_typical, main_corners: bands that settle (at least 400 mV at the divider, 1.6 to 2.0 GHz, band 1 at least 40 MHz above band 0; steady over the last 200 ns) | main | at least 2 | 2 | every corner | met |
-| startup (enable to 90 % amplitude) | main | at most 4 us | 1.04 us | ss_cold | met |
-| cm_stable (common-mode kick, fall in 20 ns) | cm | at least 20 dB | 37.5 dB | ff_cold | met |
-| cover_low | tune | at most 1.72 GHz | 1.7125 GHz (1.6969 on Magic's count, make tune-magic) | tt | met (7.5 MHz) |
-| cover_high | tune | at least 1.88 GHz | 1.9147 GHz (1.9007 on Magic's count) | tt | met (20.7 MHz on Magic's count) |
-| range_band0 / range_band1 | tune | at least 80 MHz | 98.3 / 113.6 MHz | ss_hot | met |
-| overlap | tune | at least 15 MHz | 28.7 MHz | ss_hot | met |
-| kvco_flat_band0 / band1 (max abs K over min abs K) | tune | at most 4 (stretch 2.5) | 3.52 / 2.93 | ss_cold | met; stretch missed in both bands at ss_cold (met at the other corners, 2.33 at most) |
-| phase_noise at 1 MHz (estimate from .noise and Leeson's model, with the FM of vtune, of the vb taps and of the tails' current) | pn | at most -108 dBc/Hz | -112.77 dBc/Hz | ss_hot | met |
-| phase_noise_stretch | pn | at most -115 dBc/Hz | -113.22 dBc/Hz | tt | stretch missed (three attempts in the design notes) |
-| swing (peak differential at the divider's gates) | out | at least 400 mV | 691 mV | ss_hot | met |
-| swing_iref90 (the project's row: swing with iref at 90 uA) | out90 | at least 400 mV | 547 mV | ss_hot | met |
-| antiphase | out | at most 5 deg | 0.23 deg | ff_cold | met |
+| startup (enable to 90 % amplitude) | main | at most 4 us | 1.02 us | ss_cold | met |
+| cm_stable (common-mode kick, fall in 20 ns) | cm | at least 20 dB | 40.2 dB | ss_cold | met |
+| cover_low | tune | at most 1.72 GHz | 1.7139 GHz (1.6987 on Magic's count, make tune-magic) | tt | met (6.1 MHz) |
+| cover_high | tune | at least 1.88 GHz | 1.9104 GHz (1.8966 on Magic's count) | tt | met (16.6 MHz on Magic's count) |
+| range_band0 / range_band1 | tune | at least 80 MHz | 89.5 / 104.7 MHz | ss_hot | met |
+| overlap | tune | at least 15 MHz | 17.2 MHz | ss_hot | met |
+| kvco_flat_band0 / band1 (max abs K over min abs K) | tune | at most 4 (stretch 2.5) | 2.30 / 2.15 | ss_cold | met; stretch met at every corner |
+| phase_noise at 1 MHz (estimate from .noise and Leeson's model, with the FM of vtune, of the vb taps and of the tails' current) | pn | at most -108 dBc/Hz | -112.84 dBc/Hz | ff_cold | met |
+| phase_noise_stretch | pn | at most -115 dBc/Hz | -113.43 dBc/Hz | tt | stretch missed (three attempts in the design notes) |
+| swing (peak differential at the divider's gates) | out | at least 400 mV | 711 mV | ss_hot | met |
+| swing_iref90 (the project's row: swing with iref at 90 uA) | out90 | at least 400 mV | 589 mV | ss_hot | met |
+| antiphase | out | at most 5 deg | 0.22 deg | ff_cold | met |
 | power | out | at most 14 mW | 12.43 mW | tt | met |
-| power_iref110 (the project's row: power with iref at 110 uA) | out110 | at most 14 mW | 13.75 mW | tt | met |
-| swing / antiphase / power under mismatch | out | as above | 859 mV / 0.41 deg / 12.85 mW | tt samples | met |
-| model_agreement (the real-number model's frequency against the transistors', 22 points: both bands, vtune 0.4 to 1.4 V by 0.1 V) | model | at most 1 % | 0.155 % (0.118 to 0.155 over the corners) | ff_cold | met |
+| power_iref110 (the project's row: power with iref at 110 uA) | out110 | at most 14 mW | 13.74 mW | tt | met |
+| stress_iref110 (the project's row: the largest device pair voltage with iref at 110 uA) | out110 | at most 1.95 V | 1.877 V (the band switch's Vgs) | ff_cold | met |
+| swing / antiphase / power under mismatch | out | as above | 845 mV / 0.36 deg / 12.83 mW | tt samples | met |
+| model_agreement (the real-number model's frequency against the transistors', 22 points: both bands, vtune 0.4 to 1.4 V by 0.1 V) | model | at most 1 % | 0.133 % (0.086 to 0.133 over the corners) | ss_cold | met |
 
-At tt: band 0 1.712 to 1.827 GHz, band 1 1.783 to 1.915 GHz (tune), Kvco negative (frequency
-falls as vtune rises). The feedback ratio n = 0.28 comes from the constant-frequency noise-match
-sweep on the extracted core (`make noise-match`; doc/design-notes.md), with C2 a MIM between the
-sources. Stress at 1.98 V (out, out90, out110 at ff_cold and ff_hot): every gate, drain and source
-pair of M1, the band switch, the varactors and the followers at most 1.89 V (the switch, on,
-ff_cold, out90); with vtune at its absolute maximum vdd - 0.2 V the varactor gate to vx reaches
-1.914 V at ff_cold (`make stress`); M1's drain-to-body junction 2.60 V reverse (ff_cold). The
-varactors' vx troughs stay above -0.3 V at every corner as the benches read them: -0.293 V at
-ff_cold, the lowest (vb1 at 0.27 V). The benches start settled, but a start 12.5 us later (`make
-late`, tt) reads the trough 30 mV lower, the swing 1.7 % and the supply current 1.9 % higher and
-cm's damping 43 -> 31.5 dB: M1's gate line vg drifts up after start-up (+163 mV in 12 us at
-tt, still moving; cause not found yet: open, signoff/pending review:M3, review:M4). The model (source: model/wing_tune.sv in Icarus with the parameters its bench fitted at
-each corner from the extracted core, its drives started with the varactor taps settled): amplitude
-within 2.0 % of the transistors', t90 5 to 14 % short of the main bench's (printed, not judged).
-After enable the bias's one-shot boosts the varactor taps: the frequency is within 1 MHz of its
-settled value 1.0 us after en at tt and 1.3 us at ss_cold (`make settle`), and the main bench judges
-band 0 at 1.7 us and band 1 to 2.2 us. Planted faults: the bias slip (the buffer's bias diode a
-tenth of its width) is caught by power; the Rcm slip is caught by no row (a listed miss in
-signoff/pending). The last line of that run is SIGNOFF OPEN: what failed is on signoff/pending. CI
-took 1365 s (1335 s on 8406221, the same circuit and benches), under the 25 minutes aimed at (make signoff 9855 CPU s: model 27.1 %, main 21.1 %, out
-17.9 %, tune 14.0 %, pn 9.4 %). The datasheet, with these figures, the curves and the model's use:
-doc/datasheet.md.
+At tt: band 0 1.714 to 1.819 GHz, band 1 1.788 to 1.910 GHz (tune), Kvco -71 to -143 MHz/V,
+negative (frequency falls as vtune rises). The feedback ratio n = 0.30 (no C2 MIM) comes from the
+constant-frequency noise-match sweep on the extracted core (`make noise-match`; doc/design-notes.md).
+The first varactor section of each half sits in its own p-well (deep n-well on vdd, body on vx), so
+its trough (-0.48 V at ff_cold) meets no junction; the other two keep their body on the substrate,
+whose junction troughs reach -0.208 V at ff_cold with iref at 110 uA and -0.152 V at ff_hot (out110),
+under the plan's 0.3 V of forward bias (signoff/pending review:N4). Stress at 1.98 V (out, out90,
+out110 at every corner): every gate, drain and source pair of M1, the band switch, the varactors and
+the followers at most 1.89 V (the switch, on, ff_cold, out90); with vtune at its absolute maximum
+1.55 V the varactor gate to vx reaches 1.894 V at ff_cold (`make stress`); M1's drain-to-body
+junction 2.62 V reverse (ff_cold, 110 uA). ngspice runs at reltol 1e-4 in every configuration (the
+default leaks charge through the MOS gates in long runs); `make late` compares the benches' settled
+start with a start 12.5 us later at tt (design notes). The start-up margin at the weak end of vtune,
+the project's row core_start_v14 (gneg at band 0, vtune 1.4 V, at least 1.0 mS): 1.13 mS at ss_hot;
+at the range crossing ss, res and cap low, 1.62 V, 105 C it reads 0.879 mS (`make crossings`; a
+listed miss, signoff/pending crossings:x_ss_rclow). The model (source: model/wing_tune.sv in Icarus
+with the parameters its bench fitted at each corner from the extracted core, its drives started
+with the varactor taps settled): amplitude within 2.1 % of the transistors', t90 printed beside the
+main bench's (not judged). After enable the bias's one-shot boosts the varactor taps, and the main
+bench judges band 0 at 1.7 us and band 1 to 2.2 us. Planted faults: the bias slip (the buffer's
+bias diode a tenth of its width) is caught by power; the Rcm slip is caught by no row (a listed miss
+in signoff/pending). The last line of that run is SIGNOFF OPEN: what failed is on signoff/pending.
+CI took @CITIME@ s, under 25 minutes (make signoff @CPUS@ CPU s@CPUSHARE@). The datasheet, with these
+figures, the curves and the model's use: doc/datasheet.md.
 
 The drawn core (signoff/core.toml, the same run): DRC clean (KLayout's deck and Magic's rules), LVS
 match, area **87906 um2** (302.2 x 290.9 um, wt_core.area_um2); core_start (gneg.g_start_ms at 10 mV
-drive, at least 1.0 mS) 1.09 mS worst at ss_hot on the extracted core; the planted layout fault (one
-C1 row strapped to the other half) is caught by LVS. Last line SIGNOFF OPEN: core_start shows as on
-the schematic because the inductor model, the bias and the buffer have no layout (a tool row in
-signoff/pending, with the extracted run that stands in). Picture: doc/wt_core_layout.png (made by
+drive, at least 1.0 mS) 1.36 mS worst at ss_hot on the extracted core, core_start_v14 (the same at
+vtune 1.4 V) 1.13 mS at ss_hot; the planted layout fault (one C1 row strapped to the other half) is
+caught by LVS. Last line SIGNOFF OPEN: both start-up rows show as on the schematic because the
+inductor model, the bias and the buffer have no layout (tool rows in signoff/pending, with the
+extracted run that stands in). Magic extracts no junction between the isolated p-wells and their
+deep n-well: layout/merge.tcl adds it as a capacitor at the drawn area (a tool row too). Picture: doc/wt_core_layout.png (made by
 `make picture`, layout/picture.py, from the GDS).
 
 ![wt_core as drawn](doc/wt_core_layout.png)
@@ -135,7 +141,7 @@ extraction with the fingers merged: build/merged/wt_core.spice, which both confi
 picture), `make noise-match` (the feedback-ratio sweep at constant frequency on the extracted core),
 `make tune-magic` (the tune bench at tt on Magic's capacitance without the MIM plate correction),
 `make mim-fit` (that correction derived again from lone MIM units), `make stress` (device stress with
-vtune at vdd - 0.2 V), `make settle` (the frequency after enable to 6 us), `make late` (the settled
+vtune at 1.55 V), `make settle` (the frequency after enable to 6 us), `make late` (the settled
 start against a start 12.5 us later), `make gneg` (conductance against
 amplitude), `make drain-cap` (the tank's drain capacitance by device), `make vtstep` (the tuning
 path's slow tail after a vtune step), `make crossings` (each block's shortest bench at the supply

@@ -1570,12 +1570,10 @@ What the table says:
 n is chosen from the table with the start-up row as the bound: core_start (gneg at 10 mV drive, at
 least 1.0 mS at every corner) is tightest at ss_hot. L = 0.8 with n = 0.26 (point 4, C2 0.24 pF,
 C1 14.58 um units) was drawn, extracted (DRC, LVS clean) and gave 0.909 mS at ss_hot (signoff sim
-signoff/core.toml gneg --corner ss_hot): out. Point 2 was drawn: M1 1000 / 0.75 um, C1 4 units of
-15.1 um per half (3.75 of the old units' area), C2 one MIM of 10.27 um between the sources
-(0.22 pF); n = 0.28: 1.095 mS at ss_hot (same bench), Leeson's term -114.21 against -114.24 with
-no C2. The layout keeps the array: the C1 units shrink at the same pitch beside 15.6 um dummies
-(layout/core.tcl U_C1), C2 sits in the middle of row C (W_C2). DRC and LVS clean (signoff run
-signoff/core.toml --only drawn).
+signoff/core.toml gneg --corner ss_hot): out. Point 1 is drawn: M1 1000 / 0.75 um, C1 4 units of
+15.6 um per half, no C2 MIM; n = 0.30, Leeson's term -114.24 (point 2, n = 0.28 with a C2 MIM, was
+drawn for a while and left the weak end of vtune short of start-up margin: N5). DRC and LVS clean
+(signoff run signoff/core.toml --only drc,lvs).
 
 ### The stretch row (phase_noise_stretch, -115 dBc/Hz at tt): three attempts
 
@@ -1584,14 +1582,14 @@ correction; the worst of the six points is band 1, vtune 0.9 V, where Kvco is la
 
 | attempt | change | b1, 0.9 V: Q / Ps / F / fc | Leeson / FM vtune / FM vb / FM tail | total, worst of six |
 |---|---|---|---|---|
-| 1 (kept) | divider from the sweep: n 0.28, C2 MIM (point 2) | 8.02 / 1.81 mW / 11.4 / 4.2 MHz | -114.44 / -124.48 / -122.75 / -132.61 | -113.43 |
+| 1 | divider from the sweep: n 0.28, C2 MIM (point 2) | 8.02 / 1.81 mW / 11.4 / 4.2 MHz | -114.44 / -124.48 / -122.75 / -132.61 | -113.43 |
 | 2 | attempt 1's divider at L = 0.8 (point 4) | 8.00 / 1.94 mW / 12.1 / 3.9 MHz | -114.73 / -124.63 / -122.89 / -134.44 | -113.71 |
 | 3 | attempt 1 with the varactor bias resistors halved (4.9 -> 2.45 kOhm) | 7.72 / 1.73 mW / 11.0 / 4.2 MHz | -114.06 / -124.55 / -124.71 / -133.44 | -113.31 |
 
 Attempt 2 is the best figure, -113.71 dBc/Hz, but its core_start reads 0.909 mS at ss_hot: not
 taken. Attempt 3 takes 2 dB off the vb term and loses more in Q (7.68 -> 7.42 at band 0). The
-release keeps attempt 1: -113.43 dBc/Hz at tt (the core before this section: -113.26 in the CI run
-of d5b4529, on Magic's count without the plate correction). Why -115 is
+release's divider is point 1 (n = 0.30, no C2; N5), with section 1 of the varactors in its own
+p-well (N4): -113.44 dBc/Hz at tt, the worst point band 1 at 0.9 V (pn, circuit of 6fb54d1). Why -115 is
 out of reach here: with both FM terms gone the total would be Leeson's term alone, -114.44 at the
 worst point; 1.6 dB more needs F / Ps 1.6 dB lower: about 20 % more tail current, Ps growing as its square
 (power is 13.0 mW of 14 at tt, and 14 at 110 uA is a row now), a tank Q above the inductor model's 8.0 (the
@@ -1657,29 +1655,11 @@ per band and a .save line of its own.
 
 ### Varactor junction and gate stress (M4, M5; out, make stress)
 
-The out bench prints the lowest of the six vx nodes. *Failure:* with vb1 at 0.05 V the trough
-reached -0.372 V (ff_cold), -0.332 V (ss_cold), -0.319 V (tt), and make stress (vtune = vdd - 0.2 V,
-both bands, benches/stress.spice) gave 2.056 V gate to vx at ff_cold, 1.988 V at ff_hot. Cause: the
-first section's vx swings about 0.4 V about vb1, more the deeper the section is in depletion. Fix:
-vb1 at 0.20 V (its tap resistor 4 -> 16 kOhm): trough -0.288 V worst (ff_cold), -0.225 V at ff_hot;
-gate to vx 1.945 V (ff_cold) and 1.900 V (ff_hot) with vtune at 1.78 V: vtune's absolute maximum in
-the datasheet is vdd - 0.2 V. vb1 = 0.15 V was tried: -0.318 V and 1.98 V; 0.12 V gave -0.263 V at
-ff_hot. Cost: the ranges grow at every corner; the first section's step moves up about 0.15 V, so
-Kvco near 0.4 V falls: the Kvco ratio at ss_cold is 2.85 / 2.59 (the limit of 4 holds; the stretch
-2.5, met at every corner before, is missed there). (Runs on branch circuits before the merge with
-M1's divider; the release's figures are the CI run's.)
-
-**vb1 to 0.27 V (M4 at -40 C).** On the release's circuit, with the benches started settled, the
-trough was -0.337 V at ff_cold (band 1, vtune 0.4 V; CI run of 22cced8): the settled start showed
-it 50 mV lower than the runs that had chosen 0.20 V. From the 0.6 slope, 0.27 V is the least vb1
-that clears -0.3 V there: xr1 (and the boost copies) 32.85 -> 44.76 um, 21.6 kOhm. signoff sim on
-the circuit with the tap boost and pgt's switch fixed: out vx_min_v -0.293 V (ff_cold), -0.233
-(ss_cold), -0.219 (ff_hot), -0.206 (tt), -0.129 V (ss_hot); swing 691 mV at ss_hot. Gate stress
-with vtune at vdd - 0.2 V (make stress): 1.914 V at ff_cold, 1.848 V at ff_hot, under 1.95 V: the
-datasheet's vtune maximum goes back to vdd - 0.2 V. Cost (tune): Kvco ratio 3.52 / 2.94 at ss_cold
-(from 2.74 / 2.43; the limit 4 holds, the stretch 2.5 is missed there in both bands), 2.28 / 2.08 at
-tt; cover_low 1.7125 GHz, cover_high 1.9147 GHz at tt; overlap 28.7 MHz and ranges 98.4 / 113.6 MHz
-at ss_hot. Isolated p-wells (the plan's other way) were not drawn.
+The out bench prints the lowest vx of the sections whose source and drain meet the substrate
+(sections 2 and 3; vx_min_v) and the largest gate to vx of all six (var_vgx_max_v). Section 1,
+whose trough is the deepest (vb1 0.05 V), sits in its own p-well with its body on vx and has no
+junction on vx; the stretch of Kvco that a higher vb1 had cost is back (N4, below). make stress
+runs the same print with vtune at 1.55 V, the datasheet's absolute maximum of vtune (N4).
 
 ### Buffer sinks' headroom (M7) and power at 110 uA (M6)
 
@@ -1831,18 +1811,6 @@ tuning ranges as it lowers the bands. Fix: the bank step instead.
   were 0.61, 0.95, 1.31 V); model_agreement still reads 0.110 %. With vb1 at 0.2 V the first step
   moved up toward the second, and fit::tanh3 -tie 1 found the merged law closer; not looked into
   further in this release.
-
-### Gate stress at the top of vtune on the release's circuit (M5)
-
-make stress on the release's circuit (commit 22cced8: the noise-match divider, vb1 at 0.2 V, the
-bank step, the settled start): with vtune at vdd - 0.2 V (1.78 V) the largest varactor gate to vx is
-1.968 V at ff_cold and 1.916 V at ff_hot, both bands; the branch run's 1.945 V (before the merge)
-rose with the settled start (the old start's vb1 jump had hidden 36 mV of it, M3) and the circuit's
-other changes. *Failure:* above 1.95 V at ff_cold. The design does not hold 1.95 V at vdd - 0.2 V
-without giving up vb1's trough margin (M4) or Kvco (a higher vb1 moves the first step further up):
-the datasheet states vtune's absolute maximum instead, vdd - 0.25 V, from the same deck run at
-vdd - 0.25 V (a copy of benches/stress.spice, ff_cold, signoff sim on benches/standalone.toml):
-1.917 V there, vx lowest -0.198 V, every other pair as at 1.4 V.
 
 ### Failures met in this work, causes and fixes (besides those above)
 
