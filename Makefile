@@ -37,7 +37,7 @@
 #                      frequency, the step at the one-shot's end, the drifts (meas/settle.tcl; not in CI)
 #   make late          M3's reference (benches/late.spice): band 1, vtune 0.4 V at tt, started settled as the
 #                      benches start, and 12.5 us later from the taps' DC levels; meas/late.tcl prints both
-#                      and their difference (about 20 minutes; not in CI)
+#                      and their difference (at reltol 1e-5, about 65 minutes; not in CI)
 #   make crossings     each block's shortest bench (bias, gneg, gneg14, out, tune, main) once at the
 #                      specification's range crossings, three runs at a time (about 45 minutes; not in CI)
 # vtstep, settle, late and crossings run through `signoff sim` on benches/standalone.toml (outside signoff/, so that

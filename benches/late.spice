@@ -1,5 +1,8 @@
 * late: M3's reference at the out bench's largest tap jump, started settled and 12.5 us later
 * band 1, vtune 0.4 V, each start with and without cm's kick; all at 10 ps; meas/late.tcl compares
+* reltol 1e-5 over the configuration's 1e-4: over 12.5 us the MOS gates' residual false current at
+* 1e-4 lifts vg by 25 mV (10 mV at 1e-5; design notes, N1)
+.option reltol=1e-5
 .param bsel=1 vt_v=0.4 kamp=0 tk=30n
 .include $ROOT/ip/wing_tune.spice
 .include $ROOT/benches/divider_load.spice

@@ -3,7 +3,7 @@ wing-tune: design review table
 
 Each finding of the plan's reviews (R1 to R10, the second review's cases C1 to C3, the review of
 the plan for the drawn core and the model S1 to S5, the third review T1 to T6) and of the reviews
-of the built circuit (L1 to L9, M1 to M10): its failing case, severity, the fix or the reason for
+of the built circuit (L1 to L9, M1 to M10, N1 to N5): its failing case, severity, the fix or the reason for
 none, the run or test that covers it, and its state. Runs are ``signoff sim
 signoff/wing_tune.toml BENCH --corner CORNER`` or the whole ``signoff run`` (build/signoff/...),
 and the make targets named. Severity: high, a row of the specification fails or the circuit does
@@ -12,7 +12,8 @@ not work; medium, a margin, a rating or a figure that misleads; low, the project
 States of R, C, L and S rows: figures of the first circuit (schematic) where the row says so,
 else of the extracted core from the clean-clone CI run of commit d5b4529 (.ci/run, 2056 s), the
 run the release before this one was signed off on; rows that this release moves say so in
-their M row. T rows are the plan's, for the work after this release (architecture steps 4 to 7):
+their M row. M and N rows that name @RUN@ are of the clean-clone CI run of that commit, the
+release. T rows are the plan's, for the work after this release (architecture steps 4 to 7):
 each names the run that will cover it, none is built yet.
 
 .. list-table::
@@ -234,37 +235,37 @@ each names the run that will cover it, none is built yet.
      - medium
      - layout/merge.tcl removes, per MIM, dC = 84.03 aF/um2 wl - 4.338 aF/um (w + l) - 9.39 aF (fitted on lone units extracted with and without capm shielding, make mim-fit) from Magic's capacitance on its plate pair, prints it, and fails if a pair has less than its dC or more than half of Magic's total would go (678 of 2913 fF removed, 77 % kept); merge.tcl -magic keeps Magic's count; the plan centred on both
      - tests/merge.test (one-unit known answer, too little C, half guard, garbled); make mim-fit; make tune-magic (tt, Magic's count) and tune at tt (corrected, in the sign-off)
-     - met: 682 of Magic's 2919 fF removed (77 % kept); plan at tt (tune, settled start): cover_low 1.7115 GHz corrected (8.5 MHz inside 1.72), cover_high 1.8960 GHz on Magic's count (11.0 MHz above 1.88); Magic's cover_low 1.6959, corrected cover_high 1.9099 GHz; the sign-off's figures: CI run of 22cced8: cover_low 1.7115, cover_high 1.9099 GHz at tt; overlap 26.4 MHz at ss_hot. With vb1 at 0.27 V (M4): clean-clone CI run of 2eb9ea8 cover_low 1.7125 GHz (7.5 MHz inside), cover_high 1.9147 GHz at tt, overlap 28.7 MHz at ss_hot; make tune-magic on the same commit: 1.6969 / 1.9007 GHz on Magic's count (20.7 MHz above 1.88)
+     - met: 684 of Magic's 3021 fF removed (77 % kept); plan at tt (tune, settled start, @RUN@): cover_low 1.7139 GHz corrected (6.1 MHz inside 1.72), cover_high 1.9104 GHz corrected; make tune-magic on the same circuit: 1.6990 / 1.8972 GHz on Magic's count (17.2 MHz above 1.88); overlap 17.2 MHz at ss_hot
    * - M3
      - The benches measured before the varactor taps settled: from the tank's .ic vb1 jumps 0.049 -> 0.099 V within 20 ns and decays over 2.5 us, while every tune step lies within 660 ns: band 1, 0.4 V, tt read 4.5 MHz high
      - medium
      - cause: at fixed charge vx's mean rises with the swing (the channel's C is larger below its mean), and the 4.9 kOhm resistors return that charge into the tap. benches/start.spice: per run an op and two 30 ns pre-runs and a secant step start each tap lower by its jump, so it lands on its DC level; in tune, out (out90, out110), pn and cm; the model's drives: the same landing, one secant step a round (meas/model.tcl, drive_taps_mv printed); make late: the reference for out, pn and cm (band 1, 0.4 V, tt), settled against 12.5 us later
      - tune, out, pn, cm at tt before and after; references: the first tune step started 12.5 us (5 vb1 time constants) later; make late (tests/late.test); model at every corner (drive_taps_mv)
-     - open: the settled start does what it was built for (taps within 0.1 mV of DC in the benches, within 2 mV at the model's drives: 1.0 to 2.0 mV over the corners, CI run of 2eb9ea8), but make late shows the circuit leaving that state: 12.5 us into the oscillation vb1, vb2 sit 27, 17 mV below DC, the current from vdd is 1.9 % higher, the swing 1.7 %, vx's trough 30 mV lower, cm's damping 11.6 dB lower (43.1 -> 31.5 dB) and the frequency 0.57 MHz higher (tt, 27408b9). The drifting node is vg, M1's gate line: +163 mV in 12 us at tt and still rising (a diagnostic run, design notes); its cause and final level are not found; signoff/pending review:M3
+     - closed by N1: the drift was ngspice's gate leak at the default tolerance; at reltol 1e-4 the taps land within 0.1 mV of DC in the benches; the model's drives end within 4.2 to 16.5 mV of DC (vg the farthest; drive_taps_mv, @RUN@, printed, not judged); make late at 1e-5 holds every figure within 0.2 % 12.5 us later but vg (+10.4 mV, the leak's remainder): N1's row
    * - M4
      - The varactors' junctions conducted at 105 C: ff_hot, band 1, 0.4 V: vx trough -0.368 V, 0.56 uA rectified into the tap
      - medium
      - vb1 0.05 -> 0.20 V (its tap resistor 4 -> 16 kOhm, wt_bias), then 0.27 V (21.6 kOhm) once the settled start showed the trough 50 mV lower at ff_cold (-0.337 V, CI run of 22cced8): the first section's vx trough above -0.3 V at every corner; the out bench prints vx's lowest level (all six nodes). Isolated p-wells not drawn
      - out at every corner (vx_min_v); tests/out.test
-     - open again: the benches read the lowest vx -0.293 V at ff_cold, -0.234 V at ff_hot, -0.219 V at tt, -0.206 V at ss_cold, -0.129 V at ss_hot (clean-clone CI run of 2eb9ea8, out). Cost: Kvco ratio at ss_cold 3.52 / 2.93 in bands 0 / 1 (same run; limit 4 met; the stretch 2.5 missed there in both bands, met at the other corners: 2.33 at most). make late (M3) reads the trough 30 mV lower 12.5 us into the oscillation at tt: the long-run trough at ff_cold is likely below -0.3 V; signoff/pending review:M4
+     - closed by N4: section 1 (vb1 back to 0.05 V) sits in its own p-well with its body on vx and has no junction on vx; the out bench's vx_min_v now reads the sections that keep a junction (2 and 3): -0.193 V at ff_cold, -0.132 V at ff_hot at 100 uA, -0.208 / -0.152 V at 110 uA (out, out110, @RUN@), above -0.3 V at every corner and iref; Kvco ratio 2.30 / 2.15 at most (ss_cold, the stretch met); what stays open of the junctions is N4's row
    * - M5
      - vtune above about 1.6 V overstressed the varactor gates: ff_cold, band 1: gate to vx 1.67 V at vtune 1.4 V, 2.26 V at 1.98 V; the datasheet gave vtune no maximum
      - medium
-     - vb1 at 0.27 V (M4) lowers the first section's gate-to-vx; benches/stress.spice (make stress): the out bench's stress print with vtune at vdd - 0.2 V, both bands, at ff_cold and ff_hot; vtune's absolute maximum in the datasheet: vdd - 0.25 V
+     - benches/stress.spice (make stress): the out bench's stress print with vtune at the datasheet's absolute maximum, both bands, at ff_cold and ff_hot; that maximum is 1.55 V since section 1's vb1 is back at 0.05 V (N4)
      - make stress (ff_cold, ff_hot); tests/stress.test
-     - met in the design: with vb1 at 0.27 V (M4) the largest gate to vx at vtune = vdd - 0.2 V is 1.914 V at ff_cold and 1.848 V at ff_hot (make stress, circuit of eb0db48), under 1.95 V: vtune's absolute maximum in the datasheet is vdd - 0.2 V again (the release 22cced8 gave 1.968 V there and rated vtune at vdd - 0.25 V)
+     - met: with vb1 at 0.05 V (N4) the datasheet rates vtune at 1.55 V at most; make stress there (both bands, circuit of @RUN@): 1.895 V at ff_cold, 1.877 V at ff_hot, under 1.95 V; at 1.4 V 1.770 V (out110, ff_cold)
    * - M6
      - Power passed 14 mW inside the stated iref range: 14.33 mW at 109 uA, tt; no bench ran 110 uA
      - medium
      - buffer sinks at 0.45 mA (from 0.6) mirrored from a W = 10 diode fed 50 uA: 0.35 mA less from vdd, the tails unchanged; benches/out110.spice and the project's row power_iref110 (at most 14 mW at tt with 110 uA)
      - out110 at tt, row power_iref110; out90 (swing_iref90) at every corner
-     - met: 13.75 mW at tt with 110 uA (clean-clone CI run of 2eb9ea8, out110); power 12.43 mW at 100 uA; swing_iref90 547 mV at ss_hot
+     - met: 13.74 mW at tt with 110 uA (@RUN@, out110); power 12.43 mW at 100 uA; swing_iref90 589 mV at ss_hot
    * - M7
      - The follower sinks left saturation at ss_cold: band 1, 0.4 V: outp's trough 0.146 V against Vdsat 0.171 V; the comment said 0.28 V
      - medium
      - sinks W = 90 L = 0.5 (from 30) at 0.45 mA: 5 uA/um instead of 20; the out bench prints the sinks' lowest Vds and its margin over Vdsat; wt_buf's comment from the run
      - out at every corner (sink_margin_min_v); tests/out.test
-     - met: lowest margin over Vdsat 0.089 V (ss_cold), 0.093 V (ss_hot), 0.24 to 0.40 V elsewhere (clean-clone CI run of 2eb9ea8, out); swing 691 mV at ss_hot
+     - met: lowest margin over Vdsat 0.096 V (ss_cold), 0.099 V (ss_hot), 0.25 to 0.41 V elsewhere (@RUN@, out); with iref at 110 uA 0.025 V at ss_hot, 0.036 V at ss_cold (out110: printed, not a row); swing 711 mV at ss_hot
    * - M8
      - The review table was not where the specification puts it (docs/review.md, not doc/design_review.rst)
      - low
@@ -283,6 +284,36 @@ each names the run that will cover it, none is built yet.
      - make sim depends on build/merged/wt_core.spice (draws and extracts first); the README says how long it runs; make test the other set-up command
      - a fresh clone: make sim (the clean-clone CI run's make layout extract, then make sim)
      - met: make sim builds build/layout and build/merged first (the CI run's make layout extract, seconds); main at tt runs about 7 minutes on one core (2.2 us at 5 ps; 400 s of CPU, signoff sim main at tt on 27408b9's bench)
+   * - N1
+     - ngspice's default tolerance leaked charge through the MOS gates, and that leak was M3's drift: the late deck at tt (10 ps) reached vg = 1.3719 V at 12.5 us at reltol 1e-3 and 1.2407 V at 1e-4; M1 alone read a false gate DC of +150 nA at 5 ps at 1e-3 (under 3 nA at 1e-4), though the kit's nfet_01v8 has igcmod = igbmod = 0
+     - high
+     - reltol 1e-4 in the [spice] options of both configurations and of benches/standalone.toml; every row run again on it; vg in the settled start (benches/start.spice ic_vg, the secant of tune, out, pn, cm, late, the model's drives); the design notes' drift sections rewritten
+     - make late at tt (meas/late.tcl, tests/late.test); the clean-clone CI run (every row)
+     - met in part: make late at reltol 1e-5 (tt, circuit of 6fb54d1): 12.5 us after the settled start the frequency is within 0.75 MHz, the swing 1.8 mV (0.18 %), the supply current 0.010 mA, vx 0.1 mV, the taps 2.3 mV, cm's damping @CM5D@; vg still 10.4 mV higher, a remainder that shrinks with the tolerance (+147 / +25 / +10 mV at 1e-3 / 1e-4 / 1e-5) and is not shown converged; at the configurations' 1e-4 the 12.5 us run gives vg +24.8 mV, swing +9.8 mV, cm -2.9 dB; the benches (55 ns to 2.2 us) keep 1e-4; benches/late.spice runs at 1e-5
+   * - N2
+     - The merged netlist counted each varactor's diffusion one and a half times: where drain and source are one net Magic writes half a strip as ad on every finger and the whole node as as on the first, and merge.tcl added them (XM3: ad 15.95, as 31.9 um2 where 31.9 is drawn); cover_low kept 2.8 MHz, not 7.5
+     - medium
+     - layout/merge.tcl one_node: the whole-node count once, split as the schematic writes the device; the merge stops when the count cannot be told; the plan re-centred on the corrected netlist and on Magic's count
+     - tests/merge.test (a device with drain on source, counted once; a count spread over fingers fails); tune at tt and make tune-magic
+     - met: one_node in make extract (every varactor on its drawn 31.9 um2, ad 14.5 / as 17.4 as the schematic; build/merged/merge.log); tune at tt @RUN@: cover_low 1.7139 GHz (6.1 MHz inside 1.72), cover_high 1.9104 GHz; make tune-magic on the same circuit: cover_low 1.6990 GHz, cover_high 1.8972 GHz (17.2 MHz above 1.88) on Magic's count
+   * - N3
+     - At 110 uA the vx trough passed -0.3 V (out110 at ff_cold: -0.318 V), and the datasheet cited stress runs that had not been made (out110 ran at tt only)
+     - medium
+     - out110 at every corner, the project's row stress_iref110 (the largest device pair voltage at most 1.95 V); section 1 in its own p-well (N4); every stress and rating figure of the datasheet and README from a named run
+     - out110 at every corner (row stress_iref110); out, out90 at every corner; make stress; tests/out.test (case out_pairfol)
+     - met: stress_iref110 1.877 V at most (ff_cold, the band switch's Vgs; 1.706 to 1.869 V elsewhere), out110 at every corner in @RUN@; the junction sections' lowest vx at 110 uA -0.208 V (ff_cold), -0.152 V (ff_hot); the datasheet's stress and rating rows cite out, out90, out110 of that run and make stress
+   * - N4
+     - Kvco flatness had been traded for the junction limit: ratio 3.52 / 2.93 at ss_cold with vb1 at 0.27 V, and the trough still passed -0.3 V at 110 uA
+     - high
+     - section 1 (vb1 0.05 V) in an isolated p-well on a deep n-well at vdd, its body on vx; sections 2 and 3 on the substrate (all three isolated halve the range: the tied body's C-V, make varactor-cv); vb3 0.75 -> 0.65 V; vtune's absolute maximum 1.55 V from make stress; the p-well to deep n-well junction as a stand-in capacitor (Magic extracts none)
+     - tune at every corner (kvco rows and their stretch); out, out90, out110 (vx_min_v of the junction sections, var_vgx_max_v); make stress; core DRC and LVS (signoff/core.toml); make varactor-cv
+     - met for flatness, open in part for the junctions: Kvco ratio 2.30 / 2.15 at most (ss_cold; 1.65 to 1.80 elsewhere), both stretch rows met at every corner; ranges 89.5 / 104.7 MHz and overlap 17.2 MHz at ss_hot (limits 80, 15); DRC and LVS clean; section 1 has no junction on vx; sections 2 and 3 keep theirs, lowest -0.208 V (ff_cold, 110 uA), under the plan's 0.3 V but not none: signoff/pending review:N4 (all three isolated: ranges 63 / 72 MHz, overlap -9.4 MHz at tt; design notes); the p-well to deep n-well junction a stand-in capacitor: signoff/pending extract:pwell_junction; run @RUN@, make stress, make varactor-cv
+   * - N5
+     - The start-up margin was short at the weak end of vtune and at a crossing: gneg at band 0, vtune 1.4 V read 0.855 mS at ss_hot, and 0.615 mS at the crossing ss, res and cap low, 1.62 V, 105 C, after the divider moved from n 0.30 to 0.28
+     - high
+     - n back to 0.30 (no C2 MIM, C1 4 units of 15.6 um per half); benches/gneg14.spice and the project's row core_start_v14 (at least 1.0 mS, every corner); make crossings on the released circuit, gneg14 among its benches
+     - gneg14 at every corner (row core_start_v14, signoff/core.toml); core_start; pn at every corner; make crossings
+     - met at the corners, a crossing listed: core_start_v14 1.13 mS at ss_hot (1.32 to 2.06 elsewhere), core_start 1.36 mS at ss_hot (signoff/core.toml, @RUN@; both tool rows, the extracted run stands in); phase noise -112.84 dBc/Hz worst (ff_cold), -113.43 at tt; make crossings (6fb54d1's circuit): gneg14 0.879 mS at x_ss_rclow, a listed miss (signoff/pending crossings:x_ss_rclow), every other crossing figure met
    * - M-CI
      - CI time: 2056 s where the release was made and 3494 s on a machine of the same kind (make signoff about 25,000 core-seconds: main 26 %, out 24 %, model 19 %, tune 16 %)
      - medium

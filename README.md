@@ -71,8 +71,8 @@ ff_hot 1.98 V 105 C) unless the row is at tt only; mismatch rows are 30 fixed-se
 | main_typical, main_corners: bands that settle (at least 400 mV at the divider, 1.6 to 2.0 GHz, band 1 at least 40 MHz above band 0; steady over the last 200 ns) | main | at least 2 | 2 | every corner | met |
 | startup (enable to 90 % amplitude) | main | at most 4 us | 1.02 us | ss_cold | met |
 | cm_stable (common-mode kick, fall in 20 ns) | cm | at least 20 dB | 40.2 dB | ss_cold | met |
-| cover_low | tune | at most 1.72 GHz | 1.7139 GHz (1.6987 on Magic's count, make tune-magic) | tt | met (6.1 MHz) |
-| cover_high | tune | at least 1.88 GHz | 1.9104 GHz (1.8966 on Magic's count) | tt | met (16.6 MHz on Magic's count) |
+| cover_low | tune | at most 1.72 GHz | 1.7139 GHz (1.6990 on Magic's count, make tune-magic) | tt | met (6.1 MHz) |
+| cover_high | tune | at least 1.88 GHz | 1.9104 GHz (1.8972 on Magic's count) | tt | met (17.2 MHz on Magic's count) |
 | range_band0 / range_band1 | tune | at least 80 MHz | 89.5 / 104.7 MHz | ss_hot | met |
 | overlap | tune | at least 15 MHz | 17.2 MHz | ss_hot | met |
 | kvco_flat_band0 / band1 (max abs K over min abs K) | tune | at most 4 (stretch 2.5) | 2.30 / 2.15 | ss_cold | met; stretch met at every corner |
@@ -96,7 +96,7 @@ whose junction troughs reach -0.208 V at ff_cold with iref at 110 uA and -0.152 
 under the plan's 0.3 V of forward bias (signoff/pending review:N4). Stress at 1.98 V (out, out90,
 out110 at every corner): every gate, drain and source pair of M1, the band switch, the varactors and
 the followers at most 1.89 V (the switch, on, ff_cold, out90); with vtune at its absolute maximum
-1.55 V the varactor gate to vx reaches 1.894 V at ff_cold (`make stress`); M1's drain-to-body
+1.55 V the varactor gate to vx reaches 1.895 V at ff_cold (`make stress`); M1's drain-to-body
 junction 2.62 V reverse (ff_cold, 110 uA). ngspice runs at reltol 1e-4 in every configuration (the
 default leaks charge through the MOS gates in long runs); `make late` compares the benches' settled
 start with a start 12.5 us later at tt (design notes). The start-up margin at the weak end of vtune,

@@ -17,19 +17,18 @@ says otherwise.
 
 ## Features
 
-- Two bands selected by one pin: band 1 1.783 to 1.915 GHz, band 0 1.712 to 1.827 GHz at typical
-  (44 MHz of overlap), each tuned 0.4 to 1.4 V.
-- Flat, negative Kvco: -64 to -166 MHz/V at typical, largest over smallest 3.52 or less at every
-  corner (three staggered varactor sections per half).
+- Two bands selected by one pin: band 1 1.788 to 1.910 GHz, band 0 1.714 to 1.819 GHz at typical
+  (32 MHz of overlap), each tuned 0.4 to 1.4 V.
+- Flat, negative Kvco: -71 to -143 MHz/V at typical, largest over smallest 2.30 or less at every
+  corner (three staggered varactor sections per half, the first in its own p-well).
 - Phase noise -112.8 dBc/Hz or better at 1 MHz offset at every corner (estimate from .noise and
   Leeson's model, with the FM of vtune, of the varactor bias taps and of the tails' current);
   feedback ratio chosen by a constant-frequency .noise sweep of the extracted core.
-- 691 mV or more peak differential into the divider's input, halves within 0.23 degrees of antiphase.
-- 12.4 mW at 1.8 V, 27 C (13.8 mW with iref at 110 uA); start-up 1.04 us or less from enable, the
-  frequency within 1 MHz of its settled value 1.3 us or less from enable.
+- 711 mV or more peak differential into the divider's input, halves within 0.23 degrees of antiphase.
+- 12.4 mW at 1.8 V, 27 C (13.7 mW with iref at 110 uA); start-up 1.02 us or less from enable.
 - Drawn core 0.088 mm2 (302.2 x 290.9 um), DRC and LVS clean; the inductors stay outside it.
 - A real-number SystemVerilog model (frequency, amplitude, start-up), fitted per corner from the
-  transistors, within 0.16 % of their frequency at every corner (limit 1 %).
+  transistors, within 0.14 % of their frequency at every corner (limit 1 %).
 
 ## Block diagram
 
@@ -37,9 +36,10 @@ says otherwise.
  vdd ── Rcm 20 Ohm (wt_core) ── vt ──┬── wt_ind 2.1 nH ── dp ──┐
                                      └── wt_ind 2.1 nH ── dn ──┤
    ┌───────────────────────────────────────────────────────────┴──────────┐
-   │ wt_core: M1, M2 common gate (vg), C1 drain-source MIM, C2 MIM source  │
-   │ to source (C2' = 2 C2 + Cgs + Csb + tail drain; n 0.28 by .noise),    │── dp, dn ──> wt_buf ──> outp, outn ──> divider
-   │ 3 varactor sections per half (gate on vtune, vb1..vb3 bias),          │<── vtune (0.4 to 1.4 V)
+   │ wt_core: M1, M2 common gate (vg), C1 drain-source MIM (C2' = Cgs +    │
+   │ Csb + tail drain, no C2 MIM; n 0.30 by .noise),                       │── dp, dn ──> wt_buf ──> outp, outn ──> divider
+   │ 3 varactor sections per half (gate on vtune, vb1..vb3 bias; section 1 │<── vtune (0.4 to 1.4 V)
+   │ in its own p-well),                                                   │
    │ band bank dp-MIM-switch-MIM-dn (gate bandb, terminals from vbank)     │<── bandb, vbank, vb1..vb3
    └───────────┬──────────────────────────────────────────────┬──────────┘
                sp                                             sn
@@ -58,7 +58,7 @@ says otherwise.
 | iref | input | 100 uA into the pin (90 to 110 uA) | bias reference; sets the tails (28 x 100 uA per half) |
 | en | input | 1.8 V CMOS | 1 runs the VCO; 0 stops tails, ladder and buffers (leakage only) |
 | band | input | 1.8 V CMOS | 1: upper band (bank out); 0: lower band (bank in) |
-| vtune | input | 0.4 to 1.4 V (absolute maximum vdd - 0.2 V) | tuning voltage; Kvco negative (frequency falls as vtune rises) |
+| vtune | input | 0.4 to 1.4 V (absolute maximum 1.55 V) | tuning voltage; Kvco negative (frequency falls as vtune rises) |
 | outp, outn | output | level vdd - 0.1 V - Vgs, 0.68 to 1.14 V over the corners (row below) | source-follower outputs, about 0.45 mA each; to be AC-coupled |
 
 ## Absolute ratings
@@ -69,10 +69,10 @@ range is their rating, so there is no margin above it.
 | parameter | rating | source |
 |---|---|---|
 | vdd | 1.98 V at most (the range's top); not characterised above | specification |
-| device stress at vdd = 1.98 V | every gate-source, gate-drain and drain-source pair at most 1.89 V with vtune in 0.4 to 1.4 V (the band switch, on, ff_cold, iref 90 uA); M1 Vds 1.85 V, Vgd 1.40 V; varactor gate to vx 1.54 V; followers Vds 1.48 V | out, out90, out110 benches, ff_cold and ff_hot, extracted core, run 2eb9ea8 |
-| varactor channel to substrate (vx trough) | -0.293 V at ff_cold (-40 C), -0.234 V at ff_hot (105 C), -0.206 to -0.129 V at the others, as the out bench reads it, above the -0.3 V (forward bias on the n+ to p-well junction) kept at every corner; 12.5 us into the oscillation the trough is 30 mV lower (tt, `make late`): at ff_cold likely past -0.3 V (open) | out bench (vx_min_v), run 2eb9ea8; make late, commit 27408b9 |
-| M1, M2 drain to body | 2.60 V reverse (ff_cold), 2.54 V (ff_hot): the drains swing above vdd by design; a reverse-biased junction, recorded in doc/design-notes.md (Ratings at 1.98 V) | out bench, extracted core, run 2eb9ea8 |
-| vtune | at most vdd - 0.2 V (1.78 V at vdd = 1.98 V, a charge pump's reach): there the largest varactor gate to vx is 1.914 V at ff_cold and 1.848 V at ff_hot, both bands, against the devices' 1.95 V; 0.4 to 1.4 V characterised | `make stress` (vtune = vdd - 0.2 V, ff_cold and ff_hot), extracted core, the circuit of commit eb0db48 (vb1 at 0.27 V) |
+| device stress at vdd = 1.98 V | every gate-source, gate-drain and drain-source pair at most 1.89 V with vtune in 0.4 to 1.4 V (the band switch, on, ff_cold, iref 90 uA); M1 Vds 1.82 V, Vgd 1.41 V; varactor gate to vx 1.77 V (iref 110 uA); followers Vds 1.55 V (110 uA) | out, out90, out110 benches, every corner, extracted core, run @RUN@ |
+| varactor junctions on vx | section 1 of each half sits in its own p-well (body on vx), so its trough (-0.48 V, ff_cold, iref 110 uA) meets no junction; its p-well to deep n-well junction is reverse-biased by vdd - vx. Sections 2 and 3 (body on the substrate): lowest vx -0.208 V at ff_cold and -0.152 V at ff_hot with iref 110 uA, -0.193 / -0.132 V at 100 uA, -0.176 / -0.108 V at 90 uA: a forward bias of 0.21 V at most, under the 0.3 V the design keeps | out, out90, out110 benches (vx_min_v), every corner, run @RUN@ |
+| M1, M2 drain to body | 2.62 V reverse (ff_cold, iref 110 uA), 2.58 V (ff_hot): the drains swing above vdd by design; a reverse-biased junction, recorded in doc/design-notes.md (Ratings at 1.98 V) | out110 bench, extracted core, run @RUN@ |
+| vtune | at most 1.55 V: there the largest varactor gate to vx is 1.895 V at ff_cold and 1.877 V at ff_hot, both bands, against the devices' 1.95 V (section 1's vx swings lowest, its vb1 at 0.05 V); 0.4 to 1.4 V characterised; a loop filter or charge pump that can drive vtune higher must clamp it | `make stress` (vtune = 1.55 V, ff_cold and ff_hot), extracted core, the circuit of run @RUN@ |
 | en, band | vss to vdd | CMOS inputs of wt_bias |
 | iref | 90 to 110 uA characterised (the tails scale with it; power at most 14 mW at tt up to 110 uA, row power_iref110) | out90 and out110 benches, every bench at 100 uA |
 | temperature | -40 to 105 C characterised | corners |
@@ -129,20 +129,21 @@ Further characteristics (not rows of the specification):
 
 | parameter | min | typ | max | unit | conditions | source and run |
 |---|---|---|---|---|---|---|
-| band 0 frequency at vtune 0.4 / 1.4 V | 1.659 (1.4 V, ss_hot) | 1.827 / 1.712 | 1.906 (0.4 V, ff_cold) | GHz | 2.5 ps step at tt, 5 ps elsewhere (reads about 0.02 % low) | tune, extracted core, run 2eb9ea8 |
-| band 1 frequency at vtune 0.4 / 1.4 V | 1.729 (1.4 V, ss_hot) | 1.915 / 1.783 | 1.996 (0.4 V, ff_cold) | GHz | as above | tune, extracted core, run 2eb9ea8 |
-| Kvco (each 0.1 V step, both bands) | -187.3 (ff_cold, band 1, 1.0 to 1.1 V) | -64.3 to -165.6 | -42.2 (ss_cold, band 0, 0.4 to 0.5 V) | MHz/V | 0.4 to 1.4 V | tune, extracted core, run 2eb9ea8 |
+| band 0 frequency at vtune 0.4 / 1.4 V | 1.661 (1.4 V, ss_hot) | 1.819 / 1.714 | 1.898 (0.4 V, ff_cold) | GHz | 2.5 ps step at tt, 5 ps elsewhere (reads about 0.02 % low) | tune, extracted core, run @RUN@ |
+| band 1 frequency at vtune 0.4 / 1.4 V | 1.734 (1.4 V, ss_hot) | 1.910 / 1.788 | 1.990 (0.4 V, ff_cold) | GHz | as above | tune, extracted core, run @RUN@ |
+| Kvco (each 0.1 V step, both bands) | -171.1 (ff_cold, band 1, 0.8 to 0.9 V) | -70.8 to -143.0 | -54.0 (ss_cold, band 0, 0.4 to 0.5 V) | MHz/V | 0.4 to 1.4 V | tune, extracted core, run @RUN@ |
 | supply pushing | +17.3 (band 0, 1.4 V) | | +29.6 (band 1, 0.4 V) | MHz/V | tt, vdd 1.7 and 1.9 V, vtune 0.4 / 0.9 / 1.4 V | `make pushing` (tune bench at tt), extracted core, commit 534a046: the circuit before this release's divider, bias and bank changes, not run again |
 | tuning path's slow tail after a 0.1 V vtune step | the frequency overshoots its settled change (-13.9 MHz at tt) by 3.2 % and creeps back with tau 2.55 us (tt); 5.5 % and 4.64 us (ff_cold, -16.8 MHz) | | | | 0.1 V step through 2 kOhm, frequency to 10 us | `make vtstep`, extracted core, the circuit of commit 534a046 (before this release's changes), 51 min; not run again |
-| power over the corners | 11.27 (ss_cold) | 12.43 | 13.60 (ff_cold) | mW | both bands; the specification holds power at tt only | out, extracted core, run 2eb9ea8 |
-| supply current | | 6.9 | | mA | tt, 1.8 V (power / vdd, iref's share included) | out, run 2eb9ea8 |
-| output level (mean of outp, outn while oscillating) | 0.685 (ss_cold) | 0.913 | 1.136 (ff_hot) | V | band 0 and 1, vtune 0.35 to 1.45 V, mean over the fit's drives | model bench (its drives at the steady amplitude, vcm_v of model.par), extracted core, run 2eb9ea8 |
-| frequency after enable to within 1 MHz of its settled value | | 1.01 | 1.32 (ss_cold) | us | band 0, vtune 1.4 V, against its value at 2.5 us; the bias's one-shot boosts the varactor taps; its end (3.4 to 4.0 us) steps the frequency by under 0.1 MHz | `make settle`, tt and ss_cold, extracted core, commit 27408b9 |
-| band change to within 1 MHz | | at once | | | band 0 to 1 at vtune 1.4 V: band 1's first 20-period block after the change is within 1 MHz of its value at 6 us; the main bench finds it steady (frequency within 0.05 % over its last 200 ns) 0.5 us after the change | `make settle` (27408b9); main, run 2eb9ea8 |
+| power over the corners | 11.27 (ss_cold) | 12.43 | 13.57 (ff_cold) | mW | both bands; the specification holds power at tt only | out, extracted core, run @RUN@ |
+| supply current | | 6.9 | | mA | tt, 1.8 V (power / vdd, iref's share included) | out, run @RUN@ |
+| output level (mean of outp, outn while oscillating) | 0.680 (ss_cold) | 0.909 | 1.134 (ff_hot) | V | band 0 and 1, vtune 0.35 to 1.45 V, mean over the fit's drives | model bench (its drives at the steady amplitude, vcm_v of model.par), extracted core, run @RUN@ |
+| start-up conductance at the weak end (band 0, vtune 1.4 V, 10 mV drive) | 1.13 (ss_hot) | 1.65 | 2.06 (ff_cold) | mS | the project's row core_start_v14, at least 1.0 mS; 0.879 mS at the range crossing ss, res and cap low, 1.62 V, 105 C (make crossings, a listed miss) | gneg14, signoff/core.toml, run @RUN@ |
+| frequency after enable to within 1 MHz of its settled value | | 1.01 | 1.32 (ss_cold) | us | band 0, vtune 1.4 V, against its value at 2.5 us; the bias's one-shot boosts the varactor taps; its end (3.4 to 4.0 us) steps the frequency by under 0.1 MHz | `make settle`, tt and ss_cold, extracted core, commit 27408b9: the circuit before this release's varactor wells, vb3 and divider; not run again |
+| band change to within 1 MHz | | at once | | | band 0 to 1 at vtune 1.4 V: band 1's first 20-period block after the change is within 1 MHz of its value at 6 us; the main bench finds it steady (frequency within 0.05 % over its last 200 ns) 0.5 us after the change | `make settle` (27408b9, not run again); main, run @RUN@ |
 
 ## Typical curves
 
-All from run 2eb9ea8 (extracted core), made by `make plots` (doc/gen/plots.tcl, gnuplot).
+All from run @RUN@ (extracted core), made by `make plots` (doc/gen/plots.tcl, gnuplot).
 
 Frequency against vtune, both bands, every corner (tune bench):
 
@@ -152,7 +153,7 @@ Kvco against vtune (the slope between neighbouring 0.1 V steps, at their midpoin
 
 ![Kvco against vtune](plots/tune_kvco.png)
 
-Phase-noise estimate against offset at the pn row's worst point (ss_hot, band 0, vtune 0.9 V),
+Phase-noise estimate against offset at the pn row's worst point (ff_cold, band 1, vtune 0.9 V),
 with its terms: Leeson's (Q, Ps, F and the flicker corner from the pn bench) and the FM of vtune's
 2 kOhm, of the varactor bias taps and of the tails' current, each scaled as 1/fm^2 from its 1 MHz
 value (white noise beyond the tap filters' 30 to 60 kHz corners assumed):
@@ -188,26 +189,26 @@ that corner: the tank driven at its steady amplitude gives the large-signal capa
 0.35 to 1.45 V (off the judged grid), both bands, and the output amplitude; a 10 mV drive gives the
 build-up's time constant tau = C / (-G); an enable edge gives td (the tails reaching 90 %).
 
-Agreement (run 2eb9ea8, model bench; the model in Icarus against the transistors' tune staircase at
-the same 22 points, at 5 ps; the drives start the varactor taps settled, within 2 mV of DC at their
-end; the transistors' t90 is the main bench's at that corner):
+Agreement (run @RUN@, model bench; the model in Icarus against the transistors' tune staircase at
+the same 22 points, at 5 ps; the drives start the varactor taps and vg settled, within 4.2 to
+16.5 mV of DC at their end (drive_taps_mv); the transistors' t90 is the main bench's at that corner):
 
 | corner | f_err_pct (limit 1 %) | amplitude error | t90 model / transistors | fitted law: c0, cb, dc (pF); v1, v2, v3 (V); w (V) | td, tau |
 |---|---|---|---|---|---|
-| tt | 0.121 % | 1.42 % | 0.771 / 0.834 us | 3.241, 0.323, 0.221; 0.712, 1.131, 1.131; 0.412 | 0.765 us, 2.93 ns |
-| ss_hot | 0.124 % | 0.73 % | 0.852 / 0.990 us | 3.493, 0.351, 0.232; 0.928, 0.928, 1.250; 0.517 | 0.841 us, 5.02 ns |
-| ss_cold | 0.129 % | 1.14 % | 0.986 / 1.038 us | 3.420, 0.373, 0.228; 0.779, 1.203, 1.203; 0.364 | 0.980 us, 2.47 ns |
-| ff_cold | 0.155 % | 1.98 % | 0.718 / 0.753 us | 2.974, 0.290, 0.221; 0.669, 1.105, 1.105; 0.383 | 0.714 us, 2.09 ns |
-| ff_hot | 0.118 % | 1.30 % | 0.696 / 0.780 us | 3.058, 0.276, 0.216; 0.655, 1.029, 1.029; 0.489 | 0.687 us, 3.58 ns |
+| tt | 0.098 % | 1.56 % | 0.770 / 0.818 us | 3.246, 0.334, 0.215; 0.632, 1.004, 1.294; 0.395 | 0.765 us, 2.45 ns |
+| ss_hot | 0.111 % | 0.88 % | 0.850 / 0.958 us | 3.495, 0.362, 0.219; 0.609, 1.079, 1.303; 0.447 | 0.841 us, 3.82 ns |
+| ss_cold | 0.133 % | 1.56 % | 0.985 / 1.024 us | 3.396, 0.389, 0.231; 0.705, 1.102, 1.376; 0.367 | 0.980 us, 2.14 ns |
+| ff_cold | 0.124 % | 2.09 % | 0.718 / 0.746 us | 2.986, 0.300, 0.214; 0.648, 0.944, 1.253; 0.391 | 0.713 us, 1.82 ns |
+| ff_hot | 0.086 % | 1.19 % | 0.694 / 0.757 us | 3.100, 0.283, 0.195; 0.529, 0.889, 1.197; 0.400 | 0.688 us, 2.89 ns |
 
-The tied fit (one dc and one w for the three identical sections, free centres) often merges two
-centres into one broad step; the frequency still agrees within 0.16 %.
+The tied fit takes one dc and one w for the three sections, with free centres; with section 1 in
+its own p-well the three steps now fit as three separate centres at every corner.
 
 What the model leaves out: phase noise, supply and iref dependence (pushing), the tuning path's slow
-tail and the band change's transient, harmonics. Its frequency runs within 0.16 % of the
-transistors' at every point (run 2eb9ea8; the driven tank resonates slightly below the free-running
-one: doc/design-notes.md, The model's command bench), its amplitude within 2.0 %, and its t90 5 to
-14 % short of the main bench's.
+tail and the band change's transient, harmonics. Its frequency runs within 0.14 % of the
+transistors' at every point (run @RUN@; the driven tank resonates slightly below the free-running
+one: doc/design-notes.md, The model's command bench), its amplitude within 2.1 %, and its t90 4 to
+11 % short of the main bench's.
 
 ## Layout
 
@@ -215,8 +216,9 @@ one: doc/design-notes.md, The model's command bench), its amplitude within 2.0 %
 
 The core, wt_core, drawn in Magic by layout/core.tcl from the kit's device generators (`make
 layout`): M1 and M2 (200 fingers each) in common centroid, the C1 MIM array, the varactors and the
-band bank, metal-5 trunks for dp and dn (0.093 Ohm per side). Area 87906 um2 (302.2 x 290.9 um,
-signoff/core.toml, run 2eb9ea8); DRC clean (KLayout's deck and Magic's rules), LVS match. The
+band bank, metal-5 trunks for dp and dn (0.093 Ohm per side); the first varactor section of each
+half in its own p-well over a deep n-well on vdd. Area 87906 um2 (302.2 x 290.9 um,
+signoff/core.toml, run @RUN@); DRC clean (KLayout's deck and Magic's rules), LVS match. The
 inductors (2.1 nH, Q 8, lumped model) stay outside the core; the bias, buffer and top-cell routes
 are not drawn in this release (their wire loads are estimates in ip/wing_tune.spice).
 
@@ -228,9 +230,10 @@ are not drawn in this release (their wire loads are estimates in ip/wing_tune.sp
   swing is taken at those gates (0.94 of the tank's swing at tt). A DC-coupled divider would see the
   followers' spread of common mode.
 - **iref.** 100 uA into the pin from a current source of 1 MOhm or more (the benches use 1 MOhm and
-  1 pF beside an ideal source). Every tail carries 28 x iref: at 90 uA the swing falls to 547 mV
-  worst (ss_hot, row swing_iref90), at 100 uA 691 mV; at 110 uA the power is 13.75 mW at tt (row
-  power_iref110). The reference's noise reaches the tails through
+  1 pF beside an ideal source). Every tail carries 28 x iref: at 90 uA the swing falls to 589 mV
+  worst (ss_hot, row swing_iref90), at 100 uA 711 mV; at 110 uA the power is 13.74 mW at tt (row
+  power_iref110) and the buffer sinks' margin over Vdsat falls to 25 mV at ss_hot (out110). The
+  reference's noise reaches the tails through
   their 1 MOhm gate filter.
 - **Decoupling.** The top cell holds 9.9 pF of MIM from vdd to vss beside the core for the 2 f0
   ripple; the benches feed vdd through 0.1 Ohm. Supply pushing is +17 to +30 MHz/V at tt, so supply
@@ -240,8 +243,8 @@ are not drawn in this release (their wire loads are estimates in ip/wing_tune.sp
 - **vtune.** The benches drive vtune through 2 kOhm (the loop filter's resistor); its thermal noise
   is in the phase-noise estimate. After a vtune step, most of the frequency change follows within
   tens of ns, and a small tail follows the varactor bias taps' filters (row above). Keep vtune at or
-  below vdd - 0.2 V (the absolute rating, a charge pump's reach while out of lock): there the
-  varactor gates see at most 1.914 V (ff_cold, make stress).
+  below 1.55 V (the absolute rating; a charge pump that can reach higher while out of lock must be
+  clamped): there the varactor gates see at most 1.895 V (ff_cold, make stress).
 - **Enable and band.** From en rising, the one-shot fast start brings the bias up and boosts the
   varactor taps; 90 % of the swing comes 0.8 to 1.05 us after en, and the frequency is within 1 MHz
   of its settled value 1.0 us after en at tt and 1.3 us at ss_cold (`make settle`, band 0,
