@@ -1902,7 +1902,8 @@ the MOS gates carry a false DC current in long transients: M1 alone, its gate be
 at 5 ps and +410 nA at 2 ps at reltol 1e-3, under 3 nA at 1e-4 (the kit's nfet_01v8 has
 igcmod = igbmod = 0, so a gate carries no DC). In the whole circuit that current flowed out of
 wt_core's vg pin and back through xrvg, and vg rose 150 mV in 12 us: the drift of M3 was numerical.
-make late now holds every figure of the settled start 12.5 us later (below).
+make late, at 1e-5, holds every figure of the settled start within 0.2 % 12.5 us later, all but
+vg (below).
 
 make late (band 1, vtune 0.4 V, tt, all at 10 ps; the settled start as the benches take it, over
 out's window 40 to 55 ns, against a start from the taps' DC levels run to 12.5 us, over 12.54 to
@@ -1963,7 +1964,8 @@ at the taps' reverse bias) to 597 fF. A tied section swings 272 fF, a substrate 
 the tied one's swing turns back below vtune - vx = 0, where sections 2 and 3 sit at the bottom of
 vtune.
 
-*Failure:* all three sections in isolated p-wells (commit b8af016, vb 0.05 / 0.39 / 0.73 V):
+*Failure:* all three sections in isolated p-wells (commit b8af016 with vb1 at 0.05 V, vb 0.05 /
+0.39 / 0.73 V):
 tune at tt read ranges 63.2 / 71.5 MHz (limit 80), overlap -9.4 MHz (limit 15), Kvco ratio 4.64 /
 5.10 (limit 4); at ss_cold Kvco reversed sign at 0.4 to 0.5 V (+1.2 MHz/V): the accumulation of
 sections 2 and 3. Four coupling units a section (branch run): 76.6 / 86.8 MHz, overlap 10.4 MHz,
@@ -2028,5 +2030,16 @@ were not separated by run (signoff/pending crossings:x_ss_rclow).
 | x_ff_hot_lv | 1.600 / 1.365 | 26.8, 1.52 | 838.7, 11.11, -0.066 | 0.809 |
 | x_ss_rclow | 1.051 / 0.879 | 38.4, 2.11 | 776.9, 10.99, -0.109 | 0.879 |
 | x_ff_rchigh | 2.730 / 2.368 | 18.8, 2.12 | 895.8, 13.71, -0.058 | 0.823 |
+
+### Failures met in this work, causes and fixes
+
+- **pn failed at once when vg joined the settled start.** Its op read no vg: after `reset` the
+  netlist's .save line (without vg) applied, not the .control's save. Fix: vg on pn's .save line
+  (pn at tt then ran, -113.44 dBc/Hz).
+- **The scratch large-signal sweep first read the sections 0.3 V off.** It started with uic and
+  .ic on vx only, so the coupling MIM began uncharged and vx sat 0.31 V high after 12 ns (its
+  RC is about 6 ns). Fix: an op before each transient; it then matched tune's Kvco at tt.
+- **Isolating all three sections lost the frequency plan** (N4, above): cause, the tied body's C-V;
+  fix, only section 1 isolated.
 
 @RELEASE@
