@@ -12,7 +12,7 @@ not work; medium, a margin, a rating or a figure that misleads; low, the project
 States of R, C, L and S rows: figures of the first circuit (schematic) where the row says so,
 else of the extracted core from the clean-clone CI run of commit d5b4529 (.ci/run, 2056 s), the
 run the release before this one was signed off on; rows that this release moves say so in
-their M row. M and N rows that name @RUN@ are of the clean-clone CI run of that commit, the
+their M row. M and N rows that name b2c33f6 are of the clean-clone CI run of that commit, the
 release. T rows are the plan's, for the work after this release (architecture steps 4 to 7):
 each names the run that will cover it, none is built yet.
 
@@ -235,37 +235,37 @@ each names the run that will cover it, none is built yet.
      - medium
      - layout/merge.tcl removes, per MIM, dC = 84.03 aF/um2 wl - 4.338 aF/um (w + l) - 9.39 aF (fitted on lone units extracted with and without capm shielding, make mim-fit) from Magic's capacitance on its plate pair, prints it, and fails if a pair has less than its dC or more than half of Magic's total would go (678 of 2913 fF removed, 77 % kept); merge.tcl -magic keeps Magic's count; the plan centred on both
      - tests/merge.test (one-unit known answer, too little C, half guard, garbled); make mim-fit; make tune-magic (tt, Magic's count) and tune at tt (corrected, in the sign-off)
-     - met: 684 of Magic's 3021 fF removed (77 % kept); plan at tt (tune, settled start, @RUN@): cover_low 1.7139 GHz corrected (6.1 MHz inside 1.72), cover_high 1.9104 GHz corrected; make tune-magic on the same circuit: 1.6990 / 1.8972 GHz on Magic's count (17.2 MHz above 1.88); overlap 17.2 MHz at ss_hot
+     - met: 684 of Magic's 3021 fF removed (77 % kept); plan at tt (tune, settled start, b2c33f6): cover_low 1.7139 GHz corrected (6.1 MHz inside 1.72), cover_high 1.9104 GHz corrected; make tune-magic on the same circuit: 1.6990 / 1.8972 GHz on Magic's count (17.2 MHz above 1.88); overlap 17.2 MHz at ss_hot
    * - M3
      - The benches measured before the varactor taps settled: from the tank's .ic vb1 jumps 0.049 -> 0.099 V within 20 ns and decays over 2.5 us, while every tune step lies within 660 ns: band 1, 0.4 V, tt read 4.5 MHz high
      - medium
      - cause: at fixed charge vx's mean rises with the swing (the channel's C is larger below its mean), and the 4.9 kOhm resistors return that charge into the tap. benches/start.spice: per run an op and two 30 ns pre-runs and a secant step start each tap lower by its jump, so it lands on its DC level; in tune, out (out90, out110), pn and cm; the model's drives: the same landing, one secant step a round (meas/model.tcl, drive_taps_mv printed); make late: the reference for out, pn and cm (band 1, 0.4 V, tt), settled against 12.5 us later
      - tune, out, pn, cm at tt before and after; references: the first tune step started 12.5 us (5 vb1 time constants) later; make late (tests/late.test); model at every corner (drive_taps_mv)
-     - closed by N1: the drift was ngspice's gate leak at the default tolerance; at reltol 1e-4 the taps land within 0.1 mV of DC in the benches; the model's drives end within 4.2 to 16.5 mV of DC (vg the farthest; drive_taps_mv, @RUN@, printed, not judged); make late at 1e-5 holds every figure within 0.2 % 12.5 us later but vg (+10.4 mV, the leak's remainder): N1's row
+     - closed by N1: the drift was ngspice's gate leak at the default tolerance; at reltol 1e-4 the taps land within 0.1 mV of DC in the benches; the model's drives end within 4.2 to 16.5 mV of DC (vg the farthest; drive_taps_mv, b2c33f6, printed, not judged); make late at 1e-5 holds every figure within 0.2 % 12.5 us later but vg (+10.4 mV, the leak's remainder) and cm's damping (-6.5 dB): N1's row
    * - M4
      - The varactors' junctions conducted at 105 C: ff_hot, band 1, 0.4 V: vx trough -0.368 V, 0.56 uA rectified into the tap
      - medium
      - vb1 0.05 -> 0.20 V (its tap resistor 4 -> 16 kOhm, wt_bias), then 0.27 V (21.6 kOhm) once the settled start showed the trough 50 mV lower at ff_cold (-0.337 V, CI run of 22cced8): the first section's vx trough above -0.3 V at every corner; the out bench prints vx's lowest level (all six nodes). Isolated p-wells not drawn
      - out at every corner (vx_min_v); tests/out.test
-     - closed by N4: section 1 (vb1 back to 0.05 V) sits in its own p-well with its body on vx and has no junction on vx; the out bench's vx_min_v now reads the sections that keep a junction (2 and 3): -0.193 V at ff_cold, -0.132 V at ff_hot at 100 uA, -0.208 / -0.152 V at 110 uA (out, out110, @RUN@), above -0.3 V at every corner and iref; Kvco ratio 2.30 / 2.15 at most (ss_cold, the stretch met); what stays open of the junctions is N4's row
+     - closed by N4: section 1 (vb1 back to 0.05 V) sits in its own p-well with its body on vx and has no junction on vx; the out bench's vx_min_v now reads the sections that keep a junction (2 and 3): -0.193 V at ff_cold, -0.132 V at ff_hot at 100 uA, -0.208 / -0.152 V at 110 uA (out, out110, b2c33f6), above -0.3 V at every corner and iref; Kvco ratio 2.30 / 2.15 at most (ss_cold, the stretch met); what stays open of the junctions is N4's row
    * - M5
      - vtune above about 1.6 V overstressed the varactor gates: ff_cold, band 1: gate to vx 1.67 V at vtune 1.4 V, 2.26 V at 1.98 V; the datasheet gave vtune no maximum
      - medium
      - benches/stress.spice (make stress): the out bench's stress print with vtune at the datasheet's absolute maximum, both bands, at ff_cold and ff_hot; that maximum is 1.55 V since section 1's vb1 is back at 0.05 V (N4)
      - make stress (ff_cold, ff_hot); tests/stress.test
-     - met: with vb1 at 0.05 V (N4) the datasheet rates vtune at 1.55 V at most; make stress there (both bands, circuit of @RUN@): 1.895 V at ff_cold, 1.877 V at ff_hot, under 1.95 V; at 1.4 V 1.770 V (out110, ff_cold)
+     - met: with vb1 at 0.05 V (N4) the datasheet rates vtune at 1.55 V at most; make stress there (both bands, circuit of b2c33f6): 1.895 V at ff_cold, 1.877 V at ff_hot, under 1.95 V; at 1.4 V 1.770 V (out110, ff_cold)
    * - M6
      - Power passed 14 mW inside the stated iref range: 14.33 mW at 109 uA, tt; no bench ran 110 uA
      - medium
      - buffer sinks at 0.45 mA (from 0.6) mirrored from a W = 10 diode fed 50 uA: 0.35 mA less from vdd, the tails unchanged; benches/out110.spice and the project's row power_iref110 (at most 14 mW at tt with 110 uA)
      - out110 at tt, row power_iref110; out90 (swing_iref90) at every corner
-     - met: 13.74 mW at tt with 110 uA (@RUN@, out110); power 12.43 mW at 100 uA; swing_iref90 589 mV at ss_hot
+     - met: 13.74 mW at tt with 110 uA (b2c33f6, out110); power 12.43 mW at 100 uA; swing_iref90 589 mV at ss_hot
    * - M7
      - The follower sinks left saturation at ss_cold: band 1, 0.4 V: outp's trough 0.146 V against Vdsat 0.171 V; the comment said 0.28 V
      - medium
      - sinks W = 90 L = 0.5 (from 30) at 0.45 mA: 5 uA/um instead of 20; the out bench prints the sinks' lowest Vds and its margin over Vdsat; wt_buf's comment from the run
      - out at every corner (sink_margin_min_v); tests/out.test
-     - met: lowest margin over Vdsat 0.096 V (ss_cold), 0.099 V (ss_hot), 0.25 to 0.41 V elsewhere (@RUN@, out); with iref at 110 uA 0.025 V at ss_hot, 0.036 V at ss_cold (out110: printed, not a row); swing 711 mV at ss_hot
+     - met: lowest margin over Vdsat 0.096 V (ss_cold), 0.099 V (ss_hot), 0.25 to 0.41 V elsewhere (b2c33f6, out); with iref at 110 uA 0.025 V at ss_hot, 0.036 V at ss_cold (out110: printed, not a row); swing 711 mV at ss_hot
    * - M8
      - The review table was not where the specification puts it (docs/review.md, not doc/design_review.rst)
      - low
@@ -289,34 +289,34 @@ each names the run that will cover it, none is built yet.
      - high
      - reltol 1e-4 in the [spice] options of both configurations and of benches/standalone.toml; every row run again on it; vg in the settled start (benches/start.spice ic_vg, the secant of tune, out, pn, cm, late, the model's drives); the design notes' drift sections rewritten
      - make late at tt (meas/late.tcl, tests/late.test); the clean-clone CI run (every row)
-     - met in part: make late at reltol 1e-5 (tt, circuit of 6fb54d1): 12.5 us after the settled start the frequency is within 0.75 MHz, the swing 1.8 mV (0.18 %), the supply current 0.010 mA, vx 0.1 mV, the taps 2.3 mV, cm's damping @CM5D@; vg still 10.4 mV higher, a remainder that shrinks with the tolerance (+147 / +25 / +10 mV at 1e-3 / 1e-4 / 1e-5) and is not shown converged; at the configurations' 1e-4 the 12.5 us run gives vg +24.8 mV, swing +9.8 mV, cm -2.9 dB; the benches (55 ns to 2.2 us) keep 1e-4; benches/late.spice runs at 1e-5
+     - met in part: make late at reltol 1e-5 (tt, circuit of 6fb54d1): 12.5 us after the settled start the frequency is within 0.75 MHz, the swing 1.8 mV (0.18 %), the supply current 0.010 mA, vx 0.1 mV, the taps 2.3 mV; cm's damping 41.13 -> 34.60 dB at one kick time (the kick's phase alone moves the settled start's over 41.1 to 46.6 dB; not explained, 14.6 dB above the limit; signoff/pending review:N1); vg still 10.4 mV higher, a remainder that shrinks with the tolerance (+147 / +25 / +10 mV at 1e-3 / 1e-4 / 1e-5) and is not shown converged; at the configurations' 1e-4 the 12.5 us run gives vg +24.8 mV, swing +9.8 mV, cm -2.9 dB; the benches (55 ns to 2.2 us) keep 1e-4; benches/late.spice runs at 1e-5
    * - N2
      - The merged netlist counted each varactor's diffusion one and a half times: where drain and source are one net Magic writes half a strip as ad on every finger and the whole node as as on the first, and merge.tcl added them (XM3: ad 15.95, as 31.9 um2 where 31.9 is drawn); cover_low kept 2.8 MHz, not 7.5
      - medium
      - layout/merge.tcl one_node: the whole-node count once, split as the schematic writes the device; the merge stops when the count cannot be told; the plan re-centred on the corrected netlist and on Magic's count
      - tests/merge.test (a device with drain on source, counted once; a count spread over fingers fails); tune at tt and make tune-magic
-     - met: one_node in make extract (every varactor on its drawn 31.9 um2, ad 14.5 / as 17.4 as the schematic; build/merged/merge.log); tune at tt @RUN@: cover_low 1.7139 GHz (6.1 MHz inside 1.72), cover_high 1.9104 GHz; make tune-magic on the same circuit: cover_low 1.6990 GHz, cover_high 1.8972 GHz (17.2 MHz above 1.88) on Magic's count
+     - met: one_node in make extract (every varactor on its drawn 31.9 um2, ad 14.5 / as 17.4 as the schematic; build/merged/merge.log); tune at tt b2c33f6: cover_low 1.7139 GHz (6.1 MHz inside 1.72), cover_high 1.9104 GHz; make tune-magic on the same circuit: cover_low 1.6990 GHz, cover_high 1.8972 GHz (17.2 MHz above 1.88) on Magic's count
    * - N3
      - At 110 uA the vx trough passed -0.3 V (out110 at ff_cold: -0.318 V), and the datasheet cited stress runs that had not been made (out110 ran at tt only)
      - medium
      - out110 at every corner, the project's row stress_iref110 (the largest device pair voltage at most 1.95 V); section 1 in its own p-well (N4); every stress and rating figure of the datasheet and README from a named run
      - out110 at every corner (row stress_iref110); out, out90 at every corner; make stress; tests/out.test (case out_pairfol)
-     - met: stress_iref110 1.877 V at most (ff_cold, the band switch's Vgs; 1.706 to 1.869 V elsewhere), out110 at every corner in @RUN@; the junction sections' lowest vx at 110 uA -0.208 V (ff_cold), -0.152 V (ff_hot); the datasheet's stress and rating rows cite out, out90, out110 of that run and make stress
+     - met: stress_iref110 1.877 V at most (ff_cold, the band switch's Vgs; 1.706 to 1.869 V elsewhere), out110 at every corner in b2c33f6; the junction sections' lowest vx at 110 uA -0.208 V (ff_cold), -0.152 V (ff_hot); the datasheet's stress and rating rows cite out, out90, out110 of that run and make stress
    * - N4
      - Kvco flatness had been traded for the junction limit: ratio 3.52 / 2.93 at ss_cold with vb1 at 0.27 V, and the trough still passed -0.3 V at 110 uA
      - high
      - section 1 (vb1 0.05 V) in an isolated p-well on a deep n-well at vdd, its body on vx; sections 2 and 3 on the substrate (all three isolated halve the range: the tied body's C-V, make varactor-cv); vb3 0.75 -> 0.65 V; vtune's absolute maximum 1.55 V from make stress; the p-well to deep n-well junction as a stand-in capacitor (Magic extracts none)
      - tune at every corner (kvco rows and their stretch); out, out90, out110 (vx_min_v of the junction sections, var_vgx_max_v); make stress; core DRC and LVS (signoff/core.toml); make varactor-cv
-     - met for flatness, open in part for the junctions: Kvco ratio 2.30 / 2.15 at most (ss_cold; 1.65 to 1.80 elsewhere), both stretch rows met at every corner; ranges 89.5 / 104.7 MHz and overlap 17.2 MHz at ss_hot (limits 80, 15); DRC and LVS clean; section 1 has no junction on vx; sections 2 and 3 keep theirs, lowest -0.208 V (ff_cold, 110 uA), under the plan's 0.3 V but not none: signoff/pending review:N4 (all three isolated: ranges 63 / 72 MHz, overlap -9.4 MHz at tt; design notes); the p-well to deep n-well junction a stand-in capacitor: signoff/pending extract:pwell_junction; run @RUN@, make stress, make varactor-cv
+     - met for flatness, open in part for the junctions: Kvco ratio 2.30 / 2.15 at most (ss_cold; 1.65 to 1.80 elsewhere), both stretch rows met at every corner; ranges 89.5 / 104.7 MHz and overlap 17.2 MHz at ss_hot (limits 80, 15); DRC and LVS clean; section 1 has no junction on vx; sections 2 and 3 keep theirs, lowest -0.208 V (ff_cold, 110 uA), under the plan's 0.3 V but not none: signoff/pending review:N4 (all three isolated: ranges 63 / 72 MHz, overlap -9.4 MHz at tt; design notes); the p-well to deep n-well junction a stand-in capacitor: signoff/pending extract:pwell_junction; run b2c33f6, make stress, make varactor-cv
    * - N5
      - The start-up margin was short at the weak end of vtune and at a crossing: gneg at band 0, vtune 1.4 V read 0.855 mS at ss_hot, and 0.615 mS at the crossing ss, res and cap low, 1.62 V, 105 C, after the divider moved from n 0.30 to 0.28
      - high
      - n back to 0.30 (no C2 MIM, C1 4 units of 15.6 um per half); benches/gneg14.spice and the project's row core_start_v14 (at least 1.0 mS, every corner); make crossings on the released circuit, gneg14 among its benches
      - gneg14 at every corner (row core_start_v14, signoff/core.toml); core_start; pn at every corner; make crossings
-     - met at the corners, a crossing listed: core_start_v14 1.13 mS at ss_hot (1.32 to 2.06 elsewhere), core_start 1.36 mS at ss_hot (signoff/core.toml, @RUN@; both tool rows, the extracted run stands in); phase noise -112.84 dBc/Hz worst (ff_cold), -113.43 at tt; make crossings (6fb54d1's circuit): gneg14 0.879 mS at x_ss_rclow, a listed miss (signoff/pending crossings:x_ss_rclow), every other crossing figure met
+     - met at the corners, a crossing listed: core_start_v14 1.13 mS at ss_hot (1.32 to 2.06 elsewhere), core_start 1.36 mS at ss_hot (signoff/core.toml, b2c33f6; both tool rows, the extracted run stands in); phase noise -112.84 dBc/Hz worst (ff_cold), -113.43 at tt; make crossings (6fb54d1's circuit): gneg14 0.879 mS at x_ss_rclow, a listed miss (signoff/pending crossings:x_ss_rclow), every other crossing figure met
    * - M-CI
      - CI time: 2056 s where the release was made and 3494 s on a machine of the same kind (make signoff about 25,000 core-seconds: main 26 %, out 24 %, model 19 %, tune 16 %)
      - medium
      - .ci/run prints make signoff's CPU seconds (bash time) and each bench's share (meas/cpu.tcl from /proc). Work cut, each step checked against the run it replaces (design notes, CI time): main to 2.2 us once the tap boost settles the frequency (M9); out at 10 ps with 20 ps pre-runs; pn at 5 ps with 20 ps pre-runs; tune at 5 ps away from tt (2.5 ps kept where the cover rows judge); the model bench without its copy of main's start-up; make signoff runs both configurations at once; make test beside the sign-off
      - .ci/run (clean clone); tests/cpu.test
-     - met here: CI 1365 s on 8 cores (clean-clone .ci/run of 2eb9ea8; 1335 s for 8406221, the same circuit and benches; 1917 s for eb0db48, 2418 s for 22cced8), 9 % under 25 minutes, less than the spread seen between machines of the same kind (the earlier release ran 1.7 times longer on another); make signoff 9855 CPU s in 1357 s elapsed: model 27.1 %, main 21.1 %, out 17.9 %, tune 14.0 %, pn 9.4 %, cm 4.1 %, out90 2.7 %
+     - met here: CI 1197 s on 8 cores (clean-clone .ci/run of b2c33f6, with ngspice at reltol 1e-4 everywhere and out110 at every corner; 1365 s for 2eb9ea8 at the default tolerance), 20 % under 25 minutes; make signoff 8517 CPU s in 1189 s elapsed: model 27.7 %, out 21.8 %, tune 13.6 %, main 11.2 %, pn 10.2 %, cm 3.9 %, out110 3.8 %, out90 3.2 %; the tolerance's cost paid by main at 10 ps (design notes, CI time)

@@ -61,8 +61,8 @@ wt_core (layout/core.tcl drawn in Magic, capacitance-only extraction with the pa
 merged and the metal 4 to metal 3 capacitance that Magic counts through each MIM's top plate
 removed by layout/merge.tcl, with the top cell's route estimates and the straps' series 0.151 Ohm on
 dp, dn) and schematic for wt_bias, wt_buf and wt_ind (not drawn; the sign-off's table therefore
-says "met on the schematic"). Run: the clean-clone CI run of commit 2eb9ea8 (.ci/run, 1365 s,
-2026-12-25; make signoff 9855 CPU s), build/signoff/wing_tune/spec/table.md and values.csv. Worst
+says "met on the schematic"). Run: the clean-clone CI run of commit b2c33f6 (.ci/run, 1197 s,
+2026-12-26; make signoff 8517 CPU s), build/signoff/wing_tune/spec/table.md and values.csv. Worst
 is over the five corners (tt; ss_hot 1.62 V 105 C; ss_cold 1.62 V -40 C; ff_cold 1.98 V -40 C;
 ff_hot 1.98 V 105 C) unless the row is at tt only; mismatch rows are 30 fixed-seed samples at tt.
 
@@ -109,7 +109,8 @@ main bench's (not judged). After enable the bias's one-shot boosts the varactor 
 bench judges band 0 at 1.7 us and band 1 to 2.2 us. Planted faults: the bias slip (the buffer's
 bias diode a tenth of its width) is caught by power; the Rcm slip is caught by no row (a listed miss
 in signoff/pending). The last line of that run is SIGNOFF OPEN: what failed is on signoff/pending.
-CI took @CITIME@ s, under 25 minutes (make signoff @CPUS@ CPU s@CPUSHARE@). The datasheet, with these
+CI took 1197 s, under 25 minutes (make signoff 8517 CPU s: model 27.7 %, out 21.8 %, tune 13.6 %,
+main 11.2 %, pn 10.2 %). The datasheet, with these
 figures, the curves and the model's use: doc/datasheet.md.
 
 The drawn core (signoff/core.toml, the same run): DRC clean (KLayout's deck and Magic's rules), LVS

@@ -1903,7 +1903,7 @@ at 5 ps and +410 nA at 2 ps at reltol 1e-3, under 3 nA at 1e-4 (the kit's nfet_0
 igcmod = igbmod = 0, so a gate carries no DC). In the whole circuit that current flowed out of
 wt_core's vg pin and back through xrvg, and vg rose 150 mV in 12 us: the drift of M3 was numerical.
 make late, at 1e-5, holds every figure of the settled start within 0.2 % 12.5 us later, all but
-vg (below).
+vg and cm's damping (below).
 
 make late (band 1, vtune 0.4 V, tt, all at 10 ps; the settled start as the benches take it, over
 out's window 40 to 55 ns, against a start from the taps' DC levels run to 12.5 us, over 12.54 to
@@ -1919,11 +1919,16 @@ again at 1e-5 (a copy of benches/standalone.toml with reltol 1e-5; benches/late.
 | lowest vx (section 1) | -402.3 mV | -408.0 mV | -5.7 mV | -403.3 mV | -403.2 mV | +0.1 mV |
 | vb1 / vb2 / vb3 (DC 48.8 / 389.0 / 652.3 mV) | 48.8 / 389.0 / 652.2 mV | 46.3 / 390.1 / 655.2 mV | -2.5 / +1.1 / +3.0 mV | 48.8 / 389.1 / 652.3 mV | 49.0 / 391.4 / 654.1 mV | +0.1 / +2.3 / +1.8 mV |
 | vg (DC 1225.1 mV) | 1227.7 mV | 1252.5 mV | +24.8 mV | 1223.6 mV | 1234.0 mV | +10.4 mV |
-| cm damping over 20 ns | 39.73 dB | 36.80 dB | -2.94 dB | @CM5@ |
+| cm damping over 20 ns | 39.73 dB | 36.80 dB | -2.94 dB | 41.13 dB | 34.60 dB | -6.53 dB |
 
-At 1e-4 the 12.5 us run still leaks: vg rises 25 mV, and the swing, the supply current and cm's
-damping follow it. At 1e-5 vg's rise falls to 10 mV and every other figure holds within 0.2 %
-(the frequency within 0.75 MHz, the swing within 1.8 mV, the taps within 2.3 mV): vg's remaining
+At 1e-4 the 12.5 us run still leaks: vg rises 25 mV, and the swing and the supply current follow
+it. At 1e-5 vg's rise falls to 10 mV and every other figure but cm's damping holds within 0.2 %
+(the frequency within 0.75 MHz, the swing within 1.8 mV, the taps within 2.3 mV). cm's damping
+depends on the kick's phase: the settled start kicked at 30.00, 30.13, 30.26 and 30.39 ns (a
+quarter period apart; a copy of the late deck, 1e-5) reads 41.13, 46.57, 41.84 and 46.09 dB; the
+late start, kicked once, reads 34.60 dB, 6.5 dB under the least of those. Its other phases were not
+run (65 minutes each), so the lower damping 12.5 us later is not explained; it is 14.6 dB above the
+row's 20 dB (signoff/pending review:N1). vg's remaining
 rise shrinks with the tolerance (about +147 mV at the default 1e-3, +25 at 1e-4, +10 at 1e-5), so
 it is taken as the leak's remainder, not the circuit's; it is not shown converged (a 1e-6 run was
 not made). The benches keep 1e-4: their runs are 55 ns to 2.2 us long, over which the leak moves vg
@@ -1946,10 +1951,10 @@ corrected, 1.8972 GHz on Magic's count (17.2 MHz above 1.88; make tune-magic on 
 ### Stress at 110 uA at every corner (N3)
 
 out110 (iref 110 uA) runs at every corner for the project's row stress_iref110 (the largest device
-pair voltage, at most 1.95 V). At ff_cold (signoff sim, circuit of 6fb54d1): pair_max_v 1.877 V
-(the band switch's Vgs), varactor gate to vx 1.769 V, followers' Vds 1.547 V, M1's drain to body
-2.623 V (a reverse-biased junction), the junction sections' lowest vx -0.208 V; power 14.99 mW at
-ff_cold (the power rows judge tt). The datasheet's stress and rating figures are taken from
+pair voltage, at most 1.95 V). At ff_cold (the release's CI run of b2c33f6): pair_max_v 1.877 V
+(the band switch's Vgs), varactor gate to vx 1.770 V, followers' Vds 1.549 V, M1's drain to body
+2.624 V (a reverse-biased junction), the junction sections' lowest vx -0.208 V; stress_iref110 1.706
+to 1.869 V at the other corners. The datasheet's stress and rating figures are taken from
 out, out90, out110 at every corner in the release's CI run and from make stress.
 
 ### The varactors' wells and a flat Kvco (N4)
@@ -1979,18 +1984,18 @@ ss_cold was at most 66 MHz with two coupling units a section, 80 with four, 96 w
 Fix: only section 1 (vb1 0.05 V, whose trough is the deepest) sits in an isolated p-well with its
 body on vx; sections 2 and 3 keep the substrate (layout/core.tcl: NISO = 1; one deep n-well a
 half). vb3 0.75 -> 0.65 V (xr3 126.09 -> 113.0 um and its boost copies), vb2 0.39 V, vb1 0.05 V
-(xr1 7.37 um); the sweep put the flattest range-holding set there. tune (signoff sim, circuit of
-6fb54d1, settled start):
+(xr1 7.37 um); the sweep put the flattest range-holding set there. tune (the release's clean-clone
+CI run of b2c33f6, settled start):
 
 | corner | Kvco ratio b0 / b1 | ranges (MHz) | overlap (MHz) | f_min / f_max (GHz) |
 |---|---|---|---|---|
-| tt | 1.75 / 1.68 | 105.4 / 122.7 | 31.8 | 1.7136 / 1.9099 |
-| ss_hot | 1.73 / 1.65 | 89.3 / 104.5 | 17.1 | 1.6612 / 1.8379 |
-| ss_cold | 2.31 / 2.15 | 102.6 / 122.3 | 22.9 | 1.6714 / 1.8735 |
-| ff_cold | 1.78 / 1.71 | 122.7 / 140.7 | 48.4 | 1.7746 / 1.9895 |
-| ff_hot | 1.80 / 1.73 | 103.7 / 117.8 | 36.6 | 1.7602 / 1.9451 |
+| tt | 1.74 / 1.68 | 105.6 / 122.9 | 32.0 | 1.7139 / 1.9104 |
+| ss_hot | 1.73 / 1.65 | 89.5 / 104.7 | 17.2 | 1.6615 / 1.8384 |
+| ss_cold | 2.30 / 2.15 | 102.8 / 122.6 | 23.0 | 1.6717 / 1.8741 |
+| ff_cold | 1.78 / 1.70 | 122.9 / 140.9 | 48.6 | 1.7749 / 1.9901 |
+| ff_hot | 1.80 / 1.73 | 103.9 / 118.0 | 36.8 | 1.7605 / 1.9456 |
 
-Both Kvco stretch rows (at most 2.5) are met at every corner. The cost: overlap at ss_hot 17.1 MHz
+Both Kvco stretch rows (at most 2.5) are met at every corner. The cost: overlap at ss_hot 17.2 MHz
 (28.7 before, limit 15). The junctions left on vx are sections 2 and 3's, source-drain to
 substrate: their trough is -0.208 V at ff_cold with iref 110 uA, -0.176 V with 90 uA (out110, out90,
 ff_cold), under the plan's 0.3 V of forward bias but not none (signoff/pending review:N4).
@@ -2010,10 +2015,10 @@ each isolated vx to vdd, the kit's pw2dn at the drawn area and perimeter at 1.75
 The feedback divider goes back to n = 0.30: no C2 MIM, C1 4 units of 15.6 um per half (the
 noise-match sweep's Leeson term is flat within 0.3 dB from 0.25 to 0.30, and its start-up margin
 falls below 0.30). gneg at band 0, vtune 1.4 V (benches/gneg14.spice; the project's row
-core_start_v14, at least 1.0 mS; signoff run signoff/core.toml on 6fb54d1's circuit): 1.650 (tt),
-1.126 (ss_hot), 1.994 (ss_cold), 2.062 (ff_cold), 1.315 (ff_hot) mS; core_start at vtune 0.9 V:
-1.93, 1.36, 2.35, 2.38, 1.51 mS. Phase noise at tt -113.44 dBc/Hz at the worst point (pn, band 1,
-vtune 0.9 V; -113.22 before).
+core_start_v14, at least 1.0 mS; the release's CI run of b2c33f6, signoff/core.toml): 1.651 (tt),
+1.128 (ss_hot), 1.995 (ss_cold), 2.063 (ff_cold), 1.316 (ff_hot) mS; core_start at vtune 0.9 V:
+1.93, 1.36, 2.35, 2.38, 1.52 mS. Phase noise at tt -113.43 dBc/Hz at the worst point (pn, band 1,
+vtune 0.9 V; -113.22 before), -112.84 at worst (ff_cold).
 
 make crossings (circuit of 6fb54d1, main at 5 ps there): every bench runs at the four range
 crossings; bands_ok 2 everywhere, t90 0.88 us at most, overlap 18.8 MHz at least (x_ff_rchigh),
@@ -2042,4 +2047,22 @@ were not separated by run (signoff/pending crossings:x_ss_rclow).
 - **Isolating all three sections lost the frequency plan** (N4, above): cause, the tied body's C-V;
   fix, only section 1 isolated.
 
-@RELEASE@
+### The release's figures (clean-clone CI run of b2c33f6)
+
+.ci/run on a fresh clone, 1197 s (make signoff 8517 CPU s in 1189 s elapsed; model 27.7 %, out
+21.8 %, tune 13.6 %, main 11.2 %, pn 10.2 %, cm 3.9 %, out110 3.8 %, out90 3.2 %); make test 324
+passed; both configurations SIGNOFF OPEN with only listed rows failing (the start-up rows' tool
+rows; the Rcm fault's listed miss). The circuit: section 1 of the varactors in its own p-well,
+vb 0.05 / 0.39 / 0.65 V (N4), n = 0.30 with no C2 MIM (N5), reltol 1e-4 (N1), the merged netlist
+with each varactor's junction once (N2); extracted core with the MIM plate correction and the
+p-well stand-in, wt_bias, wt_buf, wt_ind as schematics. Every row of the table met; worst figures:
+startup 1.02 us (ss_cold), cm_stable 40.2 dB (ss_cold), cover_low 1.7139 GHz and cover_high
+1.9104 GHz (tt; Magic's count 1.6990 / 1.8972 GHz, make tune-magic on the same circuit), ranges
+89.5 / 104.7 MHz and overlap 17.2 MHz (ss_hot), Kvco ratio 2.30 / 2.15 (ss_cold; both stretch rows
+met at every corner), phase noise -112.84 dBc/Hz (ff_cold; tt -113.43), swing 711 mV (ss_hot),
+swing_iref90 589 mV (ss_hot), antiphase 0.22 deg (ff_cold), power 12.43 mW (tt), power_iref110
+13.74 mW (tt), stress_iref110 1.877 V (ff_cold), under mismatch 845 mV / 0.36 deg / 12.83 mW,
+model_agreement 0.086 to 0.133 %; core_start 1.36 mS and core_start_v14 1.13 mS (ss_hot). Missed:
+the stretch row phase_noise_stretch (-113.43 at tt). Open, in signoff/pending: N1's remainder (vg
+and cm's damping in make late), N4's junction sections, the crossing x_ss_rclow at vtune 1.4 V, the
+p-well stand-in. The plots in doc/plots/ are made from this run (make plots SHEET_RUN=its folder).
