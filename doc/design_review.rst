@@ -283,7 +283,7 @@ each names the run that will cover it, none is built yet.
      - medium
      - make sim depends on build/merged/wt_core.spice (draws and extracts first); the README says how long it runs; make test the other set-up command
      - a fresh clone: make sim (the clean-clone CI run's make layout extract, then make sim)
-     - met: make sim builds build/layout and build/merged first (the CI run's make layout extract, seconds); main at tt runs about 7 minutes on one core (2.2 us at 5 ps; 400 s of CPU, signoff sim main at tt on 27408b9's bench)
+     - met: make sim builds build/layout and build/merged first (the CI run's make layout extract, seconds); main at tt runs about 4 minutes on one core (2.2 us at 10 ps; 218 s of CPU, signoff sim main at tt on 6fb54d1's circuit)
    * - N1
      - ngspice's default tolerance leaked charge through the MOS gates, and that leak was M3's drift: the late deck at tt (10 ps) reached vg = 1.3719 V at 12.5 us at reltol 1e-3 and 1.2407 V at 1e-4; M1 alone read a false gate DC of +150 nA at 5 ps at 1e-3 (under 3 nA at 1e-4), though the kit's nfet_01v8 has igcmod = igbmod = 0
      - high
@@ -313,7 +313,7 @@ each names the run that will cover it, none is built yet.
      - high
      - n back to 0.30 (no C2 MIM, C1 4 units of 15.6 um per half); benches/gneg14.spice and the project's row core_start_v14 (at least 1.0 mS, every corner); make crossings on the released circuit, gneg14 among its benches
      - gneg14 at every corner (row core_start_v14, signoff/core.toml); core_start; pn at every corner; make crossings
-     - met at the corners, a crossing listed: core_start_v14 1.13 mS at ss_hot (1.32 to 2.06 elsewhere), core_start 1.36 mS at ss_hot (signoff/core.toml, b2c33f6; both tool rows, the extracted run stands in); phase noise -112.84 dBc/Hz worst (ff_cold), -113.43 at tt; make crossings (6fb54d1's circuit): gneg14 0.879 mS at x_ss_rclow, a listed miss (signoff/pending crossings:x_ss_rclow), every other crossing figure met
+     - met at the corners, a crossing listed: core_start_v14 1.13 mS at ss_hot (1.32 to 2.06 elsewhere), core_start 1.36 mS at ss_hot (signoff/core.toml, b2c33f6; both tool rows, the extracted run stands in); phase noise -112.84 dBc/Hz worst (ff_cold), -113.43 at tt; make crossings (b2c33f6's circuit): gneg14 0.880 mS at x_ss_rclow, a listed miss (signoff/pending crossings:x_ss_rclow), every other crossing figure met
    * - M-CI
      - CI time: 2056 s where the release was made and 3494 s on a machine of the same kind (make signoff about 25,000 core-seconds: main 26 %, out 24 %, model 19 %, tune 16 %)
      - medium

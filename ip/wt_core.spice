@@ -69,14 +69,17 @@ xc1n4 dn sn sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6
 
 * ---- varactors: 3 sections per half --------------------------------------------------------
 * Section: coupling MIM 2 units (0.99 pF) from the drain to vx; nfet_01v8 W = 100 um, L = 0.5 um,
-* 10 fingers (Cox W L = 0.42 pF in inversion). Section 1, vb1 = 0.05 V: in an isolated p-well with
-* its body on vx, so no junction on vx forward-biases however low its trough (-0.48 V, ff_cold,
-* iref 110 uA); its C-V is the tied-body one, 0.15 pF at its least and rising again in
-* accumulation (make varactor-cv). Sections 2 and 3 stay on the substrate, where the depletion
-* charge returns to ground, to keep the tuning range (design notes). vb2 = 0.39 V, vb3 = 0.65 V: centres
-* near vb_i + Vth(vb_i), their troughs above -0.21 V (out110, ff_cold). Bias resistor
-* res_high_po 0.35 um x 4.9 um = 4.9 kOhm (5 to 20 kOhm planned, R5): its thermal noise on vx is
-* most of the vb FM term; its RC corner is about 25 MHz, far above the loop.
+* 10 fingers (Cox W L = 0.42 pF in inversion).
+* Section 1, vb1 = 0.05 V: in an isolated p-well, body on vx, so no junction on vx forward-biases
+* at its trough (-0.48 V, ff_cold, iref 110 uA). Its p-well to deep n-well junction is not in this
+* schematic: Magic extracts none, and layout/merge.tcl adds it to the merged netlist (38.6 fF to
+* vdd). The tied body's C-V is 0.15 pF at its least and rises again in accumulation (make
+* varactor-cv).
+* Sections 2 and 3, vb2 = 0.39 V and vb3 = 0.65 V: body on the substrate, where the depletion
+* charge returns to ground, which keeps the tuning range (design notes); step centres near
+* vb_i + Vth(vb_i); troughs above -0.21 V (out110, ff_cold).
+* Bias resistor res_high_po 0.35 um x 4.9 um = 4.9 kOhm (5 to 20 kOhm planned, R5): its thermal
+* noise on vx is most of the vb FM term; its RC corner is about 25 MHz, far above the loop.
 xcvp1a dp vxp1 sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6
 xcvp1b dp vxp1 sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6
 xvp1 vxp1 vtune vxp1 vxp1 sky130_fd_pr__nfet_01v8 w=100 l=0.5 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.48

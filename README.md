@@ -101,7 +101,7 @@ junction 2.62 V reverse (ff_cold, 110 uA). ngspice runs at reltol 1e-4 in every 
 default leaks charge through the MOS gates in long runs); `make late` compares the benches' settled
 start with a start 12.5 us later at tt (design notes). The start-up margin at the weak end of vtune,
 the project's row core_start_v14 (gneg at band 0, vtune 1.4 V, at least 1.0 mS): 1.13 mS at ss_hot;
-at the range crossing ss, res and cap low, 1.62 V, 105 C it reads 0.879 mS (`make crossings`; a
+at the range crossing ss, res and cap low, 1.62 V, 105 C it reads 0.880 mS (`make crossings`; a
 listed miss, signoff/pending crossings:x_ss_rclow). The model (source: model/wing_tune.sv in Icarus
 with the parameters its bench fitted at each corner from the extracted core, its drives started
 with the varactor taps settled): amplitude within 2.1 % of the transistors', t90 printed beside the
@@ -133,7 +133,7 @@ SKY130 kit under $PDK_ROOT). Only the last line `SIGNOFF PASS` of `signoff run` 
 
     make sim     # the main job: draws and extracts the core (seconds), then runs the whole circuit
                  # from cold, both bands, at tt (signoff sim ... main, 2.2 us of transient); about
-                 # 7 minutes on one core
+                 # 4 minutes on one core
     make test    # the measurement scripts' tests (tclsh tests/all.tcl)
 
 Further targets: `make layout` (the core drawn in Magic: build/layout/), `make extract` (its
@@ -143,8 +143,9 @@ picture), `make noise-match` (the feedback-ratio sweep at constant frequency on 
 `make tune-magic` (the tune bench at tt on Magic's capacitance without the MIM plate correction),
 `make mim-fit` (that correction derived again from lone MIM units), `make stress` (device stress with
 vtune at 1.55 V), `make settle` (the frequency after enable to 6 us), `make late` (the settled
-start against a start 12.5 us later), `make gneg` (conductance against
-amplitude), `make drain-cap` (the tank's drain capacitance by device), `make vtstep` (the tuning
+start against a start 12.5 us later, at reltol 1e-5), `make gneg` (conductance against
+amplitude), `make drain-cap` (the tank's drain capacitance by device), `make varactor-cv` (a
+varactor section's C-V with its body on vx and on the substrate), `make vtstep` (the tuning
 path's slow tail after a vtune step), `make crossings` (each block's shortest bench at the supply
 and temperature crossings), `make model-lint` (the model through Verilator's lint), `make plots`
 and `make table` (the datasheet's plots and characteristics table from a sign-off run; plots

@@ -25,7 +25,8 @@ says otherwise.
   Leeson's model, with the FM of vtune, of the varactor bias taps and of the tails' current);
   feedback ratio chosen by a constant-frequency .noise sweep of the extracted core.
 - 711 mV or more peak differential into the divider's input, halves within 0.23 degrees of antiphase.
-- 12.4 mW at 1.8 V, 27 C (13.7 mW with iref at 110 uA); start-up 1.02 us or less from enable.
+- 12.4 mW at 1.8 V, 27 C (13.7 mW with iref at 110 uA); start-up 1.02 us or less from enable, the
+  frequency within 1 MHz of its settled value 1.22 us or less from enable.
 - Drawn core 0.088 mm2 (302.2 x 290.9 um), DRC and LVS clean; the inductors stay outside it.
 - A real-number SystemVerilog model (frequency, amplitude, start-up), fitted per corner from the
   transistors, within 0.14 % of their frequency at every corner (limit 1 %).
@@ -133,14 +134,14 @@ Further characteristics (not rows of the specification):
 | band 0 frequency at vtune 0.4 / 1.4 V | 1.661 (1.4 V, ss_hot) | 1.819 / 1.714 | 1.898 (0.4 V, ff_cold) | GHz | 2.5 ps step at tt, 5 ps elsewhere (reads about 0.02 % low) | tune, extracted core, run b2c33f6 |
 | band 1 frequency at vtune 0.4 / 1.4 V | 1.734 (1.4 V, ss_hot) | 1.910 / 1.788 | 1.990 (0.4 V, ff_cold) | GHz | as above | tune, extracted core, run b2c33f6 |
 | Kvco (each 0.1 V step, both bands) | -171.1 (ff_cold, band 1, 0.8 to 0.9 V) | -70.8 to -143.0 | -54.0 (ss_cold, band 0, 0.4 to 0.5 V) | MHz/V | 0.4 to 1.4 V | tune, extracted core, run b2c33f6 |
-| supply pushing | +17.3 (band 0, 1.4 V) | | +29.6 (band 1, 0.4 V) | MHz/V | tt, vdd 1.7 and 1.9 V, vtune 0.4 / 0.9 / 1.4 V | `make pushing` (tune bench at tt), extracted core, commit 534a046: the circuit before this release's divider, bias and bank changes, not run again |
+| supply pushing | +16.3 (band 0, 1.4 V) | | +24.4 (band 1, 0.4 V) | MHz/V | tt, vdd 1.7 and 1.9 V, vtune 0.4 / 0.9 / 1.4 V | `make pushing` (tune bench at tt), extracted core, the circuit of b2c33f6 |
 | tuning path's slow tail after a 0.1 V vtune step | the frequency overshoots its settled change (-13.9 MHz at tt) by 3.2 % and creeps back with tau 2.55 us (tt); 5.5 % and 4.64 us (ff_cold, -16.8 MHz) | | | | 0.1 V step through 2 kOhm, frequency to 10 us | `make vtstep`, extracted core, the circuit of commit 534a046 (before this release's changes), 51 min; not run again |
 | power over the corners | 11.27 (ss_cold) | 12.43 | 13.57 (ff_cold) | mW | both bands; the specification holds power at tt only | out, extracted core, run b2c33f6 |
 | supply current | | 6.9 | | mA | tt, 1.8 V (power / vdd, iref's share included) | out, run b2c33f6 |
 | output level (mean of outp, outn while oscillating) | 0.680 (ss_cold) | 0.909 | 1.134 (ff_hot) | V | band 0 and 1, vtune 0.35 to 1.45 V, mean over the fit's drives | model bench (its drives at the steady amplitude, vcm_v of model.par), extracted core, run b2c33f6 |
-| start-up conductance at the weak end (band 0, vtune 1.4 V, 10 mV drive) | 1.13 (ss_hot) | 1.65 | 2.06 (ff_cold) | mS | the project's row core_start_v14, at least 1.0 mS; 0.879 mS at the range crossing ss, res and cap low, 1.62 V, 105 C (make crossings, a listed miss) | gneg14, signoff/core.toml, run b2c33f6 |
-| frequency after enable to within 1 MHz of its settled value | | 1.01 | 1.32 (ss_cold) | us | band 0, vtune 1.4 V, against its value at 2.5 us; the bias's one-shot boosts the varactor taps; its end (3.4 to 4.0 us) steps the frequency by under 0.1 MHz | `make settle`, tt and ss_cold, extracted core, commit 27408b9: the circuit before this release's varactor wells, vb3 and divider; not run again |
-| band change to within 1 MHz | | at once | | | band 0 to 1 at vtune 1.4 V: band 1's first 20-period block after the change is within 1 MHz of its value at 6 us; the main bench finds it steady (frequency within 0.05 % over its last 200 ns) 0.5 us after the change | `make settle` (27408b9, not run again); main, run b2c33f6 |
+| start-up conductance at the weak end (band 0, vtune 1.4 V, 10 mV drive) | 1.13 (ss_hot) | 1.65 | 2.06 (ff_cold) | mS | the project's row core_start_v14, at least 1.0 mS; 0.880 mS at the range crossing ss, res and cap low, 1.62 V, 105 C (make crossings, a listed miss) | gneg14, signoff/core.toml, run b2c33f6 |
+| frequency after enable to within 1 MHz of its settled value | | 0.99 | 1.22 (ss_cold) | us | band 0, vtune 1.4 V, against its value at 2.5 us; the bias's one-shot boosts the varactor taps; its end (3.4 to 4.0 us) steps the frequency by 0.11 MHz at most | `make settle`, tt and ss_cold, extracted core, the circuit of b2c33f6 |
+| band change to within 1 MHz | | at once | | | band 0 to 1 at vtune 1.4 V: band 1's first 20-period block after the change is within 1 MHz of its value at 6 us; the main bench finds it steady (frequency within 0.05 % over its last 200 ns) 0.5 us after the change | `make settle` (b2c33f6's circuit); main, run b2c33f6 |
 
 ## Typical curves
 
@@ -237,9 +238,9 @@ are not drawn in this release (their wire loads are estimates in ip/wing_tune.sp
   reference's noise reaches the tails through
   their 1 MOhm gate filter.
 - **Decoupling.** The top cell holds 9.9 pF of MIM from vdd to vss beside the core for the 2 f0
-  ripple; the benches feed vdd through 0.1 Ohm. Supply pushing is +17 to +30 MHz/V at tt, so supply
+  ripple; the benches feed vdd through 0.1 Ohm. Supply pushing is +16 to +24 MHz/V at tt, so supply
   noise vn at offset fm adds (K vn)^2 / (2 fm^2) of phase noise: to stay 10 dB under -112.8 dBc/Hz
-  at 1 MHz, keep it under about 35 nV/rtHz there (K = 30 MHz/V). The pn bench's estimate holds the
+  at 1 MHz, keep it under about 40 nV/rtHz there (K = 24.4 MHz/V). The pn bench's estimate holds the
   supply quiet.
 - **vtune.** The benches drive vtune through 2 kOhm (the loop filter's resistor); its thermal noise
   is in the phase-noise estimate. After a vtune step, most of the frequency change follows within
@@ -247,10 +248,10 @@ are not drawn in this release (their wire loads are estimates in ip/wing_tune.sp
   below 1.55 V (the absolute rating; a charge pump that can reach higher while out of lock must be
   clamped): there the varactor gates see at most 1.895 V (ff_cold, make stress).
 - **Enable and band.** From en rising, the one-shot fast start brings the bias up and boosts the
-  varactor taps; 90 % of the swing comes 0.8 to 1.05 us after en, and the frequency is within 1 MHz
-  of its settled value 1.0 us after en at tt and 1.3 us at ss_cold (`make settle`, band 0,
-  extracted core, commit 27408b9); when the one-shot ends (3.4 to 4.0 us after en) it steps by
-  under 0.1 MHz. A frequency search can count from about 1.5 us after en. A band change is within 1 MHz at once (band 1's
+  varactor taps; 90 % of the swing comes 0.75 to 1.02 us after en, and the frequency is within 1 MHz
+  of its settled value 0.99 us after en at tt and 1.22 us at ss_cold (`make settle`, band 0,
+  extracted core, the circuit of b2c33f6); when the one-shot ends (3.4 to 4.0 us after en) it steps
+  by 0.11 MHz at most. A frequency search can count from about 1.5 us after en. A band change is within 1 MHz at once (band 1's
   first 20-period block after the change, make settle). en low stops everything but leakage.
 - **Inductors.** Two 2.1 nH inductors of Q 8 or better at 1.8 GHz, supply ends joined (vt), each
   with 20 fF or less to the substrate per end; their series loss is in every figure here.

@@ -1049,29 +1049,11 @@ wiring is part of the design, and only the extracted column is the product's.
 
 ### Crossings on the re-centred, drawn core (L6)
 
-`make crossings` (benches/standalone.toml, now with the drawn core as the sign-off simulates it),
-2026-12-25 07:05 to 07:34 UTC, extracted layout for wt_core. All 20 runs ran and every block works
-at every crossing.
-
-| crossing | bias: tail mA, vg V, vbank on V, t90 us | gneg: g_start mS | out: swing mV, power mW, M1 Vds, switch, varactor, M1 drain-body V | tune: f_min / f_max GHz, ranges MHz, overlap MHz, Kvco ratios | main: bands_ok, t90 us |
-|---|---|---|---|---|---|
-| ss, 1.98 V, -40 C | 2.78, 1.245, 0.135, 0.81 | 2.21 | 882, 14.02, 1.67, 1.87, 1.63, 2.43 | 1.699 / 1.894, 114.5 / 131.7, 51.2, 1.83 / 1.81 | 2, 0.89 |
-| ff, 1.62 V, 105 C | 2.73, 1.214, 0.139, 0.72 | 1.50 | 799, 11.26, 1.25, 1.51, 1.59, 2.05 | 1.698 / 1.885, 109.8 / 125.5, 48.4, 1.70 / 1.71 | 2, 0.85 |
-| ss, res and cap low, 1.62 V, 105 C | 2.75, 1.140, 0.124, 0.75 | **0.985** | 746, 11.19, 1.41, 1.52, 1.57, 2.03 | 1.719 / 1.886, 103.9 / 115.3, 52.3, 1.99 / 1.95 | 2, 0.93 |
-| ff, res and cap high, 1.98 V, -40 C | 2.73, 1.313, 0.165, 0.80 | 2.66 | 856, 13.93, 1.52, 1.84, 1.62, 2.42 | 1.691 / 1.903, 114.4 / 135.7, 38.0, 1.66 / 1.63 | 2, 0.87 |
-
-Every row that these benches judge at the lock's corners holds at the crossings except one:
-**core_start at ss with res and cap low, 1.62 V, 105 C: g_start_ms 0.985 mS, 1.5 % under the
-1.0 mS that the core's row asks at the lock's corners** (1.26 worst there, ss_hot). The oscillator
-still starts there (main: both bands, t90 0.93 us; out 746 mV). Cause: the slow, hot transistors
-at the low supply with the low-R, low-C passives, whose lower bank and varactor capacitance raise f0
-(1.79 GHz) while the inductor's Q is fixed, so the tank's loss rises. Mended: the tails went from
-27 to 28 reference units (2.8 mA; degeneration 45 Ohm, the same 0.125 V): gneg at that crossing
-1.024 mS (signoff sim benches/standalone.toml gneg --corner x_ss_rclow, drawn core). 29 units gave
-1.06 mS but 13.37 mW at tt (out), above the 13.3 mW kept for power. The other crossing figures
-in the table are from the 27x tails and were not run again; at 28x the core runs at 3.7 % more
-current (power 14.02 mW at ss, 1.98 V, -40 C with 27x, where the power row, judged at tt only,
-does not apply). The full run of the 28x circuit is the README's.
+The crossings of the release's circuit are in "The start-up margin at the weak end (N5)", below.
+The tails carry 28 reference units (2.8 mA, degeneration 45 Ohm) since the crossing ss, res and cap
+low, 1.62 V, 105 C read core_start 0.985 mS with 27 (slow, hot transistors at the low supply, and
+the low-C passives raising f0 while the inductor's Q is fixed); 29 units gave 1.06 mS but 13.37 mW
+at tt, above the power kept.
 
 ## The real-number model
 
@@ -1470,29 +1452,24 @@ on spec/model/ss_cold/command.log, missing, and doc/plots/ is left as it was.
 ### Supply pushing (make pushing)
 
 tune bench, tt (27 C), vdd 1.7 and 1.9 V (`signoff sim signoff/wing_tune.toml tune --corner tt
---at vdd=V --samples 0 --out build/pushing/vddV`), extracted wt_core (build/merged/wt_core.spice
-from `make layout extract`), schematic wt_bias, wt_buf, wt_ind; commit 534a046 (the circuit of
-aab1bd0). Run twice, both supplies at once each time: by hand with the same commands
-(2026-12-25 08:37 to 08:44 UTC) and by `make pushing` (08:45 to 08:52 UTC, 6 min 29 s in all);
-the two gave the same figures to the last digit.
-Pushing = (f(1.9 V) - f(1.7 V)) / 0.2 V.
+--at vdd=V --samples 0 --out build/pushing/vddV`, both at once, by `make pushing`), extracted
+wt_core (build/merged/wt_core.spice), schematic wt_bias, wt_buf, wt_ind; the circuit of b2c33f6
+(section 1 in its own p-well, n = 0.30). Pushing = (f(1.9 V) - f(1.7 V)) / 0.2 V.
 
 | band | vtune (V) | f at 1.7 V (GHz) | f at 1.9 V (GHz) | pushing (MHz/V) |
 |---|---|---|---|---|
-| 0 | 0.4 | 1.80900 | 1.81368 | +23.4 |
-| 0 | 0.9 | 1.75485 | 1.75939 | +22.7 |
-| 0 | 1.4 | 1.69948 | 1.70294 | +17.3 |
-| 1 | 0.4 | 1.88774 | 1.89365 | +29.6 |
-| 1 | 0.9 | 1.82555 | 1.83122 | +28.4 |
-| 1 | 1.4 | 1.76204 | 1.76632 | +21.4 |
+| 0 | 0.4 | 1.81718 | 1.82091 | +18.7 |
+| 0 | 0.9 | 1.76758 | 1.77122 | +18.2 |
+| 0 | 1.4 | 1.71195 | 1.71520 | +16.3 |
+| 1 | 0.4 | 1.90738 | 1.91225 | +24.4 |
+| 1 | 0.9 | 1.84872 | 1.85345 | +23.7 |
+| 1 | 1.4 | 1.78496 | 1.78917 | +21.1 |
 
-The frequency rises with vdd, by 17 to 30 MHz/V: 0.19 to 0.31 of |Kvco| at the same point (K of
-the neighbouring step at tt; band 0 at 0.9 V: 22.7 against 128 MHz/V), so 1 mV on vdd moves f as
-0.2 to 0.3 mV on vtune does. The
-1.8 V run of the CI (band 0, 0.4 V: 1.81139 GHz) lies 0.05 MHz from the two runs' mean, so the
-slope is linear over 1.7 to 1.9 V. Its cause was not separated by a run; candidates: the tank's
-common mode is vdd - 0.1 V, so the reverse-biased drain junctions at dp, dn lose capacitance as
-vdd rises, and the varactors' bias taps may move with the supply.
+The frequency rises with vdd, by 16 to 24 MHz/V: 0.15 to 0.29 of |Kvco| at the same point (band 0
+at 0.9 V: 18.2 against 123 MHz/V), so 1 mV on vdd moves f as 0.15 to 0.3 mV on vtune does. Its
+cause was not separated by a run; candidates: the tank's common mode is vdd - 0.1 V, so the
+reverse-biased drain junctions at dp, dn lose capacitance as vdd rises, and the varactors' bias taps
+may move with the supply.
 
 ### Failures met on the way (generators)
 
@@ -1737,24 +1714,22 @@ percent of the leakage); pgt then equals pg and the taps hold at ff_hot (vb3 0.6
 iref and vg against vgr differ by under 0.2 mV: no other filter leaks. This moved the hot corners'
 tap levels up by about 10 % from the release's (tune and out at ss_hot, ff_hot re-run in CI).
 
-make settle on the circuit as it stands (commit 27408b9: the boost, pgt's switch, vb1 at 0.27 V;
-band 0 to 2.5 us, then band 1 to 6 us; the band-0 time is against band 0's last block, the band-1
-figures against the frequency at 6 us):
+make settle on the release's circuit (b2c33f6: the boost, pgt's switch, section 1 in its own
+p-well, vb 0.05 / 0.39 / 0.65 V, n = 0.30; band 0 to 2.5 us, then band 1 to 6 us; the band-0 time
+is against band 0's last block, the band-1 figures against the frequency at 6 us):
 
 | figure | tt | ss_cold |
 |---|---|---|
-| band 0 at 2.5 us | 1.710233 GHz | 1.664672 GHz |
-| band 0 within 1 MHz of it from (after en) | 1.01 us | 1.32 us |
-| band 0 drift, 2.0 to 2.5 us | -0.001 MHz | 0.088 MHz |
-| band 1 at 6 us | 1.780203 GHz | 1.739132 GHz |
+| band 0 at 2.5 us | 1.712189 GHz | 1.670159 GHz |
+| band 0 within 1 MHz of it from (after en) | 0.99 us | 1.22 us |
+| band 0 drift, 2.0 to 2.5 us | -0.004 MHz | -0.033 MHz |
+| band 1 at 6 us | 1.785625 GHz | 1.749587 GHz |
 | band 1 within 1 MHz of it | from the band change | from the band change |
-| band 1 drift, 3.0 to 3.5 us | -0.061 MHz | 0.045 MHz |
-| the one-shot's end (after en) | 3.444 us | 3.994 us |
-| step at the one-shot's end | -0.064 MHz | -0.084 MHz |
-| slope over the last us | 0.095 MHz/us | 0.048 MHz/us |
-| vb3 change after the one-shot | -1.30 mV | -0.80 mV |
-
-(The same run with vb1 at 0.20 V gave 1.01 / 1.32 us and steps of -0.059 / -0.073 MHz.)
+| band 1 drift, 3.0 to 3.5 us | -0.080 MHz | 0.035 MHz |
+| the one-shot's end (after en) | 3.444 us | 3.995 us |
+| step at the one-shot's end | -0.083 MHz | -0.104 MHz |
+| slope over the last us | 0.187 MHz/us | 0.109 MHz/us |
+| vb3 change after the one-shot | -0.82 mV | -0.23 mV |
 
 The main bench judged band 0 at 2.00005 us and band 1 to 2.6 us (from 4.30005 and 5 us), before
 the one-shot ends (its step there is under 0.1 MHz), and then at 1.70005 and 2.2 us (the CI-time
@@ -2020,21 +1995,23 @@ core_start_v14, at least 1.0 mS; the release's CI run of b2c33f6, signoff/core.t
 1.93, 1.36, 2.35, 2.38, 1.52 mS. Phase noise at tt -113.43 dBc/Hz at the worst point (pn, band 1,
 vtune 0.9 V; -113.22 before), -112.84 at worst (ff_cold).
 
-make crossings (circuit of 6fb54d1, main at 5 ps there): every bench runs at the four range
-crossings; bands_ok 2 everywhere, t90 0.88 us at most, overlap 18.8 MHz at least (x_ff_rchigh),
-Kvco ratio 2.12 at most, swing 777 mV at least (x_ss_rclow), vx of the junction sections -0.139 V
-at least (x_ss_cold_hv). gneg at vtune 0.9 V: 1.05 mS at least (x_ss_rclow). *Miss, listed:* gneg14
-at x_ss_rclow (ss, res and cap low, 1.62 V, 105 C) reads 0.879 mS against the row's 1.0 (1.126 at
+make crossings (the release's circuit, b2c33f6): every bench runs at the four range crossings;
+bands_ok 2 everywhere, t90 0.88 us at most, overlap 18.9 MHz at least (x_ff_rchigh), Kvco ratio
+2.12 at most, swing 777 mV at least (x_ss_rclow), vx of the junction sections -0.139 V at least
+(x_ss_cold_hv). gneg at vtune 0.9 V: 1.05 mS at least (x_ss_rclow). *Miss, listed:* gneg14 at
+x_ss_rclow (ss, res and cap low, 1.62 V, 105 C) reads 0.880 mS against the row's 1.0 (1.128 at
 ss_hot): the low MIM corner lowers C1 against M1's own C2' (n falls) and the low resistor corner
 lowers the varactors' bias resistors, whose loss is largest with the sections in inversion; the two
-were not separated by run (signoff/pending crossings:x_ss_rclow).
+were not separated by run (signoff/pending crossings:x_ss_rclow). The run before the p-well
+stand-in's bias was corrected (6fb54d1, main at 5 ps) gave the same figures within 0.2 MHz and
+0.002 mS.
 
-| crossing | gneg 0.9 / 1.4 V (mS) | tune: overlap (MHz), Kvco ratio | out: swing (mV), power (mW), vx (V) | main: t90 (us) |
+| crossing | gneg 0.9 / 1.4 V (mS) | tune: ranges, overlap (MHz), Kvco ratio | out: swing (mV), power (mW), vx (V) | main: t90 (us) |
 |---|---|---|---|---|
-| x_ss_cold_hv | 2.294 / 1.948 | 35.9, 2.10 | 916.8, 13.80, -0.139 | 0.844 |
-| x_ff_hot_lv | 1.600 / 1.365 | 26.8, 1.52 | 838.7, 11.11, -0.066 | 0.809 |
-| x_ss_rclow | 1.051 / 0.879 | 38.4, 2.11 | 776.9, 10.99, -0.109 | 0.879 |
-| x_ff_rchigh | 2.730 / 2.368 | 18.8, 2.12 | 895.8, 13.71, -0.058 | 0.823 |
+| x_ss_cold_hv | 2.295 / 1.949 | 110.8 / 129.0, 36.0, 2.10 | 917.1, 13.81, -0.139 | 0.844 |
+| x_ff_hot_lv | 1.601 / 1.366 | 99.3 / 115.2, 26.9, 1.52 | 839.0, 11.11, -0.066 | 0.810 |
+| x_ss_rclow | 1.052 / 0.880 | 98.5 / 110.3, 38.5, 2.11 | 777.3, 10.99, -0.109 | 0.879 |
+| x_ff_rchigh | 2.732 / 2.369 | 108.5 / 130.7, 18.9, 2.12 | 895.9, 13.71, -0.058 | 0.823 |
 
 ### Failures met in this work, causes and fixes
 
