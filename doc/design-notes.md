@@ -1956,8 +1956,9 @@ ranges, overlap and Kvco ratio together: at a Kvco ratio under 2.5 the least ran
 ss_cold was at most 66 MHz with two coupling units a section, 80 with four, 96 with eight (whose
 48 MIM units a half would also lower the frequency by their least capacitance). With sections 1
 and 2 isolated and section 3 on the substrate at vb3 0.6 V or more (its trough then above 0 V),
-the sweep's flattest sets kept at most 80 to 86 MHz of range (Kvco ratio 2.0 to 2.3), short of the
-about 95 MHz a band that cover_low, cover_high and a 15 MHz overlap need together: not drawn.
+the sweep's sets kept 80 to 86 MHz of least range (Kvco ratio 1.85 to 2.38); the sweep read the
+drawn circuit's ranges 6 to 9 % low, so about 86 to 93 MHz, short of the about 95 MHz a band that
+cover_low, cover_high and a 15 MHz overlap need together: not drawn.
 
 Fix: only section 1 (vb1 0.05 V, whose trough is the deepest) sits in an isolated p-well with its
 body on vx; sections 2 and 3 keep the substrate (layout/core.tcl: NISO = 1; one deep n-well a
