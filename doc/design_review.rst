@@ -241,7 +241,7 @@ each names the run that will cover it, none is built yet.
      - medium
      - cause: at fixed charge vx's mean rises with the swing (the channel's C is larger below its mean), and the 4.9 kOhm resistors return that charge into the tap. benches/start.spice: per run an op and two 30 ns pre-runs and a secant step start each tap lower by its jump, so it lands on its DC level; in tune, out (out90, out110), pn and cm; the model's drives: the same landing, one secant step a round (meas/model.tcl, drive_taps_mv printed); make late: the reference for out, pn and cm (band 1, 0.4 V, tt), settled against 12.5 us later
      - tune, out, pn, cm at tt before and after; references: the first tune step started 12.5 us (5 vb1 time constants) later; make late (tests/late.test); model at every corner (drive_taps_mv)
-     - closed by N1: the drift was ngspice's gate leak at the default tolerance; at reltol 1e-4 the taps land within 0.1 mV of DC in the benches; the model's drives end within 4.2 to 16.5 mV of DC (vg the farthest; drive_taps_mv, b2c33f6, printed, not judged); make late at 1e-5 holds every figure within 0.2 % 12.5 us later but vg (+10.4 mV, the leak's remainder) and cm's damping (-6.5 dB): N1's row
+     - closed by N1: the drift was ngspice's gate leak at the default tolerance; at reltol 1e-4 the taps land within 0.1 mV of DC in the benches; the model's drives end within 4.2 to 16.5 mV of DC (vg the farthest; drive_taps_mv, b2c33f6, printed, not judged); make late at 1e-5 holds every figure within 0.2 % 12.5 us later but vg (+10.4 mV, the leak's remainder) and cm's damping (about 8 dB lower): N1's row
    * - M4
      - The varactors' junctions conducted at 105 C: ff_hot, band 1, 0.4 V: vx trough -0.368 V, 0.56 uA rectified into the tap
      - medium
@@ -289,7 +289,7 @@ each names the run that will cover it, none is built yet.
      - high
      - reltol 1e-4 in the [spice] options of both configurations and of benches/standalone.toml; every row run again on it; vg in the settled start (benches/start.spice ic_vg, the secant of tune, out, pn, cm, late, the model's drives); the design notes' drift sections rewritten
      - make late at tt (meas/late.tcl, tests/late.test); the clean-clone CI run (every row)
-     - met in part: make late at reltol 1e-5 (tt, circuit of 6fb54d1): 12.5 us after the settled start the frequency is within 0.75 MHz, the swing 1.8 mV (0.18 %), the supply current 0.010 mA, vx 0.1 mV, the taps 2.3 mV; cm's damping 41.13 -> 34.60 dB at one kick time (the kick's phase alone moves the settled start's over 41.1 to 46.6 dB; not explained, 14.6 dB above the limit; signoff/pending review:N1); vg still 10.4 mV higher, a remainder that shrinks with the tolerance (+147 / +25 / +10 mV at 1e-3 / 1e-4 / 1e-5) and is not shown converged; at the configurations' 1e-4 the 12.5 us run gives vg +24.8 mV, swing +9.8 mV, cm -2.9 dB; the benches (55 ns to 2.2 us) keep 1e-4; benches/late.spice runs at 1e-5
+     - met in part: make late at reltol 1e-5 (tt, circuit of 6fb54d1): 12.5 us after the settled start the frequency is within 0.75 MHz, the swing 1.8 mV (0.18 %), the supply current 0.010 mA, vx 0.1 mV, the taps 2.3 mV; cm's damping about 8 dB lower 12.5 us later at each of four kick phases (settled 41.1 to 46.6 dB, late 34.6 to 37.3 dB; not explained; the late figure 14.6 dB above the limit, while cm_stable reads the settled start; signoff/pending review:N1); vg still 10.4 mV higher, a remainder that shrinks with the tolerance (+147 / +25 / +10 mV at 1e-3 / 1e-4 / 1e-5) and is not shown converged; at the configurations' 1e-4 the 12.5 us run gives vg +24.8 mV, swing +9.8 mV, cm -2.9 dB; the benches (55 ns to 2.2 us) keep 1e-4; benches/late.spice runs at 1e-5
    * - N2
      - The merged netlist counted each varactor's diffusion one and a half times: where drain and source are one net Magic writes half a strip as ad on every finger and the whole node as as on the first, and merge.tcl added them (XM3: ad 15.95, as 31.9 um2 where 31.9 is drawn); cover_low kept 2.8 MHz, not 7.5
      - medium
