@@ -1903,12 +1903,11 @@ depends on the kick's phase: the settled start kicked at 30.00, 30.13, 30.26 and
 quarter period apart; a copy of the late deck, 1e-5) reads 41.13, 46.57, 41.84 and 46.09 dB; the
 late start kicked at the same four phases (12.53000 to 12.53039 us; the kicked runs alone, copies
 of the late deck at 1e-5, against the late start's run without a kick) reads 34.60, 37.34, 35.15 and
-36.92 dB. The late state damps the common mode about 8 dB less at every phase (means 43.9 and
+36.92 dB. The late state damps the common mode 6.5 to 9.2 dB less at every phase (means 43.9 and
 36.0 dB): not the kick's phase, and not explained (vg's 10 mV and the taps' 2 mV are the state's
 only differences found); the long-run figure is still 14.6 dB above the row's 20 dB, while the
 cm_stable row, read from the settled start, reads the higher one (signoff/pending review:N1).
-vg's remaining
-rise shrinks with the tolerance (about +147 mV at the default 1e-3, +25 at 1e-4, +10 at 1e-5), so
+vg's remaining rise shrinks with the tolerance (about +147 mV at the default 1e-3, +25 at 1e-4, +10 at 1e-5), so
 it is taken as the leak's remainder, not the circuit's; it is not shown converged (a 1e-6 run was
 not made). The benches keep 1e-4: their runs are 55 ns to 2.2 us long, over which the leak moves vg
 by a few mV at most (its rate at 1e-4 is about 2 mV per us). The tolerance also moves the 10 ps
