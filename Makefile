@@ -126,6 +126,10 @@ gneg: build/gneg/run.sp
 
 varactor-cv: build/varactor_cv/run.sp
 	cd build/varactor_cv && $(NGSPICE) -b run.sp > run.log 2>&1 || { tail -20 run.log; exit 1; }
+	@n=$$(grep -c -E '^varactor_cv: -?[0-9.]+ [0-9.]+ [0-9.]+$$' build/varactor_cv/run.log); \
+	 test "$$n" = 14 || { echo "varactor-cv: $$n of 14 points measured (build/varactor_cv/run.log)"; exit 1; }; \
+	 for k in cmin_body_vx_ff cmin_body_vss_ff cmax_body_vx_ff cmax_body_vss_ff; do \
+	   grep -q -E "^$$k = [0-9.]+$$" build/varactor_cv/run.log || { echo "varactor-cv: no $$k"; exit 1; }; done
 	@grep -E '^(varactor_cv: |c[a-z_]+_ff = )' build/varactor_cv/run.log
 
 drain-cap: build/drain_cap/run.sp

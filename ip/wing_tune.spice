@@ -1,20 +1,6 @@
-* wing_tune: top cell of the dual-band 1.8 GHz differential common-gate Colpitts VCO (hand-written).
-*
-* Pins: vdd vss iref en band vtune outp outn
-*   iref  100 uA into the pin (the synthesizer's bias)
-*   en    1 runs the VCO, 0 leaves leakage only
-*   band  1 upper band (bank out), 0 lower band (bank in)
-*   vtune 0.4 to 1.4 V, Kvco negative
-*   outp, outn  source-follower outputs, common mode vdd - 0.1 V - Vgs (0.7 to 1.45 V over corners):
-*         the divider AC-couples them
-* The leaf cells (wt_core, wt_bias, wt_buf, wt_ind) are not included here: the sign-off supplies
-* them, and standalone decks include ip/wt_*.spice before this file.
-* Wire loads are estimates for the routing between the blocks (plain C and R: parasitics, not
-* devices). The drawn core's extraction (capacitance only) carries every wire inside wt_core; the
-* routes outside it (to the inductors, the buffer and the tails) stay here as estimates (S5), and
-* dp and dn carry the series resistance of their straps inside the core and of the routes (S1).
-
+* wing_tune: top cell, the blocks and the routes between them (hand-written).
 .subckt wing_tune vdd vss iref en band vtune outp outn
+* leaf cells: from the configuration, or ip/wt_*.spice included before this file
 
 xcore vdd vt dp dn sp sn vg vtune vb1 vb2 vb3 bandb vbank vss wt_core
 * The inductors stay outside the drawn core: supply ends joined at vt (R1).
@@ -23,7 +9,7 @@ xln vt dni vss wt_ind
 xbias vdd vss iref en band sp sn vg vb1 vb2 vb3 vbank vbuf bandb wt_bias
 xbuf dp dn outp outn vbuf vdd vss wt_buf
 
-* ---- estimated wire loads ----------------------------------------------------------------------
+* ---- estimated wire loads (routes outside the drawn core, S5) -----------------------------------
 * Sheet figures of the kit's Magic extraction table: metal 5 29 mOhm/sq, 6.32 aF/um2 and 38.85 aF/um
 * of edge to the substrate; metal 4 47 mOhm/sq, 8.42 aF/um2 and 36.68 aF/um.
 * dp, dn series R, 0.151 Ohm per side, between the inductor's end and the core's port (S1): the core's
