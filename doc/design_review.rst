@@ -3,7 +3,7 @@ wing-tune: design review table
 
 Each finding of the plan's reviews (R1 to R10, the second review's cases C1 to C3, the review of
 the plan for the drawn core and the model S1 to S5, the third review T1 to T6) and of the reviews
-of the built circuit (L1 to L9, M1 to M10, N1 to N5): its failing case, severity, the fix or the reason for
+of the built circuit (L1 to L9, M1 to M10, N1 to N6): its failing case, severity, the fix or the reason for
 none, the run or test that covers it, and its state. Runs are ``signoff sim
 signoff/wing_tune.toml BENCH --corner CORNER`` or the whole ``signoff run`` (build/signoff/...),
 and the make targets named. Severity: high, a row of the specification fails or the circuit does
@@ -314,6 +314,12 @@ each names the run that will cover it, none is built yet.
      - n back to 0.30 (no C2 MIM, C1 4 units of 15.6 um per half); benches/gneg14.spice and the project's row core_start_v14 (at least 1.0 mS, every corner); make crossings on the released circuit, gneg14 among its benches
      - gneg14 at every corner (row core_start_v14, signoff/core.toml); core_start; pn at every corner; make crossings
      - met at the corners, a crossing listed: core_start_v14 1.13 mS at ss_hot (1.32 to 2.06 elsewhere), core_start 1.36 mS at ss_hot (signoff/core.toml, b2c33f6; both tool rows, the extracted run stands in); phase noise -112.84 dBc/Hz worst (ff_cold), -113.43 at tt; make crossings (b2c33f6's circuit): gneg14 0.880 mS at x_ss_rclow, a listed miss (signoff/pending crossings:x_ss_rclow), every other crossing figure met
+   * - N6
+     - en tied to vdd: the one-shot fires mid-ramp, so start-up after a slow supply ramp misses the 4 us limit
+     - medium
+     - datasheet and README: raise en after vdd settles
+     - none; no bench ramps the supply
+     - documented only
    * - M-CI
      - CI time: 2056 s where the release was made and 3494 s on a machine of the same kind (make signoff about 25,000 core-seconds: main 26 %, out 24 %, model 19 %, tune 16 %)
      - medium

@@ -49,7 +49,7 @@ generators of the datasheet's plots and table; plots/, the plots they made).
 |---|---|
 | vdd, vss | 1.62 to 1.98 V |
 | iref | 100 uA into the pin; the table is run at 100 uA, the swing row is held at 90 uA too (row swing_iref90, out90 bench) and the power row at 110 uA (row power_iref110, out110 bench) |
-| en | 1 runs the VCO; 0 leaves leakage only |
+| en | 1 runs the VCO; 0 leaves leakage only; raise after vdd has settled (the fast start runs from en's rising edge) |
 | band | 1 upper band (bank out), 0 lower band (bank in) |
 | vtune | 0.4 to 1.4 V; Kvco is negative (frequency falls as vtune rises); absolute maximum 1.55 V (datasheet) |
 | outp, outn | source-follower outputs, common mode vdd - 0.1 V - Vgs (0.69 to 1.14 V over the corners while oscillating: the model bench's drives, run 2eb9ea8, extracted core; datasheet); the divider AC-couples them |

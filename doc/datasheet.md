@@ -57,7 +57,7 @@ says otherwise.
 | vdd | supply | 1.62 to 1.98 V | the one supply; 9.9 pF of MIM decoupling inside the top cell |
 | vss | supply | 0 V | ground and substrate |
 | iref | input | 100 uA into the pin (90 to 110 uA) | bias reference; sets the tails (28 x 100 uA per half) |
-| en | input | 1.8 V CMOS | 1 runs the VCO; 0 stops tails, ladder and buffers (leakage only) |
+| en | input | 1.8 V CMOS | 1 runs the VCO; 0 stops tails, ladder and buffers (leakage only); raise after vdd has settled (the fast start runs from en's rising edge) |
 | band | input | 1.8 V CMOS | 1: upper band (bank out); 0: lower band (bank in) |
 | vtune | input | 0.4 to 1.4 V (absolute maximum 1.55 V) | tuning voltage; Kvco negative (frequency falls as vtune rises) |
 | outp, outn | output | level vdd - 0.1 V - Vgs, 0.68 to 1.14 V over the corners (row below) | source-follower outputs, about 0.45 mA each; to be AC-coupled |
@@ -247,8 +247,10 @@ are not drawn in this release (their wire loads are estimates in ip/wing_tune.sp
   tens of ns, and a small tail follows the varactor bias taps' filters (row above). Keep vtune at or
   below 1.55 V (the absolute rating; a charge pump that can reach higher while out of lock must be
   clamped): there the varactor gates see at most 1.895 V (ff_cold, make stress).
-- **Enable and band.** From en rising, the one-shot fast start brings the bias up and boosts the
-  varactor taps; 90 % of the swing comes 0.75 to 1.02 us after en, and the frequency is within 1 MHz
+- **Enable and band.** Raise en only after vdd has settled: the one-shot runs from en's rising
+  edge, so with en tied to vdd a slow supply ramp fails the 4 us start-up limit. From en rising,
+  the one-shot fast start brings the bias up and boosts the varactor taps; 90 % of the swing comes
+  0.75 to 1.02 us after en, and the frequency is within 1 MHz
   of its settled value 0.99 us after en at tt and 1.22 us at ss_cold (`make settle`, band 0,
   extracted core, the circuit of b2c33f6); when the one-shot ends (3.4 to 4.0 us after en) it steps
   by 0.11 MHz at most. A frequency search can count from about 1.5 us after en. A band change is within 1 MHz at once (band 1's
