@@ -1,38 +1,4 @@
-* wt_bias: bias block of wing-tune (SKY130, 1.62 to 1.98 V, -40 to 105 C)
-*
-* iref (100 uA in) -> degenerated nfet reference unit (gate on iref) -> 1 MOhm res_high_po and
-* about 30 pF of MOS and MIM (gt) -> one degenerated 28x tail per half on sp, sn, and a quarter
-* unit that feeds the pfet mirror (pg). The pfet mirror (degenerated unit legs of 25 uA) feeds the
-* vg replica stack (100 uA, then a 250 kOhm and MOS filter to vg) and the vbuf diode (100 uA);
-* four 12.5 uA legs on a filtered copy of the gate line (pgt), one per tap, each into its own
-* res_high_po (one resistor sets one tap), each varactor tap then filtered by 250 kOhm res_high_po
-* and MOS accumulation capacitors (10 to 22 pF).
-* A one-shot after en shorts the filter resistors (gt, vg, pgt, taps) for 3.4 to 4 us, so the
-* bias starts as fast as the earlier 0.25 us gate filter allowed (R10); while it lasts, copies of the
-* tap legs (3, 3, 7, 3 per tap, on their own gate line pgc) join the taps, which settle in 1.5 us.
-* vbank switches between 0.15 V and the filtered 0.9 V tap; bandb = NOT band, CMOS from vdd.
-* Every logic gate here runs from vdd: at the top of the supply range (1.98 V) it holds the whole
-* supply across its devices, as every 1.8 V gate on the chip does.
-* en = 0 pulls gt, vg and vbuf to vss and the pfet gate lines to vdd: only leakage remains
-* (iref still flows into the reference, about a quarter of it through the filter to the switch).
-*
-* Current from vdd at tt (en = 1): pfet master 25 uA, replica 100 uA, vbuf 50 uA, taps
-* 4 x 12.5 uA = 225 uA by design; plus the two tails (2 x 2.8 mA, from the core).
-* MOS capacitors (filters only, no signal): nfet or pfet W=40 L=10 nf=4 (400 um2), gate on the
-* node. nfet in inversion to vss where the node sits at 0.8 V or more (gt, vg: about 2.9 pF each,
-* 7 fF/um2, 3.5 times the MIM's density); pfet in accumulation, gate on the tap and source, drain
-* and n-well on vss, for the varactor taps at 0.05 to 0.65 V (1.5 pF each at 0.05 V, 2.9 at
-* 0.4 V, 3.1 at 0.75 V, .op cgg at tt); 4 pfet capacitors on pgt
-* slowed the mirror's start at ss_cold and were taken out.
-*
-* MOS junctions: wf = W/nf; ad = floor((nf+1)/2) wf 0.29, as = floor((nf+2)/2) wf 0.29,
-* pd = 2 floor((nf+1)/2) (wf + 0.29), ps = 2 floor((nf+2)/2) (wf + 0.29).
-* res_high_po: R = 325 (l + 0.247)/w + head (about 0.36 to 0.72 kOhm), w and l in um.
-* cap_mim_m3_1: 2 fF/um2 on (w + 0.15)(l + 0.15).
-*
-* Wire loads (estimates, carried by the top cell, not here): gt 15 fF; pg 10 fF; vg 15 fF;
-* each tap vb1..vb3 and vbank 10 fF; vbuf 20 fF (runs to wt_buf); bandb 20 fF; sp, sn are in the
-* top cell's 10 fF each.
+* wt_bias: bias, varactor taps, fast start and band logic of wing-tune
 
 * One pfet mirror leg: 25 uA at tt. W=160 L=1 nf=32 (5 um fingers) runs at low density
 * (Vdsat about 0.1 V) so the leg drops only 1.21 V at ss_cold and the master's nfet keeps 0.4 V;
@@ -49,13 +15,12 @@ xr vdd s vdd sky130_fd_pr__res_high_po w=1.41 l=16.14
 xm d g s vdd sky130_fd_pr__pfet_01v8 w=80 l=1 nf=16 ad=11.6 as=13.05 pd=84.64 ps=95.22
 .ends wt_bias_phalf
 
-* Varactor tap filter: 250 kOhm res_high_po (w=0.35) then 7 pfet accumulation capacitors, 10 pF
-* at vb1 (0.05 V) and 20 to 22 pF at vb2, vb3: corner 30 to 60 kHz. At 1 MHz its own noise is
-* sqrt(4kT/R)/(2 pi f C), 1.4 nV/rtHz at vb2, vb3 against 4 nV/rtHz with the earlier 1 MOhm and
-* 5.1 pF MIM, and the tap holds four times the charge: the varactor channels of a tap (2 x 0.42 pF)
-* pull it by 4 % of their step instead of 16 % (the slow tuning memory). The taps read 2.0 to
-* 2.4 nV/rtHz at 1 MHz (pn, ff_cold) against 6.3 to 7.1 before. No DC current flows in it, so its
-* value sets no voltage.
+* Varactor tap filter: 250 kOhm res_high_po (w=0.35) into 7 pfet capacitors in accumulation
+* (W=40 L=10 nf=4, gate on the tap, the rest on vss; 1.5 pF each at 0.05 V, 2.9 at 0.4 V, 3.1 at
+* 0.75 V, .op cgg at tt): 10 pF at vb1, 20 to 22 pF at vb2, vb3, a 31 to 65 kHz corner. Its own
+* noise at 1 MHz, sqrt(4kT/R)/(2 pi f C) with R about 232 kOhm, is about 2 nV/rtHz at vb2, vb3.
+* The large C holds the pull of a tap's varactor channels (2 x 0.42 pF) to 4 % of their step (the
+* slow tuning memory). No DC current flows in it, so its value sets no voltage.
 .subckt wt_bias_tapf a y vss
 xrf a y vss sky130_fd_pr__res_high_po w=0.35 l=250
 xc1 vss y vss vss sky130_fd_pr__pfet_01v8 w=40 l=10 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
@@ -67,7 +32,7 @@ xc6 vss y vss vss sky130_fd_pr__pfet_01v8 w=40 l=10 nf=4 ad=5.8 as=8.7 pd=41.16 
 xc7 vss y vss vss sky130_fd_pr__pfet_01v8 w=40 l=10 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
 .ends wt_bias_tapf
 
-* The 0.9 V tap keeps the 1 MOhm and 5.1 pF MIM filter (it feeds only the bank's bias).
+* The 0.9 V tap feeds only the bank's bias: 1 MOhm res_high_po and 3 MIMs 29 x 29 um (5.1 pF).
 .subckt wt_bias_tapm a y vss
 xrf a y vss sky130_fd_pr__res_high_po w=0.35 l=1002.6
 xc1 y vss sky130_fd_pr__cap_mim_m3_1 w=29 l=29
@@ -78,6 +43,9 @@ xc3 y vss sky130_fd_pr__cap_mim_m3_1 w=29 l=29
 .subckt wt_bias vdd vss iref en band sp sn vg vb1 vb2 vb3 vbank vbuf bandb
 
 * ---- enable logic (CMOS from vdd, L=0.15; drives only switch gates, a few fF)
+* en = 0 pulls gt, vg and vbuf to vss and the pfet gate lines to vdd: only leakage remains, and the
+* iref that still flows into the reference. Every gate here holds the whole supply at 1.98 V, as
+* every 1.8 V gate on the chip does.
 xienp enb en vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xienn enb en vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xie2p en2 enb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -88,19 +56,19 @@ xie2n en2 enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd
 * at 100 uA, the tails' degeneration times 28). At 100 uA its Vdsat is 0.16 V (0.20 V hot); L=0.8
 * for matching and output resistance of the copies. Its gate is on iref and its drain 4.3 kOhm
 * below (0.43 V at 100 uA), so its Vds (about 0.33 V) matches the tails' (0.45 V at sp less the
-* 0.125 V of degeneration). L = 1.2 for the reference, tails and master gave 2.2 dB less tail FM
-* noise but a larger noise factor (the tails' Cgs shunts their degeneration at f0): -110.9 against
-* -111.2 dBc/Hz at ss_cold, -110.65 against -110.61 at ff_cold (pn), so L stays 0.8.
+* 0.125 V of degeneration). A longer L lowers the tails' flicker but their larger Cgs shunts the
+* degeneration at f0 and raises the noise factor: no net gain in phase noise (pn; design notes,
+* phase noise attempts).
 xrx iref dref vss sky130_fd_pr__res_high_po w=1.41 l=17.44
 xmref dref iref sref vss sky130_fd_pr__nfet_01v8 w=20 l=0.8 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
 xrref sref vss sky130_fd_pr__res_generic_po w=1 l=25.93
 * Tail gate filter: 1 MOhm res_high_po into gt; gt carries 2 MIMs 22 x 22 um (2 pF), 8 nfet MOS
-* capacitors (about 23 pF) and the tails' gates (2 x 2.4 pF): about 30 pF, tau about 30 us, a
-* 5 kHz corner. The gate line's noise moves both tails together, and through the swing the
-* frequency (about 50 MHz per mA of tail current, pn): with 34 kOhm and 6.4 pF (tau 0.22 us, R10)
-* gt carried 17 nV/rtHz at 1 MHz, 530 pA/rtHz of tail current at ff_cold and an FM term of
-* -94 dBc/Hz (pn with the tail term); now 0.7 nV/rtHz and about 20 pA/rtHz. R10's aim, start-up,
-* is kept by the fast-start bypass across xrt (below): gt charges from iref in about 0.3 us.
+* capacitors and the tails' gates (2 x 2.4 pF): about 30 pF, tau about 30 us, a 5 kHz corner. The
+* capacitors are nfet W=40 L=10 nf=4 in inversion (gt sits at 0.8 V or more): about 2.9 pF each,
+* 7 fF/um2, 3.5 times the MIM's density. The gate line's noise moves both tails together, and
+* through the swing the frequency (about 50 MHz per mA of tail current, pn): the filter leaves
+* sqrt(4kTR)/(2 pi f R C), about 0.7 nV/rtHz at 1 MHz. Start-up (R10) comes from the fast-start
+* bypass across xrt (below): gt charges from iref in about 0.3 us.
 xrt iref gt vss sky130_fd_pr__res_high_po w=0.35 l=1002.6
 xct1 gt vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 xct2 gt vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
@@ -113,16 +81,15 @@ xcgt6 vss gt vss vss sky130_fd_pr__nfet_01v8 w=40 l=10 nf=4 ad=5.8 as=8.7 pd=41.
 xcgt7 vss gt vss vss sky130_fd_pr__nfet_01v8 w=40 l=10 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
 xcgt8 vss gt vss vss sky130_fd_pr__nfet_01v8 w=40 l=10 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
 * Tails: 28 reference units each (W=560 L=0.8 nf=112), its own copy per half: 2.8 mA by ratio at
-* 100 uA, 2.5 mA at 90 uA. 28 and not 27: at the crossing ss, res and cap low, 1.62 V, 105 C the
-* core's start-up conductance was 0.985 mS at 27x (make crossings, drawn core) and is 1.024 mS at
-* 28x, against core_start's 1.0 mS; 29x gave 1.06 mS but 13.37 mW at tt, above the 13.3 mW kept
-* for power (out, tt). Each over 45 Ohm of res_generic_po (10 um wide for 2.8 mA; 0.125 V, the
-* reference's 1.25 kOhm over 28): gm R about 1.4, so the tail's own channel noise
-* at 1 MHz falls from 76 to 31 pA/rtHz (pn, ff_cold, xmtp alone; the resistor adds about
-* 10 pA/rtHz) and, since the tails' Cgs (2 pF) does not short 46 Ohm at f0, the noise factor falls
-* from 10.5 to 8.8. Headroom: sp sits at 0.45 V (0.38 V at res low) and does not swing below its
-* DC level (outx, scratch copy of the out bench); the tail keeps 0.17 V or more against a Vdsat
-* of 0.13 V at ff_cold.
+* 100 uA, 2.5 mA at 90 uA. 28 units: at the crossing ss, res and cap low, 1.62 V, 105 C the core's
+* start-up conductance at vtune 0.9 V is 1.052 mS, 5 % over core_start's 1.0 mS (make crossings,
+* circuit of b2c33f6), and falls with the tail current; a 29th adds about 0.2 mA and 0.4 mW at
+* iref 110 uA to power_iref110's 13.74 mW of 14 (clean-clone CI run of b2c33f6). Each over 45 Ohm of
+* res_generic_po (10 um wide for 2.8 mA; 0.125 V, the reference's 1.25 kOhm over 28): gm R about 1.4
+* divides the tail's own channel noise by about 1 + gm R, and since the tails' Cgs (2 pF) does not
+* short 46 Ohm at f0 the degeneration lowers the noise factor too. Headroom: sp sits at 0.45 V
+* (0.38 V at res low) and does not swing below its DC level (outx, scratch copy of the out bench);
+* the tail keeps 0.17 V or more against a Vdsat of 0.13 V at ff_cold.
 xmtp sp gt stp vss sky130_fd_pr__nfet_01v8 w=560 l=0.8 nf=112 ad=81.2 as=82.65 pd=592.48 ps=603.06
 xrtp stp vss sky130_fd_pr__res_generic_po w=10 l=9.26
 xmtn sn gt stn vss sky130_fd_pr__nfet_01v8 w=560 l=0.8 nf=112 ad=81.2 as=82.65 pd=592.48 ps=603.06
@@ -133,7 +100,8 @@ xmgt gt enb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4
 
 * ---- pfet mirror master: a quarter reference unit on gt sinks 25 uA from the pfet diode leg
 * (same 5 um finger and L as the unit, over 5 kOhm res_generic_po, the reference's degeneration
-* times 4; on gt so it starts and stops with the tails).
+* times 4; on gt so it starts and stops with the tails). Current from vdd at tt with en = 1, by
+* design: master 25, replica 100, vbuf 50, taps 4 x 12.5 uA, 225 uA in all, besides the tails.
 xmmc pg gt smc vss sky130_fd_pr__nfet_01v8 w=5.1 l=0.8 nf=1 ad=1.479 as=1.479 pd=10.78 ps=10.78
 xrmc smc vss sky130_fd_pr__res_generic_po w=0.5 l=51.87
 xpm pg pg vdd wt_bias_pleg
@@ -153,8 +121,9 @@ xmpt pgt en2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218
 * 5 um fingers and L as M1), diode-connected, above 4.5 kOhm res_high_po: the replica source sits
 * at 0.45 V and vgr = 0.45 V + Vgs(M1) tracks M1 over corners. vgr reaches vg through 500 kOhm
 * res_high_po with 4 nfet MOS capacitors on vg (about 12 pF, plus the core's 5 pF MIM): a 19 kHz
-* corner (8 capacitors at 250 kOhm slowed vg's start at ss_cold to 1.5 us). The pfet mirror's and the replica's noise on vg moves sp, and sp reaches gt through the
-* tails' Cgd: without this filter it set most of gt's noise at 1 MHz (1.9 nV/rtHz, pn, ff_cold).
+* corner (more capacitance slows vg's start at ss_cold). The pfet mirror's and the replica's noise
+* on vg moves sp, and sp reaches gt through the tails' Cgd: unfiltered, it would set most of gt's
+* noise at 1 MHz.
 xpv1 vgr pg vdd wt_bias_pleg
 xpv2 vgr pg vdd wt_bias_pleg
 xpv3 vgr pg vdd wt_bias_pleg
@@ -171,11 +140,9 @@ xmvg vg enb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4
 xmvgr vgr enb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * ---- vbuf: 2 legs (50 uA) into a diode-connected nfet W=10 L=0.5 nf=2 (5 um fingers, 5 uA per um):
-* wt_buf's W=90 nf=18 sinks, nine times the diode, then carry 0.45 mA each. Was 4 legs (100 uA) into
-* W=5 nf=1 and W=30 sinks at 0.6 mA (20 uA per um): the sinks' Vdsat then exceeded their lowest
-* Vds (out, margin -0.026 V at ss_cold, -0.065 V at ss_hot), and the 1.2 mA of the two sinks plus
-* this leg took the power to 14.35 mW at tt with iref 110 uA (out110). Quarter the current density
-* gives a Vdsat about half, and 0.35 mA less from vdd: 13.75 mW at 110 uA (out110, tt).
+* wt_buf's W=90 nf=18 sinks, nine times the diode, carry 0.45 mA each. The low current density
+* keeps the sinks' Vdsat under their lowest Vds at the ss troughs (wt_buf), and the buffer's current
+* low enough for power at iref 110 uA (row power_iref110).
 xpb1 vbuf pg vdd wt_bias_pleg
 xpb2 vbuf pg vdd wt_bias_pleg
 xmbd vbuf vbuf vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
@@ -193,7 +160,8 @@ xr2 l2 vss vss sky130_fd_pr__res_high_po w=0.69 l=66.73
 * vb2 0.40 V: 32 kOhm
 xp3 l3 pgt vdd wt_bias_phalf
 xr3 l3 vss vss sky130_fd_pr__res_high_po w=0.69 l=113.0
-* vb3 0.65 V: 54 kOhm; vb1..vb3 set Kvco's flatness (tune: ratio 2.31 at most, every corner)
+* vb3 0.65 V: 54 kOhm; vb1..vb3 set Kvco's flatness (tune, every corner: ratio 2.30 at most,
+* clean-clone CI run of b2c33f6)
 xp9 l9 pgt vdd wt_bias_phalf
 xr9 l9 v015 vss sky130_fd_pr__res_high_po w=0.69 l=126.1
 xr9b v015 vss vss sky130_fd_pr__res_high_po w=0.69 l=24.2

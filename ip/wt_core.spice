@@ -1,47 +1,26 @@
-* wt_core: the differential common-gate Colpitts core of wing-tune (hand-written).
-*
-* Per half: M1 (M2) common gate, gate on vg (MIM-decoupled here), source on sp (sn) fed by the
-* tail in wt_bias, drain on the tank (dp, dn) through the off-core inductors wt_ind from vt.
-* Feedback divider: C1 drain to source in each half; C2' = Cgs + Csb of M1 + the tail's drain at
-* each source (no C2 MIM); n = C1 / (C1 + C2') = 0.30 (make noise-match, table in the design notes).
-* Tuning: k = 3 MOS varactor sections per half, gate on vtune, source and drain tied and coupled
-* to the drain by a MIM, biased from vb1..vb3 through res_high_po (R2, R5). Section 1 sits in its
-* own p-well (deep n-well on vdd), body on vx; sections 2 and 3 have their body on the substrate.
-* Kvco is negative.
-* Band bank: dp - MIM - nfet switch - MIM - dn; switch gate on bandb (band = 1: bandb = 0, bank
-* out, upper band); switch terminals biased from vbank (0.15 V on, about 0.9 V off, R6, L4).
-* Rcm from vdd to vt, the inductors' joined supply end, with no decoupling on vt: it damps the
-* common-mode Colpitts loop (R1) while the differential mode sees vt as ground. (The loop of this
-* core stays damped without it too: cm_stable 39.6 dB or more with Rcm at 2 Ohm, first circuit on
-* its schematic; it is kept as margin.)
-*
-* MIM unit: sky130_fd_pr__cap_mim_m3_1 w=l=15.6 um, (15.6+0.15)^2 x 2 fF/um^2 = 0.496 pF; larger
-* values are repeated units (ready for a common-centroid array).
-* MOS junctions: xschem's sky130 rules, finger width Wf = W/nf, 0.29 um diffusion:
-*   AD = int((nf+1)/2) Wf 0.29, AS = int((nf+2)/2) Wf 0.29,
-*   PD = 2 int((nf+1)/2) (Wf + 0.29), PS = 2 int((nf+2)/2) (Wf + 0.29).
-* Drawn by layout/core.tcl: the sign-off simulates its extraction (wiring capacitance included);
-* the top cell (wing_tune.spice) carries the routes outside the core and the straps' series R.
+* wt_core: differential common-gate Colpitts core of wing-tune, drawn by layout/core.tcl
 
 .subckt wt_core vdd vt dp dn sp sn vg vtune vb1 vb2 vb3 bandb vbank vss
 
 * ---- common-mode damping (R1) -------------------------------------------------------------
+* Rcm from vdd to vt, the inductors' joined supply end, with no decoupling on vt: the differential
+* mode sees vt as ground, the common-mode Colpitts loop sees the resistor. The loop is damped
+* without it too (design notes, R1); it is kept as margin.
 * 20 Ohm: 48.2 Ohm/sq x 4.15/10; 10 um wide for the 5 mA of both halves; drop 0.1 V.
 xrcm vdd vt sky130_fd_pr__res_generic_po w=10 l=4.15
 
 * ---- gain devices ------------------------------------------------------------------------
-* W = 1000 um, L = 0.75 um, 200 fingers of 5 um, 2.7 mA a half: moderate inversion. L sets the
-* gain devices' flicker corner, which enters the Leeson estimate (R5): L = 0.5 gave 10.3 MHz in the
-* circuit at ff_cold, 0.75 gave 6.0. The noise-match sweep (make noise-match, extracted core, tt)
-* tried L = 0.8 to 1.2 at constant frequency: 0.8 to 0.9 lower the corner (4.1 -> 3.7 to 3.2 MHz)
-* and gain 0.2 to 0.8 dB of Leeson's term, but cut the start-up margin to 1.45 to 1.56, and at 0.8
-* core_start read 0.909 mS at ss_hot (gneg, against 1.0): L stays 0.75. W stays at 1000 um: the kit's
-* nfet_01v8 bins end there (ngspice bins on total W). Drain junction and overlap 0.48 pF (make
-* drain-cap).
+* Common gate: gate on vg, source on sp (sn) fed by the tail in wt_bias, drain on the tank.
+* W = 1000 um, L = 0.75 um, 200 fingers of 5 um, 2.7 mA a half: moderate inversion. L = 0.75 keeps
+* the flicker corner, which enters the Leeson estimate (R5), near 4 MHz (make noise-match, extracted
+* core, tt); a longer M1 cut core_start below 1.0 mS at ss_hot (gneg, L = 0.8; design notes). W
+* stays at 1000 um: the kit's nfet_01v8 bins end there (ngspice bins on total W). Drain junction and
+* overlap 0.48 pF (make drain-cap).
 xm1 dp vg sp vss sky130_fd_pr__nfet_01v8 w=1000 l=0.75 nf=200 ad=145 as=146.45 pd=1058 ps=1068.58
 xm2 dn vg sn vss sky130_fd_pr__nfet_01v8 w=1000 l=0.75 nf=200 ad=145 as=146.45 pd=1058 ps=1068.58
 
-* vg decoupling: 10 units, 5 pF; keeps the gate an AC ground well below 1 GHz.
+* vg decoupling: 10 MIM units of 15.6 um (0.496 pF each), 5 pF; keeps the gate an AC ground well
+* below 1 GHz. Larger MIM values here are repeated units.
 xcg1 vg vss sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6
 xcg2 vg vss sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6
 xcg3 vg vss sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6
@@ -57,7 +36,8 @@ xcg10 vg vss sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6
 * n = 0.30 from the constant-frequency noise-match sweep (make noise-match, tt, band 0, vtune 0.9 V):
 * Leeson's term flat within 0.3 dB from n = 0.25 to 0.30, worse above 0.34; the start-up margin
 * falls below 0.30, and the weak end of vtune (1.4 V, ss_hot) needs it (gneg14 1.13 mS, limit 1.0).
-* C1 = 4 units of 15.6 um per half (1.99 pF); C2' is M1's and the tail's own capacitance.
+* n = C1 / (C1 + C2'); C1 = 4 units of 15.6 um per half (1.99 pF) from drain to source; C2' is
+* M1's Cgs and Csb and the tail's drain at the source, with no MIM of its own.
 xc1p1 dp sp sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6
 xc1p2 dp sp sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6
 xc1p3 dp sp sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6
@@ -68,16 +48,18 @@ xc1n3 dn sn sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6
 xc1n4 dn sn sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6
 
 * ---- varactors: 3 sections per half --------------------------------------------------------
+* Gate on vtune, source and drain tied on vx, AC-coupled to the drain and biased from vb1..vb3
+* (R2, R5): each section steps near vb_i + Vth. Kvco is negative.
 * Section: coupling MIM 2 units (0.99 pF) from the drain to vx; nfet_01v8 W = 100 um, L = 0.5 um,
 * 10 fingers (Cox W L = 0.42 pF in inversion).
-* Section 1, vb1 = 0.05 V: in an isolated p-well, body on vx, so no junction on vx forward-biases
-* at its trough (-0.48 V, ff_cold, iref 110 uA). Its p-well to deep n-well junction is not in this
-* schematic: Magic extracts none, and layout/merge.tcl adds it to the merged netlist (38.6 fF to
-* vdd). The tied body's C-V is 0.15 pF at its least and rises again in accumulation (make
+* Section 1, vb1 = 0.05 V: in an isolated p-well (deep n-well on vdd), body on vx, so no junction
+* on vx forward-biases at its trough, the lowest of the three. Its p-well to deep n-well junction
+* is not in this schematic: Magic extracts none, and layout/merge.tcl adds it to the merged netlist
+* (38.6 fF to vdd). The tied body's C-V is 0.15 pF at its least and rises again in accumulation (make
 * varactor-cv).
 * Sections 2 and 3, vb2 = 0.39 V and vb3 = 0.65 V: body on the substrate, where the depletion
-* charge returns to ground, which keeps the tuning range (design notes); step centres near
-* vb_i + Vth(vb_i); troughs above -0.21 V (out110, ff_cold).
+* charge returns to ground, which keeps the tuning range (design notes); troughs above -0.21 V
+* (out110, ff_cold, clean-clone CI run of b2c33f6).
 * Bias resistor res_high_po 0.35 um x 4.9 um = 4.9 kOhm (5 to 20 kOhm planned, R5): its thermal
 * noise on vx is most of the vb FM term; its RC corner is about 25 MHz, far above the loop.
 xcvp1a dp vxp1 sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6
@@ -110,16 +92,13 @@ xct1 vtune vss sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6
 xct2 vtune vss sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6
 
 * ---- band bank -------------------------------------------------------------------------------
+* dp - MIM - nfet switch - MIM - dn; switch gate on bandb (band = 1: bandb = 0, bank out, upper
+* band); switch terminals biased from vbank (0.15 V on, about 0.9 V off; R6, L4).
 * Two MIMs of 13.85 um (about 0.41 pF) in series across dp, dn. The step sets the span that the two
 * bands cover together: at tt cover_low and cover_high must keep 5 MHz both on the extraction with the
 * MIM plate correction (the sign-off's netlist) and on Magic's count as it stands (make tune-magic),
 * which sits about 14 MHz lower, so Magic's f_max less the corrected f_min must be 170 MHz or more.
-* With 12.9 um (0.36 pF; schematic history: 0.66 pF left a 23 MHz gap at tt, 0.44 pF 10 MHz of
-* overlap at ss_hot) it was 175 MHz and the plan sat 1.5 MHz outside cover_low; 13.55 um gave 1.7147 /
-* 1.8962 GHz, 13.85 um 1.7115 (corrected) / 1.8960 GHz (Magic's count), overlap 41.0 MHz at tt
-* (tune tt, settled start).
-* A fixed MIM across dp, dn (5.05 um, 0.054 pF differential, 0.11 pF per half) places both bands
-* (5.85 um was tried first: it lowered both bands but shrank the span, 1.7144 / 1.8861 GHz).
+* A fixed MIM across dp, dn (5.05 um, 0.054 pF differential, 0.11 pF per half) places both bands.
 xcfx dp dn sky130_fd_pr__cap_mim_m3_1 w=5.05 l=5.05
 * Switch nfet_01v8 W = 60 um, L = 0.15, 12 fingers: Ron about 10 Ohm at Vgs 1.8 V keeps the
 * bank's Q above 40; off, its 0.04 pF of junction per side sits in series with the MIMs.

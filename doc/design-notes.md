@@ -13,6 +13,23 @@ as it was run then, on its schematic. The sections after them record the repairs
 is the circuit as it stands, ip/*.spice, whose comments give each size and its reason. The
 README's table gives the figures of the circuit as it stands, from its full run.
 
+## Netlist conventions (ip/*.spice)
+
+Each file opens with one line; sizes carry their reasons beside the devices. The device figures
+they rest on, given once here:
+
+- MOS junctions (xschem's sky130 rule), finger width wf = W/nf and 0.29 um of diffusion:
+  ad = int((nf+1)/2) wf 0.29, as = int((nf+2)/2) wf 0.29, pd = 2 int((nf+1)/2) (wf + 0.29),
+  ps = 2 int((nf+2)/2) (wf + 0.29).
+- res_high_po: R = 325 (l + 0.247) / w Ohm plus a head of about 0.36 to 0.72 kOhm (w, l in um);
+  res_generic_po 48.2 Ohm/sq.
+- cap_mim_m3_1: 2 fF/um2 on (w + 0.15)(l + 0.15); the 15.6 um unit is 0.496 pF, and larger values
+  are repeated units.
+- Estimated wire loads of the routes outside the drawn core are in the top cell
+  (ip/wing_tune.spice). The bias block's nets (gt, pg inside it; vg, vb1..vb3, vbank, vbuf, bandb
+  to the core and buffer) and the buffer's isolated p-well junctions carry none yet
+  (signoff/pending schematic:estimated_loads).
+
 ## Core (ip/wt_core.spice)
 
 - **Gain devices M1, M2**: nfet_01v8 W = 1000 um, L = 0.5 um, 200 fingers of 5 um, 2.47 mA each.
